@@ -1,0 +1,450 @@
+//! Reads kits/KIT.toml. Every key the drawing or the schematic needs is read here once, checked
+//! for type and range, and kept in file order so the parameter files list exactly what was read.
+//! A bad file stops with one line naming the file, the key and what was expected.
+
+use std::fmt;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitError {
+    pub file: String,
+    pub key: String,
+    pub expected: String,
+}
+
+impl fmt::Display for KitError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "{}: {}: expected {}", self.file, self.key, self.expected)
+    }
+}
+
+impl std::error::Error for KitError {}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum LeafFormat {
+    Magic,
+    Klayout,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Value {
+    Number(f64),
+    Count(u32),
+    Text(String),
+}
+
+#[derive(Debug, Clone)]
+pub struct Devices {
+    pub nmos: String,
+    pub pmos: String,
+    pub capacitor: String,
+    pub diode: String,
+    pub min_length_um: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Supply {
+    pub vdd_hv_typ: f64,
+    pub vdd_hv_min: f64,
+    pub vdd_hv_max: f64,
+    pub vdd_lv_typ: f64,
+    pub vdd_lv_min: f64,
+    pub vdd_lv_max: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Capacitor {
+    pub density_low_ff_um2: f64,
+    pub density_typ_ff_um2: f64,
+    pub density_high_ff_um2: f64,
+    pub edge_bias_um: f64,
+    pub rating_v: f64,
+    pub rating_source: String,
+}
+
+#[derive(Debug, Clone)]
+pub struct Limits {
+    pub diode_drop_cold_v: f64,
+    pub diode_drop_hot_v: f64,
+    pub vrec_margin_v: f64,
+    pub vrec_max_v: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Unit {
+    pub mim_side_um: f64,
+    pub plate_enclosure_um: f64,
+    pub contact_side_um: f64,
+}
+
+#[derive(Debug, Clone, Copy)]
+pub struct Mos {
+    pub width_um: f64,
+    pub length_um: f64,
+    pub fingers: u32,
+}
+
+#[derive(Debug, Clone)]
+pub struct Switch {
+    pub pass_nmos: Mos,
+    pub pass_pmos: Mos,
+    pub input_nmos: Mos,
+    pub input_pmos: Mos,
+    pub shift_nmos: Mos,
+    pub shift_pmos: Mos,
+    pub drive_nmos: Mos,
+    pub drive_pmos: Mos,
+    pub ring_width_um: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Ties {
+    pub distance_um: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Kit {
+    pub name: String,
+    pub path: PathBuf,
+    pub signoff_kit: String,
+    pub leaf_format: LeafFormat,
+    pub devices: Devices,
+    pub supply: Supply,
+    pub capacitor: Capacitor,
+    pub limits: Limits,
+    pub unit: Unit,
+    pub switch: Switch,
+    pub ties: Ties,
+    /// Every key read from a table, as `table_key`, in the order of reading.
+    pub parameters: Vec<(String, Value)>,
+}
+
+impl Kit {
+    /// The MiM area density at a capacitor corner: "low", "typ" or "high".
+    pub fn density_ff_um2(&self, corner: &str) -> Option<f64> {
+        match corner {
+            "low" => Some(self.capacitor.density_low_ff_um2),
+            "typ" => Some(self.capacitor.density_typ_ff_um2),
+            "high" => Some(self.capacitor.density_high_ff_um2),
+            _ => None,
+        }
+    }
+
+    /// Capacitance of one bf_mim_unit in pF at a capacitor corner, with the model's edge bias.
+    pub fn unit_capacitance_pf(&self, corner: &str) -> Option<f64> {
+        let side = self.unit.mim_side_um + self.capacitor.edge_bias_um;
+        self.density_ff_um2(corner).map(|d| d * side * side * 1e-3)
+    }
+}
+
+/// The kits that have a file in `kits_dir`, sorted.
+pub fn known_kits(kits_dir: &Path) -> Vec<String> {
+    let mut names: Vec<String> = fs::read_dir(kits_dir)
+        .map(|entries| {
+            entries
+                .filter_map(|e| e.ok())
+                .filter_map(|e| {
+                    let path = e.path();
+                    if path.extension().and_then(|x| x.to_str()) == Some("toml") {
+                        path.file_stem().and_then(|s| s.to_str()).map(str::to_string)
+                    } else {
+                        None
+                    }
+                })
+                .collect()
+        })
+        .unwrap_or_default();
+    names.sort();
+    names
+}
+
+/// Loads kits_dir/NAME.toml.
+pub fn load(kits_dir: &Path, name: &str) -> Result<Kit, KitError> {
+    let path = kits_dir.join(format!("{name}.toml"));
+    let file = path.display().to_string();
+    let valid_name = !name.is_empty()
+        && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-');
+    if !valid_name || !path.is_file() {
+        let known = known_kits(kits_dir);
+        let expected = if known.is_empty() {
+            format!("a kit file, but {} holds none", kits_dir.display())
+        } else {
+            format!("one of {}", known.join(", "))
+        };
+        return Err(KitError { file, key: format!("kit {name}"), expected });
+    }
+    let text = fs::read_to_string(&path).map_err(|e| KitError {
+        file: file.clone(),
+        key: "file".into(),
+        expected: format!("a readable file ({e})"),
+    })?;
+    parse(&text, &path, name)
+}
+
+/// Parses the text of a kit file; `path` and `name` only label errors and the result.
+pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
+    let file = path.display().to_string();
+    let root: toml::Table = text.parse().map_err(|e: toml::de::Error| KitError {
+        file: file.clone(),
+        key: "file".into(),
+        expected: format!("valid TOML ({})", e.message().split_whitespace().collect::<Vec<_>>().join(" ")),
+    })?;
+    let mut reader = Reader { file: file.clone(), root: &root, read: Vec::new(), parameters: Vec::new() };
+
+    let file_name = reader.text("", "name")?;
+    if file_name != name {
+        return Err(reader.error("name", &format!("\"{name}\", the file's own name")));
+    }
+    let signoff_kit = reader.text("", "signoff_kit")?;
+    let leaf_format = match reader.text("", "leaf_format")?.as_str() {
+        "magic" => LeafFormat::Magic,
+        "klayout" => LeafFormat::Klayout,
+        _ => return Err(reader.error("leaf_format", "\"magic\" or \"klayout\"")),
+    };
+
+    let devices = Devices {
+        nmos: reader.text("devices", "nmos")?,
+        pmos: reader.text("devices", "pmos")?,
+        capacitor: reader.text("devices", "capacitor")?,
+        diode: reader.text("devices", "diode")?,
+        min_length_um: reader.positive("devices", "min_length_um")?,
+    };
+
+    let supply = Supply {
+        vdd_hv_typ: reader.positive("supply", "vdd_hv_typ")?,
+        vdd_hv_min: reader.positive("supply", "vdd_hv_min")?,
+        vdd_hv_max: reader.positive("supply", "vdd_hv_max")?,
+        vdd_lv_typ: reader.positive("supply", "vdd_lv_typ")?,
+        vdd_lv_min: reader.positive("supply", "vdd_lv_min")?,
+        vdd_lv_max: reader.positive("supply", "vdd_lv_max")?,
+    };
+    for (domain, min, typ, max) in [
+        ("vdd_hv", supply.vdd_hv_min, supply.vdd_hv_typ, supply.vdd_hv_max),
+        ("vdd_lv", supply.vdd_lv_min, supply.vdd_lv_typ, supply.vdd_lv_max),
+    ] {
+        if !(min <= typ && typ <= max) {
+            return Err(reader.error(&format!("supply.{domain}_typ"), "min <= typ <= max"));
+        }
+    }
+    if supply.vdd_lv_max >= supply.vdd_hv_min {
+        return Err(reader.error("supply.vdd_lv_max", "a value below supply.vdd_hv_min"));
+    }
+
+    let capacitor = Capacitor {
+        density_low_ff_um2: reader.positive("capacitor", "density_low_ff_um2")?,
+        density_typ_ff_um2: reader.positive("capacitor", "density_typ_ff_um2")?,
+        density_high_ff_um2: reader.positive("capacitor", "density_high_ff_um2")?,
+        edge_bias_um: reader.number("capacitor", "edge_bias_um")?,
+        rating_v: reader.positive("capacitor", "rating_v")?,
+        rating_source: reader.text("capacitor", "rating_source")?,
+    };
+    if !(capacitor.density_low_ff_um2 < capacitor.density_typ_ff_um2
+        && capacitor.density_typ_ff_um2 < capacitor.density_high_ff_um2)
+    {
+        return Err(reader.error("capacitor.density_typ_ff_um2", "low < typ < high"));
+    }
+
+    let limits = Limits {
+        diode_drop_cold_v: reader.positive("limits", "diode_drop_cold_v")?,
+        diode_drop_hot_v: reader.positive("limits", "diode_drop_hot_v")?,
+        vrec_margin_v: reader.number("limits", "vrec_margin_v")?,
+        vrec_max_v: reader.positive("limits", "vrec_max_v")?,
+    };
+    let derived = vrec_max(supply.vdd_hv_min, limits.diode_drop_cold_v, limits.vrec_margin_v);
+    if (limits.vrec_max_v - derived).abs() > 1e-9 {
+        return Err(reader.error(
+            "limits.vrec_max_v",
+            &format!(
+                "{derived} (vdd_hv_min - diode_drop_cold_v - vrec_margin_v, rounded down to 0.1 V)"
+            ),
+        ));
+    }
+
+    let unit = Unit {
+        mim_side_um: reader.positive("unit", "mim_side_um")?,
+        plate_enclosure_um: reader.positive("unit", "plate_enclosure_um")?,
+        contact_side_um: reader.positive("unit", "contact_side_um")?,
+    };
+
+    if unit.contact_side_um >= unit.mim_side_um {
+        return Err(reader.error("unit.contact_side_um", "a value below unit.mim_side_um"));
+    }
+
+    let min_length = devices.min_length_um;
+    let length_um = reader.at_least("switch", "length_um", min_length)?;
+    let pass_nmos = reader.mos("switch", "pass_nmos", length_um, true)?;
+    let pass_pmos = reader.mos("switch", "pass_pmos", length_um, true)?;
+    let input_nmos = reader.mos("switch", "input_nmos", length_um, false)?;
+    let input_pmos = reader.mos("switch", "input_pmos", length_um, false)?;
+    let shift_nmos = reader.mos("switch", "shift_nmos", length_um, false)?;
+    let shift_pmos = Mos {
+        width_um: reader.positive("switch", "shift_pmos_width_um")?,
+        length_um: reader.at_least("switch", "shift_pmos_length_um", min_length)?,
+        fingers: 1,
+    };
+    let drive_nmos = reader.mos("switch", "drive_nmos", length_um, false)?;
+    let drive_pmos = reader.mos("switch", "drive_pmos", length_um, false)?;
+    let switch = Switch {
+        pass_nmos,
+        pass_pmos,
+        input_nmos,
+        input_pmos,
+        shift_nmos,
+        shift_pmos,
+        drive_nmos,
+        drive_pmos,
+        ring_width_um: reader.positive("switch", "ring_width_um")?,
+    };
+
+    let ties = Ties { distance_um: reader.positive("ties", "distance_um")? };
+
+    reader.reject_unread()?;
+    Ok(Kit {
+        name: name.to_string(),
+        path: path.to_path_buf(),
+        signoff_kit,
+        leaf_format,
+        devices,
+        supply,
+        capacitor,
+        limits,
+        unit,
+        switch,
+        ties,
+        parameters: reader.parameters,
+    })
+}
+
+/// V_REC,max: the slow supply less the cold diode drop and the margin, rounded down to 0.1 V.
+pub fn vrec_max(vdd_hv_min: f64, diode_drop_cold_v: f64, margin_v: f64) -> f64 {
+    let raw = vdd_hv_min - diode_drop_cold_v - margin_v;
+    ((raw * 10.0 + 1e-9).floor()) / 10.0
+}
+
+struct Reader<'a> {
+    file: String,
+    root: &'a toml::Table,
+    read: Vec<String>,
+    parameters: Vec<(String, Value)>,
+}
+
+impl Reader<'_> {
+    fn error(&self, key: &str, expected: &str) -> KitError {
+        KitError { file: self.file.clone(), key: key.to_string(), expected: expected.to_string() }
+    }
+
+    fn dotted(table: &str, key: &str) -> String {
+        if table.is_empty() {
+            key.to_string()
+        } else {
+            format!("{table}.{key}")
+        }
+    }
+
+    fn lookup(&mut self, table: &str, key: &str) -> Result<&toml::Value, KitError> {
+        let dotted = Self::dotted(table, key);
+        let scope = if table.is_empty() {
+            Some(self.root)
+        } else {
+            match self.root.get(table) {
+                Some(toml::Value::Table(t)) => Some(t),
+                Some(_) => return Err(self.error(table, "a table")),
+                None => None,
+            }
+        };
+        let value = scope.and_then(|t| t.get(key)).ok_or_else(|| self.error(&dotted, "a value (missing)"))?;
+        self.read.push(dotted);
+        Ok(value)
+    }
+
+    fn remember(&mut self, table: &str, key: &str, value: Value) {
+        if !table.is_empty() {
+            self.parameters.push((format!("{table}_{key}"), value));
+        }
+    }
+
+    fn text(&mut self, table: &str, key: &str) -> Result<String, KitError> {
+        let dotted = Self::dotted(table, key);
+        match self.lookup(table, key)? {
+            toml::Value::String(s) if !s.trim().is_empty() => {
+                let s = s.clone();
+                self.remember(table, key, Value::Text(s.clone()));
+                Ok(s)
+            }
+            _ => Err(self.error(&dotted, "a non-empty string")),
+        }
+    }
+
+    fn number(&mut self, table: &str, key: &str) -> Result<f64, KitError> {
+        let dotted = Self::dotted(table, key);
+        let value = match self.lookup(table, key)? {
+            toml::Value::Float(x) if x.is_finite() => *x,
+            toml::Value::Integer(i) => *i as f64,
+            _ => return Err(self.error(&dotted, "a number")),
+        };
+        if value < 0.0 {
+            return Err(self.error(&dotted, "a number of zero or more"));
+        }
+        self.remember(table, key, Value::Number(value));
+        Ok(value)
+    }
+
+    fn positive(&mut self, table: &str, key: &str) -> Result<f64, KitError> {
+        let value = self.number(table, key)?;
+        if value <= 0.0 {
+            return Err(self.error(&Self::dotted(table, key), "a number above zero"));
+        }
+        Ok(value)
+    }
+
+    fn at_least(&mut self, table: &str, key: &str, floor: f64) -> Result<f64, KitError> {
+        let value = self.positive(table, key)?;
+        if value < floor - 1e-12 {
+            return Err(self.error(&Self::dotted(table, key), &format!("at least {floor} (devices.min_length_um)")));
+        }
+        Ok(value)
+    }
+
+    fn count(&mut self, table: &str, key: &str) -> Result<u32, KitError> {
+        let dotted = Self::dotted(table, key);
+        match self.lookup(table, key)? {
+            toml::Value::Integer(i) if *i >= 1 && *i <= 1000 => {
+                let n = *i as u32;
+                self.remember(table, key, Value::Count(n));
+                Ok(n)
+            }
+            _ => Err(self.error(&dotted, "a whole number from 1 to 1000")),
+        }
+    }
+
+    fn mos(&mut self, table: &str, device: &str, length_um: f64, fingered: bool) -> Result<Mos, KitError> {
+        let width_um = self.positive(table, &format!("{device}_width_um"))?;
+        let fingers = if fingered { self.count(table, &format!("{device}_fingers"))? } else { 1 };
+        Ok(Mos { width_um, length_um, fingers })
+    }
+
+    fn reject_unread(&self) -> Result<(), KitError> {
+        for (name, value) in self.root {
+            match value {
+                toml::Value::Table(t) => {
+                    for key in t.keys() {
+                        let dotted = format!("{name}.{key}");
+                        if !self.read.contains(&dotted) {
+                            return Err(self.error(&dotted, "no such key (unknown to the kit reader)"));
+                        }
+                    }
+                }
+                _ => {
+                    if !self.read.contains(name) {
+                        return Err(self.error(name, "no such key (unknown to the kit reader)"));
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests;

@@ -1,0 +1,140 @@
+use super::*;
+use std::path::PathBuf;
+
+fn kits_dir() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../kits")
+}
+
+fn sky130_text() -> String {
+    fs::read_to_string(kits_dir().join("sky130.toml")).unwrap()
+}
+
+fn parse_edit(from: &str, to: &str) -> Result<Kit, KitError> {
+    let text = sky130_text();
+    assert!(text.contains(from), "test edit does not apply: {from}");
+    parse(&text.replacen(from, to, 1), Path::new("kits/sky130.toml"), "sky130")
+}
+
+fn expect_error(result: Result<Kit, KitError>, key: &str) -> KitError {
+    let error = result.expect_err("the kit reader accepted a bad file");
+    assert_eq!(error.key, key, "{error}");
+    assert!(error.file.ends_with("sky130.toml"), "{error}");
+    assert_eq!(error.to_string().lines().count(), 1);
+    error
+}
+
+#[test]
+fn sky130_loads() {
+    let kit = load(&kits_dir(), "sky130").unwrap();
+    assert_eq!(kit.signoff_kit, "sky130");
+    assert_eq!(kit.leaf_format, LeafFormat::Magic);
+    assert_eq!(kit.devices.nmos, "sky130_fd_pr__nfet_g5v0d10v5");
+    assert_eq!(kit.limits.vrec_max_v, 3.5);
+    assert_eq!(kit.switch.pass_nmos.fingers, 2);
+    assert!(kit.parameters.iter().any(|(k, _)| k == "switch_pass_nmos_width_um"));
+}
+
+#[test]
+fn unit_capacitance_by_hand() {
+    // 50 um drawn plus 0.15 um edge bias: 50.15^2 um2 at 2.00 fF/um2 is 5.030 pF, so 36 units
+    // give 181.1 pF; at 1.78 and 2.23 fF/um2 one unit is 4.477 and 5.608 pF.
+    let kit = load(&kits_dir(), "sky130").unwrap();
+    let typ = kit.unit_capacitance_pf("typ").unwrap();
+    assert!((typ - 5.030).abs() < 0.001, "{typ}");
+    assert!((36.0 * typ - 181.1).abs() < 0.1);
+    assert!((kit.unit_capacitance_pf("low").unwrap() - 4.477).abs() < 0.001);
+    assert!((kit.unit_capacitance_pf("high").unwrap() - 5.608).abs() < 0.001);
+    assert!(kit.unit_capacitance_pf("fast").is_none());
+}
+
+#[test]
+fn vrec_max_derivation() {
+    assert_eq!(vrec_max(4.5, 0.8, 0.2), 3.5);
+    assert_eq!(vrec_max(3.0, 0.8, 0.2), 2.0);
+    assert_eq!(vrec_max(4.5, 0.81, 0.2), 3.4);
+}
+
+#[test]
+fn unknown_kit_names_the_file_and_the_choices() {
+    let error = load(&kits_dir(), "nokit").unwrap_err();
+    assert!(error.file.ends_with("nokit.toml"), "{error}");
+    assert_eq!(error.key, "kit nokit");
+    assert!(error.expected.contains("sky130"), "{error}");
+}
+
+#[test]
+fn kit_name_with_a_path_is_refused() {
+    let error = load(&kits_dir(), "../kits/sky130").unwrap_err();
+    assert!(error.key.starts_with("kit "), "{error}");
+}
+
+#[test]
+fn missing_key() {
+    let error = expect_error(parse_edit("\nlength_um = 0.5\n", "\n"), "switch.length_um");
+    assert!(error.expected.contains("missing"));
+}
+
+#[test]
+fn missing_table() {
+    expect_error(parse_edit("[ties]\ndistance_um = 5.0\n", "\n"), "ties.distance_um");
+}
+
+#[test]
+fn wrong_type() {
+    expect_error(parse_edit("pass_nmos_width_um = 5.0", "pass_nmos_width_um = \"5.0\""), "switch.pass_nmos_width_um");
+    expect_error(parse_edit("pass_nmos_fingers = 2", "pass_nmos_fingers = 2.5"), "switch.pass_nmos_fingers");
+    expect_error(parse_edit("nmos = \"sky130_fd_pr__nfet_g5v0d10v5\"", "nmos = 5"), "devices.nmos");
+}
+
+#[test]
+fn garbled_toml() {
+    let error = expect_error(parse_edit("[switch]", "[switch"), "file");
+    assert!(error.expected.contains("TOML"));
+}
+
+#[test]
+fn zero_and_negative_sizes() {
+    expect_error(parse_edit("pass_nmos_width_um = 5.0", "pass_nmos_width_um = 0.0"), "switch.pass_nmos_width_um");
+    expect_error(parse_edit("mim_side_um = 50.0", "mim_side_um = -50.0"), "unit.mim_side_um");
+    expect_error(parse_edit("pass_pmos_fingers = 4", "pass_pmos_fingers = 0"), "switch.pass_pmos_fingers");
+}
+
+#[test]
+fn gate_length_just_below_the_kit_minimum() {
+    expect_error(parse_edit("\nlength_um = 0.5\n", "\nlength_um = 0.49\n"), "switch.length_um");
+    expect_error(parse_edit("shift_pmos_length_um = 1.0", "shift_pmos_length_um = 0.49"), "switch.shift_pmos_length_um");
+    assert!(parse_edit("shift_pmos_length_um = 1.0", "shift_pmos_length_um = 0.5").is_ok());
+}
+
+#[test]
+fn vrec_max_must_follow_its_derivation() {
+    expect_error(parse_edit("vrec_max_v = 3.5", "vrec_max_v = 3.6"), "limits.vrec_max_v");
+    expect_error(parse_edit("vrec_max_v = 3.5", "vrec_max_v = 3.4"), "limits.vrec_max_v");
+    expect_error(parse_edit("diode_drop_cold_v = 0.8", "diode_drop_cold_v = 0.81"), "limits.vrec_max_v");
+}
+
+#[test]
+fn supply_order() {
+    expect_error(parse_edit("vdd_hv_min = 4.5", "vdd_hv_min = 5.1"), "supply.vdd_hv_typ");
+    expect_error(parse_edit("vdd_lv_max = 1.98", "vdd_lv_max = 1.79"), "supply.vdd_lv_typ");
+}
+
+#[test]
+fn density_order_in_both_directions() {
+    expect_error(parse_edit("density_low_ff_um2 = 1.78", "density_low_ff_um2 = 2.01"), "capacitor.density_typ_ff_um2");
+    expect_error(parse_edit("density_high_ff_um2 = 2.23", "density_high_ff_um2 = 1.99"), "capacitor.density_typ_ff_um2");
+}
+
+#[test]
+fn unknown_key_and_wrong_name() {
+    expect_error(parse_edit("ring_width_um = 0.5", "ring_width_um = 0.5\nring_widht_um = 0.5"), "switch.ring_widht_um");
+    expect_error(parse_edit("name = \"sky130\"", "name = \"other\""), "name");
+    expect_error(parse_edit("leaf_format = \"magic\"", "leaf_format = \"gds\""), "leaf_format");
+}
+
+#[test]
+fn parameters_follow_the_file() {
+    let kit = parse_edit("pass_nmos_width_um = 5.0", "pass_nmos_width_um = 0.5").unwrap();
+    assert!(kit.parameters.contains(&("switch_pass_nmos_width_um".to_string(), Value::Number(0.5))));
+    assert_eq!(kit.switch.pass_nmos.width_um, 0.5);
+}

@@ -1,0 +1,83 @@
+use bigflip_kit::{Kit, Mos, Value};
+
+pub const GENERATED: &str = "Written by bigflip params from the kit file; do not edit.";
+
+/// The parameter file that the Magic leaf generators source.
+pub fn tcl_parameters(kit: &Kit) -> String {
+    let mut text = format!("# {GENERATED}\n");
+    text.push_str(&format!("set kit {}\n", kit.name));
+    for (name, value) in &kit.parameters {
+        match value {
+            Value::Number(x) => text.push_str(&format!("set {name} {x}\n")),
+            Value::Count(n) => text.push_str(&format!("set {name} {n}\n")),
+            Value::Text(s) => text.push_str(&format!("set {name} {{{s}}}\n")),
+        }
+    }
+    text
+}
+
+/// The same values for Python readers (KitLayout generators, the tie rule).
+pub fn json_parameters(kit: &Kit) -> String {
+    let mut rows = vec![format!("  \"kit\": \"{}\"", kit.name)];
+    for (name, value) in &kit.parameters {
+        let text = match value {
+            Value::Number(x) => format!("{x:?}"),
+            Value::Count(n) => n.to_string(),
+            Value::Text(s) => format!("\"{}\"", s.replace('\\', "\\\\").replace('"', "\\\"")),
+        };
+        rows.push(format!("  \"{name}\": {text}"));
+    }
+    format!("{{\n{}\n}}\n", rows.join(",\n"))
+}
+
+fn mos_line(name: &str, nets: [&str; 4], model: &str, mos: &Mos) -> String {
+    let mut line = format!(
+        "X{name} {} {} {} {} {model} w={} l={}",
+        nets[0], nets[1], nets[2], nets[3], mos.width_um, mos.length_um
+    );
+    if mos.fingers > 1 {
+        line.push_str(&format!(" m={}", mos.fingers));
+    }
+    line + "\n"
+}
+
+/// bf_switch: pass gate between A and B, input inverter on VDD_LV, cross-coupled level shifter
+/// to VDD_HV, and two drivers for the complementary gates GN and GP.
+pub fn switch_schematic(kit: &Kit) -> String {
+    let n = &kit.devices.nmos;
+    let p = &kit.devices.pmos;
+    let s = &kit.switch;
+    let mut text = format!("* {GENERATED}\n.subckt bf_switch A B PHI VDD_HV VDD_LV VSS\n");
+    text += "* input inverter\n";
+    text += &mos_line("MI1", ["PHIB", "PHI", "VSS", "VSS"], n, &s.input_nmos);
+    text += &mos_line("MI2", ["PHIB", "PHI", "VDD_LV", "VDD_LV"], p, &s.input_pmos);
+    text += "* level shifter\n";
+    text += &mos_line("MS1", ["QB", "PHI", "VSS", "VSS"], n, &s.shift_nmos);
+    text += &mos_line("MS2", ["Q", "PHIB", "VSS", "VSS"], n, &s.shift_nmos);
+    text += &mos_line("MS3", ["QB", "Q", "VDD_HV", "VDD_HV"], p, &s.shift_pmos);
+    text += &mos_line("MS4", ["Q", "QB", "VDD_HV", "VDD_HV"], p, &s.shift_pmos);
+    text += "* gate drivers\n";
+    text += &mos_line("MD1", ["GN", "QB", "VSS", "VSS"], n, &s.drive_nmos);
+    text += &mos_line("MD2", ["GN", "QB", "VDD_HV", "VDD_HV"], p, &s.drive_pmos);
+    text += &mos_line("MD3", ["GP", "Q", "VSS", "VSS"], n, &s.drive_nmos);
+    text += &mos_line("MD4", ["GP", "Q", "VDD_HV", "VDD_HV"], p, &s.drive_pmos);
+    text += "* pass gate\n";
+    text += &mos_line("MP1", ["A", "GN", "B", "VSS"], n, &s.pass_nmos);
+    text += &mos_line("MP2", ["A", "GP", "B", "VDD_HV"], p, &s.pass_pmos);
+    text += ".ends bf_switch\n";
+    text
+}
+
+/// bf_mim_unit: one square MiM, top plate first.
+pub fn mim_unit_schematic(kit: &Kit) -> String {
+    let side = kit.unit.mim_side_um;
+    format!(
+        "* {GENERATED}\n.subckt bf_mim_unit TOP BOT\nXC1 TOP BOT {} w={side} l={side}\n.ends bf_mim_unit\n",
+        kit.devices.capacitor
+    )
+}
+
+/// Every leaf schematic of the kit, as (cell, text).
+pub fn schematics(kit: &Kit) -> Vec<(&'static str, String)> {
+    vec![("bf_mim_unit", mim_unit_schematic(kit)), ("bf_switch", switch_schematic(kit))]
+}

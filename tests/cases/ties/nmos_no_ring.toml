@@ -1,0 +1,11 @@
+# An NMOS with no tap anywhere.
+expect = "fail"
+devices = 1
+failing = [[0.0, 0.0]]
+text = ["no closed tap ring", "no p+ tap surrounds it"]
+
+[[device]]
+type = "nmos"
+at = [0.0, 0.0]
+width = 2.0
+length = 0.5

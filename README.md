@@ -1,0 +1,49 @@
+# bigflip
+
+bigflip builds the front end of a vibration harvester: a capacitor-only synchronized bias-flip
+rectifier. At each zero crossing of the transducer current, a bank of N on-chip flying
+capacitors takes charge off the transducer one capacitor at a time, the transducer is emptied
+to ground, and the capacitors give the charge back in reverse order, so the transducer voltage
+changes sign without spending the source's own charge. The block holds the flying-capacitor
+bank, its switch array with level-shifted drivers, and a passive full-bridge rectifier.
+
+The tool is a Rust workspace. From transducer data and a kit file it sizes the bank, writes the
+leaf parameters and schematics, and (in later work) the SPICE netlist, GDS and LEF of an
+instance, tiled from hand-drawn leaf cells. The first signed-off instance is
+`bigflip_sky130_n4`: SKY130, N = 4, Ck = Cp = 180 pF.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | builds the tool, its parameter files and the SKY130 leaf cells into build/ |
+| `make test` | runs cargo test, pytest and `signoff run` on every configuration |
+| `make check-ties` | runs the substrate-tie rule on the switch cell |
+
+`bigflip params --kit sky130` reads kits/sky130.toml and writes build/params/sky130.tcl and
+.json (read by the leaf generators) and the leaf schematics in build/cells/sky130/. A bad kit
+file stops it with one line naming the file, the key and what was expected.
+
+## Tools it needs
+
+Magic, netgen, KLayout and ngspice with the SKY130 kit under `$PDK_ROOT`, a Rust toolchain,
+Python 3 with venv, and `signoff`, the sign-off command installed on the machine. `signoff run`
+judges each configuration in signoff/, and only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
+
+The layout crates gds21 and lef21 are served by crates.io and are used as they are.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| crates/ | bigflip-kit (the kit reader) and bigflip (the command line) |
+| kits/ | kit files: device names, supplies, capacitor data, leaf sizes |
+| cells/sky130/ | Magic Tcl generators of the leaf cells |
+| rules/ | the substrate-tie rule (KLayout Python) |
+| signoff/ | sign-off configurations, copies of the locked limits, pending rows |
+| tests/ | pytest suites, test cases, planted faults, known misses |
+| docs/ | design review table, studies and cell notes |
+
+The locked specification is copied into signoff/ from the shared lock when it changes, with
+`rsync -rl --exclude pending ../shared/lock/ .`, and is never edited here.

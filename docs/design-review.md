@@ -1,0 +1,18 @@
+# Design review table
+
+Each finding of the plan's design review is listed with the test or run in this project that
+covers it. Where nothing covers it yet, the table says so and names the work that will.
+
+## Findings of the plan's review
+
+| id | finding | covered by |
+|---|---|---|
+| R1 | The return phases had no current path until PHI_0 was split into PHI_0P and PHI_0N. | Not yet. The ideal-switch sequence deck comes with the equations and the sizer, and the flip bench with the benches on the extracted block. |
+| R2 | Off NMOS switches drained the flying capacitors while the low terminal sat at -V_D. | Not yet. The switch characterisation measures off-leakage with the source at VSS and at 0.45 V below it, and the leak bench and its -V_D test come with the benches on the extracted block. |
+| R3 | The piezo bias-flip maximum lay outside every legal voltage, the FBR maximum below the planned grid. | Not yet. The power bench (grids, bound-limited maximum, headroom row) is not planned in an issue yet. |
+| R4 | V_REC,max + 2 V_D exceeded VDD_HV,min and the MiM rating. | In part. kits/sky130.toml holds V_REC,max with its derivation, and the kit reader refuses a value that does not follow it (cargo test `vrec_max_must_follow_its_derivation`). The cold diode drop it uses is measured with the rectifier cell. |
+| R5 | The paper's triboelectric model neglects the diode drop. | Not yet. The model's V_D = 0 test comes with the equations and the sizer. |
+| R6 | Upper FBR diodes drawn as p+ in an n-well are emitters of a vertical PNP. | Not yet. The rectifier cell and its LVS come with the stacked unit and the switch characterisation. See also case C1 below. |
+| R7 | CI could not finish on a 2-core machine. | In part. .ci/run prints the wall time of each step, and each signoff configuration gets its share of the cores with `-j`. |
+| R8 | Four 180 pF cmim capacitors cannot pass the SG13G2 MIM area rule. | Not yet. The SG13G2 study is not planned in an issue yet. |
+| R9 | The stacked-capacitance row could not hold at the capacitor corners. | In part. kits/sky130.toml holds the MiM density at the low, typical and high corners, and cargo test `unit_capacitance_by_hand` checks the unit capacitance at each. The stack bench is not written yet. |
