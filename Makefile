@@ -49,7 +49,7 @@ check-ties: $(SKY130_CELLS)/bf_switch.gds
 
 # tests and sign-off
 test:
-	for target in cargo-test pytest signoff; do \
+	@for target in cargo-test pytest signoff; do \
 	  start=$$SECONDS; \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "make test: $$target took $$((SECONDS - start)) s"; \

@@ -99,6 +99,12 @@ pub struct Switch {
 }
 
 #[derive(Debug, Clone)]
+pub struct Rectifier {
+    pub lower_diode_side_um: f64,
+    pub upper_diode_side_um: f64,
+}
+
+#[derive(Debug, Clone)]
 pub struct Ties {
     pub distance_um: f64,
 }
@@ -115,6 +121,7 @@ pub struct Kit {
     pub limits: Limits,
     pub unit: Unit,
     pub switch: Switch,
+    pub rectifier: Rectifier,
     pub ties: Ties,
     /// Every key read from a table, as `table_key`, in the order of reading.
     pub parameters: Vec<(String, Value)>,
@@ -297,6 +304,11 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
         ring_width_um: reader.positive("switch", "ring_width_um")?,
     };
 
+    let rectifier = Rectifier {
+        lower_diode_side_um: reader.positive("rectifier", "lower_diode_side_um")?,
+        upper_diode_side_um: reader.positive("rectifier", "upper_diode_side_um")?,
+    };
+
     let ties = Ties { distance_um: reader.positive("ties", "distance_um")? };
 
     reader.reject_unread()?;
@@ -311,6 +323,7 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
         limits,
         unit,
         switch,
+        rectifier,
         ties,
         parameters: reader.parameters,
     })

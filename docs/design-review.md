@@ -16,3 +16,14 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | R7 | CI could not finish on a 2-core machine. | In part. .ci/run prints the wall time of each step, and each signoff configuration gets its share of the cores with `-j`. |
 | R8 | Four 180 pF cmim capacitors cannot pass the SG13G2 MIM area rule. | Not yet. The SG13G2 study is not planned in an issue yet. |
 | R9 | The stacked-capacitance row could not hold at the capacitor corners. | In part. kits/sky130.toml holds the MiM density at the low, typical and high corners, and cargo test `unit_capacitance_by_hand` checks the unit capacitance at each. The stack bench is not written yet. |
+
+## Cases of the second review
+
+A second read of the plan raised three cases. Each was checked with the shortest run that could
+show it, and all three hold.
+
+| id | case | what the run showed | covered by |
+|---|---|---|---|
+| C1 | With the upper rectifier diodes' deep n-well on VREC, the p-well, the deep n-well and the substrate form a vertical PNP whose emitter junction is forward-biased by V_D, so part of the harvested current goes to VSS while the extraction credits it to VREC. | Holds by reasoning. The kit models only the p-well to deep n-well junction, not this PNP, so no simulation was run. | Not built yet. The rule (each upper diode in a deep n-well of its own, tied to its anode) stands in kits/sky130.toml and docs/front-end.md, and the rectifier cell is pending. |
+| C2 | Nothing stops an unloaded storage capacitor from charging past V_REC,max in bias-flip mode. | Holds. docs/studies/storage_overcharge.sp, 80 periods: 11.45 V without a rule and still rising, 3.67 V when every phase is held low above 3.5 V, terminals below 4 V. | The rule is stated with the ports in docs/front-end.md. The power bench's run with an unloaded storage capacitor is pending with the power rows. |
+| C3 | The triboelectric model with one pair of flip efficiencies cannot find the power maximum within 10 %. | Holds. docs/studies/tribo_flip_steady_state.py: the maximum is at 2.04 V_OC with eta_F,P = 0.224 and eta_F,N = 1.269. That pair held constant puts it at 1.59 V_OC (22 % low), and 0.667 for both at 1.50 V_OC. | Not built yet. The rule (efficiencies per V_REC from the charge-sharing steady state) stands in docs/front-end.md, and the model comes with the equations and the sizer. |

@@ -1,0 +1,52 @@
+# The bigflip front end
+
+One instance holds N flying capacitors with their bottom plates on VSS, a switch array of
+2N + 2 switch cells, and a passive full-bridge rectifier. Capacitor k has a switch SP_k to VP
+and a switch SN_k to VN, and S0P and S0N tie VP and VN to VSS. At each zero crossing of the
+transducer current the phases run the flip sequence, and between flips the ground switch of
+the low terminal holds it at VSS, so the rectifier conducts through one diode drop. With every
+phase input low the block is a plain passive bridge.
+
+## Ports
+
+| port | direction | domain | meaning |
+|---|---|---|---|
+| VP, VN | inout | analog | transducer terminals |
+| VREC | inout | analog | rectified output, to the storage capacitor |
+| VSS | supply | | ground and substrate |
+| VDD_HV | supply | HV | switch drivers and pass-gate wells |
+| VDD_LV | supply | LV | level-shifter inputs |
+| PHI_P1 .. PHI_PN | input | LV | close SP_k |
+| PHI_N1 .. PHI_NN | input | LV | close SN_k |
+| PHI_0P | input | LV | closes S0P (VP to VSS) |
+| PHI_0N | input | LV | closes S0N (VN to VSS) |
+
+The phase inputs are active high and come from outside the block in this release.
+
+## Keeping V_REC below V_REC,max
+
+The block has no limiter of its own. In bias-flip mode an unloaded storage capacitor keeps
+charging until V_REC + V_D = 2 Voc / (1 - eta_F), which for the piezo case is 12 V, far above
+VDD_HV. Whoever drives the phases must therefore hold every phase input low once V_REC reaches
+V_REC,max (3.5 V on SKY130). The block is then a passive bridge. Over the rest of the half
+period in which the phases stop, a small storage capacitor still gains up to about 0.2 V, and
+after that the bridge stops charging it. The study deck docs/studies/storage_overcharge.sp shows
+both: 11.45 V after 80 periods without the rule, 3.67 V with it, with the terminals below 4 V.
+
+## Cells
+
+| cell | contents |
+|---|---|
+| bf_mim_unit | one square MiM (kit file, unit table), top plate on met4, bottom plate on met3 |
+| bf_switch | pass gate, input inverter on VDD_LV, cross-coupled level shifter, gate drivers, each device in its own tap ring |
+| bf_mim_stack2 | two units in series with the midpoint on pin MID (not drawn yet) |
+| bf_fbr | two diodes from VSS, two n+ to p-well diodes to VREC, each upper p-well in its own deep n-well tied to its anode (not drawn yet) |
+
+## Triboelectric power model
+
+The flying capacitors carry charge from one flip to the next, and with a charge-defined C_T the
+two flips start from different voltages: the flip to negative V_PT runs at C_T,min from V_REC,
+the flip to positive V_PT at C_T,max from well below V_REC. Both efficiencies therefore depend
+on V_REC. The model takes eta_F,P and eta_F,N at each V_REC from the charge-sharing steady state
+with C_T,min and C_T,max and searches that power curve for its maximum. A single pair held
+constant puts the maximum about 22 % low in V_REC (docs/studies/tribo_flip_steady_state.py).
