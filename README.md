@@ -31,7 +31,8 @@ Python 3 with venv, and `signoff`, the sign-off command installed on the machine
 judges each configuration in signoff/, and only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
 
-The layout crates gds21 and lef21 are served by crates.io and are used as they are.
+The layout crates that the tiler will write GDS and LEF with, gds21 and lef21, are both served
+by crates.io, so no other crate stands in for them.
 
 ## Layout of the repository
 
