@@ -63,7 +63,7 @@ pytest: all
 
 # Configurations run side by side, each with its share of the cores.
 signoff: all
-	share=$$(( $(CORES) / $(words $(CONFIGS)) )); [ $$share -ge 1 ] || share=1; \
+	@share=$$(( $(CORES) / $(words $(CONFIGS)) )); [ $$share -ge 1 ] || share=1; \
 	status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run signoff/$$config.toml -j $$share > build/signoff-$$config.txt 2>&1 & \
