@@ -30,8 +30,10 @@ charging until V_REC + V_D = 2 Voc / (1 - eta_F), which for the piezo case is 12
 VDD_HV. Whoever drives the phases must therefore hold every phase input low once V_REC reaches
 V_REC,max (3.5 V on SKY130). The block is then a passive bridge. Over the rest of the half
 period in which the phases stop, a small storage capacitor still gains up to about 0.2 V, and
-after that the bridge stops charging it. The study deck docs/studies/storage_overcharge.sp shows
-both: 11.45 V after 80 periods without the rule, 3.67 V with it, with the terminals below 4 V.
+after that only the diodes' soft knee lets it creep upward. The study deck
+docs/studies/storage_overcharge.sp shows both with a 2 nF storage capacitor: 11.45 V after 80
+periods without the rule, and with it 3.65 V after the first half period and 3.67 V at the end,
+with the terminals below 4 V.
 
 ## Cells
 
