@@ -16,11 +16,11 @@ BIGFLIP := target/release/bigflip
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-SKY130_LEAVES := bf_mim_unit bf_switch
+SKY130_LEAVES := bf_mim_unit bf_mim_stack2 bf_switch bf_fbr
 SKY130_CELLS := build/cells/sky130
 CONFIGS := bigflip_sky130_n4
 
-.PHONY: all tool leaves-sky130 check-ties test cargo-test pytest signoff clean
+.PHONY: all tool leaves-sky130 check-ties check-isolation rules characterise test cargo-test pytest signoff clean
 
 all: leaves-sky130
 
@@ -34,6 +34,9 @@ $(BIGFLIP): $(SOURCES)
 build/params/sky130.tcl $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice) &: kits/sky130.toml $(BIGFLIP)
 	$(BIGFLIP) params --kit sky130
 
+# leaf layouts
+$(SKY130_CELLS)/bf_mim_unit.gds $(SKY130_CELLS)/bf_mim_stack2.gds: cells/sky130/mim.tcl
+
 # Magic exits 0 after a Tcl error in a script, so the GDS is removed first and its presence
 # is the verdict.
 $(SKY130_CELLS)/%.gds: cells/sky130/%.tcl build/params/sky130.tcl
@@ -44,12 +47,27 @@ $(SKY130_CELLS)/%.gds: cells/sky130/%.tcl build/params/sky130.tcl
 
 leaves-sky130: $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 
+# the project's own layout rules
 check-ties: $(SKY130_CELLS)/bf_switch.gds
 	$(PYTHON_EXE) rules/tie_rule.py --gds $< --cell bf_switch --kit kits/sky130.toml
 
+check-isolation: $(SKY130_CELLS)/bf_fbr.gds
+	$(PYTHON_EXE) rules/isolation_rule.py --gds $< --cell bf_fbr
+
+rules: check-ties check-isolation
+
+# extracted leaf cells and their characterisation
+EXTRACTED := build/extracted
+$(EXTRACTED)/%.spice: $(SKY130_CELLS)/%.gds $(SKY130_CELLS)/%.spice
+	$(SIGNOFF) extract signoff/bigflip_sky130_n4.toml $*
+
+characterise: $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice
+	python3 benches/switch/characterise.py $(EXTRACTED)/bf_switch.spice
+	python3 benches/fbr/diode_drop.py --netlist $(EXTRACTED)/bf_fbr.spice
+
 # tests and sign-off
 test:
-	@for target in cargo-test pytest signoff; do \
+	@for target in cargo-test rules pytest signoff; do \
 	  start=$$SECONDS; \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "make test: $$target took $$((SECONDS - start)) s"; \
@@ -58,7 +76,7 @@ test:
 cargo-test:
 	cargo test --release --locked
 
-pytest: all
+pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice
 	$(PYTEST) -q tests
 
 # Configurations run side by side, each with its share of the cores.

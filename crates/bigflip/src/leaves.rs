@@ -77,7 +77,45 @@ pub fn mim_unit_schematic(kit: &Kit) -> String {
     )
 }
 
+/// bf_mim_stack2: two units in series, the upper unit's bottom plate and the lower unit's top
+/// plate joined at MID.
+pub fn mim_stack2_schematic(kit: &Kit) -> String {
+    let side = kit.unit.mim_side_um;
+    let model = &kit.devices.capacitor;
+    format!(
+        "* {GENERATED}\n.subckt bf_mim_stack2 TOP MID BOT\n\
+         XC1 TOP MID {model} w={side} l={side}\n\
+         XC2 MID BOT {model} w={side} l={side}\n\
+         .ends bf_mim_stack2\n"
+    )
+}
+
+fn diode_line(name: &str, anode: &str, cathode: &str, model: &str, side_um: f64) -> String {
+    format!("X{name} {anode} {cathode} {model} area={} perim={}\n", side_um * side_um, 4.0 * side_um)
+}
+
+/// bf_fbr: the passive full-bridge rectifier. The upper diodes' anodes are their isolated
+/// p-wells, each over a deep n-well of its own on the same net.
+pub fn rectifier_schematic(kit: &Kit) -> String {
+    let model = &kit.devices.diode;
+    let r = &kit.rectifier;
+    let mut text = format!("* {GENERATED}\n.subckt bf_fbr VP VN VREC VSS\n");
+    text += "* lower diodes, from the substrate\n";
+    text += &diode_line("D1", "VSS", "VP", model, r.lower_diode_side_um);
+    text += &diode_line("D2", "VSS", "VN", model, r.lower_diode_side_um);
+    text += "* upper diodes, in isolated p-wells\n";
+    text += &diode_line("D3", "VP", "VREC", model, r.upper_diode_side_um);
+    text += &diode_line("D4", "VN", "VREC", model, r.upper_diode_side_um);
+    text += ".ends bf_fbr\n";
+    text
+}
+
 /// Every leaf schematic of the kit, as (cell, text).
 pub fn schematics(kit: &Kit) -> Vec<(&'static str, String)> {
-    vec![("bf_mim_unit", mim_unit_schematic(kit)), ("bf_switch", switch_schematic(kit))]
+    vec![
+        ("bf_mim_unit", mim_unit_schematic(kit)),
+        ("bf_mim_stack2", mim_stack2_schematic(kit)),
+        ("bf_switch", switch_schematic(kit)),
+        ("bf_fbr", rectifier_schematic(kit)),
+    ]
 }

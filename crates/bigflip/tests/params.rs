@@ -69,6 +69,8 @@ fn writes_parameters_and_schematics_byte_for_byte_again() {
     assert_eq!(
         names,
         [
+            "build/cells/sky130/bf_fbr.spice",
+            "build/cells/sky130/bf_mim_stack2.spice",
             "build/cells/sky130/bf_mim_unit.spice",
             "build/cells/sky130/bf_switch.spice",
             "build/params/sky130.json",
@@ -87,6 +89,22 @@ fn one_number_changes_drawing_and_schematic_together() {
     let spice = fs::read_to_string(folder.join("build/cells/sky130/bf_switch.spice")).unwrap();
     assert!(tcl.contains("set switch_pass_nmos_width_um 0.5\n"));
     assert!(spice.contains("XMP1 A GN B VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 m=2\n"), "{spice}");
+}
+
+#[test]
+fn unit_and_diode_sides_reach_the_stack_and_the_bridge() {
+    let text = sky130()
+        .replace("mim_side_um = 50.0", "mim_side_um = 40.0")
+        .replace("upper_diode_side_um = 10.0", "upper_diode_side_um = 8.0");
+    let folder = with_kit("sides", &text);
+    assert!(run(&folder, "sky130").status.success());
+    let stack = fs::read_to_string(folder.join("build/cells/sky130/bf_mim_stack2.spice")).unwrap();
+    let bridge = fs::read_to_string(folder.join("build/cells/sky130/bf_fbr.spice")).unwrap();
+    assert!(stack.contains("XC1 TOP MID sky130_fd_pr__cap_mim_m3_1 w=40 l=40\n"), "{stack}");
+    assert!(stack.contains("XC2 MID BOT sky130_fd_pr__cap_mim_m3_1 w=40 l=40\n"), "{stack}");
+    assert!(bridge.contains("XD1 VSS VP sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40\n"), "{bridge}");
+    assert!(bridge.contains("XD3 VP VREC sky130_fd_pr__diode_pw2nd_05v5 area=64 perim=32\n"), "{bridge}");
+    assert!(bridge.contains("XD4 VN VREC sky130_fd_pr__diode_pw2nd_05v5 area=64 perim=32\n"), "{bridge}");
 }
 
 #[test]

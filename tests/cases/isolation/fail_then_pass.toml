@@ -1,0 +1,13 @@
+# Two deep n-wells, the first one (left) floating.
+expect = "fail"
+wells = 2
+failing = [[0.0, 0.0]]
+text = ["not tied to its p-well"]
+
+[[block]]
+at = [0.0, 0.0]
+tie = "none"
+
+[[block]]
+at = [30.0, 0.0]
+tie = "anode"

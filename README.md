@@ -17,8 +17,9 @@ instance, tiled from hand-drawn leaf cells. The first signed-off instance is
 | command | does |
 |---|---|
 | `make` | builds the tool, its parameter files and the SKY130 leaf cells into build/ |
-| `make test` | runs cargo test, pytest and `signoff run` on every configuration |
-| `make check-ties` | runs the substrate-tie rule on the switch cell |
+| `make test` | runs cargo test, the layout rules, pytest and `signoff run` on every configuration |
+| `make rules` | runs the project's own layout rules: substrate ties on the switch cell (`make check-ties`) and deep n-well ties on the rectifier cell (`make check-isolation`) |
+| `make characterise` | characterises the extracted switch cell and the rectifier's diode drop |
 
 `bigflip params --kit sky130` reads kits/sky130.toml and writes build/params/sky130.tcl and
 .json (read by the leaf generators) and the leaf schematics in build/cells/sky130/. A bad kit
@@ -41,7 +42,8 @@ by crates.io, so no other crate stands in for them.
 | crates/ | bigflip-kit (the kit reader) and bigflip (the command line) |
 | kits/ | kit files: device names, supplies, capacitor data, leaf sizes |
 | cells/sky130/ | Magic Tcl generators of the leaf cells |
-| rules/ | the substrate-tie rule (KLayout Python) |
+| rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
+| benches/ | ngspice decks and their runners: switch and rectifier characterisation |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |
 | tests/ | pytest suites, test cases, planted faults, known misses |
 | docs/ | design review table, studies and cell notes |

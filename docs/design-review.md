@@ -8,14 +8,14 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | id | finding | covered by |
 |---|---|---|
 | R1 | The return phases had no current path until PHI_0 was split into PHI_0P and PHI_0N. | Not yet. The ideal-switch sequence deck comes with the equations and the sizer, and the flip bench with the benches on the extracted block. |
-| R2 | Off NMOS switches drained the flying capacitors while the low terminal sat at -V_D. | Not yet. The switch characterisation measures off-leakage with the source at VSS and at 0.45 V below it, and the leak bench and its -V_D test come with the benches on the extracted block. |
+| R2 | Off NMOS switches drained the flying capacitors while the low terminal sat at -V_D. | In part. The switch characterisation (docs/switch_sky130.md) measures the extracted cell at 85 C: at tt 0.399 nA into A with B at VSS and 4.28 uA with B 0.45 V below VSS, at ff 0.950 nA and 8.49 uA. The leak bench and its -V_D test come with the benches on the extracted block. |
 | R3 | The piezo bias-flip maximum lay outside every legal voltage, the FBR maximum below the planned grid. | Not yet. The power bench (grids, bound-limited maximum, headroom row) is not planned in an issue yet. |
-| R4 | V_REC,max + 2 V_D exceeded VDD_HV,min and the MiM rating. | In part. kits/sky130.toml holds V_REC,max with its derivation, and the kit reader refuses a value that does not follow it (cargo test `vrec_max_must_follow_its_derivation`). The cold diode drop it uses is measured with the rectifier cell. |
+| R4 | V_REC,max + 2 V_D exceeded VDD_HV,min and the MiM rating. | In part. kits/sky130.toml holds V_REC,max with its derivation, and the kit reader refuses a value that does not follow it (cargo test `vrec_max_must_follow_its_derivation`). benches/fbr/diode_drop.py measures the extracted rectifier's diodes: at most 0.627 V at 500 nA and -40 C, which allows 3.6 V, so 3.5 V holds (pytest `test_the_extracted_cell_meets_the_kit`, docs/rectifier_sky130.md). The sizer and the leak bench come later. |
 | R5 | The paper's triboelectric model neglects the diode drop. | Not yet. The model's V_D = 0 test comes with the equations and the sizer. |
-| R6 | Upper FBR diodes drawn as p+ in an n-well are emitters of a vertical PNP. | Not yet. The rectifier cell and its LVS come with the stacked unit and the switch characterisation. See also case C1 below. |
+| R6 | Upper FBR diodes drawn as p+ in an n-well are emitters of a vertical PNP. | Yes. bf_fbr draws the upper diodes as n+ in isolated p-wells, and signoff's LVS matches them as diode_pw2nd_05v5 with their anodes on VP and VN. A p+ diode in an n-well would extract as diode_pd2nw_05v5 and not match (by reasoning, not run). A trial copy without the deep n-wells failed LVS with VP, VN and VSS shorted. See also case C1. |
 | R7 | CI could not finish on a 2-core machine. | In part. .ci/run prints the wall time of each step, and each signoff configuration gets its share of the cores with `-j`. |
 | R8 | Four 180 pF cmim capacitors cannot pass the SG13G2 MIM area rule. | Not yet. The SG13G2 study is not planned in an issue yet. |
-| R9 | The stacked-capacitance row could not hold at the capacitor corners. | In part. kits/sky130.toml holds the MiM density at the low, typical and high corners, and cargo test `unit_capacitance_by_hand` checks the unit capacitance at each. The stack bench is not written yet. |
+| R9 | The stacked-capacitance row could not hold at the capacitor corners. | In part. kits/sky130.toml holds the MiM density at the low, typical and high corners, and cargo test `unit_capacitance_by_hand` checks the unit capacitance at each. The stacked unit bf_mim_stack2 passes DRC, LVS and PEX. The stacked bank and its bench are not built yet. |
 
 ## Cases of the second review
 
@@ -24,6 +24,6 @@ show it, and all three hold.
 
 | id | case | what the run showed | covered by |
 |---|---|---|---|
-| C1 | With the upper rectifier diodes' deep n-well on VREC, the p-well, the deep n-well and the substrate form a vertical PNP whose emitter junction is forward-biased by V_D, so part of the harvested current goes to VSS while the extraction credits it to VREC. | Holds by reasoning. The kit models only the p-well to deep n-well junction, not this PNP, so no simulation was run. | Not built yet. The rule (each upper diode in a deep n-well of its own, tied to its anode) stands in kits/sky130.toml and docs/front-end.md, and the rectifier cell is pending. |
+| C1 | With the upper rectifier diodes' deep n-well on VREC, the p-well, the deep n-well and the substrate form a vertical PNP whose emitter junction is forward-biased by V_D, so part of the harvested current goes to VSS while the extraction credits it to VREC. | Holds by reasoning. The kit models only the p-well to deep n-well junction, not this PNP, so no simulation was run. | bf_fbr ties each deep n-well to its own diode's anode. LVS cannot see that tie, and a copy wired to VREC passes signoff's DRC and LVS, so rules/isolation_rule.py (`make check-isolation`, 13 cases) checks it, and the fault fbr_well_on_vrec must fail it. |
 | C2 | Nothing stops an unloaded storage capacitor from charging past V_REC,max in bias-flip mode. | Holds. docs/studies/storage_overcharge.sp, 80 periods: 11.45 V without a rule and still rising, 3.67 V when every phase is held low above 3.5 V, terminals below 4 V. | The rule is stated with the ports in docs/front-end.md. The power bench's run with an unloaded storage capacitor is pending with the power rows. |
 | C3 | The triboelectric model with one pair of flip efficiencies cannot find the power maximum within 10 %. | Holds. docs/studies/tribo_flip_steady_state.py: the maximum is at 2.04 V_OC with eta_F,P = 0.224 and eta_F,N = 1.269. That pair held constant puts it at 1.59 V_OC (22 % low), and 0.667 for both at 1.50 V_OC. | Not built yet. The rule (efficiencies per V_REC from the charge-sharing steady state) stands in docs/front-end.md, and the model comes with the equations and the sizer. |

@@ -4,8 +4,13 @@ One instance holds N flying capacitors with their bottom plates on VSS, a switch
 2N + 2 switch cells, and a passive full-bridge rectifier. Capacitor k has a switch SP_k to VP
 and a switch SN_k to VN, and S0P and S0N tie VP and VN to VSS. At each zero crossing of the
 transducer current the phases run the flip sequence, and between flips the ground switch of
-the low terminal holds it at VSS, so the rectifier conducts through one diode drop. With every
-phase input low the block is a plain passive bridge.
+the low terminal holds it at VSS, so the rectifier conducts through one diode drop.
+
+With every phase input low the block is not a plain passive bridge. The low terminal then sits
+one diode drop below VSS, the off NMOS switches on it see a gate-source voltage of +V_D, and the
+chains SP_k, top plate, SN_k pass current from the high terminal to the low one past VREC. The
+switch cell passes 4.28 uA at 85 C in that state (docs/switch_sky130.md), against a source peak
+of 339 nA. The passive baseline is therefore the bf_fbr cell alone.
 
 ## Ports
 
@@ -27,22 +32,27 @@ The phase inputs are active high and come from outside the block in this release
 
 The block has no limiter of its own. In bias-flip mode an unloaded storage capacitor keeps
 charging until V_REC + V_D = 2 Voc / (1 - eta_F), which for the piezo case is 12 V, far above
-VDD_HV. Whoever drives the phases must therefore hold every phase input low once V_REC reaches
-V_REC,max (3.5 V on SKY130). The block is then a passive bridge. Over the rest of the half
-period in which the phases stop, a small storage capacitor still gains up to about 0.2 V, and
-after that only the diodes' soft knee lets it creep upward. The study deck
-docs/studies/storage_overcharge.sp shows both with a 2 nF storage capacitor: 11.45 V after 80
-periods without the rule, and with it 3.65 V after the first half period and 3.67 V at the end,
-with the terminals below 4 V.
+VDD_HV. Whoever drives the phases must therefore decide at each zero crossing, before a flip
+starts, and hold every phase input low from the first crossing at which V_REC plus one half
+period's rise would pass V_REC,max (3.5 V on SKY130). The block is specified with a storage
+capacitor of at least 100 nF, on which one half period of the piezo case adds under 5 mV.
+
+Stopping only once V_REC has reached V_REC,max is too late. The study deck
+docs/studies/storage_overcharge.sp shows why with a 2 nF storage capacitor: 11.45 V after 80
+periods without any rule, and with the late rule 3.65 V after the half period in which the
+phases stop and 3.67 V at the end, with the high terminal one diode drop above that.
 
 ## Cells
 
 | cell | contents |
 |---|---|
 | bf_mim_unit | one square MiM (kit file, unit table), top plate on met4, bottom plate on met3 |
-| bf_switch | pass gate, input inverter on VDD_LV, cross-coupled level shifter, gate drivers, each device in its own tap ring |
-| bf_mim_stack2 | two units in series with the midpoint on pin MID (not drawn yet) |
-| bf_fbr | two diodes from VSS, two n+ to p-well diodes to VREC, each upper p-well in its own deep n-well tied to its anode (not drawn yet) |
+| bf_switch | pass gate, input inverter on VDD_LV, cross-coupled level shifter, gate drivers, each device in its own tap ring (docs/switch_sky130.md) |
+| bf_mim_stack2 | two unit drawings in series, TOP to MID to BOT, joined on met4 |
+| bf_fbr | two diodes from VSS, two n+ to p-well diodes to VREC, each upper p-well in its own deep n-well tied to its anode (docs/rectifier_sky130.md) |
+
+Every leaf cell passes signoff's DRC, LVS and PEX on its own. The switch cell is characterised
+in docs/switch_sky130.md and the rectifier's diode drop in docs/rectifier_sky130.md.
 
 ## Triboelectric power model
 

@@ -1,0 +1,261 @@
+# The bf_switch cell on SKY130
+
+This note characterises the switch cell from ngspice runs on its extracted netlist: on-resistance,
+gate-drive energy and off-state leakage, each with a hand check. The block uses 2N + 2 of these
+cells, and two of them touch the top plate of each flying capacitor (SP_k and SN_k).
+
+## The cell
+
+bf_switch is a transmission gate from A to B with its own level-shifted drive. PHI is active
+high and swings from VSS to VDD_LV. An inverter on VDD_LV makes PHIB, a cross-coupled level
+shifter turns PHI and PHIB into Q and QB on VDD_HV, and two driver inverters make the gates: GN
+from QB and GP from Q. With PHI high, GN sits at VDD_HV and GP at VSS, so the switch is closed.
+With PHI low the pass NMOS gate is at VSS and the pass PMOS gate at VDD_HV.
+
+| port | direction | domain | meaning |
+|---|---|---|---|
+| A, B | inout | analog | pass terminals |
+| PHI | input | LV | closes the switch when high |
+| VDD_HV | supply | HV | level shifter, gate drivers, pass PMOS well |
+| VDD_LV | supply | LV | input inverter |
+| VSS | supply | | ground, NMOS bulk and substrate |
+
+All devices are sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5. The sizes come from the kit
+file, section switch, and the drawing and the schematic both read them from there.
+
+| devices | type | width (um) | length (um) | supply or bulk |
+|---|---|---|---|---|
+| pass NMOS, gate GN | nfet | 2 fingers of 5 | 0.5 | bulk on VSS |
+| pass PMOS, gate GP | pfet | 4 fingers of 5 | 0.5 | bulk on VDD_HV |
+| input inverter | nfet, pfet | 1, 2 | 0.5 | VDD_LV |
+| level-shifter pull-downs, gates PHI and PHIB | nfet | 4 each | 0.5 | VSS |
+| level-shifter cross-coupled pull-ups | pfet | 0.5 each | 1.0 | VDD_HV |
+| GN and GP drivers | nfet, pfet | 2, 4 each | 0.5 | VDD_HV |
+
+## How the figures were made
+
+Every figure below comes from one command, run from the repository root on 2026-12-20 after
+`make all` and `signoff extract signoff/bigflip_sky130_n4.toml bf_switch`:
+
+```
+python3 benches/switch/characterise.py build/extracted/bf_switch.spice
+```
+
+The runner copies a deck from benches/switch/ into build/switch_char/RUN/ for each run, adds the
+model line for the corner, the netlist and the parameters, and runs ngspice in batch mode with
+one thread. The corners come from the locked limits of bigflip_sky130_n4 and V_REC,max and the
+hot diode drop from the kit file. None of the seven runs printed a warning or an error.
+
+| run | deck | corner | process | VDD_HV | VDD_LV | temperature | CPU |
+|---|---|---|---|---|---|---|---|
+| ron_tt | ron.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 7.8 s |
+| ron_ss_hot | ron.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 7.5 s |
+| energy_tt | energy.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 11.3 s |
+| energy_ss_hot | energy.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 11.3 s |
+| leak_tt_hot | leak.sp | tt at 85 C | tt | 5.0 V | 1.8 V | 85 C | 8.0 s |
+| leak_ss_hot | leak.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 7.1 s |
+| leak_ff_hot | leak.sp | ff at 85 C | ff | 5.5 V | 1.98 V | 85 C | 7.6 s |
+
+Most of each run's time goes into loading the models. The whole set takes about 60 s of CPU and
+20 s of wall time with four runs side by side. The extracted wiring capacitance is the same at
+every corner.
+
+## On-resistance
+
+PHI is held at VDD_LV, B is swept from 0 to V_REC,max (3.5 V) in 0.05 V steps, and A sits 10 mV
+above B. In the same run a lone finger of each pass device, with its gate and bulk as in the
+closed cell, is swept alongside and scaled by its finger count to show which device carries the
+current.
+
+Runs ron_tt and ron_ss_hot, deck benches/switch/ron.sp, corners tt and ss_hot, 2026-12-20,
+`python3 benches/switch/characterise.py build/extracted/bf_switch.spice`. Resistances in ohm.
+
+| V_B (V) | tt switch | tt NMOS alone | tt PMOS alone | ss_hot switch | ss_hot NMOS alone | ss_hot PMOS alone |
+|---|---|---|---|---|---|---|
+| 0.00 | 173.3 | 173.3 | 499 M | 222.4 | 222.4 | 554 M |
+| 0.25 | 179.4 | 179.4 | 525 M | 233.4 | 233.4 | 587 M |
+| 0.50 | 186.1 | 186.1 | 554 M | 245.9 | 245.8 | 623 M |
+| 0.75 | 193.7 | 193.7 | 587 M | 260.5 | 260.5 | 665 M |
+| 1.00 | 202.5 | 202.5 | 622 M | 278.2 | 278.2 | 469 M |
+| 1.25 | 213.0 | 213.0 | 51 M | 300.3 | 300.3 | 1.6 M |
+| 1.50 | 224.6 | 225.7 | 45.8 k | 319.9 | 328.8 | 11.8 k |
+| 1.75 | 223.1 | 241.8 | 2.89 k | 319.5 | 367.3 | 2.46 k |
+| 2.00 | 219.2 | 262.8 | 1.32 k | 323.0 | 422.2 | 1.37 k |
+| 2.25 | 219.1 | 291.3 | 884 | 334.0 | 507.4 | 977 |
+| 2.50 | 223.2 | 332.5 | 679 | 354.8 | 657.8 | 770 |
+| 2.75 | 232.4 | 397.5 | 560 | 390.6 | 994.5 | 643 |
+| 3.00 | 249.0 | 515.4 | 482 | 451.3 | 2.38 k | 557 |
+| 3.25 | 277.4 | 794 | 426 | 490.0 | 54.7 k | 494 |
+| 3.50 | 327.7 | 2.20 k | 385 | 446.7 | 8.39 M | 447 |
+
+| corner | largest R_on | at V_B | NMOS alone at 0 V |
+|---|---|---|---|
+| tt | 327.7 ohm | 3.50 V | 173.3 ohm |
+| ss_hot | 494.0 ohm | 3.20 V | 222.4 ohm |
+
+Up to about 1.25 V the NMOS alone carries the current. At ss_hot the NMOS alone reaches 1 kohm
+near 2.75 V and is off at 3.5 V, where the PMOS carries all of it, so the largest R_on lies
+where the NMOS has faded and the PMOS is still weak. The extracted netlist holds wiring
+capacitance but no wiring resistance, so the switch R_on at 0 V equals the lone-NMOS figure to
+0.1 ohm.
+
+The architecture's first estimate (bigflip architecture, section Leaf cells) asked for R_on
+under 925 ohm at ss_hot with about 10 um of NMOS. The drawn cell stays at or below 494 ohm over
+the whole range, about half of that. The PMOS is what makes this hold at the top of the range:
+10 um of NMOS alone would cross 925 ohm near 2.7 V at ss_hot.
+
+## Gate-drive energy
+
+A and B are held at 1.75 V (half of V_REC,max). PHI rises at 50 ns and falls at 300 ns with
+1 ns edges. Each supply's energy is integrated separately over a 250 ns window around each edge,
+quiescent current included. The runner also integrates the drain current of the pull-up and
+pull-down on each of the four nodes switched between VSS and VDD_HV (GN, GP, Q and QB, found in
+the extracted netlist) and splits the VDD_HV charge into the part that charges those nodes and
+the crowbar part that flows through a pull-up and pull-down that are on together.
+
+Runs energy_tt and energy_ss_hot, deck benches/switch/energy.sp, corners tt and ss_hot,
+2026-12-20, `python3 benches/switch/characterise.py build/extracted/bf_switch.spice`.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| VDD_HV, PHI rising | 3.357 pJ | 2.463 pJ |
+| VDD_HV, PHI falling | 3.232 pJ | 2.458 pJ |
+| VDD_LV, PHI rising | -3.6 fJ | -1.9 fJ |
+| VDD_LV, PHI falling | 66.0 fJ | 53.3 fJ |
+| VDD_HV per cycle, charging the switched nodes | 2.730 pJ | 2.336 pJ |
+| VDD_HV per cycle, crowbar | 3.431 pJ | 2.594 pJ |
+| metered charge over supply charge | 0.935 | 1.002 |
+| VDD_HV quiescent current, PHI low and high | 65.4 pA, 65.4 pA | 185.3 pA, 185.3 pA |
+| VDD_LV quiescent current, PHI low and high | 4.4 pA, 1.8 pA | 21.7 pA, 1.8 pA |
+
+More than half of the VDD_HV energy is crowbar current. The level shifter's pull-ups are only
+0.5 um wide and 1 um long, so Q and QB move slowly, and the GN and GP drivers conduct from rail
+to rail while their inputs pass mid-supply. The VDD_LV energy on the rising edge is negative
+because the rising PHI couples charge back into VDD_LV. Quiescent current adds under 2 fJ over
+a 2 us phase slot.
+
+At N = 4 one flip closes and opens eight phase switches and toggles each ground switch once,
+about nine full cycles, or about 59 pJ at tt and 44 pJ at ss_hot. This is arithmetic on the
+figures above, not a run of the flip bench. It is under the e_drv limit of 200 pJ per flip, but
+at tt more than twice the 25 pJ of the first estimate in the architecture's section Leaf cells.
+
+## Off-state leakage
+
+PHI is held low and the temperature is 85 C. Three open cells share the supplies. In each, A is
+at V_REC,max + V_D = 3.5 V + 0.35 V = 3.85 V (V_D is the kit's hot diode drop), the voltage of a
+charged top plate. B is at VSS, at 0.45 V below VSS (the condition of design-review finding R2),
+or also at 3.85 V. Currents are into the pin, so a positive current into A drains the capacitor.
+
+Runs leak_tt_hot, leak_ss_hot and leak_ff_hot, deck benches/switch/leak.sp, corners tt at 85 C,
+ss_hot and ff at 85 C with VDD_HV 5.5 V, 2026-12-20,
+`python3 benches/switch/characterise.py build/extracted/bf_switch.spice`.
+
+| run | B at VSS: into A | into B | B at -0.45 V: into A | into B | B at 3.85 V: into A | into B |
+|---|---|---|---|---|---|---|
+| leak_tt_hot | 0.399 nA | -0.425 nA | 4.28 uA | -4.86 uA | 5.3 pA | 4.0 pA |
+| leak_ss_hot | 0.172 nA | -0.182 nA | 2.12 uA | -2.77 uA | 7.3 pA | 6.0 pA |
+| leak_ff_hot | 0.950 nA | -1.076 nA | 8.49 uA | -8.95 uA | 3.3 pA | 2.0 pA |
+
+The ff run was cheap, so it is included, and it gives the worst leakage of the three. With B
+below VSS the current out of B exceeds the current into A by 0.46 to 0.65 uA, which is B's
+diffusion forward-biased to the substrate. That part comes from VSS, not from the capacitor.
+
+These figures agree with the design review of the front-end plan, finding R2, which gives
+0.39 nA at Vs = 0 and 5.2 uA with the source at -V_D for a 10 um nfet_g5v0d10v5 at 85 C. Our
+cell has 10 um of pass NMOS and gives 0.399 nA and 4.28 uA at tt. Finding R11 of the same review
+reports 4.4 uA at 85 C for the switch schematic at tt with the source 0.45 V below VSS.
+
+The leak row of the specification allows a flying capacitor to lose 2 % of its charge over a
+half period. For 180 pF at 3.85 V that is 0.02 × 180 pF × 3.85 V = 13.9 pC over 3.33 ms, or
+4.16 nA. Two switch cells touch the top plate, SP_k and SN_k. In either state of the half period
+one of them has the full 3.85 V across it (its far side is the low terminal held at VSS), and
+the other has 3.85 V on both pins. The top plate therefore loses I_A(B at VSS) + I_A(B at
+3.85 V).
+
+| corner | top-plate leakage | share of 4.16 nA | charge lost per half period |
+|---|---|---|---|
+| tt at 85 C | 0.404 nA | 10 % | 0.19 % |
+| ss_hot | 0.179 nA | 4 % | 0.09 % |
+| ff at 85 C, 5.5 V | 0.954 nA | 23 % | 0.46 % |
+
+With the low terminal at -0.45 V the same capacitor would lose 4.28 uA at tt and 8.49 uA at ff,
+a thousand to two thousand times the budget, and would be empty after 162 us and 82 us. This is
+why the low terminal must stay at VSS through its ground switch for the whole half period.
+
+## Hand comparisons
+
+Both comparisons are made once, at tt, and the runner fails when a ratio leaves its band. Each
+band is narrower than a factor of 2, so an error of 2 in either direction cannot stay inside it.
+
+### On-resistance at 0 V
+
+The square-law estimate for the pass NMOS is R = L / (k' W (Vgs - Vt)) per finger, divided by
+the two fingers. Vt is taken from ngspice's operating-point output ([vth]) of the lone NMOS
+finger at the 0 V bias point of run ron_tt, together with the effective length and width.
+k' = u0 Cox, with u0 from the model card after the card's length and width binning and
+Cox = eps_ox / tox from the card's tox.
+
+| quantity | value |
+|---|---|
+| Vgs (GN at VDD_HV) | 5.00 V |
+| Vt | 0.836 V |
+| Vgs - Vt | 4.164 V |
+| Leff, Weff per finger | 0.347 um, 4.957 um |
+| Cox | 2.977 fF/um2 (tox 11.6 nm) |
+| u0 | 484 cm2/Vs |
+| k' | 144 uA/V2 |
+| square law, two fingers | 58.3 ohm |
+| simulated R_on at 0 V | 173.3 ohm |
+| simulated / square law | 2.97 |
+| mobility reduction from the card's ua and ub at Eeff = (Vgs + Vt) / tox | x 1.66 |
+| series resistance, rdsw / (1 + prwg (Vgs - Vt)) / Weff plus the contact terms, two fingers | 73.8 ohm |
+| hand estimate with both | 170.9 ohm |
+| simulated / hand | 1.014, band 0.75 to 1.33 |
+
+The bare square law is three times low, for two reasons that the card states. The vertical
+field at 4 V of overdrive on 11.6 nm of oxide cuts the mobility by 1.66, and the drift and
+contact regions of this 10 V device add about 74 ohm that does not shrink with gate drive. That
+series part is 43 % of R_on at 0 V, so a wider pass NMOS lowers R_on, but a higher gate voltage
+would help less than the square law suggests. Using the drawn 0.5 um and 5 um instead of Leff and
+Weff would raise the square-law figure by 43 %. The pytest suite runs ron.sp at 0 V on the extracted
+netlist and checks this ratio.
+
+### Energy per cycle against C_gate VDD_HV²
+
+Each node switched in the HV domain is charged from VDD_HV once per cycle, so the hand estimate
+of the energy of one rising and one falling edge is C_gate VDD_HV². We counted the gates of the
+pass devices, of the two driver inverters and of the level shifter's cross-coupled PMOS, each as
+Cox W L with drawn sizes plus cgso + cgdo from the card times W. Cox is 2.977 fF/um2 for the
+NMOS (tox 11.6 nm) and 2.939 fF/um2 for the PMOS (tox 11.75 nm). The level-shifter NMOS gates
+are driven from PHI and PHIB in the LV domain and are left out.
+
+| counted gates | capacitance |
+|---|---|
+| pass NMOS | 20.39 fF |
+| pass PMOS | 37.15 fF |
+| driver NMOS | 8.16 fF |
+| driver PMOS | 14.86 fF |
+| level-shifter PMOS | 3.33 fF |
+| C_gate | 83.89 fF |
+| C_gate VDD_HV² | 2.097 pJ |
+| simulated VDD_HV energy, rise plus fall | 6.589 pJ, ratio 3.14 |
+| simulated part that charges the switched nodes | 2.730 pJ, ratio 1.30, band 0.8 to 1.55 |
+
+The total is three times the hand figure because of the crowbar current described above, which
+no capacitance estimate contains. The node-charging part is 1.30 times the hand figure. The hand
+count leaves out about 30 fF of extracted wiring on GN, GP, Q and QB and the drain junctions of
+the drivers and the level shifter, and it overstates the pass gates, whose channels held at
+1.75 V are inverted over only part of the gate swing.
+
+## What was not measured
+
+- Switching time, settling and t_seq, and the charge that opening the switch injects into a
+  flying capacitor.
+- R_on and energy at ff_cold and sf_cold, and whether the level shifter still flips at sf_cold,
+  which the limits name as its worst case.
+- Leakage at temperatures other than 85 C, and the energy with A and B at any voltage but 1.75 V.
+- Mismatch, R_on at large currents, and the schematic netlist (only the extracted one was run).
+- Wiring resistance, which the extraction does not produce.
+- The hand comparisons at corners other than tt.
+- The crowbar split is good to a few percent only: at tt the metered drain currents account for
+  93.5 % of the VDD_HV charge, at ss_hot for 100.2 %.
