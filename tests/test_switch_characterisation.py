@@ -201,6 +201,18 @@ def test_clean_ngspice_output_is_read(tmp_path, monkeypatch):
     assert cpu_s >= 0 and warnings == ["Warning: deck is odd"]
 
 
+@pytest.mark.parametrize("gn, gp, closed", [
+    (5.0, 0.0, True),
+    (4.991, 0.009, True),
+    (4.989, 0.0, False),
+    (5.0, 0.011, False),
+    (5.011, 0.0, False),
+])
+def test_closed_cell_needs_both_gates_at_their_rails(gn, gp, closed):
+    problem = characterise.not_closed({"switch_gn": gn, "switch_gp": gp}, 5.0, "ron_sf_cold")
+    assert (problem is None) == closed
+
+
 # one point on the extracted netlist
 
 def test_ron_at_zero_volts_against_hand_estimate(tmp_path):

@@ -44,20 +44,24 @@ python3 benches/switch/characterise.py build/extracted/bf_switch.spice
 The runner copies a deck from benches/switch/ into build/switch_char/RUN/ for each run, adds the
 model line for the corner, the netlist and the parameters, and runs ngspice in batch mode with
 one thread. The corners come from the locked limits of bigflip_sky130_n4 and V_REC,max and the
-hot diode drop from the kit file. None of the seven runs printed a warning or an error.
+hot diode drop from the kit file. None of the eleven runs printed a warning or an error.
 
 | run | deck | corner | process | VDD_HV | VDD_LV | temperature | CPU |
 |---|---|---|---|---|---|---|---|
-| ron_tt | ron.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 7.8 s |
-| ron_ss_hot | ron.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 7.5 s |
-| energy_tt | energy.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 11.3 s |
-| energy_ss_hot | energy.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 11.3 s |
-| leak_tt_hot | leak.sp | tt at 85 C | tt | 5.0 V | 1.8 V | 85 C | 8.0 s |
-| leak_ss_hot | leak.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 7.1 s |
-| leak_ff_hot | leak.sp | ff at 85 C | ff | 5.5 V | 1.98 V | 85 C | 7.6 s |
+| ron_tt | ron.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 4.8 s |
+| ron_ss_hot | ron.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 4.4 s |
+| ron_ff_cold | ron.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 5.0 s |
+| ron_sf_cold | ron.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 6.9 s |
+| energy_tt | energy.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 7.6 s |
+| energy_ss_hot | energy.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 7.2 s |
+| energy_ff_cold | energy.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 7.9 s |
+| energy_sf_cold | energy.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 7.0 s |
+| leak_tt_hot | leak.sp | tt at 85 C | tt | 5.0 V | 1.8 V | 85 C | 5.3 s |
+| leak_ss_hot | leak.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 6.2 s |
+| leak_ff_hot | leak.sp | ff at 85 C | ff | 5.5 V | 1.98 V | 85 C | 5.2 s |
 
-Most of each run's time goes into loading the models. The whole set takes about 60 s of CPU and
-20 s of wall time with four runs side by side. The extracted wiring capacitance is the same at
+Most of each run's time goes into loading the models. The whole set takes about 68 s of CPU and
+19 s of wall time with four runs side by side. The extracted wiring capacitance is the same at
 every corner.
 
 ## On-resistance
@@ -92,6 +96,13 @@ Runs ron_tt and ron_ss_hot, deck benches/switch/ron.sp, corners tt and ss_hot, 2
 |---|---|---|---|
 | tt | 327.7 ohm | 3.50 V | 173.3 ohm |
 | ss_hot | 494.0 ohm | 3.20 V | 222.4 ohm |
+| ff_cold | 168.7 ohm | 3.50 V | 135.0 ohm |
+| sf_cold | 176.3 ohm | 3.50 V | 135.8 ohm |
+
+The runs ron_ff_cold and ron_sf_cold use the same deck, and their full tables are in the
+runner's output. At every corner the runner also requires GN within 10 mV of VDD_HV and GP
+within 10 mV of VSS with PHI high, so the level shifter flips at all four, sf_cold included,
+which the limits name as its worst case.
 
 Up to about 1.25 V the NMOS alone carries the current. At ss_hot the NMOS alone reaches 1 kohm
 near 2.75 V and is off at 3.5 V, where the PMOS carries all of it, so the largest R_on lies
@@ -113,20 +124,28 @@ pull-down on each of the four nodes switched between VSS and VDD_HV (GN, GP, Q a
 the extracted netlist) and splits the VDD_HV charge into the part that charges those nodes and
 the crowbar part that flows through a pull-up and pull-down that are on together.
 
-Runs energy_tt and energy_ss_hot, deck benches/switch/energy.sp, corners tt and ss_hot,
-2026-12-20, `python3 benches/switch/characterise.py build/extracted/bf_switch.spice`.
+Runs energy_tt, energy_ss_hot, energy_ff_cold and energy_sf_cold, deck
+benches/switch/energy.sp, the four corners of the limits, 2026-12-20,
+`python3 benches/switch/characterise.py build/extracted/bf_switch.spice`.
+
+| figure | tt | ss_hot | ff_cold | sf_cold |
+|---|---|---|---|---|
+| VDD_HV, PHI rising | 3.357 pJ | 2.463 pJ | 4.790 pJ | 4.489 pJ |
+| VDD_HV, PHI falling | 3.232 pJ | 2.458 pJ | 4.360 pJ | 4.762 pJ |
+| VDD_LV, PHI rising | -3.6 fJ | -1.9 fJ | -5.7 fJ | -1.0 fJ |
+| VDD_LV, PHI falling | 66.0 fJ | 53.3 fJ | 80.2 fJ | 54.5 fJ |
+| VDD_HV quiescent current, PHI low and high | 65.4 pA, 65.4 pA | 185.3 pA, 185.3 pA | 73.2 pA, 73.1 pA | 68.9 pA, 68.9 pA |
+| VDD_LV quiescent current, PHI low and high | 4.4 pA, 1.8 pA | 21.7 pA, 1.8 pA | 2.0 pA, 2.0 pA | 1.8 pA, 1.6 pA |
+
+The split of the VDD_HV charge is given at tt and ss_hot, where the metered drain currents
+account for the supply charge to within 7 %. At the cold corners they account for only 81 and
+87 %, which we have not traced, so the runner gives those corners' supply energy alone.
 
 | figure | tt | ss_hot |
 |---|---|---|
-| VDD_HV, PHI rising | 3.357 pJ | 2.463 pJ |
-| VDD_HV, PHI falling | 3.232 pJ | 2.458 pJ |
-| VDD_LV, PHI rising | -3.6 fJ | -1.9 fJ |
-| VDD_LV, PHI falling | 66.0 fJ | 53.3 fJ |
 | VDD_HV per cycle, charging the switched nodes | 2.730 pJ | 2.336 pJ |
 | VDD_HV per cycle, crowbar | 3.431 pJ | 2.594 pJ |
 | metered charge over supply charge | 0.935 | 1.002 |
-| VDD_HV quiescent current, PHI low and high | 65.4 pA, 65.4 pA | 185.3 pA, 185.3 pA |
-| VDD_LV quiescent current, PHI low and high | 4.4 pA, 1.8 pA | 21.7 pA, 1.8 pA |
 
 More than half of the VDD_HV energy is crowbar current. The level shifter's pull-ups are only
 0.5 um wide and 1 um long, so Q and QB move slowly, and the GN and GP drivers conduct from rail
@@ -135,9 +154,10 @@ because the rising PHI couples charge back into VDD_LV. Quiescent current adds u
 a 2 us phase slot.
 
 At N = 4 one flip closes and opens eight phase switches and toggles each ground switch once,
-about nine full cycles, or about 59 pJ at tt and 44 pJ at ss_hot. This is arithmetic on the
-figures above, not a run of the flip bench. It is under the e_drv limit of 200 pJ per flip, but
-at tt more than twice the 25 pJ of the first estimate in the architecture's section Leaf cells.
+about nine full cycles, or about 59 pJ at tt, 44 pJ at ss_hot, 82 pJ at ff_cold and 83 pJ at
+sf_cold. This is arithmetic on the figures above, not a run of the flip bench. It is under the
+e_drv limit of 200 pJ per flip at every corner, but at tt more than twice the 25 pJ of the first
+estimate in the architecture's section Leaf cells.
 
 ## Off-state leakage
 
@@ -251,8 +271,7 @@ the drivers and the level shifter, and it overstates the pass gates, whose chann
 
 - Switching time, settling and t_seq, and the charge that opening the switch injects into a
   flying capacitor.
-- R_on and energy at ff_cold and sf_cold, and whether the level shifter still flips at sf_cold,
-  which the limits name as its worst case.
+- The split of the supply charge at ff_cold and sf_cold.
 - Leakage at temperatures other than 85 C, and the energy with A and B at any voltage but 1.75 V.
 - Mismatch, R_on at large currents, and the schematic netlist (only the extracted one was run).
 - Wiring resistance, which the extraction does not produce.
