@@ -11,19 +11,19 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import ngspice_run  # noqa: E402
+from ngspice_run import ERROR_PATTERN, MODEL_LIB  # noqa: E402
+
 DECK = Path(__file__).resolve().parent / "diode_drop.sp"
-MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 DIODE_CARDS = "sky130A/libs.tech/combined/continuous/models_diodes.spice"
 
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = ("tt", "ss", "ff", "sf")
 TEMPERATURES = (-40, 27, 85)
 CURRENTS = ("100n", "200n", "300n", "400n", "500n")
 DIODES = {
@@ -39,8 +39,6 @@ HAND_POINT = (27, "500n")
 HAND_BAND_V = 0.010
 
 FIGURE = re.compile(r"^\s*(drop_\w+?_-?\d+_\d+n)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"\berror\b|failed!|no such vector|singular matrix|timestep too small",
-                   re.IGNORECASE)
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
@@ -102,9 +100,8 @@ def write_deck(folder, process, netlist, vectors, pdk_root):
     text = "\n".join(header + lines[1:]) + "\n"
     for name, marker in MARKERS.items():
         text = text.replace(marker, vectors[name])
-    folder.mkdir(parents=True, exist_ok=True)
+    ngspice_run.prepare(folder)
     (folder / "diode_drop.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
 
 # ngspice output
@@ -113,7 +110,7 @@ def read_figures(log):
     """The drop figures of one run; an error line, a garbled value or a missing figure fails."""
     figures = {}
     for line in log.splitlines():
-        if ERROR.search(line):
+        if ERROR_PATTERN.search(line):
             raise DropError(f"ngspice: {line.strip()}")
         match = FIGURE.match(line)
         if not match:
@@ -133,16 +130,11 @@ def read_figures(log):
 
 
 def run(folder):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise DropError("ngspice is not on PATH")
-    result = subprocess.run([ngspice, "-b", "diode_drop.sp"], cwd=folder, capture_output=True,
-                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise DropError(f"ngspice exited with {result.returncode} in {folder}")
-    return read_figures(log)
+    try:
+        text, _, _ = ngspice_run.run(folder / "diode_drop.sp")
+    except ngspice_run.NgspiceError as error:
+        raise DropError(str(error)) from None
+    return read_figures(text)
 
 
 # checks

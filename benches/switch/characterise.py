@@ -13,19 +13,21 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import ngspice_run  # noqa: E402
+from ngspice_run import MODEL_LIB  # noqa: E402
+
 REPO = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).resolve().parent
 KIT_FILE = REPO / "kits" / "sky130.toml"
 LIMITS_FILE = REPO / "signoff" / "bigflip_sky130_n4.limits.toml"
 DEFAULT_OUT = REPO / "build" / "switch_char"
-MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 PORTS = ["A", "B", "PHI", "VDD_HV", "VDD_LV", "VSS"]
 EPSILON_0 = 8.854e-12
 
@@ -42,9 +44,6 @@ ENERGY_BAND = (0.8, 1.55)
 METER_BAND = (0.85, 1.15)
 GATE_TOLERANCE = 0.01
 
-ERROR_PATTERN = re.compile(
-    r"\berror\b|failed!|timestep too small|singular matrix|aborted|no such vector", re.IGNORECASE)
-WARNING_PATTERN = re.compile(r"\bwarning\b", re.IGNORECASE)
 FIGURE_PATTERN = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 NMOS_CARD = ["binunit", "epsrox", "toxe", "u0", "lu0", "wu0", "pu0", "ua", "lua", "wua", "pua",
@@ -114,13 +113,14 @@ def load_setup(kit_file=KIT_FILE, limits_file=LIMITS_FILE):
         raise CharacterisationError(f"{limits_file}: expected one [[spec]] named leak")
     leak_temp = float(leak_spec[0]["at"]["temp"][0])
 
-    # The leakage runs hold every corner at the leak row's temperature; ff takes its supplies
-    # from ff_cold, the highest VDD_HV of the specification.
+    # The leakage runs hold every corner at the leak row's temperature, with the corner's own
+    # supplies.
     tt, ss_hot, ff_cold, sf_cold = (corners[name] for name in ("tt", "ss_hot", "ff_cold", "sf_cold"))
     if ss_hot.temp != leak_temp:
         raise CharacterisationError(f"{limits_file}: ss_hot is not at the leak temperature")
     tt_hot = Corner("tt_hot", tt.process, tt.vdd_hv, tt.vdd_lv, leak_temp)
     ff_hot = Corner("ff_hot", ff_cold.process, ff_cold.vdd_hv, ff_cold.vdd_lv, leak_temp)
+    sf_hot = Corner("sf_hot", sf_cold.process, sf_cold.vdd_hv, sf_cold.vdd_lv, leak_temp)
 
     runs = [
         Run("ron_tt", "ron.sp", tt),
@@ -134,6 +134,7 @@ def load_setup(kit_file=KIT_FILE, limits_file=LIMITS_FILE):
         Run("leak_tt_hot", "leak.sp", tt_hot),
         Run("leak_ss_hot", "leak.sp", ss_hot),
         Run("leak_ff_hot", "leak.sp", ff_hot),
+        Run("leak_sf_hot", "leak.sp", sf_hot),
     ]
     return kit, runs
 
@@ -251,8 +252,7 @@ def write_run(run, netlist, out, pdk_root, kit, meters=(), cm_stop=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(
-        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    ngspice_run.prepare(folder)
     deck = folder / f"{run.name}.sp"
     deck.write_text(deck_text(run, netlist, pdk_root, kit, meters, cm_stop))
     return deck
@@ -262,27 +262,10 @@ def write_run(run, netlist, out, pdk_root, kit, meters=(), cm_stop=None):
 
 def run_ngspice(deck):
     """Runs one deck in its own folder; returns its log text, CPU seconds and warnings."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CharacterisationError("ngspice is not on PATH")
-    log_path = deck.with_suffix(".log")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        process = subprocess.Popen([ngspice, "-b", deck.name], cwd=deck.parent, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                   env=environment)
-        # wait4 gives this child's own CPU time, which getrusage cannot separate when runs go
-        # side by side.
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        raise CharacterisationError(f"{deck}: ngspice exited with {process.returncode}")
-    errors = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
-    if errors:
-        raise CharacterisationError(f"{deck}: ngspice reported: {errors[0]}")
-    warnings = sorted({line.strip() for line in text.splitlines() if WARNING_PATTERN.search(line)})
-    return text, usage.ru_utime + usage.ru_stime, warnings
+    try:
+        return ngspice_run.run(deck)
+    except ngspice_run.NgspiceError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 # figures

@@ -8,7 +8,7 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | id | finding | covered by |
 |---|---|---|
 | R1 | The return phases had no current path until PHI_0 was split into PHI_0P and PHI_0N. | Not yet. The ideal-switch sequence deck comes with the equations and the sizer, and the flip bench with the benches on the extracted block. |
-| R2 | Off NMOS switches drained the flying capacitors while the low terminal sat at -V_D. | In part. The switch characterisation (docs/switch_sky130.md) measures the extracted cell at 85 C: at tt 0.399 nA into A with B at VSS and 4.28 uA with B 0.45 V below VSS, at ff 0.950 nA and 8.49 uA. The leak bench and its -V_D test come with the benches on the extracted block. |
+| R2 | Off NMOS switches drained the flying capacitors while the low terminal sat at -V_D. | In part. The switch characterisation (docs/switch_sky130.md) measures the extracted cell at 85 C: at tt 0.399 nA into A with B at VSS and 4.28 uA with B 0.45 V below VSS, at sf (the worst corner) 2.17 nA and 16.5 uA. The leak bench and its -V_D test come with the benches on the extracted block. |
 | R3 | The piezo bias-flip maximum lay outside every legal voltage, the FBR maximum below the planned grid. | Not yet. The power bench (grids, bound-limited maximum, headroom row) is not planned in an issue yet. |
 | R4 | V_REC,max + 2 V_D exceeded VDD_HV,min and the MiM rating. | In part. kits/sky130.toml holds V_REC,max with its derivation, and the kit reader refuses a value that does not follow it (cargo test `vrec_max_must_follow_its_derivation`). benches/fbr/diode_drop.py measures the extracted rectifier's diodes: at most 0.627 V at 500 nA and -40 C, which allows 3.6 V, so 3.5 V holds (pytest `test_the_extracted_cell_meets_the_kit`, docs/rectifier_sky130.md). The sizer and the leak bench come later. |
 | R5 | The paper's triboelectric model neglects the diode drop. | Not yet. The model's V_D = 0 test comes with the equations and the sizer. |

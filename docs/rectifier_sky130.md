@@ -60,7 +60,7 @@ current reaches 100 to 500 nA, the range of the piezo source's current. The othe
 upper diode sits at VREC = 3.0 V, and a lower diode's cathode is pulled below VSS.
 
 Run `make characterise`, which calls `python3 benches/fbr/diode_drop.py --netlist
-build/extracted/bf_fbr.spice` with deck benches/fbr/diode_drop.sp, at processes tt, ss and ff,
+build/extracted/bf_fbr.spice` with deck benches/fbr/diode_drop.sp, at processes tt, ss, ff and sf,
 2026-12-20. Drops in volts:
 
 | temperature | 100 nA | 200 nA | 300 nA | 400 nA | 500 nA |
@@ -70,7 +70,7 @@ build/extracted/bf_fbr.spice` with deck benches/fbr/diode_drop.sp, at processes 
 | 85 C | 0.2972 | 0.3249 | 0.3410 | 0.3525 | 0.3614 |
 
 The four diodes have one size and one model card, so they give the same figures, and the card's
-current law does not change between tt, ss and ff. The runner takes the largest drop of all
+current law does not change between tt, ss, ff and sf. The runner takes the largest drop of all
 diodes, currents and processes at -40 C.
 
 ### V_REC,max

@@ -44,24 +44,25 @@ python3 benches/switch/characterise.py build/extracted/bf_switch.spice
 The runner copies a deck from benches/switch/ into build/switch_char/RUN/ for each run, adds the
 model line for the corner, the netlist and the parameters, and runs ngspice in batch mode with
 one thread. The corners come from the locked limits of bigflip_sky130_n4 and V_REC,max and the
-hot diode drop from the kit file. None of the eleven runs printed a warning or an error.
+hot diode drop from the kit file. None of the twelve runs printed a warning or an error.
 
 | run | deck | corner | process | VDD_HV | VDD_LV | temperature | CPU |
 |---|---|---|---|---|---|---|---|
-| ron_tt | ron.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 4.8 s |
-| ron_ss_hot | ron.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 4.4 s |
-| ron_ff_cold | ron.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 5.0 s |
-| ron_sf_cold | ron.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 6.9 s |
-| energy_tt | energy.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 7.6 s |
-| energy_ss_hot | energy.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 7.2 s |
-| energy_ff_cold | energy.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 7.9 s |
-| energy_sf_cold | energy.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 7.0 s |
-| leak_tt_hot | leak.sp | tt at 85 C | tt | 5.0 V | 1.8 V | 85 C | 5.3 s |
-| leak_ss_hot | leak.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 6.2 s |
-| leak_ff_hot | leak.sp | ff at 85 C | ff | 5.5 V | 1.98 V | 85 C | 5.2 s |
+| ron_tt | ron.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 6.2 s |
+| ron_ss_hot | ron.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 5.9 s |
+| ron_ff_cold | ron.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 6.7 s |
+| ron_sf_cold | ron.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 7.0 s |
+| energy_tt | energy.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 9.1 s |
+| energy_ss_hot | energy.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 9.9 s |
+| energy_ff_cold | energy.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 8.9 s |
+| energy_sf_cold | energy.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 10.3 s |
+| leak_tt_hot | leak.sp | tt at 85 C | tt | 5.0 V | 1.8 V | 85 C | 7.0 s |
+| leak_ss_hot | leak.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 5.8 s |
+| leak_ff_hot | leak.sp | ff at 85 C | ff | 5.5 V | 1.98 V | 85 C | 5.9 s |
+| leak_sf_hot | leak.sp | sf at 85 C | sf | 5.5 V | 1.62 V | 85 C | 7.0 s |
 
-Most of each run's time goes into loading the models. The whole set takes about 68 s of CPU and
-19 s of wall time with four runs side by side. The extracted wiring capacitance is the same at
+Most of each run's time goes into loading the models. The whole set takes about 90 s of CPU and
+about 20 s of wall time with four runs side by side. The extracted wiring capacitance is the same at
 every corner.
 
 ## On-resistance
@@ -166,8 +167,8 @@ at V_REC,max + V_D = 3.5 V + 0.35 V = 3.85 V (V_D is the kit's hot diode drop), 
 charged top plate. B is at VSS, at 0.45 V below VSS (the condition of design-review finding R2),
 or also at 3.85 V. Currents are into the pin, so a positive current into A drains the capacitor.
 
-Runs leak_tt_hot, leak_ss_hot and leak_ff_hot, deck benches/switch/leak.sp, corners tt at 85 C,
-ss_hot and ff at 85 C with VDD_HV 5.5 V, 2026-12-20,
+Runs leak_tt_hot, leak_ss_hot, leak_ff_hot and leak_sf_hot, deck benches/switch/leak.sp, each
+corner of the limits at the leak row's 85 C with its own supplies, 2026-12-20,
 `python3 benches/switch/characterise.py build/extracted/bf_switch.spice`.
 
 | run | B at VSS: into A | into B | B at -0.45 V: into A | into B | B at 3.85 V: into A | into B |
@@ -175,10 +176,12 @@ ss_hot and ff at 85 C with VDD_HV 5.5 V, 2026-12-20,
 | leak_tt_hot | 0.399 nA | -0.425 nA | 4.28 uA | -4.86 uA | 5.3 pA | 4.0 pA |
 | leak_ss_hot | 0.172 nA | -0.182 nA | 2.12 uA | -2.77 uA | 7.3 pA | 6.0 pA |
 | leak_ff_hot | 0.950 nA | -1.076 nA | 8.49 uA | -8.95 uA | 3.3 pA | 2.0 pA |
+| leak_sf_hot | 2.165 nA | -2.255 nA | 16.53 uA | -16.78 uA | 3.3 pA | 2.0 pA |
 
-The ff run was cheap, so it is included, and it gives the worst leakage of the three. With B
-below VSS the current out of B exceeds the current into A by 0.46 to 0.65 uA, which is B's
-diffusion forward-biased to the substrate. That part comes from VSS, not from the capacitor.
+sf, with its fast PMOS at the highest VDD_HV, leaks most, more than twice as much as ff. We
+have not traced which device carries it. With B below VSS the current out of B exceeds the
+current into A by 0.25 to 0.65 uA, which is B's diffusion forward-biased to the substrate. That
+part comes from VSS, not from the capacitor.
 
 These figures agree with the design review of the front-end plan, finding R2, which gives
 0.39 nA at Vs = 0 and 5.2 uA with the source at -V_D for a 10 um nfet_g5v0d10v5 at 85 C. Our
@@ -197,9 +200,12 @@ the other has 3.85 V on both pins. The top plate therefore loses I_A(B at VSS) +
 | tt at 85 C | 0.404 nA | 10 % | 0.19 % |
 | ss_hot | 0.179 nA | 4 % | 0.09 % |
 | ff at 85 C, 5.5 V | 0.954 nA | 23 % | 0.46 % |
+| sf at 85 C, 5.5 V | 2.168 nA | 52 % | 1.04 % |
 
-With the low terminal at -0.45 V the same capacitor would lose 4.28 uA at tt and 8.49 uA at ff,
-a thousand to two thousand times the budget, and would be empty after 162 us and 82 us. This is
+The worst corner, sf, uses half of the leak row's budget, before the wiring and the other
+devices of the instance add theirs. With the low terminal at -0.45 V the same capacitor would
+lose 4.28 uA at tt and 16.5 uA at sf, a thousand to four thousand times the budget, and would be
+empty after 162 us and 42 us. This is
 why the low terminal must stay at VSS through its ground switch for the whole half period.
 
 ## Hand comparisons
