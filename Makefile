@@ -20,9 +20,9 @@ SKY130_LEAVES := bf_mim_unit bf_mim_stack2 bf_switch bf_fbr
 SKY130_CELLS := build/cells/sky130
 CONFIGS := bigflip_sky130_n4
 
-.PHONY: all tool leaves-sky130 check-ties check-isolation rules characterise test cargo-test pytest signoff clean
+.PHONY: all tool sizing leaves-sky130 check-ties check-isolation rules characterise test cargo-test pytest signoff clean
 
-all: leaves-sky130
+all: leaves-sky130 sizing
 
 tool: $(BIGFLIP)
 
@@ -33,6 +33,12 @@ $(BIGFLIP): $(SOURCES)
 # parameter files and leaf schematics
 build/params/sky130.tcl $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice) &: kits/sky130.toml $(BIGFLIP)
 	$(BIGFLIP) params --kit sky130
+
+# sizing report of the first instance
+sizing: build/bigflip_sky130_n4/sizing.json
+
+build/bigflip_sky130_n4/sizing.json: kits/sky130.toml tests/cases/piezo_180p.toml $(BIGFLIP)
+	$(BIGFLIP) size --kit sky130 --case tests/cases/piezo_180p.toml --stages 4
 
 # leaf layouts
 $(SKY130_CELLS)/bf_mim_unit.gds $(SKY130_CELLS)/bf_mim_stack2.gds: cells/sky130/mim.tcl

@@ -15,7 +15,7 @@ spec.loader.exec_module(diode_drop)
 KIT = {
     "supply": {"vdd_hv_min": 4.5},
     "limits": {"vrec_margin_v": 0.2, "vrec_max_v": 3.5, "diode_drop_cold_v": 0.8,
-               "diode_drop_hot_v": 0.35},
+               "diode_drop_typ_v": 0.47, "diode_drop_hot_v": 0.35},
 }
 
 
@@ -95,14 +95,15 @@ def test_the_least_hot_drop_is_taken_in_either_order(first, second):
 
 # V_REC,max and the kit's drops
 
-def verdicts(cold, hot_low=0.30, hot_high=0.36, kit=KIT):
-    figures = uniform(cold, hot_high)
+def verdicts(cold, hot_low=0.30, hot_high=0.36, room_low=0.44, room_high=0.49, kit=KIT):
+    figures = uniform(cold, hot_high, warm=room_high)
     figures["drop_upper_p_85_100n"] = hot_low
+    figures["drop_lower_n_27_100n"] = room_low
     return [holds for holds, _ in diode_drop.judge(kit, {"tt": figures})]
 
 
 def test_the_kit_holds_at_its_own_derivation():
-    assert verdicts(0.8) == [True, True, True]
+    assert verdicts(0.8) == [True, True, True, True]
 
 
 def test_a_cold_drop_just_past_the_kit_fails():
@@ -112,6 +113,12 @@ def test_a_cold_drop_just_past_the_kit_fails():
 def test_a_hot_drop_outside_the_measured_range_fails():
     assert verdicts(0.62, hot_low=0.351)[2] is False
     assert verdicts(0.62, hot_high=0.349)[2] is False
+
+
+def test_a_typical_drop_outside_the_measured_range_fails():
+    assert verdicts(0.62, room_low=0.471)[3] is False
+    assert verdicts(0.62, room_high=0.469)[3] is False
+    assert verdicts(0.62, room_low=0.469, room_high=0.471)[3] is True
 
 
 def test_rounding_is_down_to_a_tenth():
@@ -144,4 +151,4 @@ def test_the_extracted_cell_meets_the_kit(tmp_path, capsys):
                               "--out", str(tmp_path), "--processes", "tt"])
     output = capsys.readouterr().out
     assert status == 0, output
-    assert "4 checks, 0 failing" in output
+    assert "5 checks, 0 failing" in output

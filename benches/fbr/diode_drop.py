@@ -175,8 +175,10 @@ def derived_vrec_max(vdd_hv_min, drop_cold, margin):
 def judge(kit, figures_by_process):
     """Lines of the verdict and whether every check holds."""
     supply, limits = kit["supply"], kit["limits"]
-    cold, hot = min(TEMPERATURES), max(TEMPERATURES)
+    cold, room, hot = TEMPERATURES
     drop_cold, name_cold, process_cold = worst(figures_by_process, cold)
+    drop_room_high = worst(figures_by_process, room)[0]
+    drop_room_low = least(figures_by_process, room)
     drop_hot_high = worst(figures_by_process, hot)[0]
     drop_hot_low = least(figures_by_process, hot)
     derived = derived_vrec_max(supply["vdd_hv_min"], drop_cold, limits["vrec_margin_v"])
@@ -192,6 +194,9 @@ def judge(kit, figures_by_process):
         (drop_hot_low <= limits["diode_drop_hot_v"] <= drop_hot_high,
          f"kit's hot drop {limits['diode_drop_hot_v']} V inside the {hot} C range "
          f"{drop_hot_low:.4f} to {drop_hot_high:.4f} V"),
+        (drop_room_low <= limits["diode_drop_typ_v"] <= drop_room_high,
+         f"kit's typical drop {limits['diode_drop_typ_v']} V inside the {room} C range "
+         f"{drop_room_low:.4f} to {drop_room_high:.4f} V"),
     ]
     return checks
 

@@ -66,6 +66,7 @@ pub struct Capacitor {
 #[derive(Debug, Clone)]
 pub struct Limits {
     pub diode_drop_cold_v: f64,
+    pub diode_drop_typ_v: f64,
     pub diode_drop_hot_v: f64,
     pub vrec_margin_v: f64,
     pub vrec_max_v: f64,
@@ -76,6 +77,8 @@ pub struct Unit {
     pub mim_side_um: f64,
     pub plate_enclosure_um: f64,
     pub contact_side_um: f64,
+    pub pitch_x_um: f64,
+    pub pitch_y_um: f64,
 }
 
 #[derive(Debug, Clone, Copy)]
@@ -170,8 +173,7 @@ pub fn known_kits(kits_dir: &Path) -> Vec<String> {
 pub fn load(kits_dir: &Path, name: &str) -> Result<Kit, KitError> {
     let path = kits_dir.join(format!("{name}.toml"));
     let file = path.display().to_string();
-    let valid_name = !name.is_empty()
-        && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-');
+    let valid_name = !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-');
     if !valid_name || !path.is_file() {
         let known = known_kits(kits_dir);
         let expected = if known.is_empty() {
@@ -254,17 +256,19 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
 
     let limits = Limits {
         diode_drop_cold_v: reader.positive("limits", "diode_drop_cold_v")?,
+        diode_drop_typ_v: reader.positive("limits", "diode_drop_typ_v")?,
         diode_drop_hot_v: reader.positive("limits", "diode_drop_hot_v")?,
         vrec_margin_v: reader.number("limits", "vrec_margin_v")?,
         vrec_max_v: reader.positive("limits", "vrec_max_v")?,
     };
+    if !(limits.diode_drop_hot_v < limits.diode_drop_typ_v && limits.diode_drop_typ_v < limits.diode_drop_cold_v) {
+        return Err(reader.error("limits.diode_drop_typ_v", "hot drop < typical drop < cold drop"));
+    }
     let derived = vrec_max(supply.vdd_hv_min, limits.diode_drop_cold_v, limits.vrec_margin_v);
     if (limits.vrec_max_v - derived).abs() > 1e-9 {
         return Err(reader.error(
             "limits.vrec_max_v",
-            &format!(
-                "{derived} (vdd_hv_min - diode_drop_cold_v - vrec_margin_v, rounded down to 0.1 V)"
-            ),
+            &format!("{derived} (vdd_hv_min - diode_drop_cold_v - vrec_margin_v, rounded down to 0.1 V)"),
         ));
     }
 
@@ -272,10 +276,17 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
         mim_side_um: reader.positive("unit", "mim_side_um")?,
         plate_enclosure_um: reader.positive("unit", "plate_enclosure_um")?,
         contact_side_um: reader.positive("unit", "contact_side_um")?,
+        pitch_x_um: reader.positive("unit", "pitch_x_um")?,
+        pitch_y_um: reader.positive("unit", "pitch_y_um")?,
     };
 
     if unit.contact_side_um >= unit.mim_side_um {
         return Err(reader.error("unit.contact_side_um", "a value below unit.mim_side_um"));
+    }
+    for (key, pitch) in [("unit.pitch_x_um", unit.pitch_x_um), ("unit.pitch_y_um", unit.pitch_y_um)] {
+        if pitch <= unit.mim_side_um + 2.0 * unit.plate_enclosure_um {
+            return Err(reader.error(key, "a pitch above unit.mim_side_um plus both plate enclosures"));
+        }
     }
 
     let min_length = devices.min_length_um;

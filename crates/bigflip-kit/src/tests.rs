@@ -102,7 +102,10 @@ fn zero_and_negative_sizes() {
 #[test]
 fn gate_length_just_below_the_kit_minimum() {
     expect_error(parse_edit("\nlength_um = 0.5\n", "\nlength_um = 0.49\n"), "switch.length_um");
-    expect_error(parse_edit("shift_pmos_length_um = 1.0", "shift_pmos_length_um = 0.49"), "switch.shift_pmos_length_um");
+    expect_error(
+        parse_edit("shift_pmos_length_um = 1.0", "shift_pmos_length_um = 0.49"),
+        "switch.shift_pmos_length_um",
+    );
     assert!(parse_edit("shift_pmos_length_um = 1.0", "shift_pmos_length_um = 0.5").is_ok());
 }
 
@@ -122,7 +125,10 @@ fn supply_order() {
 #[test]
 fn density_order_in_both_directions() {
     expect_error(parse_edit("density_low_ff_um2 = 1.78", "density_low_ff_um2 = 2.01"), "capacitor.density_typ_ff_um2");
-    expect_error(parse_edit("density_high_ff_um2 = 2.23", "density_high_ff_um2 = 1.99"), "capacitor.density_typ_ff_um2");
+    expect_error(
+        parse_edit("density_high_ff_um2 = 2.23", "density_high_ff_um2 = 1.99"),
+        "capacitor.density_typ_ff_um2",
+    );
 }
 
 #[test]
@@ -137,4 +143,19 @@ fn parameters_follow_the_file() {
     let kit = parse_edit("pass_nmos_width_um = 5.0", "pass_nmos_width_um = 0.5").unwrap();
     assert!(kit.parameters.contains(&("switch_pass_nmos_width_um".to_string(), Value::Number(0.5))));
     assert_eq!(kit.switch.pass_nmos.width_um, 0.5);
+}
+
+#[test]
+fn typical_drop_between_hot_and_cold_in_both_directions() {
+    expect_error(parse_edit("diode_drop_typ_v = 0.47", "diode_drop_typ_v = 0.35"), "limits.diode_drop_typ_v");
+    expect_error(parse_edit("diode_drop_typ_v = 0.47", "diode_drop_typ_v = 0.8"), "limits.diode_drop_typ_v");
+    assert!(parse_edit("diode_drop_typ_v = 0.47", "diode_drop_typ_v = 0.351").is_ok());
+}
+
+#[test]
+fn unit_pitch_just_over_the_plates() {
+    // 50 um of MiM with 0.5 um of plate on each side
+    expect_error(parse_edit("pitch_x_um = 53.5", "pitch_x_um = 51.0"), "unit.pitch_x_um");
+    expect_error(parse_edit("pitch_y_um = 51.5", "pitch_y_um = 50.0"), "unit.pitch_y_um");
+    assert!(parse_edit("pitch_y_um = 51.5", "pitch_y_um = 51.01").is_ok());
 }

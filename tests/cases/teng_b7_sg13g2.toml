@@ -1,0 +1,15 @@
+# Triboelectric transducer for the SG13G2 sweep: C_T runs from 30 pF to beta times that, charge
+# defined, with I = 2 pi f C_T,min Voc.
+name = "teng_b7_sg13g2"
+model = "triboelectric"
+capacitance_min_pf = 30.0
+capacitance_ratio = 7.7
+frequency_hz = 150.0
+
+# With a diode drop of 0.47 V, the model's maximum lies at 0.20, 0.40, 0.79 and 1.57 V for N = 1,
+# 2, 4 and 8, so the sweep's grid of 0.8 to 1.2 times that stays above the validity bound of
+# 0.075 V and under the 2.0 V of V_REC,max on SG13G2. It still does for a drop of 0.3 to 0.6 V.
+voc_v = 0.25
+
+[bank]
+flying_capacitance_pf = 180.0

@@ -1,0 +1,43 @@
+"""The triboelectric cases against the sizer: each kit's Voc must put the model's power maximum
+where the sweep can bracket it."""
+
+import json
+import subprocess
+from pathlib import Path
+
+import pytest
+
+PROJECT = Path(__file__).resolve().parent.parent
+BIGFLIP = PROJECT / "target" / "release" / "bigflip"
+STAGES = (1, 2, 4, 8)
+GRID = (0.8, 1.2)
+
+
+def size(kit, case, stages, out):
+    assert BIGFLIP.is_file(), f"{BIGFLIP} is not built (make tool)"
+    run = subprocess.run([str(BIGFLIP), "size", "--kit", kit, "--case", str(case), "--stages", str(stages),
+                          "--out", str(out)], cwd=PROJECT, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    return json.loads((out / f"bigflip_{kit}_n{stages}" / "sizing.json").read_text())
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_triboelectric_maximum_lies_inside_the_window(kit, tmp_path):
+    case = PROJECT / "tests" / "cases" / f"teng_b7_{kit}.toml"
+    assert case.is_file()
+    for stages in STAGES:
+        sizing = size(kit, case, stages, tmp_path)
+        best = sizing["bias_flip_maximum"]
+        assert "vrec_v" in best, best
+        assert not best["bound_limited"], (stages, best)
+        assert GRID[0] * best["vrec_v"] > sizing["validity_bound_v"], (stages, best)
+        assert GRID[1] * best["vrec_v"] <= sizing["vrec_max_v"], (stages, best)
+
+
+def test_piezo_case_at_four_stages(tmp_path):
+    sizing = size("sky130", PROJECT / "tests" / "cases" / "piezo_180p.toml", 4, tmp_path)
+    assert sizing["eta_f"] == pytest.approx(2 / 3, abs=1e-6)
+    assert sizing["switch_cells"] == 10
+    assert sizing["bias_flip_maximum"]["bound_limited"]
+    assert not sizing["fbr_maximum"]["bound_limited"]
+    assert sizing["fbr_maximum"]["vrec_v"] < 1.0

@@ -16,14 +16,21 @@ instance, tiled from hand-drawn leaf cells. The first signed-off instance is
 
 | command | does |
 |---|---|
-| `make` | builds the tool, its parameter files and the SKY130 leaf cells into build/ |
+| `make` | builds the tool, its parameter files, the SKY130 leaf cells and the sizing report of bigflip_sky130_n4 into build/ |
 | `make test` | runs cargo test, the layout rules, pytest and `signoff run` on every configuration |
 | `make rules` | runs the project's own layout rules: substrate ties on the switch cell (`make check-ties`) and deep n-well ties on the rectifier cell (`make check-isolation`) |
 | `make characterise` | characterises the extracted switch cell and the rectifier's diode drop |
 
 `bigflip params --kit sky130` reads kits/sky130.toml and writes build/params/sky130.tcl and
-.json (read by the leaf generators) and the leaf schematics in build/cells/sky130/. A bad kit
-file stops it with one line naming the file, the key and what was expected.
+.json (read by the leaf generators) and the leaf schematics in build/cells/sky130/.
+
+`bigflip size --kit sky130 --case tests/cases/piezo_180p.toml --stages 4` sizes the bank for a
+transducer case and writes the predictions (eta_F, power maxima, steady-state capacitor
+voltages, bank area) to build/bigflip_sky130_n4/sizing.json, with a short table on the terminal.
+docs/sizing.md describes the model behind it.
+
+A bad kit file, case file or option stops either command with one line naming the file, the key
+and what was expected, and nothing is written.
 
 ## Tools it needs
 
@@ -39,14 +46,14 @@ by crates.io, so no other crate stands in for them.
 
 | folder | holds |
 |---|---|
-| crates/ | bigflip-kit (the kit reader) and bigflip (the command line) |
+| crates/ | bigflip-model (the equations), bigflip-kit (the kit reader) and bigflip (the command line) |
 | kits/ | kit files: device names, supplies, capacitor data, leaf sizes |
 | cells/sky130/ | Magic Tcl generators of the leaf cells |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
 | benches/ | ngspice decks and their runners: switch and rectifier characterisation |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |
-| tests/ | pytest suites, test cases, planted faults, known misses |
-| docs/ | design review table, studies and cell notes |
+| tests/ | pytest suites, the ideal-switch flip deck, transducer and rule cases, planted faults, known misses |
+| docs/ | design review table, studies, cell notes and the sizing model |
 
 The locked specification is copied into signoff/ from the shared lock when it changes, with
 `rsync -rl --exclude pending ../shared/lock/ .`, and is never edited here.

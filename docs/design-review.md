@@ -7,15 +7,20 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 
 | id | finding | covered by |
 |---|---|---|
-| R1 | The return phases had no current path until PHI_0 was split into PHI_0P and PHI_0N. | Not yet. The ideal-switch sequence deck comes with the equations and the sizer, and the flip bench with the benches on the extracted block. |
+| R1 | The return phases had no current path until PHI_0 was split into PHI_0P and PHI_0N. | In part. tests/ideal_flip.sp runs the corrected sequence with ideal switches for 30 flips and agrees with eta_F = N Ck / (Cp + (N + 1) Ck) within 1e-5 at N = 1, 2, 4 and 8, for Ck = Cp and Ck = 4 Cp. With the opposite terminal left floating its efficiency stays below 1e-7 (pytest tests/test_ideal_flip.py). The flip bench on the extracted block comes later. |
 | R2 | Off NMOS switches drained the flying capacitors while the low terminal sat at -V_D. | In part. The switch characterisation (docs/switch_sky130.md) measures the extracted cell at 85 C: at tt 0.399 nA into A with B at VSS and 4.28 uA with B 0.45 V below VSS, at sf (the worst corner) 2.17 nA and 16.5 uA. The leak bench and its -V_D test come with the benches on the extracted block. |
-| R3 | The piezo bias-flip maximum lay outside every legal voltage, the FBR maximum below the planned grid. | Not yet. The power bench (grids, bound-limited maximum, headroom row) is not planned in an issue yet. |
-| R4 | V_REC,max + 2 V_D exceeded VDD_HV,min and the MiM rating. | In part. kits/sky130.toml holds V_REC,max with its derivation, and the kit reader refuses a value that does not follow it (cargo test `vrec_max_must_follow_its_derivation`). benches/fbr/diode_drop.py measures the extracted rectifier's diodes: at most 0.627 V at 500 nA and -40 C, which allows 3.6 V, so 3.5 V holds (pytest `test_the_extracted_cell_meets_the_kit`, docs/rectifier_sky130.md). The sizer and the leak bench come later. |
-| R5 | The paper's triboelectric model neglects the diode drop. | Not yet. The model's V_D = 0 test comes with the equations and the sizer. |
+| R3 | The piezo bias-flip maximum lay outside every legal voltage, the FBR maximum below the planned grid. | In part. The model reports a maximum above V_REC,max at V_REC,max as bound-limited (cargo test `piezo_maximum_just_either_side_of_the_bound`), and the sizer predicts the piezo bias-flip maximum bound-limited at 3.5 V and the FBR maximum at 0.53 V for the first instance (docs/sizing.md). The power bench with its grids and headroom row comes later. |
+| R4 | V_REC,max + 2 V_D exceeded VDD_HV,min and the MiM rating. | In part. kits/sky130.toml holds V_REC,max with its derivation, and the kit reader refuses a value that does not follow it (cargo test `vrec_max_must_follow_its_derivation`). benches/fbr/diode_drop.py measures the extracted rectifier's diodes: at most 0.627 V at 500 nA and -40 C, which allows 3.6 V, so 3.5 V holds (pytest `test_the_extracted_cell_meets_the_kit`, docs/rectifier_sky130.md). The sizer takes the worst plate voltage as V_REC,max + V_D(-40 C) = 4.3 V, under the 5.0 V rating, so the flip bank stays unstacked (docs/sizing.md). The leak bench comes later. |
+| R5 | The paper's triboelectric model neglects the diode drop. | In part. The model carries k V_D, and cargo test `triboelectric_power_without_a_drop_is_equation_3` checks that V_D = 0 gives equation 3 of the charge-boosting rectifier paper exactly. The triboelectric sweep against ngspice comes later. |
 | R6 | Upper FBR diodes drawn as p+ in an n-well are emitters of a vertical PNP. | Yes. bf_fbr draws the upper diodes as n+ in isolated p-wells, and signoff's LVS matches them as diode_pw2nd_05v5 with their anodes on VP and VN. A p+ diode in an n-well would extract as diode_pd2nw_05v5 and not match (by reasoning, not run). A trial copy without the deep n-wells failed LVS with VP, VN and VSS shorted. See also case C1. |
 | R7 | CI could not finish on a 2-core machine. | In part. .ci/run prints the wall time of each step, and each signoff configuration gets its share of the cores with `-j`. |
-| R8 | Four 180 pF cmim capacitors cannot pass the SG13G2 MIM area rule. | Not yet. The SG13G2 study is not planned in an issue yet. |
-| R9 | The stacked-capacitance row could not hold at the capacitor corners. | In part. kits/sky130.toml holds the MiM density at the low, typical and high corners, and cargo test `unit_capacitance_by_hand` checks the unit capacitance at each. The stacked unit bf_mim_stack2 passes DRC, LVS and PEX. The stacked bank and its bench are not built yet. |
+| R8 | Four 180 pF cmim capacitors cannot pass the SG13G2 MIM area rule. | Not yet. The SG13G2 study comes with the SG13G2 kit file and leaf cells. |
+| R9 | The stacked-capacitance row could not hold at the capacitor corners. | In part. kits/sky130.toml holds the MiM density at the low, typical and high corners, and cargo test `unit_capacitance_by_hand` checks the unit capacitance at each. The sizer reports the realised capacitance at each of the three densities (sizing.json, `realised_capacitance_pf`). The stacked unit bf_mim_stack2 passes DRC, LVS and PEX. The stacked bank and its bench are not built yet. |
+| R10 | The headroom row read block nets that sit at VDD_HV by design. | Not yet. The power bench reads only the signal nets the netlister lists, and comes with the netlister and the benches. |
+| R11 | The block with every phase low is not a plain bridge, so the baseline read low. | In part. The switch characterisation measures the path: 4.28 uA at 85 C and tt with the source 0.45 V below VSS (docs/switch_sky130.md). The power bench's bf_fbr baseline comes later. |
+| R12 | Holding the phases once V_REC reached V_REC,max came too late. | In part. docs/front-end.md states the decision at each zero crossing and the 100 nF storage capacitor. The power bench's unloaded run comes later. |
+| R13 | A coarse sweep could not place the triboelectric maximum within 10 %. | In part. The sizer gives the model's V_REC of the maximum for each N, and the teng cases put the sweep's grid of 0.8 to 1.2 times it inside the legal window (pytest tests/test_transducer_cases.py, SKY130 only until the SG13G2 kit file exists). The sweep comes later. |
+| R14 | New runs had no budget. | In part. .ci/run prints each step's wall time. The ideal-switch deck's pytest file takes about 3 s. |
 
 ## Cases of the second review
 
@@ -26,4 +31,4 @@ show it, and all three hold.
 |---|---|---|---|
 | C1 | With the upper rectifier diodes' deep n-well on VREC, the p-well, the deep n-well and the substrate form a vertical PNP whose emitter junction is forward-biased by V_D, so part of the harvested current goes to VSS while the extraction credits it to VREC. | Holds by reasoning. The kit models only the p-well to deep n-well junction, not this PNP, so no simulation was run. | bf_fbr ties each deep n-well to its own diode's anode. LVS cannot see that tie, and a copy wired to VREC passes signoff's DRC and LVS, so rules/isolation_rule.py (`make check-isolation`, 13 cases) checks it, and the fault fbr_well_on_vrec must fail it. |
 | C2 | Nothing stops an unloaded storage capacitor from charging past V_REC,max in bias-flip mode. | Holds. docs/studies/storage_overcharge.sp, 80 periods: 11.45 V without a rule and still rising, 3.67 V when every phase is held low above 3.5 V, terminals below 4 V. | The rule is stated with the ports in docs/front-end.md. The power bench's run with an unloaded storage capacitor is pending with the power rows. |
-| C3 | The triboelectric model with one pair of flip efficiencies cannot find the power maximum within 10 %. | Holds. docs/studies/tribo_flip_steady_state.py: the maximum is at 2.04 V_OC with eta_F,P = 0.224 and eta_F,N = 1.269. That pair held constant puts it at 1.59 V_OC (22 % low), and 0.667 for both at 1.50 V_OC. | Not built yet. The rule (efficiencies per V_REC from the charge-sharing steady state) stands in docs/front-end.md, and the model comes with the equations and the sizer. |
+| C3 | The triboelectric model with one pair of flip efficiencies cannot find the power maximum within 10 %. | Holds. docs/studies/tribo_flip_steady_state.py: the maximum is at 2.04 V_OC with eta_F,P = 0.224 and eta_F,N = 1.269. That pair held constant puts it at 1.59 V_OC (22 % low), and 0.667 for both at 1.50 V_OC. | In part. The model takes eta_F,P and eta_F,N at each V_REC from the settled cycle of charge sharing and searches that curve, and cargo test `triboelectric_cycle_matches_the_stepped_study` finds the study's maximum at 2.036 V_OC with 0.224 and 1.269. The pytest sweep against ngspice comes later. |

@@ -79,8 +79,9 @@ V_REC,max may not exceed VDD_HV,min minus the largest drop at -40 C minus the 0.
 rounded down to 0.1 V. With 4.5 V, 0.627 V and 0.2 V that is 3.673 V, or 3.6 V, so the kit's
 3.5 V holds. The kit derives its 3.5 V from a cold drop of 0.8 V, the figure of the architecture,
 which leaves 0.17 V more than the measured drop. The kit's hot drop of 0.35 V lies inside the
-measured 85 C range of 0.297 to 0.361 V. The runner checks all three, and pytest runs it on the
-extracted cell at tt.
+measured 85 C range of 0.297 to 0.361 V, and its typical drop of 0.47 V, which the sizer uses as
+V_D, inside the 27 C range of 0.437 to 0.490 V. The runner checks all four, and pytest runs it
+on the extracted cell at tt.
 
 ### Hand comparison
 

@@ -1,0 +1,88 @@
+# Sizing the bank
+
+`bigflip size` turns a kit file and a transducer case into the bank of one instance and the
+model's predictions for it. The equations live in the crate bigflip-model, which does no I/O;
+the command reads the files, checks them, and writes build/INST/sizing.json with a short table
+on the terminal. Every later bench compares its figures with this report.
+
+```
+bigflip size --kit sky130 --case tests/cases/piezo_180p.toml --stages 4 [--ck PF]
+```
+
+Ck comes from the case file's bank table (180 pF in every case) unless `--ck` sets it. A bad
+input stops the command with one line naming the file and the key, and nothing is written.
+
+## The first instance
+
+Run `bigflip size --kit sky130 --case tests/cases/piezo_180p.toml --stages 4` (also `make
+sizing`) on this commit:
+
+| quantity | value |
+|---|---|
+| flying capacitance Ck | 180 pF, 36 units of 5.03 pF, 181.1 pF at typ, 161.2 to 201.9 pF over the MiM corners |
+| stacking | none: the worst plate sees V_REC,max + V_D(-40 C) = 4.3 V under the 5.0 V rating |
+| switch cells | 10 |
+| eta_F | 0.667 (0.654 to 0.679 with the realised Ck at the MiM corners) |
+| FBR maximum | 30.34 nW at 0.530 V |
+| bias-flip maximum | 505.89 nW, bound-limited at V_REC,max = 3.5 V |
+| steady state | 0.667, 0.500, 0.333 and 0.167 of V_PT before the flip |
+| bank area | 396,756 um2 at the kit's unit pitch of 53.5 by 51.5 um |
+
+The predicted power ratio is therefore about 16.7 against the specification's 3. The bias-flip
+maximum is bound-limited at N = 2, 4 and 8 and lies inside only at N = 1 (2.765 V).
+
+## What the model computes
+
+| quantity | how | reference |
+|---|---|---|
+| flip efficiency | eta_F = N Ck / (Cp + (N + 1) Ck) | SSHC optimization paper, section II-B, equation 15 |
+| FBR power, piezo | 4 Cp V_REC f (Voc - V_REC - k V_D), k = 2 | two-mode bias-flip paper, equation 2 |
+| bias-flip power, piezo | 2 f Cp V_REC (2 Voc - (V_REC + k V_D)(1 - eta_F)), k = 1, maximum at Voc / (1 - eta_F) - k V_D / 2 | the same paper, equations 7 and 10 |
+| bias-flip power, triboelectric | f C_T,min V_REC ((eta_F,P eta_F,N - 1)(V_REC + k V_D) + (eta_F,N + 1) V_OC), k = 1, an error at V_REC <= V_OC / (beta - 1) | charge-boosting rectifier paper, equation 3 |
+| triboelectric efficiencies | the settled cycle of charge sharing at each V_REC, flip P at C_T,min from V_REC + k V_D and flip N at C_T,max | |
+| source | I = 2 pi f C Voc, half-period charge 2 C Voc, the paper's V_OC = 2 Voc | |
+| stacking | m = ceil(V_worst / V_rating) units in series of m Ck each, midpoints at V j / m | charge-boosting rectifier paper, section IV-C |
+| steady state | the charge sharing repeated from empty capacitors until no top plate moves by more than 1e-13 of V_PT | |
+
+A maximum above V_REC,max is reported at V_REC,max and flagged as bound-limited. The
+triboelectric maximum is found on a grid from the validity bound to V_REC,max, refined by a
+golden section search. A best point on the validity bound is an error, because the equation
+does not hold there.
+
+V_D is the kit's typical drop, 0.47 V, which benches/fbr/diode_drop.py checks against the
+extracted bf_fbr diodes at 27 C. That is the drop at the piezo source's current. The
+triboelectric source peaks at 11 nA, where the drop is lower, so each bench passes the drop of
+its own diode to the model for its comparison.
+
+## Triboelectric cases
+
+The case's Voc is chosen per kit so that the maximum lies above the validity bound and below
+V_REC,max at every N of the sweep, with room for the sweep's grid of 0.8 to 1.2 times its V_REC.
+teng_b7_sky130 uses Voc = 0.4 V (V_OC = 0.8 V, validity bound 0.119 V). The same command at N =
+1, 2, 4 and 8 gives:
+
+| N | V_REC of the maximum | power | eta_F,P | eta_F,N |
+|---|---|---|---|---|
+| 1 | 0.458 V | 0.70 nW | 0.171 | 0.490 |
+| 2 | 0.769 V | 1.54 nW | 0.200 | 0.845 |
+| 4 | 1.394 V | 3.49 nW | 0.220 | 1.338 |
+| 8 | 2.642 V | 7.72 nW | 0.232 | 1.948 |
+
+teng_b7_sg13g2 uses Voc = 0.25 V. It cannot be sized yet, because kits/sg13g2.toml does not
+exist, and its test is listed in tests/known_misses.md.
+
+## How the figures are checked
+
+| figure | check |
+|---|---|
+| eta_F | cargo test against 1/3, 1/2, 2/3 and 4/5 at Ck = Cp, and against 4/5 and 8/9 at Ck = 1e6 Cp |
+| eta_F and the sequence | tests/ideal_flip.sp, 30 flips with ideal switches: the deck agrees with the formula within 1e-5 for N = 1, 2, 4 and 8 at Ck = Cp and at Ck = 4 Cp (pytest tests/test_ideal_flip.py) |
+| steady state | by hand at N = 1 and 2 (cargo test), and the deck's top plates after 30 flips |
+| piezo power and its maximum | by hand in cargo test `piezo_maxima_by_hand`, and equations 2, 7 and 10 written out at k = 2 |
+| triboelectric power | by hand, equation 3 written out at V_D = 0, and the settled cycle against the review study's stepped simulation (maximum at 2.036 V_OC, eta 0.224 and 1.269) |
+| stacked capacitance, bank area | by hand in cargo test |
+| half-period charge | by hand, and the integral of the source current over a half period |
+
+The deck also runs once with the terminal opposite the active phases left floating, as in the
+plan before the design review's finding R1. Its efficiency then stays below 1e-7, so the deck
+would see a sequence without a return path.
