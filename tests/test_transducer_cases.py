@@ -33,11 +33,3 @@ def test_triboelectric_maximum_lies_inside_the_window(kit, tmp_path):
         assert GRID[0] * best["vrec_v"] > sizing["validity_bound_v"], (stages, best)
         assert GRID[1] * best["vrec_v"] <= sizing["vrec_max_v"], (stages, best)
 
-
-def test_piezo_case_at_four_stages(tmp_path):
-    sizing = size("sky130", PROJECT / "tests" / "cases" / "piezo_180p.toml", 4, tmp_path)
-    assert sizing["eta_f"] == pytest.approx(2 / 3, abs=1e-6)
-    assert sizing["switch_cells"] == 10
-    assert sizing["bias_flip_maximum"]["bound_limited"]
-    assert not sizing["fbr_maximum"]["bound_limited"]
-    assert sizing["fbr_maximum"]["vrec_v"] < 1.0

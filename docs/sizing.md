@@ -77,11 +77,11 @@ exist, and its test is listed in tests/known_misses.md.
 |---|---|
 | eta_F | cargo test against 1/3, 1/2, 2/3 and 4/5 at Ck = Cp, and against 4/5 and 8/9 at Ck = 1e6 Cp |
 | eta_F and the sequence | tests/ideal_flip.sp, 30 flips with ideal switches: the deck agrees with the formula within 1e-5 for N = 1, 2, 4 and 8 at Ck = Cp and at Ck = 4 Cp (pytest tests/test_ideal_flip.py) |
-| steady state | by hand at N = 1 and 2 (cargo test), and the deck's top plates after 30 flips |
-| piezo power and its maximum | by hand in cargo test `piezo_maxima_by_hand`, and equations 2, 7 and 10 written out at k = 2 |
-| triboelectric power | by hand, equation 3 written out at V_D = 0, and the settled cycle against the review study's stepped simulation (maximum at 2.036 V_OC, eta 0.224 and 1.269) |
-| stacked capacitance, bank area | by hand in cargo test |
-| half-period charge | by hand, and the integral of the source current over a half period |
+| steady state | N = 1 and 2 worked out in the comments of cargo test `steady_state_by_hand`, and the deck's top plates after 30 flips |
+| piezo power and its maximum | the piezo case at N = 4 worked out in the comment of cargo test `piezo_maxima_by_hand`, and equations 2, 7 and 10 written out at k = 2 |
+| triboelectric power | one point worked out in cargo test `triboelectric_power_by_hand`, equation 3 written out at V_D = 0, and the settled cycle against the review study's stepped simulation (maximum at 2.036 V_OC, eta 0.224 and 1.269) |
+| stacked capacitance, bank area | worked out in cargo tests `stacked_capacitance_by_hand` and `bank_area_by_hand` |
+| half-period charge | 2 Cp Voc = 720 pC for the piezo case in cargo test `source_of_the_piezo_case`, and the numerical integral of the source current over a half period |
 
 The deck also runs once with the terminal opposite the active phases left floating, as in the
 plan before the design review's finding R1. Its efficiency then stays below 1e-7, so the deck
