@@ -21,7 +21,7 @@ pub struct Sizing {
     pub stack: model::Stack,
     pub worst_plate_v: f64,
     pub rating_v: f64,
-    pub realised: Vec<(&'static str, f64)>,
+    pub realised: [(&'static str, f64); 3],
     pub switch_cells: u32,
     pub diode_drop_v: f64,
     pub vrec_max_v: f64,
@@ -55,15 +55,12 @@ pub fn instance_name(kit: &str, stages: u32) -> String {
 pub fn size(kit: &Kit, case: &Case, stages: u32, flying_capacitance: Option<f64>) -> Result<Sizing, String> {
     let ck = flying_capacitance.unwrap_or(case.flying_capacitance);
     let model_error = |e: ModelError| e.to_string();
-    if stages < 1 {
-        return Err("--stages: expected a whole number of 1 or more".into());
-    }
 
     // capacitors and switches
     let unit = |corner| kit.unit_capacitance_pf(corner).expect("corner") * PF;
     let worst_plate_v = kit.limits.vrec_max_v + kit.limits.diode_drop_cold_v;
     let stack = model::stack(ck, worst_plate_v, kit.capacitor.rating_v, unit("typ")).map_err(model_error)?;
-    let realised: Vec<(&str, f64)> = CORNERS.iter().map(|&c| (c, stack.capacitance_with(unit(c)))).collect();
+    let realised = CORNERS.map(|c| (c, stack.capacitance_with(unit(c))));
     let bank_area_um2 =
         model::bank_area(stages, &stack, kit.unit.pitch_x_um, kit.unit.pitch_y_um).map_err(model_error)?;
 
@@ -218,9 +215,7 @@ impl Sizing {
 
     /// The short table printed on the terminal.
     pub fn table(&self) -> String {
-        let typ = self.realised.iter().find(|(c, _)| *c == "typ").map_or(0.0, |(_, v)| *v);
-        let low = self.realised.iter().find(|(c, _)| *c == "low").map_or(0.0, |(_, v)| *v);
-        let high = self.realised.iter().find(|(c, _)| *c == "high").map_or(0.0, |(_, v)| *v);
+        let [(_, low), (_, typ), (_, high)] = self.realised;
         let mut rows: Vec<(String, String)> = vec![
             ("stages N".into(), self.stages.to_string()),
             (

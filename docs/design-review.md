@@ -7,7 +7,7 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 
 | id | finding | covered by |
 |---|---|---|
-| R1 | The return phases had no current path until PHI_0 was split into PHI_0P and PHI_0N. | In part. tests/ideal_flip.sp runs the corrected sequence with ideal switches for 30 flips and agrees with eta_F = N Ck / (Cp + (N + 1) Ck) within 1e-5 at N = 1, 2, 4 and 8, for Ck = Cp and Ck = 4 Cp. With the opposite terminal left floating its efficiency stays below 1e-7 (pytest tests/test_ideal_flip.py). The flip bench on the extracted block comes later. |
+| R1 | The return phases had no current path until PHI_0 was split into PHI_0P and PHI_0N. | In part. tests/ideal_flip.sp runs the corrected sequence with ideal switches for 30 flips and agrees with eta_F = N Ck / (Cp + (N + 1) Ck) within 1e-5 at N = 1, 2, 4 and 8, for Ck = Cp and Ck = 4 Cp. With the opposite terminal left floating its efficiency stays within 1e-7 of zero (pytest tests/test_ideal_flip.py). The flip bench on the extracted block comes later. |
 | R2 | Off NMOS switches drained the flying capacitors while the low terminal sat at -V_D. | In part. The switch characterisation (docs/switch_sky130.md) measures the extracted cell at 85 C: at tt 0.399 nA into A with B at VSS and 4.28 uA with B 0.45 V below VSS, at sf (the worst corner) 2.17 nA and 16.5 uA. The leak bench and its -V_D test come with the benches on the extracted block. |
 | R3 | The piezo bias-flip maximum lay outside every legal voltage, the FBR maximum below the planned grid. | In part. The model reports a maximum above V_REC,max at V_REC,max as bound-limited (cargo test `piezo_maximum_just_either_side_of_the_bound`), and the sizer predicts the piezo bias-flip maximum bound-limited at 3.5 V and the FBR maximum at 0.53 V for the first instance (docs/sizing.md). The power bench with its grids and headroom row comes later. |
 | R4 | V_REC,max + 2 V_D exceeded VDD_HV,min and the MiM rating. | In part. kits/sky130.toml holds V_REC,max with its derivation, and the kit reader refuses a value that does not follow it (cargo test `vrec_max_must_follow_its_derivation`). benches/fbr/diode_drop.py measures the extracted rectifier's diodes: at most 0.627 V at 500 nA and -40 C, which allows 3.6 V, so 3.5 V holds (pytest `test_the_extracted_cell_meets_the_kit`, docs/rectifier_sky130.md). The sizer takes the worst plate voltage as V_REC,max + V_D(-40 C) = 4.3 V, under the 5.0 V rating, so the flip bank stays unstacked (docs/sizing.md). The leak bench comes later. |

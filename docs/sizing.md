@@ -84,5 +84,5 @@ exist, and its test is listed in tests/known_misses.md.
 | half-period charge | 2 Cp Voc = 720 pC for the piezo case in cargo test `source_of_the_piezo_case`, and the numerical integral of the source current over a half period |
 
 The deck also runs once with the terminal opposite the active phases left floating, as in the
-plan before the design review's finding R1. Its efficiency then stays below 1e-7, so the deck
+plan before the design review's finding R1. Its efficiency then stays within 1e-7 of zero, so the deck
 would see a sequence without a return path.
