@@ -19,10 +19,14 @@ SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo
 SKY130_LEAVES := bf_mim_unit bf_mim_stack2 bf_switch bf_fbr
 SKY130_CELLS := build/cells/sky130
 CONFIGS := bigflip_sky130_n4
+PIEZO_CASE := tests/cases/piezo_180p.toml
+SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
+leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 
-.PHONY: all tool sizing leaves-sky130 check-ties check-isolation rules characterise test cargo-test pytest signoff clean
+.PHONY: all tool sizing leaves-sky130 check-ties check-isolation rules characterise test cargo-test pytest signoff clean \
+	$(SKY130_INSTANCES)
 
-all: leaves-sky130 sizing
+all: bigflip_sky130_n4
 
 tool: $(BIGFLIP)
 
@@ -37,9 +41,6 @@ build/params/sky130.tcl $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice) &: kits/sky13
 # sizing report of the first instance
 sizing: build/bigflip_sky130_n4/sizing.json
 
-build/bigflip_sky130_n4/sizing.json: kits/sky130.toml tests/cases/piezo_180p.toml $(BIGFLIP)
-	$(BIGFLIP) size --kit sky130 --case tests/cases/piezo_180p.toml --stages 4
-
 # leaf layouts
 $(SKY130_CELLS)/bf_mim_unit.gds $(SKY130_CELLS)/bf_mim_stack2.gds: cells/sky130/mim.tcl
 
@@ -51,7 +52,26 @@ $(SKY130_CELLS)/%.gds: cells/sky130/%.tcl build/params/sky130.tcl
 	  $(MAGIC) $(CURDIR)/$< </dev/null >$*.magic.log 2>&1 || true
 	test -s $@ || { tail -n 20 $(SKY130_CELLS)/$*.magic.log; echo "make: $@ was not written"; exit 1; }
 
-leaves-sky130: $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
+leaves-sky130: $(leaf_files_sky130)
+
+# one instance: sizing, netlist, top cell and LEF, merged GDS
+# $(1) instance, $(2) kit, $(3) stages, $(4) case file
+define instance
+$(1): build/$(1)/sizing.json build/$(1)/$(1).spice build/$(1)/$(1).lef build/gds/$(1).gds
+
+build/$(1)/sizing.json: kits/$(2).toml $(4) $(BIGFLIP)
+	$(BIGFLIP) size --kit $(2) --case $(4) --stages $(3)
+
+build/$(1)/$(1).spice: kits/$(2).toml $(4) $(BIGFLIP)
+	$(BIGFLIP) netlist --kit $(2) --case $(4) --stages $(3)
+
+build/$(1)/$(1)_top.gds build/$(1)/$(1).lef &: kits/$(2).toml $(4) $(BIGFLIP) $(leaf_files_$(2))
+	$(BIGFLIP) tile --kit $(2) --case $(4) --stages $(3)
+
+build/gds/$(1).gds: build/$(1)/$(1)_top.gds cells/merge.py $(leaf_files_$(2))
+	$(PYTHON_EXE) cells/merge.py --top build/$(1)/$(1)_top.gds --leaves build/cells/$(2) --out $$@
+endef
+$(foreach n,1 2 4 8,$(eval $(call instance,bigflip_sky130_n$(n),sky130,$(n),$(PIEZO_CASE))))
 
 # the project's own layout rules
 check-ties: $(SKY130_CELLS)/bf_switch.gds
@@ -66,6 +86,9 @@ rules: check-ties check-isolation
 EXTRACTED := build/extracted
 $(EXTRACTED)/%.spice: $(SKY130_CELLS)/%.gds $(SKY130_CELLS)/%.spice
 	$(SIGNOFF) extract signoff/bigflip_sky130_n4.toml $*
+
+$(EXTRACTED)/bigflip_sky130_n4.spice: build/gds/bigflip_sky130_n4.gds build/bigflip_sky130_n4/bigflip_sky130_n4.spice
+	$(SIGNOFF) extract signoff/bigflip_sky130_n4.toml bigflip_sky130_n4
 
 characterise: $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice
 	python3 benches/switch/characterise.py $(EXTRACTED)/bf_switch.spice

@@ -107,6 +107,44 @@ pub struct Rectifier {
     pub upper_diode_side_um: f64,
 }
 
+/// A GDS layer and datatype.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub struct GdsLayer {
+    pub layer: i16,
+    pub datatype: i16,
+}
+
+/// One routing metal of the top cell.
+#[derive(Debug, Clone)]
+pub struct Metal {
+    pub lef_name: String,
+    pub drawing: GdsLayer,
+    pub pin: GdsLayer,
+    pub label: GdsLayer,
+    pub width_um: f64,
+    pub space_um: f64,
+}
+
+/// The cut between a metal and the one above it.
+#[derive(Debug, Clone)]
+pub struct Cut {
+    pub layer: GdsLayer,
+    pub size_um: f64,
+    pub space_um: f64,
+    pub enclosure_um: f64,
+}
+
+/// Layout data of the top cell: `metals[0]` is the lowest routing metal and `cuts[i]` joins
+/// `metals[i]` to `metals[i + 1]`.
+#[derive(Debug, Clone)]
+pub struct Layout {
+    pub boundary: GdsLayer,
+    /// LEF layers that the abstract obstructs over the whole outline.
+    pub obstructed: Vec<String>,
+    pub metals: Vec<Metal>,
+    pub cuts: Vec<Cut>,
+}
+
 #[derive(Debug, Clone)]
 pub struct Ties {
     pub distance_um: f64,
@@ -125,6 +163,7 @@ pub struct Kit {
     pub unit: Unit,
     pub switch: Switch,
     pub rectifier: Rectifier,
+    pub layout: Layout,
     pub ties: Ties,
     /// Every key read from a table, as `table_key`, in the order of reading.
     pub parameters: Vec<(String, Value)>,
@@ -320,6 +359,8 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
         upper_diode_side_um: reader.positive("rectifier", "upper_diode_side_um")?,
     };
 
+    let layout = reader.layout()?;
+
     let ties = Ties { distance_um: reader.positive("ties", "distance_um")? };
 
     reader.reject_unread()?;
@@ -335,6 +376,7 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
         unit,
         switch,
         rectifier,
+        layout,
         ties,
         parameters: reader.parameters,
     })
@@ -446,6 +488,52 @@ impl Reader<'_> {
         let width_um = self.positive(table, &format!("{device}_width_um"))?;
         let fingers = if fingered { self.count(table, &format!("{device}_fingers"))? } else { 1 };
         Ok(Mos { width_um, length_um, fingers })
+    }
+
+    fn gds_layer(&mut self, table: &str, key: &str) -> Result<GdsLayer, KitError> {
+        let dotted = Self::dotted(table, key);
+        let text = self.text(table, key)?;
+        let parsed = text.split_once('/').and_then(|(layer, datatype)| {
+            Some(GdsLayer { layer: layer.trim().parse().ok()?, datatype: datatype.trim().parse().ok()? })
+        });
+        match parsed {
+            Some(gds) if gds.layer >= 0 && gds.datatype >= 0 => Ok(gds),
+            _ => Err(self.error(&dotted, "a GDS layer as \"layer/datatype\", such as \"68/20\"")),
+        }
+    }
+
+    fn layout(&mut self) -> Result<Layout, KitError> {
+        let table = "layout";
+        let boundary = self.gds_layer(table, "boundary")?;
+        let obstructed: Vec<String> =
+            self.text(table, "lef_obstructed")?.split_whitespace().map(str::to_string).collect();
+        let names: Vec<String> = self.text(table, "lef_metals")?.split_whitespace().map(str::to_string).collect();
+        if names.len() != 5 {
+            return Err(self.error("layout.lef_metals", "five LEF layer names, lowest metal first"));
+        }
+        let mut metals = Vec::new();
+        for (index, lef_name) in names.into_iter().enumerate() {
+            let prefix = format!("met{}", index + 1);
+            metals.push(Metal {
+                lef_name,
+                drawing: self.gds_layer(table, &prefix)?,
+                pin: self.gds_layer(table, &format!("{prefix}_pin"))?,
+                label: self.gds_layer(table, &format!("{prefix}_label"))?,
+                width_um: self.positive(table, &format!("{prefix}_width_um"))?,
+                space_um: self.positive(table, &format!("{prefix}_space_um"))?,
+            });
+        }
+        let mut cuts = Vec::new();
+        for index in 1..metals.len() {
+            let prefix = format!("via{index}");
+            cuts.push(Cut {
+                layer: self.gds_layer(table, &prefix)?,
+                size_um: self.positive(table, &format!("{prefix}_size_um"))?,
+                space_um: self.positive(table, &format!("{prefix}_space_um"))?,
+                enclosure_um: self.number(table, &format!("{prefix}_enclosure_um"))?,
+            });
+        }
+        Ok(Layout { boundary, obstructed, metals, cuts })
     }
 
     fn reject_unread(&self) -> Result<(), KitError> {

@@ -159,3 +159,26 @@ fn unit_pitch_just_over_the_plates() {
     expect_error(parse_edit("pitch_y_um = 51.5", "pitch_y_um = 50.0"), "unit.pitch_y_um");
     assert!(parse_edit("pitch_y_um = 51.5", "pitch_y_um = 51.01").is_ok());
 }
+
+#[test]
+fn layout_layers_in_order() {
+    let kit = load(&kits_dir(), "sky130").unwrap();
+    let layout = &kit.layout;
+    assert_eq!(layout.metals.len(), 5);
+    assert_eq!(layout.cuts.len(), 4);
+    assert_eq!(layout.metals[2].lef_name, "met3");
+    assert_eq!(layout.metals[2].drawing, GdsLayer { layer: 70, datatype: 20 });
+    assert_eq!(layout.metals[4].pin, GdsLayer { layer: 72, datatype: 16 });
+    assert_eq!(layout.cuts[3].layer, GdsLayer { layer: 71, datatype: 44 });
+    assert_eq!(layout.boundary, GdsLayer { layer: 235, datatype: 4 });
+}
+
+#[test]
+fn garbled_gds_layer_is_refused() {
+    expect_error(parse_edit("met3 = \"70/20\"", "met3 = \"70\""), "layout.met3");
+    expect_error(parse_edit("via2 = \"69/44\"", "via2 = \"69/x\""), "layout.via2");
+    expect_error(
+        parse_edit("lef_metals = \"met1 met2 met3 met4 met5\"", "lef_metals = \"met1 met2\""),
+        "layout.lef_metals",
+    );
+}

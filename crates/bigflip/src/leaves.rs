@@ -1,4 +1,5 @@
 use bigflip_kit::{Kit, Mos, Value};
+use bigflip_netlist::{LeafCell, MIM_STACK2, MIM_UNIT, RECTIFIER, SWITCH};
 
 pub const GENERATED: &str = "Written by bigflip params from the kit file; do not edit.";
 
@@ -30,6 +31,11 @@ pub fn json_parameters(kit: &Kit) -> String {
     format!("{{\n{}\n}}\n", rows.join(",\n"))
 }
 
+/// The subcircuit line of a leaf, with the ports the netlister connects.
+fn subckt(cell: LeafCell) -> String {
+    format!(".subckt {} {}\n", cell.name, cell.ports.join(" "))
+}
+
 fn mos_line(name: &str, nets: [&str; 4], model: &str, mos: &Mos) -> String {
     let mut line = format!(
         "X{name} {} {} {} {} {model} w={} l={}",
@@ -47,7 +53,7 @@ pub fn switch_schematic(kit: &Kit) -> String {
     let n = &kit.devices.nmos;
     let p = &kit.devices.pmos;
     let s = &kit.switch;
-    let mut text = format!("* {GENERATED}\n.subckt bf_switch A B PHI VDD_HV VDD_LV VSS\n");
+    let mut text = format!("* {GENERATED}\n{}", subckt(SWITCH));
     text += "* input inverter\n";
     text += &mos_line("MI1", ["PHIB", "PHI", "VSS", "VSS"], n, &s.input_nmos);
     text += &mos_line("MI2", ["PHIB", "PHI", "VDD_LV", "VDD_LV"], p, &s.input_pmos);
@@ -72,7 +78,8 @@ pub fn switch_schematic(kit: &Kit) -> String {
 pub fn mim_unit_schematic(kit: &Kit) -> String {
     let side = kit.unit.mim_side_um;
     format!(
-        "* {GENERATED}\n.subckt bf_mim_unit TOP BOT\nXC1 TOP BOT {} w={side} l={side}\n.ends bf_mim_unit\n",
+        "* {GENERATED}\n{}XC1 TOP BOT {} w={side} l={side}\n.ends bf_mim_unit\n",
+        subckt(MIM_UNIT),
         kit.devices.capacitor
     )
 }
@@ -83,10 +90,11 @@ pub fn mim_stack2_schematic(kit: &Kit) -> String {
     let side = kit.unit.mim_side_um;
     let model = &kit.devices.capacitor;
     format!(
-        "* {GENERATED}\n.subckt bf_mim_stack2 TOP MID BOT\n\
+        "* {GENERATED}\n{}\
          XC1 TOP MID {model} w={side} l={side}\n\
          XC2 MID BOT {model} w={side} l={side}\n\
-         .ends bf_mim_stack2\n"
+         .ends bf_mim_stack2\n",
+        subckt(MIM_STACK2)
     )
 }
 
@@ -99,7 +107,7 @@ fn diode_line(name: &str, anode: &str, cathode: &str, model: &str, side_um: f64)
 pub fn rectifier_schematic(kit: &Kit) -> String {
     let model = &kit.devices.diode;
     let r = &kit.rectifier;
-    let mut text = format!("* {GENERATED}\n.subckt bf_fbr VP VN VREC VSS\n");
+    let mut text = format!("* {GENERATED}\n{}", subckt(RECTIFIER));
     text += "* lower diodes, from the substrate\n";
     text += &diode_line("D1", "VSS", "VP", model, r.lower_diode_side_um);
     text += &diode_line("D2", "VSS", "VN", model, r.lower_diode_side_um);

@@ -7,7 +7,9 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: bigflip params --kit KIT [--kits DIR] [--out DIR]\n       \
-bigflip size --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR]";
+bigflip size --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR]\n       \
+bigflip netlist --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR]\n       \
+bigflip tile --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR] [--leaves DIR]";
 
 #[derive(Default)]
 struct Options {
@@ -17,6 +19,7 @@ struct Options {
     case: Option<PathBuf>,
     stages: Option<String>,
     ck: Option<String>,
+    leaves: Option<PathBuf>,
 }
 
 fn parse_options(args: &[String], allowed: &[&str]) -> Result<Options, String> {
@@ -33,6 +36,7 @@ fn parse_options(args: &[String], allowed: &[&str]) -> Result<Options, String> {
             "--out" => options.out = Some(PathBuf::from(value)),
             "--case" => options.case = Some(PathBuf::from(value)),
             "--stages" => options.stages = Some(value),
+            "--leaves" => options.leaves = Some(PathBuf::from(value)),
             _ => options.ck = Some(value),
         }
     }
@@ -60,7 +64,7 @@ fn params(options: &Options) -> Result<(), String> {
     Ok(())
 }
 
-fn size(options: &Options) -> Result<(), String> {
+fn sizing(options: &Options) -> Result<(bigflip_kit::Kit, size::Sizing), String> {
     let kit = load_kit(options)?;
     let case_path = options.case.as_ref().ok_or("--case is required")?;
     let case = case::load(case_path)?;
@@ -79,9 +83,71 @@ fn size(options: &Options) -> Result<(), String> {
     };
 
     let sizing = size::size(&kit, &case, stages, ck)?;
-    let out = options.out.clone().unwrap_or_else(|| PathBuf::from("build"));
-    output::write_atomic(&out.join(&sizing.instance).join("sizing.json"), &sizing.json())?;
+    Ok((kit, sizing))
+}
+
+fn out_folder(options: &Options) -> PathBuf {
+    options.out.clone().unwrap_or_else(|| PathBuf::from("build"))
+}
+
+fn size(options: &Options) -> Result<(), String> {
+    let (_, sizing) = sizing(options)?;
+    output::write_atomic(&out_folder(options).join(&sizing.instance).join("sizing.json"), &sizing.json())?;
     print!("{}", sizing.table());
+    Ok(())
+}
+
+fn circuit(options: &Options) -> Result<(bigflip_kit::Kit, bigflip_netlist::Circuit), String> {
+    let (kit, sizing) = sizing(options)?;
+    let plan = bigflip_netlist::Plan {
+        instance: sizing.instance.clone(),
+        kit: kit.name.clone(),
+        stages: sizing.stages,
+        units_per_capacitor: sizing.stack.units(),
+        units_in_series: sizing.stack.in_series,
+    };
+    let circuit = bigflip_netlist::circuit(&plan)?;
+    Ok((kit, circuit))
+}
+
+fn netlist(options: &Options) -> Result<(), String> {
+    let (kit, circuit) = circuit(options)?;
+    let header = format!("{}: written by bigflip netlist from the kit file and the case; do not edit.", circuit.name);
+    let text = circuit.spice(&format!("../cells/{}", kit.name), &header);
+    output::write_atomic(&out_folder(options).join(&circuit.name).join(format!("{}.spice", circuit.name)), &text)
+}
+
+fn tile(options: &Options) -> Result<(), String> {
+    let start = std::time::Instant::now();
+    let (kit, circuit) = circuit(options)?;
+    let out = out_folder(options);
+    let leaf_folder = options.leaves.clone().unwrap_or_else(|| out.join("cells").join(&kit.name));
+    let mut leaves = Vec::new();
+    for cell in circuit.cells() {
+        let path = leaf_folder.join(format!("{}.gds", cell.name));
+        leaves.push(bigflip_tile::read_leaf(&path, cell.name, &kit.layout)?);
+    }
+    let tile = bigflip_tile::tile(&circuit, &kit, &leaves)?;
+    let gds = bigflip_tile::gds_bytes(&tile, &kit.layout)?;
+    let lef = format!(
+        "# {}: written by bigflip tile from the kit file and the leaf cells; do not edit.\n{}",
+        circuit.name,
+        bigflip_tile::lef_text(&tile, &kit.layout, &kit.layout.obstructed)?
+    );
+
+    // Both files are made before either is written, so a failure leaves neither.
+    let folder = out.join(&circuit.name);
+    output::write_atomic_bytes(&folder.join(format!("{}_top.gds", circuit.name)), &gds)?;
+    output::write_atomic(&folder.join(format!("{}.lef", circuit.name)), &lef)?;
+    println!(
+        "bigflip tile: {}: {} leaf instances, {:.2} x {:.2} um = {:.0} um2, {:.3} s",
+        circuit.name,
+        tile.placements.len(),
+        tile.width as f64 / 1000.0,
+        tile.height as f64 / 1000.0,
+        tile.area_um2(),
+        start.elapsed().as_secs_f64()
+    );
     Ok(())
 }
 
@@ -91,6 +157,12 @@ fn main() -> ExitCode {
         Some("params") => parse_options(&args[1..], &["--kit", "--kits", "--out"]).and_then(|o| params(&o)),
         Some("size") => parse_options(&args[1..], &["--kit", "--kits", "--out", "--case", "--stages", "--ck"])
             .and_then(|o| size(&o)),
+        Some("netlist") => parse_options(&args[1..], &["--kit", "--kits", "--out", "--case", "--stages", "--ck"])
+            .and_then(|o| netlist(&o)),
+        Some("tile") => {
+            parse_options(&args[1..], &["--kit", "--kits", "--out", "--case", "--stages", "--ck", "--leaves"])
+                .and_then(|o| tile(&o))
+        }
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             return ExitCode::SUCCESS;

@@ -1,0 +1,104 @@
+use super::*;
+
+fn plan(stages: u32) -> Plan {
+    Plan {
+        instance: format!("bigflip_sky130_n{stages}"),
+        kit: "sky130".into(),
+        stages,
+        units_per_capacitor: 36,
+        units_in_series: 1,
+    }
+}
+
+fn find<'a>(circuit: &'a Circuit, name: &str) -> &'a Instance {
+    circuit.instances.iter().find(|i| i.name == name).unwrap_or_else(|| panic!("no instance {name}"))
+}
+
+#[test]
+fn ports_follow_the_port_table() {
+    let names: Vec<String> = ports(4).into_iter().map(|p| p.name).collect();
+    let expected = "VP VN VREC VSS VDD_HV VDD_LV PHI_P1 PHI_P2 PHI_P3 PHI_P4 PHI_N1 PHI_N2 PHI_N3 PHI_N4 PHI_0P PHI_0N";
+    assert_eq!(names.join(" "), expected);
+}
+
+#[test]
+fn instance_counts() {
+    for stages in [1, 2, 4, 8] {
+        let circuit = circuit(&plan(stages)).unwrap();
+        let count = |cell: &str| circuit.instances.iter().filter(|i| i.cell.name == cell).count() as u32;
+        assert_eq!(count("bf_mim_unit"), 36 * stages);
+        assert_eq!(count("bf_switch"), 2 * stages + 2);
+        assert_eq!(count("bf_fbr"), 1);
+    }
+}
+
+#[test]
+fn switches_join_what_the_sequence_needs() {
+    let circuit = circuit(&plan(4)).unwrap();
+    for k in 1..=4 {
+        let sp = find(&circuit, &format!("XSP{k}"));
+        assert_eq!(sp.net("A"), Some("VP"));
+        assert_eq!(sp.net("B"), Some(plate(k).as_str()));
+        assert_eq!(sp.net("PHI"), Some(format!("PHI_P{k}").as_str()));
+        let sn = find(&circuit, &format!("XSN{k}"));
+        assert_eq!(sn.net("A"), Some("VN"));
+        assert_eq!(sn.net("B"), Some(plate(k).as_str()));
+        assert_eq!(sn.net("PHI"), Some(format!("PHI_N{k}").as_str()));
+    }
+    let s0p = find(&circuit, "XS0P");
+    assert_eq!((s0p.net("A"), s0p.net("B"), s0p.net("PHI")), (Some("VP"), Some("VSS"), Some("PHI_0P")));
+    let s0n = find(&circuit, "XS0N");
+    assert_eq!((s0n.net("A"), s0n.net("B"), s0n.net("PHI")), (Some("VN"), Some("VSS"), Some("PHI_0N")));
+    let fbr = find(&circuit, "XFBR");
+    assert_eq!(fbr.nets, ["VP", "VN", "VREC", "VSS"]);
+}
+
+#[test]
+fn every_unit_of_a_capacitor_shares_its_plate() {
+    let circuit = circuit(&plan(4)).unwrap();
+    for instance in circuit.instances.iter().filter(|i| i.cell == MIM_UNIT) {
+        let k: u32 = instance.name[2..].split('_').next().unwrap().parse().unwrap();
+        assert_eq!(instance.nets, [plate(k), VSS.to_string()], "{}", instance.name);
+    }
+}
+
+#[test]
+fn every_phase_input_drives_one_switch_and_every_port_is_used() {
+    let circuit = circuit(&plan(4)).unwrap();
+    for port in &circuit.ports {
+        let users = circuit.instances.iter().filter(|i| i.nets.contains(&port.name)).count();
+        assert!(users >= 1, "{} is not connected", port.name);
+        if port.direction == Direction::Input {
+            assert_eq!(users, 1, "{}", port.name);
+        }
+    }
+}
+
+#[test]
+fn signal_nets_are_terminals_output_and_plates() {
+    let circuit = circuit(&plan(2)).unwrap();
+    assert_eq!(circuit.signal_nets, ["VP", "VN", "VREC", "PLATE1", "PLATE2"]);
+}
+
+#[test]
+fn bad_plans_are_refused() {
+    assert!(circuit(&Plan { stages: 0, ..plan(4) }).is_err());
+    assert!(circuit(&Plan { units_per_capacitor: 0, ..plan(4) }).is_err());
+    let stacked = circuit(&Plan { units_in_series: 2, ..plan(4) }).unwrap_err();
+    assert!(stacked.contains("units in series"), "{stacked}");
+}
+
+#[test]
+fn spice_has_one_subcircuit_and_includes_the_leaves() {
+    let text = circuit(&plan(1)).unwrap().spice("../cells/sky130", "bigflip_sky130_n1\nwritten by a test");
+    assert_eq!(text.matches(".subckt").count(), 1);
+    assert_eq!(text.matches(".ends bigflip_sky130_n1").count(), 1);
+    assert!(text.contains(".subckt bigflip_sky130_n1 VP VN VREC VSS VDD_HV VDD_LV PHI_P1 PHI_N1 PHI_0P PHI_0N\n"));
+    for cell in ["bf_mim_unit", "bf_switch", "bf_fbr"] {
+        assert!(text.contains(&format!(".include ../cells/sky130/{cell}.spice\n")), "{cell}");
+    }
+    assert!(!text.contains("bf_mim_stack2"));
+    assert!(text.contains("XSP1 VP PLATE1 PHI_P1 VDD_HV VDD_LV VSS bf_switch\n"));
+    assert!(text.contains("XC1_36 PLATE1 VSS bf_mim_unit\n"));
+    assert!(text.contains("* signal nets: VP VN VREC PLATE1\n"));
+}

@@ -1,0 +1,314 @@
+use std::path::PathBuf;
+
+use super::*;
+use crate::geometry::Rect;
+use bigflip_netlist::{circuit, Plan, RECTIFIER, SWITCH};
+
+fn kit() -> Kit {
+    let kits = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../kits");
+    bigflip_kit::load(&kits, "sky130").unwrap()
+}
+
+fn pin(name: &str, metal: usize, x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> LeafPin {
+    LeafPin { name: name.into(), metal, rect: Rect::new(x0, y0, x1, y1) }
+}
+
+/// Leaf outlines and pins as the SKY130 generators draw them.
+fn leaves() -> Vec<Leaf> {
+    vec![
+        Leaf { name: "bf_mim_unit".into(), bbox: Rect::new(-500, -500, 52500, 50500), pins: vec![] },
+        Leaf {
+            name: SWITCH.name.into(),
+            bbox: Rect::new(0, 0, 29900, 25000),
+            pins: vec![
+                pin("A", 1, 0, 12100, 600, 12900),
+                pin("B", 1, 29300, 14900, 29900, 15700),
+                pin("PHI", 1, 0, 8900, 600, 9300),
+                pin("VDD_HV", 1, 29300, 23900, 29900, 25000),
+                pin("VDD_LV", 1, 0, 23900, 600, 25000),
+                pin("VSS", 1, 0, 0, 600, 1100),
+            ],
+        },
+        Leaf {
+            name: RECTIFIER.name.into(),
+            bbox: Rect::new(-125, 0, 73200, 27500),
+            pins: vec![
+                pin("VP", 1, 0, 21000, 600, 22500),
+                pin("VN", 1, 0, 23500, 600, 25000),
+                pin("VREC", 1, 0, 26000, 600, 27500),
+                pin("VSS", 0, 0, 2000, 600, 3000),
+            ],
+        },
+    ]
+}
+
+fn plan(stages: u32) -> Plan {
+    Plan {
+        instance: format!("bigflip_sky130_n{stages}"),
+        kit: "sky130".into(),
+        stages,
+        units_per_capacitor: 36,
+        units_in_series: 1,
+    }
+}
+
+#[test]
+fn columns_make_the_bank_nearly_square() {
+    // 36 units of 53.5 x 51.5 um in four capacitors: 3 columns of 12 give 642 x 618 um.
+    assert_eq!(columns_per_capacitor(36, 4, 53500, 51500), 3);
+    assert_eq!(columns_per_capacitor(36, 1, 53500, 51500), 6);
+    assert_eq!(columns_per_capacitor(36, 8, 53500, 51500), 2);
+    // a prime count has only one column or one row to choose from
+    assert_eq!(columns_per_capacitor(37, 4, 53500, 51500), 1);
+}
+
+#[test]
+fn cut_arrays_keep_their_enclosure() {
+    let rules = Rules::new(&kit().layout);
+    // via2: 0.2 um cuts, 0.2 um apart, 0.085 um enclosure. A 1.0 x 0.4 um junction holds two.
+    let region = Rect::new(0, 0, 1000, 400);
+    let cuts = rules.cut_array(1, &region).unwrap();
+    assert_eq!(cuts.len(), 2);
+    for cut in &cuts {
+        assert_eq!((cut.width(), cut.height()), (200, 200));
+        assert!(cut.x0 - region.x0 >= 85 && region.x1 - cut.x1 >= 85, "{cut:?}");
+        assert!(cut.y0 - region.y0 >= 85 && region.y1 - cut.y1 >= 85, "{cut:?}");
+    }
+    // 0.365 um is 5 nm short of one cut with its enclosure on both sides
+    assert!(rules.cut_array(1, &Rect::new(0, 0, 1000, 365)).is_err());
+    assert_eq!(rules.cut_array(1, &Rect::new(0, 0, 1000, 370)).unwrap().len(), 2);
+}
+
+fn two_shapes(layer: Layer, gap: Nm, same_net: bool) -> Tile {
+    let second = if same_net { "A" } else { "B" };
+    Tile {
+        name: "spacing".into(),
+        width: 10000,
+        height: 10000,
+        placements: vec![],
+        shapes: vec![
+            Shape { layer, rect: Rect::new(0, 0, 1000, 1000), net: "A".into() },
+            Shape { layer, rect: Rect::new(1000 + gap, 0, 2000 + gap, 1000), net: second.into() },
+        ],
+        pins: vec![],
+    }
+}
+
+#[test]
+fn spacing_check_at_the_limit() {
+    let rules = Rules::new(&kit().layout);
+    // met3 keeps 0.3 um between nets
+    assert!(check_spacing(&two_shapes(Layer::Metal(2), 300, false), &rules).is_ok());
+    assert!(check_spacing(&two_shapes(Layer::Metal(2), 295, false), &rules).is_err());
+    // one net may touch itself on a metal, but not on a cut layer
+    assert!(check_spacing(&two_shapes(Layer::Metal(2), 0, true), &rules).is_ok());
+    assert!(check_spacing(&two_shapes(Layer::Cut(3), 795, true), &rules).is_err());
+    assert!(check_spacing(&two_shapes(Layer::Cut(3), 800, true), &rules).is_ok());
+}
+
+#[test]
+fn n4_outline_by_hand() {
+    // Width: the 3 um strap, eleven unit pitches of 53.5 um and one unit of 53 um, 644.5 um.
+    // Height: five buses from 1.5 um at 3 um pitch end at 15.5 um, the row starts 2.5 um higher
+    // at 18 um and is 27.5 um tall (the rectifier), four plate buses at 3.6 um pitch start
+    // 2.5 um above it at 48 um, so the bank's plates start at 48 + 14.4 + 2.5 = 64.9 um and
+    // twelve rows end at 64.9 + 11 x 51.5 + 51 = 682.4 um.
+    let circuit = circuit(&plan(4)).unwrap();
+    let tile = tile(&circuit, &kit(), &leaves()).unwrap();
+    assert_eq!((tile.width, tile.height), (644500, 682400));
+    assert!((tile.area_um2() - 439_806.8).abs() < 0.1);
+}
+
+#[test]
+fn every_instance_placed_once_and_every_port_pinned() {
+    for stages in [1, 2, 4, 8] {
+        let circuit = circuit(&plan(stages)).unwrap();
+        let tile = tile(&circuit, &kit(), &leaves()).unwrap();
+        assert_eq!(tile.placements.len(), circuit.instances.len());
+        for instance in &circuit.instances {
+            assert_eq!(tile.placements.iter().filter(|p| p.instance == instance.name).count(), 1, "{}", instance.name);
+        }
+        for port in &circuit.ports {
+            assert!(tile.pins.iter().any(|p| p.net == port.name), "N = {stages}: no pin for {}", port.name);
+        }
+        let outline = Rect::new(0, 0, tile.width, tile.height);
+        for shape in &tile.shapes {
+            assert!(outline.intersection(&shape.rect) == Some(shape.rect), "{shape:?} leaves the outline");
+        }
+    }
+}
+
+#[test]
+fn routes_only_the_circuit_nets() {
+    let circuit = circuit(&plan(4)).unwrap();
+    let tile = tile(&circuit, &kit(), &leaves()).unwrap();
+    let nets = circuit.nets();
+    for shape in &tile.shapes {
+        assert!(nets.contains(&shape.net), "{} is not a net of the circuit", shape.net);
+    }
+    // a phase input is one track from its switch to the block edge
+    let phase: Vec<&Shape> = tile.shapes.iter().filter(|s| s.net == "PHI_P3" && s.layer == Layer::Metal(2)).collect();
+    assert_eq!(phase.len(), 1);
+    assert_eq!(phase[0].rect.y0, 0);
+}
+
+#[test]
+fn swapped_phases_move_only_labels() {
+    let straight = circuit(&plan(2)).unwrap();
+    let mut swapped = straight.clone();
+    for instance in swapped.instances.iter_mut() {
+        for net in instance.nets.iter_mut() {
+            if net.starts_with("PHI_P") {
+                *net = net.replace("PHI_P", "PHI_N");
+            } else if net.starts_with("PHI_N") {
+                *net = net.replace("PHI_N", "PHI_P");
+            }
+        }
+    }
+    let a = tile(&straight, &kit(), &leaves()).unwrap();
+    let b = tile(&swapped, &kit(), &leaves()).unwrap();
+    assert_eq!((a.width, a.height, a.shapes.len()), (b.width, b.height, b.shapes.len()));
+    let pin_of = |t: &Tile, net: &str| t.pins.iter().find(|p| p.net == net).unwrap().rect;
+    assert_eq!(pin_of(&a, "PHI_P1"), pin_of(&b, "PHI_N1"));
+}
+
+#[test]
+fn outputs_are_deterministic() {
+    let kit = kit();
+    let circuit = circuit(&plan(4)).unwrap();
+    let one = tile(&circuit, &kit, &leaves()).unwrap();
+    let two = tile(&circuit, &kit, &leaves()).unwrap();
+    assert_eq!(one, two);
+    assert_eq!(gds_bytes(&one, &kit.layout).unwrap(), gds_bytes(&two, &kit.layout).unwrap());
+    assert_eq!(
+        lef_text(&one, &kit.layout, &kit.layout.obstructed).unwrap(),
+        lef_text(&two, &kit.layout, &kit.layout.obstructed).unwrap()
+    );
+}
+
+#[test]
+fn gds_references_leaves_by_name() {
+    let kit = kit();
+    let circuit = circuit(&plan(1)).unwrap();
+    let tile = tile(&circuit, &kit, &leaves()).unwrap();
+    let library = gds21::GdsLibrary::from_bytes(gds_bytes(&tile, &kit.layout).unwrap()).unwrap();
+    assert_eq!(library.structs.len(), 1);
+    let top = &library.structs[0];
+    assert_eq!(top.name, "bigflip_sky130_n1");
+    let refs: Vec<&str> = top
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            gds21::GdsElement::GdsStructRef(r) => Some(r.name.as_str()),
+            _ => None,
+        })
+        .collect();
+    assert_eq!(refs.iter().filter(|n| **n == "bf_mim_unit").count(), 36);
+    assert_eq!(refs.iter().filter(|n| **n == "bf_switch").count(), 4);
+    assert_eq!(refs.iter().filter(|n| **n == "bf_fbr").count(), 1);
+}
+
+#[test]
+fn lef_lists_every_port_once() {
+    let kit = kit();
+    let circuit = circuit(&plan(4)).unwrap();
+    let tile = tile(&circuit, &kit, &leaves()).unwrap();
+    let text = lef_text(&tile, &kit.layout, &kit.layout.obstructed).unwrap();
+    for port in &circuit.ports {
+        assert_eq!(text.matches(&format!("PIN {} ", port.name)).count(), 1, "{}", port.name);
+    }
+    assert!(text.contains("SIZE 644.5 BY 682.4"));
+    assert!(text.contains("USE GROUND"));
+}
+
+#[test]
+fn missing_leaf_or_pin_is_refused() {
+    let circuit = circuit(&plan(1)).unwrap();
+    let mut no_rectifier = leaves();
+    no_rectifier.retain(|l| l.name != "bf_fbr");
+    let error = tile(&circuit, &kit(), &no_rectifier).unwrap_err();
+    assert!(error.contains("no drawn leaf cell bf_fbr"), "{error}");
+
+    let mut no_pin = leaves();
+    no_pin[1].pins.retain(|p| p.name != "PHI");
+    let error = tile(&circuit, &kit(), &no_pin).unwrap_err();
+    assert!(error.contains("no pin PHI"), "{error}");
+}
+
+#[test]
+fn unequal_capacitors_are_refused() {
+    let mut circuit = circuit(&plan(2)).unwrap();
+    let last = circuit.instances.iter().rposition(|i| i.cell.name == "bf_mim_unit").unwrap();
+    circuit.instances.remove(last);
+    let error = tile(&circuit, &kit(), &leaves()).unwrap_err();
+    assert!(error.contains("equal capacitors"), "{error}");
+}
+
+#[test]
+fn leaf_files_that_cannot_be_read_fail() {
+    let layout = kit().layout;
+    let folder = std::env::temp_dir().join(format!("bigflip-tile-test-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let missing = read_leaf(&folder.join("bf_none.gds"), "bf_none", &layout).unwrap_err();
+    assert!(missing.contains("cannot read GDS"), "{missing}");
+    let garbled = folder.join("garbled.gds");
+    std::fs::write(&garbled, b"not a GDS file").unwrap();
+    assert!(read_leaf(&garbled, "bf_switch", &layout).is_err());
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn leaf_with_instances_is_refused() {
+    let kit = kit();
+    let circuit = circuit(&plan(1)).unwrap();
+    let tile = tile(&circuit, &kit, &leaves()).unwrap();
+    let folder = std::env::temp_dir().join(format!("bigflip-tile-flat-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("top.gds");
+    std::fs::write(&path, gds_bytes(&tile, &kit.layout).unwrap()).unwrap();
+    let error = read_leaf(&path, &tile.name, &kit.layout).unwrap_err();
+    assert!(error.contains("leaf cells are flat"), "{error}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn leaf_pins_are_read_from_gds() {
+    use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+    let layout = kit().layout;
+    let square = |layer: i16, datatype: i16, x0: i32, y0: i32, x1: i32, y1: i32| {
+        GdsElement::GdsBoundary(GdsBoundary {
+            layer,
+            datatype,
+            xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
+            ..Default::default()
+        })
+    };
+    let label = |text: &str, x: i32, y: i32| {
+        GdsElement::GdsTextElem(GdsTextElem {
+            string: text.into(),
+            layer: 69,
+            texttype: 5,
+            xy: GdsPoint::new(x, y),
+            ..Default::default()
+        })
+    };
+    let mut cell = GdsStruct::new("bf_probe");
+    cell.elems = vec![
+        square(69, 20, 0, 0, 5000, 800),
+        square(69, 16, 0, 0, 600, 800),
+        label("A", 300, 400),
+        // a label with no pin shape under it is not a pin
+        label("B", 4000, 400),
+        square(66, 20, -200, -300, 5200, 1000),
+    ];
+    let mut library = GdsLibrary::new("probe");
+    library.structs.push(cell);
+    let folder = std::env::temp_dir().join(format!("bigflip-tile-pins-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("bf_probe.gds");
+    library.save(&path).unwrap();
+    let leaf = read_leaf(&path, "bf_probe", &layout).unwrap();
+    std::fs::remove_dir_all(&folder).unwrap();
+    assert_eq!(leaf.bbox, Rect::new(-200, -300, 5200, 1000));
+    assert_eq!(leaf.pins, vec![pin("A", 1, 0, 0, 600, 800)]);
+}

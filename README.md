@@ -8,7 +8,7 @@ changes sign without spending the source's own charge. The block holds the flyin
 bank, its switch array with level-shifted drivers, and a passive full-bridge rectifier.
 
 The tool is a Rust workspace. From transducer data and a kit file it sizes the bank, writes the
-leaf parameters and schematics, and (in later work) the SPICE netlist, GDS and LEF of an
+leaf parameters and schematics, and writes the SPICE netlist, top-cell GDS and LEF of an
 instance, tiled from hand-drawn leaf cells. The first signed-off instance is
 `bigflip_sky130_n4`: SKY130, N = 4, Ck = Cp = 180 pF.
 
@@ -16,7 +16,9 @@ instance, tiled from hand-drawn leaf cells. The first signed-off instance is
 
 | command | does |
 |---|---|
-| `make` | builds the tool, its parameter files, the SKY130 leaf cells and the sizing report of bigflip_sky130_n4 into build/ |
+| `make` | builds bigflip_sky130_n4 into build/: the tool, the leaf cells, the sizing report, the netlist, the LEF and the merged GDS |
+| `make bigflip_sky130_nN` | the same for one SKY130 instance, N = 1, 2, 4 or 8 |
+| `make leaves-sky130` | the SKY130 leaf cells and their schematics |
 | `make test` | runs cargo test, the layout rules, pytest and `signoff run` on every configuration |
 | `make rules` | runs the project's own layout rules: substrate ties on the switch cell (`make check-ties`) and deep n-well ties on the rectifier cell (`make check-isolation`) |
 | `make characterise` | characterises the extracted switch cell and the rectifier's diode drop |
@@ -29,7 +31,14 @@ transducer case and writes the predictions (eta_F, power maxima, steady-state ca
 voltages, bank area) to build/bigflip_sky130_n4/sizing.json, with a short table on the terminal.
 docs/sizing.md describes the model behind it.
 
-A bad kit file, case file or option stops either command with one line naming the file, the key
+`bigflip netlist` and `bigflip tile` take the same options as `bigflip size`. The first writes
+build/INST/INST.spice, one subcircuit that includes the leaf schematics. The second reads the
+leaf GDS files from build/cells/KIT/ (or `--leaves DIR`), writes the top cell
+build/INST/INST_top.gds and the abstract build/INST/INST.lef, and prints the outline and its
+own run time. make then merges the top cell and the leaf cells into build/gds/INST.gds with
+cells/merge.py. docs/layout.md describes the floorplan.
+
+A bad kit file, case file or option stops any of these commands with one line naming the file, the key
 and what was expected, and nothing is written.
 
 ## Tools it needs
@@ -39,21 +48,22 @@ Python 3 with venv, and `signoff`, the sign-off command installed on the machine
 judges each configuration in signoff/, and only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
 
-The layout crates that the tiler will write GDS and LEF with, gds21 and lef21, are both served
-by crates.io, so no other crate stands in for them.
+The tiler writes GDS and LEF with the gds21 and lef21 crates from crates.io.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| crates/ | bigflip-model (the equations), bigflip-kit (the kit reader) and bigflip (the command line) |
+| crates/ | bigflip-model (the equations), bigflip-kit (the kit reader), bigflip-netlist (connectivity and the SPICE writer), bigflip-tile (placement, routing, GDS and LEF) and bigflip (the command line) |
 | kits/ | kit files: device names, supplies, capacitor data, leaf sizes |
 | cells/sky130/ | Magic Tcl generators of the leaf cells |
+| cells/merge.py | merges an instance's top cell with its leaf cells (KLayout) |
+| views/ | hand-over views, checked against the rebuilt ones by signoff: the LEF of bigflip_sky130_n4 |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
 | benches/ | ngspice decks and their runners: switch and rectifier characterisation |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |
 | tests/ | pytest suites, the ideal-switch flip deck, transducer and rule cases, planted faults, known misses |
-| docs/ | design review table, studies, cell notes and the sizing model |
+| docs/ | design review table, studies, cell notes, the sizing model and the instance layout |
 
 The locked specification is copied into signoff/ from the shared lock when it changes, with
 `rsync -rl --exclude pending ../shared/lock/ .`, and is never edited here.
