@@ -135,7 +135,7 @@ fn tile(options: &Options) -> Result<(), String> {
         bigflip_tile::lef_text(&tile, &kit.layout, &kit.layout.obstructed)?
     );
 
-    // Both files are made before either is written, so a failure leaves neither.
+    // Both files are made before either is written, so a tiling error leaves neither.
     let folder = out.join(&circuit.name);
     output::write_atomic_bytes(&folder.join(format!("{}_top.gds", circuit.name)), &gds)?;
     output::write_atomic(&folder.join(format!("{}.lef", circuit.name)), &lef)?;

@@ -61,6 +61,14 @@ KLayout's decks, LVS matches with pins and device sizes (the 36 units of each ca
 into one MiM of 36 times the area on both sides), the extraction and the LEF pass, and the LEF
 equals its committed copy.
 
+The extracted netlist (`make build/extracted/bigflip_sky130_n4.spice`, which runs
+`signoff extract`) carries 8.2 pF of wiring capacitance on each top plate, summed over its
+extracted capacitors: 8.17, 8.19, 8.21 and 8.21 pF for PLATE1 to PLATE4, about 4.5 % of Ck.
+Most of it is likely the met4 top plate of each unit counted against the met3 bottom plate,
+where the MiM's own top plate stands between them in silicon. We read that from the geometry
+only, and have not compared it with another extraction. To the flip it is simply part of Ck:
+189.3 pF instead of 181.1 pF moves the formula's eta_F at N = 4 from 0.667 to 0.672.
+
 ## Limits of the tiler
 
 - It tiles capacitors of single units only. The stacked bank of bf_mim_stack2 is refused with
