@@ -199,9 +199,10 @@ pub fn tile(circuit: &Circuit, kit: &Kit, leaves: &[Leaf]) -> Result<Tile, Strin
     let is_port = |net: &str| circuit.ports.iter().any(|p| p.name == net);
     let mut buses: Vec<String> = Vec::new();
     for net in circuit.nets() {
+        // A port with a single row pin ends at the block edge instead.
         let count = row_count.get(net.as_str()).copied().unwrap_or(0);
-        let shared = count > 1 || (count == 1 && !is_port(&net)) || net == bottom;
-        if !plates.contains(&net) && shared && (count > 0 || net == bottom) {
+        let shared = net == bottom || count > 1 || (count == 1 && !is_port(&net));
+        if shared && !plates.contains(&net) {
             buses.push(net);
         }
     }
