@@ -23,7 +23,7 @@ PIEZO_CASE := tests/cases/piezo_180p.toml
 SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 
-.PHONY: all tool sizing leaves-sky130 check-ties check-isolation rules characterise test cargo-test pytest signoff clean \
+.PHONY: all tool sizing leaves-sky130 check-ties check-isolation rules characterise sim test cargo-test pytest signoff clean \
 	$(SKY130_INSTANCES)
 
 all: bigflip_sky130_n4
@@ -94,6 +94,12 @@ characterise: $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice
 	python3 benches/switch/characterise.py $(EXTRACTED)/bf_switch.spice
 	python3 benches/fbr/diode_drop.py --netlist $(EXTRACTED)/bf_fbr.spice
 
+# one block bench alone on the extracted instance, outside signoff: make sim BENCH=leak CORNER=ss_hot
+BENCH ?= flip
+CORNER ?= tt
+sim: $(EXTRACTED)/bigflip_sky130_n4.spice
+	python3 benches/$(BENCH).py --cell bigflip_sky130_n4 --corner $(CORNER)
+
 # tests and sign-off
 test:
 	@for target in cargo-test rules pytest signoff; do \
@@ -105,7 +111,7 @@ test:
 cargo-test:
 	cargo test --release --locked
 
-pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice
+pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/bigflip_sky130_n4.spice
 	$(PYTEST) -q tests
 
 # Configurations run side by side, each with its share of the cores.

@@ -1,9 +1,13 @@
 """One ngspice deck in its own folder, one thread, batch mode: the bench runners' common step."""
 
+import math
 import os
 import re
 import shutil
 import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
 
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -49,3 +53,187 @@ def run(deck):
         raise NgspiceError(f"{deck}: ngspice reported: {errors[0]}")
     warnings = sorted({line.strip() for line in text.splitlines() if WARNING_PATTERN.search(line)})
     return text, usage.ru_utime + usage.ru_stime, warnings
+
+
+# block benches: corner, run folder, netlist copy and figures
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+CAPACITOR_CORNERS = {"low": "low", "typ": "typ", "nom": "typ", "high": "high"}
+RESCAP_NAMES = {"low": "low", "typ": "typical", "high": "high"}
+PARAMETER_NAMES = {"low": "low", "typ": "nom", "high": "high"}
+
+# The kit's diode_pw2nd_05v5 takes rs_int, about 1e-11 ohm at our junction areas, which ngspice
+# cannot resolve beside the rest of the block's matrix, so every transient of the block stops
+# with a timestep failure. We copy the extracted netlist with rs_int = 0 on each such instance,
+# as the kit's own ESD wrappers instantiate the same diode.
+ZERO_RS_DIODES = ("sky130_fd_pr__diode_pw2nd_05v5",)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Where a block bench runs and at which corner."""
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    vdd_hv: float
+    vdd_lv: float
+    temp: float
+    capacitor: str
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"{what} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is {text}")
+    return value
+
+
+def from_signoff(environment=None):
+    """The setting that signoff's command bench hands over, or None outside signoff."""
+    environment = os.environ if environment is None else environment
+    if "SIGNOFF_DIR" not in environment:
+        return None
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                               "SIGNOFF_VDD", "SIGNOFF_VDD_LV", "SIGNOFF_TEMP")
+               if not environment.get(key)]
+    if missing:
+        raise BenchError(f"signoff did not set {', '.join(missing)}")
+    capacitor = environment.get("SIGNOFF_CAP") or "typ"
+    if capacitor not in CAPACITOR_CORNERS:
+        raise BenchError(f"SIGNOFF_CAP is {capacitor!r}, expected low, typ or high")
+    return Setting(Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
+                   Path(environment["SIGNOFF_NETLIST"]), environment["SIGNOFF_CORNER"],
+                   number(environment["SIGNOFF_VDD"], "SIGNOFF_VDD"),
+                   number(environment["SIGNOFF_VDD_LV"], "SIGNOFF_VDD_LV"),
+                   number(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
+                   CAPACITOR_CORNERS[capacitor])
+
+
+def corner_header(corner, pdk_root, temp=None):
+    """A model header for one corner of a limits file, written as signoff writes its own."""
+    process = corner["process"]
+    resistor = CAPACITOR_CORNERS.get(corner.get("res", "typ"))
+    capacitor = CAPACITOR_CORNERS.get(corner.get("cap", "typ"))
+    if process not in ("tt", "ss", "ff", "sf", "fs") or resistor is None or capacitor is None:
+        raise BenchError(f"corner {corner.get('name')}: process, res or cap is not one the kit has")
+    library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
+    includes = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{PARAMETER_NAMES[resistor]}.spice",
+        f"continuous/parameters_cap_{PARAMETER_NAMES[capacitor]}.spice",
+        "continuous/models_global.spice", "continuous/models_fet.spice",
+        "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+        f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+        f"rescap/res_{RESCAP_NAMES[resistor]}__cap_{RESCAP_NAMES[capacitor]}.spice",
+        f"rescap/res_{RESCAP_NAMES[resistor]}__cap_{RESCAP_NAMES[capacitor]}__lin.spice",
+    ]
+    lines = [f"* {corner['name']}"]
+    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [f".include {library / include}" for include in includes]
+    lines.append(f".temp {corner['temp'] if temp is None else temp}")
+    lines.append(f".param vdd={corner['vdd']}")
+    for name, value in corner.get("params", {}).items():
+        lines.append(f".param {name}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def standalone(limits_file, corner_name, netlist, folder, pdk_root, temp=None):
+    """The setting of a run outside signoff: one corner of the limits file, the built netlist."""
+    with open(limits_file, "rb") as handle:
+        limits = tomllib.load(handle)
+    corners = {entry["name"]: entry for entry in limits.get("corner", [])}
+    if corner_name not in corners:
+        raise BenchError(f"{limits_file} has no corner {corner_name}")
+    corner = corners[corner_name]
+    if not Path(netlist).is_file():
+        raise BenchError(f"netlist {netlist} is missing")
+    folder = Path(folder)
+    prepare(folder)
+    header = folder / "header.spice"
+    header.write_text(corner_header(corner, pdk_root, temp))
+    return Setting(folder, header, Path(netlist), corner_name, float(corner["vdd"]),
+                   float(corner["params"]["vdd_lv"]),
+                   float(corner["temp"] if temp is None else temp),
+                   CAPACITOR_CORNERS[corner.get("cap", "typ")])
+
+
+def copy_netlist(source, destination, diodes=ZERO_RS_DIODES, rs_int=0.0):
+    """Copies a netlist with rs_int = 0 on every instance of the named diodes; returns their count.
+    Another rs_int serves only the record run that shows the choice moves no figure."""
+    if not Path(source).is_file():
+        raise BenchError(f"netlist {source} is missing")
+    lines, count = [], 0
+    for line in Path(source).read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and any(word in diodes for word in words[1:]):
+            if any(word.lower().startswith("rs_int") for word in words):
+                raise BenchError(f"{source}: {words[0]} already sets rs_int")
+            line += f" rs_int={rs_int:g}"
+            count += 1
+        lines.append(line)
+    Path(destination).write_text("\n".join(lines) + "\n")
+    return count
+
+
+def subckt_ports(path, name):
+    """Port names of one subcircuit, in order."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise BenchError(f"{path} holds no subcircuit {name}")
+
+
+def read_columns(path, names):
+    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path} is missing")
+    rows = Path(path).read_text().splitlines()
+    if not rows:
+        raise BenchError(f"{path} is empty")
+    heading = rows[0].split()
+    for name in names:
+        if heading[1:].count(name) != 1:
+            raise BenchError(f"{path}: expected one column {name}, found {' '.join(heading)}")
+    columns = [[] for _ in heading]
+    for number_, row in enumerate(rows[1:], 2):
+        words = row.split()
+        if len(words) != len(heading):
+            raise BenchError(f"{path} line {number_}: {len(words)} values, expected {len(heading)}")
+        for column, word in zip(columns, words):
+            column.append(number(word, f"{path} line {number_}"))
+    if len(columns[0]) < 2:
+        raise BenchError(f"{path} holds fewer than two points")
+    return [columns[0]] + [columns[heading.index(name)] for name in names]
+
+
+def read_figures(text, names):
+    """The `name = value` lines for the given names; each must be there once, as a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise BenchError(f"{match.group(1)} is printed twice")
+            found[match.group(1)] = number(match.group(2), match.group(1))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no figure for {', '.join(missing)}")
+    return found
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "sky130A").is_dir():
+        raise BenchError("PDK_ROOT is not set or holds no sky130A")
+    return root

@@ -22,6 +22,7 @@ instance, tiled from hand-drawn leaf cells. The first signed-off instance is
 | `make test` | runs cargo test, the layout rules, pytest and `signoff run` on every configuration |
 | `make rules` | runs the project's own layout rules: substrate ties on the switch cell (`make check-ties`) and deep n-well ties on the rectifier cell (`make check-isolation`) |
 | `make characterise` | characterises the extracted switch cell and the rectifier's diode drop |
+| `make sim BENCH=flip CORNER=tt` | runs one block bench (flip or leak) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
 
 `bigflip params --kit sky130` reads kits/sky130.toml and writes build/params/sky130.tcl and
 .json (read by the leaf generators) and the leaf schematics in build/cells/sky130/.
@@ -37,6 +38,11 @@ leaf GDS files from build/cells/KIT/ (or `--leaves DIR`), writes the top cell
 build/INST/INST_top.gds and the abstract build/INST/INST.lef, and prints the outline and its
 own run time. make then merges the top cell and the leaf cells into build/gds/INST.gds with
 cells/merge.py. docs/layout.md describes the floorplan.
+
+The flip and leak benches (benches/flip.py and benches/leak.py with their decks) are what
+signoff runs on the extracted instance at every corner. Each prints its figures as `name = value`
+and exits non-zero when a run fails or a figure cannot be made. docs/bigflip_sky130_n4.md gives
+their figures.
 
 A bad kit file, case file or option stops any of these commands with one line naming the file, the key
 and what was expected, and nothing is written.
@@ -60,10 +66,10 @@ The tiler writes GDS and LEF with the gds21 and lef21 crates from crates.io.
 | cells/merge.py | merges an instance's top cell with its leaf cells (KLayout) |
 | views/ | hand-over views, checked against the rebuilt ones by signoff: the LEF of bigflip_sky130_n4 |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
-| benches/ | ngspice decks and their runners: switch and rectifier characterisation |
+| benches/ | ngspice decks and their runners: the flip and leak benches of an instance, switch and rectifier characterisation, and their shared helpers |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |
 | tests/ | pytest suites, the ideal-switch flip deck, transducer and rule cases, planted faults, known misses |
-| docs/ | design review table, studies, cell notes, the sizing model and the instance layout |
+| docs/ | design review table, studies, cell notes, the sizing model, the instance layout and the instance's figures |
 
 The locked specification is copied into signoff/ from the shared lock when it changes, with
 `rsync -rl --exclude pending ../shared/lock/ .`, and is never edited here.

@@ -7,20 +7,26 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 
 | id | finding | covered by |
 |---|---|---|
-| R1 | The return phases had no current path until PHI_0 was split into PHI_0P and PHI_0N. | In part. tests/ideal_flip.sp runs the corrected sequence with ideal switches for 30 flips and agrees with eta_F = N Ck / (Cp + (N + 1) Ck) within 1e-5 at N = 1, 2, 4 and 8, for Ck = Cp and Ck = 4 Cp. With the opposite terminal left floating its efficiency stays within 1e-7 of zero (pytest tests/test_ideal_flip.py). The flip bench on the extracted block comes later. |
-| R2 | Off NMOS switches drained the flying capacitors while the low terminal sat at -V_D. | In part. The switch characterisation (docs/switch_sky130.md) measures the extracted cell at 85 C: at tt 0.399 nA into A with B at VSS and 4.28 uA with B 0.45 V below VSS, at sf (the worst corner) 2.17 nA and 16.5 uA. The leak bench and its -V_D test come with the benches on the extracted block. |
+| R1 | The return phases had no current path until PHI_0 was split into PHI_0P and PHI_0N. | Yes. tests/ideal_flip.sp runs the corrected sequence with ideal switches for 30 flips and agrees with eta_F = N Ck / (Cp + (N + 1) Ck) within 1e-5 at N = 1, 2, 4 and 8, for Ck = Cp and Ck = 4 Cp. With the opposite terminal left floating its efficiency stays within 1e-7 of zero (pytest tests/test_ideal_flip.py). The flip bench runs the same sequence on the extracted bigflip_sky130_n4 at every corner under signoff (eta_f 0.659 to 0.681, docs/bigflip_sky130_n4.md), and pytest `test_the_flip_sequence_follows_the_corrected_order` checks its phase order and held ground switches. |
+| R2 | Off NMOS switches drained the flying capacitors while the low terminal sat at -V_D. | Yes. The switch characterisation (docs/switch_sky130.md) measures the extracted cell at 85 C: at tt 0.399 nA into A with B at VSS and 4.28 uA with B 0.45 V below VSS, at sf (the worst corner) 2.17 nA and 16.5 uA. The leak bench holds the low terminal on its ground switch and loses at most 0.99 % at 85 C under signoff. pytest `test_the_leak_bench_sees_the_passive_low_side` runs it with the low terminal 0.35 V below VSS and requires ten times the loss (at tt it loses 106 %, the plates ending below VSS). |
 | R3 | The piezo bias-flip maximum lay outside every legal voltage, the FBR maximum below the planned grid. | In part. The model reports a maximum above V_REC,max at V_REC,max as bound-limited (cargo test `piezo_maximum_just_either_side_of_the_bound`), and the sizer predicts the piezo bias-flip maximum bound-limited at 3.5 V and the FBR maximum at 0.53 V for the first instance (docs/sizing.md). The power bench with its grids and headroom row comes later. |
-| R4 | V_REC,max + 2 V_D exceeded VDD_HV,min and the MiM rating. | In part. kits/sky130.toml holds V_REC,max with its derivation, and the kit reader refuses a value that does not follow it (cargo test `vrec_max_must_follow_its_derivation`). benches/fbr/diode_drop.py measures the extracted rectifier's diodes: at most 0.627 V at 500 nA and -40 C, which allows 3.6 V, so 3.5 V holds (pytest `test_the_extracted_cell_meets_the_kit`, docs/rectifier_sky130.md). The sizer takes the worst plate voltage as V_REC,max + V_D(-40 C) = 4.3 V, under the 5.0 V rating, so the flip bank stays unstacked (docs/sizing.md). The leak bench comes later. |
+| R4 | V_REC,max + 2 V_D exceeded VDD_HV,min and the MiM rating. | In part. kits/sky130.toml holds V_REC,max with its derivation, and the kit reader refuses a value that does not follow it (cargo test `vrec_max_must_follow_its_derivation`). benches/fbr/diode_drop.py measures the extracted rectifier's diodes: at most 0.627 V at 500 nA and -40 C, which allows 3.6 V, so 3.5 V holds (pytest `test_the_extracted_cell_meets_the_kit`, docs/rectifier_sky130.md). The sizer takes the worst plate voltage as V_REC,max + V_D(-40 C) = 4.3 V, under the 5.0 V rating, so the flip bank stays unstacked (docs/sizing.md). The leak bench holds every plate and the high terminal at V_REC,max plus the hot drop at 85 C and loses at most 0.99 % of a capacitor's charge (docs/bigflip_sky130_n4.md). |
 | R5 | The paper's triboelectric model neglects the diode drop. | In part. The model carries k V_D, and cargo test `triboelectric_power_without_a_drop_is_equation_3` checks that V_D = 0 gives equation 3 of the charge-boosting rectifier paper exactly. The triboelectric sweep against ngspice comes later. |
 | R6 | Upper FBR diodes drawn as p+ in an n-well are emitters of a vertical PNP. | Yes. bf_fbr draws the upper diodes as n+ in isolated p-wells, and signoff's LVS matches them as diode_pw2nd_05v5 with their anodes on VP and VN. A p+ diode in an n-well would extract as diode_pd2nw_05v5 and not match (by reasoning, not run). A trial copy without the deep n-wells failed LVS with VP, VN and VSS shorted. See also case C1. |
-| R7 | CI could not finish on a 2-core machine. | In part. .ci/run prints the wall time of each step, and each signoff configuration gets its share of the cores with `-j`. |
+| R7 | CI could not finish on a 2-core machine. | In part. .ci/run prints the wall time of each step, and each signoff configuration gets its share of the cores with `-j`. The flip bench starts from the tool's predicted steady state, runs six flips and one with settling windows, and takes 15 to 25 s of CPU per corner or sample (docs/bigflip_sky130_n4.md). |
 | R8 | Four 180 pF cmim capacitors cannot pass the SG13G2 MIM area rule. | Not yet. The SG13G2 study comes with the SG13G2 kit file and leaf cells. |
 | R9 | The stacked-capacitance row could not hold at the capacitor corners. | In part. kits/sky130.toml holds the MiM density at the low, typical and high corners, and cargo test `unit_capacitance_by_hand` checks the unit capacitance at each. The sizer reports the realised capacitance at each of the three densities (sizing.json, `realised_capacitance_pf`). The stacked unit bf_mim_stack2 passes DRC, LVS and PEX. The stacked bank and its bench are not built yet. |
 | R10 | The headroom row read block nets that sit at VDD_HV by design. | Not yet. The power bench reads only the signal nets the netlister lists, and comes with the netlister and the benches. |
 | R11 | The block with every phase low is not a plain bridge, so the baseline read low. | In part. The switch characterisation measures the path: 4.28 uA at 85 C and tt with the source 0.45 V below VSS (docs/switch_sky130.md). The power bench's bf_fbr baseline comes later. |
 | R12 | Holding the phases once V_REC reached V_REC,max came too late. | In part. docs/front-end.md states the decision at each zero crossing and the 100 nF storage capacitor. The power bench's unloaded run comes later. |
 | R13 | A coarse sweep could not place the triboelectric maximum within 10 %. | In part. The sizer gives the model's V_REC of the maximum for each N, and the teng cases put the sweep's grid of 0.8 to 1.2 times it inside the legal window (pytest tests/test_transducer_cases.py, SKY130 only until the SG13G2 kit file exists). The sweep comes later. |
-| R14 | New runs had no budget. | In part. .ci/run prints each step's wall time. The ideal-switch deck's pytest file takes about 3 s. |
+| R14 | New runs had no budget. | In part. .ci/run prints each step's wall time. The ideal-switch deck's pytest file takes about 3 s. The flip and leak benches print their CPU time per run, and docs/bigflip_sky130_n4.md gives the configuration's total. |
+| R15 | The kit's rectifier diode, with rs of about 1e-11 ohm, stops every transient of the block. | Yes. benches/ngspice_run.py copies the extracted netlist with rs_int = 0 on each diode_pw2nd_05v5 instance and nothing else changed (pytest `test_rectifier_diodes_get_rs_int_zero_and_nothing_else_changes`), and both block benches say so in their output. One record run at tt with rs_int = 100 instead gives the same eta_f to 1e-6 (docs/bigflip_sky130_n4.md). |
+| R16 | Rows for unbuilt views would have broken the lock. | Yes. signoff/pending holds only locked keys, and the parts that signoff has no item for yet stand there as comment lines. `signoff lock` passes. |
+| R17 | The stacked-capacitance row would be decided by one extraction term. | Not yet. Comes with the stacked bank. |
+| R18 | The unit-voltage bench would stress the unit it measures. | Not yet. Comes with the stack bench. |
+| R19 | The midpoint-short fault could end as no catch. | Not yet. Comes with the stacked bank. |
+| R20 | The stacked bank had no room in the CPU budget. | Not yet. Comes with the stacked bank. |
 
 ## Cases of the second review
 

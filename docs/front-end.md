@@ -26,7 +26,10 @@ of 339 nA. The passive baseline is therefore the bf_fbr cell alone.
 | PHI_0P | input | LV | closes S0P (VP to VSS) |
 | PHI_0N | input | LV | closes S0N (VN to VSS) |
 
-The phase inputs are active high and come from outside the block in this release.
+The phase inputs are active high and come from outside the block in this release. They need
+fast edges. The flip bench drives them with 1 ns edges, and with 10 ns edges the same run at tt
+draws 99.0 pJ per flip instead of 61.5 pJ, because each input inverter and level shifter then
+conducts from rail to rail for longer (docs/bigflip_sky130_n4.md).
 
 ## Keeping V_REC below V_REC,max
 
