@@ -156,7 +156,8 @@ a 2 us phase slot.
 
 At N = 4 one flip closes and opens eight phase switches and toggles each ground switch once,
 about nine full cycles, or about 59 pJ at tt, 44 pJ at ss_hot, 82 pJ at ff_cold and 83 pJ at
-sf_cold. This is arithmetic on the figures above, not a run of the flip bench. It is under the
+sf_cold. This is arithmetic on the figures above, not a run of the flip bench, which measures
+61.5, 46.3, 84.7 and 86.4 pJ on the extracted instance (docs/bigflip_sky130_n4.md). It is under the
 e_drv limit of 200 pJ per flip at every corner, but at tt more than twice the 25 pJ of the first
 estimate in the architecture's section Leaf cells.
 
@@ -202,10 +203,10 @@ the other has 3.85 V on both pins. The top plate therefore loses I_A(B at VSS) +
 | ff at 85 C, 5.5 V | 0.954 nA | 23 % | 0.46 % |
 | sf at 85 C, 5.5 V | 2.168 nA | 52 % | 1.04 % |
 
-The worst corner, sf, uses half of the leak row's budget, before the wiring and the other
-devices of the instance add theirs. With the low terminal at -0.45 V the same capacitor would
-lose 4.28 uA at tt and 16.5 uA at sf, a thousand to four thousand times the budget, and would be
-empty after 162 us and 42 us. This is
+The worst corner, sf, uses half of the leak row's budget. The leak bench on the extracted
+instance, with its wiring and every other device, loses 0.985 % at sf (docs/bigflip_sky130_n4.md).
+With the low terminal at -0.45 V the same capacitor would lose 4.28 uA at tt and 16.5 uA at sf,
+a thousand to four thousand times the budget, and would be empty after 162 us and 42 us. This is
 why the low terminal must stay at VSS through its ground switch for the whole half period.
 
 ## Hand comparisons
@@ -275,8 +276,8 @@ the drivers and the level shifter, and it overstates the pass gates, whose chann
 
 ## What was not measured
 
-- Switching time, settling and t_seq, and the charge that opening the switch injects into a
-  flying capacitor.
+- Switching time and settling of the cell alone (the flip bench measures t_seq on the
+  instance), and the charge that opening the switch injects into a flying capacitor.
 - The split of the supply charge at ff_cold and sf_cold.
 - Leakage at temperatures other than 85 C, and the energy with A and B at any voltage but 1.75 V.
 - Mismatch, R_on at large currents, and the schematic netlist (only the extracted one was run).
