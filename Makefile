@@ -10,7 +10,7 @@ endif
 PYTHON_EXE ?= python3
 PYTEST ?= build/venv/bin/python -m pytest
 SIGNOFF ?= signoff
-CORES ?= $(shell nproc)
+CORES ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 BIGFLIP := target/release/bigflip
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
