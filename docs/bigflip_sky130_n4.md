@@ -9,12 +9,13 @@ power rows (p_ratio, headroom) come with the power bench and stay in signoff/pen
 ## The benches
 
 Both benches are Python runners with a plain ngspice deck beside them (benches/flip.py and
-flip.sp, benches/leak.py and leak.sp). signoff calls each runner once per corner and mismatch
-sample. The runner copies signoff's model header and extracted netlist into its run folder,
-gives the four rectifier diodes rs_int = 0 in that copy and changes nothing else (design-review
-finding R15), writes the sources and start voltages of the run, runs ngspice with one thread and
-works out the figures from the waveforms ngspice writes. `make sim BENCH=flip CORNER=ss_hot`
-runs the same runner outside signoff, on build/extracted/bigflip_sky130_n4.spice.
+flip.sp, benches/leak.py and leak.sp). signoff calls each runner once per corner, and the flip
+runner also once per mismatch sample of the eta_f row. The runner copies signoff's model header
+and extracted netlist into its run folder, gives the four rectifier diodes rs_int = 0 in that
+copy and changes nothing else (design-review finding R15), writes the sources and start voltages
+of the run, runs ngspice with one thread and works out the figures from the waveforms ngspice
+writes. `make sim BENCH=flip CORNER=ss_hot` runs the same runner outside signoff, on
+build/extracted/bigflip_sky130_n4.spice.
 
 **Flip bench.** Cp is a bench capacitor between VP and VN, VREC sits at 3.0 V, and V0 = 3.0 V
 plus the sizer's typical diode drop of 0.47 V. The four top plates start at the steady state the
@@ -97,16 +98,17 @@ far the bench's choices move its figures. Each changed one thing against the sig
 
 | run | eta_f | t_seq_us | e_drv_pj | CPU |
 |---|---|---|---|---|
-| the bench as signed off (TMAX 250 ns, rs_int = 0, 1 ns edges) | 0.671292 | 2.830 | 61.53 | 15.2 s |
+| the bench's settings (TMAX 250 ns, rs_int = 0, 1 ns edges) | 0.671292 | 2.830 | 61.53 | 15.2 s |
 | TMAX 20 ns | 0.671293 | 2.833 | 61.62 | 48.4 s |
 | rs_int = 100, a series resistance of about 1 ohm | 0.671292 | 2.836 | 61.52 | 15.2 s |
 | phase edges of 10 ns | 0.671295 | 2.880 | 98.97 | 14.7 s |
 
 These runs read t_seq on the switched terminal, before the bench moved to V_PT, so their t_seq
-is lower than the table above. TMAX moves no figure by more than 0.15 % and costs three times
-the CPU, and rs_int moves none by more than 0.2 %. Slow phase edges cost 61 % more driver
-energy, because each input inverter and level shifter conducts from rail to rail for longer, so
-the sequencer must give edges of a few nanoseconds at most (docs/front-end.md).
+is lower than the 3.38 us of the signed-off bench at tt and compares only within this table.
+TMAX moves no figure by more than 0.15 % and costs three times the CPU, and rs_int moves none by
+more than 0.2 %. Slow phase edges cost 61 % more driver energy, because each input inverter and
+level shifter conducts from rail to rail for longer, so the sequencer must give edges of a few
+nanoseconds at most (docs/front-end.md).
 
 ## Faults
 

@@ -52,8 +52,8 @@ committed copy, views/bigflip_sky130_n4.lef, is compared with the rebuilt one by
 | `bigflip tile` | 0.016 s | its own printout, on this machine |
 | Magic extraction | 2.1 s wall | Magic alone on signoff's flattened GDS of the instance, with signoff's extraction script |
 
-The outline is worked out by hand in the cargo test `n4_outline_by_hand` from the strap, the
-unit pitch, the bus pitches and the rectifier's height. The whole-instance area stays under the
+The cargo test `n4_outline_by_hand` recomputes the outline from the strap, the unit pitch, the
+bus pitches and the rectifier's height. The whole-instance area stays under the
 stretch row's 450,000 um2.
 
 In `signoff run signoff/bigflip_sky130_n4.toml` the instance has zero DRC errors in Magic's and
