@@ -5,7 +5,7 @@ SHELL := bash
 .DELETE_ON_ERROR:
 
 ifndef PDK_ROOT
-$(error PDK_ROOT is not set: it names the folder that holds sky130A)
+$(error PDK_ROOT is not set: it names the folder that holds sky130A and ihp-sg13g2)
 endif
 PYTHON_EXE ?= python3
 PYTEST ?= build/venv/bin/python -m pytest
@@ -18,15 +18,19 @@ SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo
 
 SKY130_LEAVES := bf_mim_unit bf_mim_stack2 bf_switch bf_fbr
 SKY130_CELLS := build/cells/sky130
-CONFIGS := bigflip_sky130_n4
+SG13G2_LEAVES := bf_mim_unit bf_switch
+SG13G2_CELLS := build/cells/sg13g2
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CONFIGS := bigflip_sky130_n4 bigflip_sg13g2_n4
 PIEZO_CASE := tests/cases/piezo_180p.toml
 SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
+leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
-.PHONY: all tool sizing leaves-sky130 check-ties check-isolation rules characterise sim test cargo-test pytest signoff clean \
+.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation rules characterise sim test cargo-test pytest signoff clean \
 	$(SKY130_INSTANCES)
 
-all: bigflip_sky130_n4
+all: bigflip_sky130_n4 sg13g2
 
 tool: $(BIGFLIP)
 
@@ -37,6 +41,9 @@ $(BIGFLIP): $(SOURCES)
 # parameter files and leaf schematics
 build/params/sky130.tcl $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice) &: kits/sky130.toml $(BIGFLIP)
 	$(BIGFLIP) params --kit sky130
+
+build/params/sg13g2.py $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice) &: kits/sg13g2.toml $(BIGFLIP)
+	$(BIGFLIP) params --kit sg13g2
 
 # sizing report of the first instance
 sizing: build/bigflip_sky130_n4/sizing.json
@@ -53,6 +60,20 @@ $(SKY130_CELLS)/%.gds: cells/sky130/%.tcl build/params/sky130.tcl
 	test -s $@ || { tail -n 20 $(SKY130_CELLS)/$*.magic.log; echo "make: $@ was not written"; exit 1; }
 
 leaves-sky130: $(leaf_files_sky130)
+
+# KLayout leaf layouts: each script writes its cell to $(out), which make renames once it exists.
+$(SG13G2_CELLS)/%.gds: cells/sg13g2/%.py cells/sg13g2/pcells.py build/params/sg13g2.py
+	mkdir -p $(SG13G2_CELLS)
+	rm -f $@ $@.part
+	$(KLAYOUT) -r $< -rd params=$(CURDIR)/build/params/sg13g2.py -rd out=$(CURDIR)/$@.part \
+	  >$(SG13G2_CELLS)/$*.klayout.log 2>&1 || { tail -n 20 $(SG13G2_CELLS)/$*.klayout.log; exit 1; }
+	test -s $@.part || { tail -n 20 $(SG13G2_CELLS)/$*.klayout.log; echo "make: $@ was not written"; exit 1; }
+	mv $@.part $@
+
+# the metal-finger test cell of the SG13G2 capacitor study, and the unit's fingers
+$(SG13G2_CELLS)/bf_finger_test.gds $(SG13G2_CELLS)/bf_mim_unit.gds: cells/sg13g2/fingers.py
+
+leaves-sg13g2: $(leaf_files_sg13g2) $(SG13G2_CELLS)/bf_finger_test.gds
 
 # one instance: sizing, netlist, top cell and LEF, merged GDS
 # $(1) instance, $(2) kit, $(3) stages, $(4) case file
@@ -73,9 +94,24 @@ build/gds/$(1).gds: build/$(1)/$(1)_top.gds cells/merge.py $(leaf_files_$(2))
 endef
 $(foreach n,1 2 4 8,$(eval $(call instance,bigflip_sky130_n$(n),sky130,$(n),$(PIEZO_CASE))))
 
+# The SG13G2 instance has its sizing and schematic so far, and its leaf cells drawn up to now.
+sg13g2: build/bigflip_sg13g2_n4/sizing.json build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.spice leaves-sg13g2
+
+build/bigflip_sg13g2_n4/sizing.json: kits/sg13g2.toml $(PIEZO_CASE) $(BIGFLIP)
+	$(BIGFLIP) size --kit sg13g2 --case $(PIEZO_CASE) --stages 4
+
+build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.spice: kits/sg13g2.toml $(PIEZO_CASE) $(BIGFLIP)
+	$(BIGFLIP) netlist --kit sg13g2 --case $(PIEZO_CASE) --stages 4
+
 # the project's own layout rules
-check-ties: $(SKY130_CELLS)/bf_switch.gds
+.PHONY: check-ties-sky130 check-ties-sg13g2
+check-ties: check-ties-sky130 check-ties-sg13g2
+
+check-ties-sky130: $(SKY130_CELLS)/bf_switch.gds
 	$(PYTHON_EXE) rules/tie_rule.py --gds $< --cell bf_switch --kit kits/sky130.toml
+
+check-ties-sg13g2: $(SG13G2_CELLS)/bf_switch.gds
+	$(PYTHON_EXE) rules/tie_rule.py --gds $< --cell bf_switch --kit kits/sg13g2.toml
 
 check-isolation: $(SKY130_CELLS)/bf_fbr.gds
 	$(PYTHON_EXE) rules/isolation_rule.py --gds $< --cell bf_fbr
@@ -90,8 +126,13 @@ $(EXTRACTED)/%.spice: $(SKY130_CELLS)/%.gds $(SKY130_CELLS)/%.spice
 $(EXTRACTED)/bigflip_sky130_n4.spice: build/gds/bigflip_sky130_n4.gds build/bigflip_sky130_n4/bigflip_sky130_n4.spice
 	$(SIGNOFF) extract signoff/bigflip_sky130_n4.toml bigflip_sky130_n4
 
-characterise: $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice
+# SG13G2 extractions go to a folder of their own, since the leaf cells share their names.
+$(EXTRACTED)/sg13g2/%.spice: $(SG13G2_CELLS)/%.gds $(SG13G2_CELLS)/%.spice
+	$(SIGNOFF) extract signoff/bigflip_sg13g2_n4.toml $* --to $(EXTRACTED)/sg13g2 --out build/signoff-extract/sg13g2
+
+characterise: $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/sg13g2/bf_switch.spice
 	python3 benches/switch/characterise.py $(EXTRACTED)/bf_switch.spice
+	python3 benches/switch/characterise.py --kit sg13g2 $(EXTRACTED)/sg13g2/bf_switch.spice
 	python3 benches/fbr/diode_drop.py --netlist $(EXTRACTED)/bf_fbr.spice
 
 # one block bench alone on the extracted instance, outside signoff: make sim BENCH=leak CORNER=ss_hot
@@ -111,14 +152,21 @@ test:
 cargo-test:
 	cargo test --release --locked
 
-pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/bigflip_sky130_n4.spice
+pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/bigflip_sky130_n4.spice \
+	$(EXTRACTED)/sg13g2/bf_switch.spice
 	$(PYTEST) -q tests
 
-# Configurations run side by side, each with its share of the cores.
+# Configurations run side by side. Each gets a share of the cores in proportion to its
+# CPU-minutes in the architecture's budget, rounded, and at least one.
+CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sg13g2_n4:15
 signoff: all
-	@share=$$(( $(CORES) / $(words $(CONFIGS)) )); [ $$share -ge 1 ] || share=1; \
+	@total=0; for entry in $(CONFIG_MINUTES); do total=$$((total + $${entry#*:})); done; \
 	status=0; \
 	for config in $(CONFIGS); do \
+	  minutes=; for entry in $(CONFIG_MINUTES); do [ "$${entry%%:*}" = $$config ] && minutes=$${entry#*:}; done; \
+	  [ -n "$$minutes" ] || { echo "make signoff: $$config has no entry in CONFIG_MINUTES"; exit 1; }; \
+	  share=$$(( ($(CORES) * minutes + total / 2) / total )); [ $$share -ge 1 ] || share=1; \
+	  echo "make signoff: $$config with -j $$share"; \
 	  $(SIGNOFF) run signoff/$$config.toml -j $$share > build/signoff-$$config.txt 2>&1 & \
 	done; \
 	for job in $$(jobs -p); do wait $$job || status=1; done; \

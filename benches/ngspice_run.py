@@ -12,6 +12,9 @@ from pathlib import Path
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
+SG13G2_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+SG13G2_OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
+
 ERROR_PATTERN = re.compile(
     r"\berror\b|failed!|timestep too small|singular matrix|aborted|no such vector", re.IGNORECASE)
 WARNING_PATTERN = re.compile(r"\bwarning\b", re.IGNORECASE)
@@ -21,9 +24,43 @@ class NgspiceError(Exception):
     pass
 
 
-def prepare(folder):
+def prepare(folder, spiceinit=SPICEINIT):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit)
+
+
+# SG13G2 kit header
+
+def sg13g2_spiceinit(pdk_root):
+    """Start-up file of an SG13G2 run: every compiled model of the kit, as signoff loads them.
+
+    The kit's MOS subcircuits name the PSP model and its non-quasi-static twin, and ngspice drops
+    the twin's cards with a warning unless psp103_nqs.osdi is loaded as well.
+    """
+    folder = Path(pdk_root) / SG13G2_OSDI
+    models = sorted(folder.glob("*.osdi"))
+    if not any(path.name == "psp103.osdi" for path in models):
+        raise NgspiceError(f"{folder} holds no psp103.osdi")
+    lines = ["set ng_nomodcheck", "set num_threads=1"]
+    lines += [f"osdi {path}" for path in models]
+    return "\n".join(lines) + "\n"
+
+
+def sg13g2_models(pdk_root, process, res="typ", cap="typ"):
+    """Model lines of one SG13G2 corner: MOS, capacitor, resistor and diode sections.
+
+    The kit has diode corners for ss and ff only, so the skewed corners take the typical diodes.
+    """
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise NgspiceError(f"SG13G2 has no MOS corner {process}")
+    for part, value in (("res", res), ("cap", cap)):
+        if value not in ("typ", "bcs", "wcs"):
+            raise NgspiceError(f"SG13G2 has no {part} corner {value}")
+    folder = Path(pdk_root) / SG13G2_MODELS
+    diode = process if process in ("ss", "ff") else "tt"
+    sections = [("cornerMOShv.lib", f"mos_{process}"), ("cornerCAP.lib", f"cap_{cap}"),
+                ("cornerRES.lib", f"res_{res}"), ("cornerDIO.lib", f"dio_{diode}")]
+    return [f".lib {folder / name} {section}" for name, section in sections]
 
 
 def run(deck):

@@ -1,27 +1,27 @@
 """Substrate-tie rule for the bigflip switch cell.
 
-We flatten the named top cell, find every MOS gate (poly over diff) and sort it into NMOS or
-PMOS by its implant and well. A device passes when its whole diffusion sits inside a hole of a
-closed tap ring of the matching type and no point of that diffusion is farther than the kit's
-tie distance from the ring. Each failing device gets one line, and the last line is the summary.
+We flatten the named top cell, find every MOS gate (poly over diffusion) and sort it into NMOS
+or PMOS by its implant and well, with the layers taken from the kit file's [ties] table. A
+device passes when its whole diffusion sits inside a hole of a closed tap ring of the matching
+type and no point of that diffusion is farther than the kit's tie distance from the ring. Where
+a kit draws taps and diffusion on one layer, a ring is a polygon of that layer with no gate on
+it. Each failing device gets one line, and the last line is the summary.
 """
 
 import argparse
 import math
 import os
+import re
 import sys
 import tomllib
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-}
+LAYER_KEYS = ("nwell", "diffusion", "tap", "poly", "p_implant", "n_implant")
+LAYER_TEXT = re.compile(r"^\s*([0-9]+)\s*/\s*([0-9]+)\s*$")
+
+# A kit without an n+ implant layer says "none" here. n+ is then wherever p_implant is not.
+NO_LAYER = "none"
 
 # The distance disc has its vertices on the circle, so it sits inside the true disc (to within
 # one grid step) and the check errs towards failing. With 64 vertices that margin is under
@@ -35,7 +35,7 @@ class InputError(Exception):
 
 # Inputs
 
-def read_distance(kit_path):
+def read_kit(kit_path):
     if not os.path.isfile(kit_path):
         raise InputError(f"no kit file at {kit_path}")
     try:
@@ -44,7 +44,15 @@ def read_distance(kit_path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise InputError(f"cannot parse kit file {kit_path}: {error}")
     ties = kit.get("ties")
-    if not isinstance(ties, dict) or "distance_um" not in ties:
+    if not isinstance(ties, dict):
+        raise InputError(f"kit file {kit_path} has no [ties] table")
+    distance = read_distance(ties, kit_path)
+    layers = {key: read_layer(ties, key, kit_path) for key in LAYER_KEYS}
+    return distance, layers
+
+
+def read_distance(ties, kit_path):
+    if "distance_um" not in ties:
         raise InputError(f"kit file {kit_path} has no [ties] distance_um")
     distance = ties["distance_um"]
     if isinstance(distance, bool) or not isinstance(distance, (int, float)):
@@ -52,6 +60,23 @@ def read_distance(kit_path):
     if not math.isfinite(distance) or distance <= 0:
         raise InputError(f"[ties] distance_um in {kit_path} must be positive, got {distance}")
     return float(distance)
+
+
+def read_layer(ties, key, kit_path):
+    if key not in ties:
+        raise InputError(f"kit file {kit_path} has no [ties] {key}")
+    value = ties[key]
+    expected = 'a GDS layer as "layer/datatype"'
+    if key == "n_implant":
+        expected += f' or "{NO_LAYER}"'
+    if not isinstance(value, str):
+        raise InputError(f"[ties] {key} in {kit_path} is not a string, it must be {expected}")
+    if key == "n_implant" and value == NO_LAYER:
+        return None
+    match = LAYER_TEXT.match(value)
+    if not match:
+        raise InputError(f"[ties] {key} in {kit_path} must be {expected}, got {value!r}")
+    return int(match.group(1)), int(match.group(2))
 
 
 def read_cell(gds_path, cell_name):
@@ -69,10 +94,13 @@ def read_cell(gds_path, cell_name):
     return layout, cell
 
 
-def flat_layers(layout, cell):
+def flat_layers(layout, cell, layers):
     regions = {}
-    for name, (layer, datatype) in LAYERS.items():
-        index = layout.find_layer(layer, datatype)
+    for name, spec in layers.items():
+        if spec is None:
+            regions[name] = None
+            continue
+        index = layout.find_layer(*spec)
         if index is None:
             regions[name] = db.Region()
         else:
@@ -137,18 +165,45 @@ def around(rings, diffusion):
 
 # Devices
 
+def n_type(region, regions):
+    if regions["n_implant"] is None:
+        return region - regions["p_implant"]
+    return region & regions["n_implant"]
+
+
+def tap_of_type(region, ring_name, regions):
+    if ring_name == "p+":
+        return ((region & regions["p_implant"]) - regions["nwell"]).merged()
+    return n_type(region & regions["nwell"], regions).merged()
+
+
 def classify(gate, regions):
     touches_well = not (gate & regions["nwell"]).is_empty()
     inside_well = (gate - regions["nwell"]).is_empty()
-    if (gate - regions["nsdm"]).is_empty() and not touches_well:
+    if regions["n_implant"] is None:
+        n_gate = (gate & regions["p_implant"]).is_empty()
+    else:
+        n_gate = (gate - regions["n_implant"]).is_empty()
+    if n_gate and not touches_well:
         return "NMOS"
-    if (gate - regions["psdm"]).is_empty() and inside_well:
+    if (gate - regions["p_implant"]).is_empty() and inside_well:
         return "PMOS"
     return None
 
 
+def unclear_type(regions):
+    if regions["n_implant"] is None:
+        n_gate = "clear of p_implant"
+    else:
+        n_gate = "under n_implant"
+    return (
+        f"device type unclear, the gate is neither {n_gate} outside nwell"
+        f" nor under p_implant inside nwell"
+    )
+
+
 def check_device(kind, gate, regions, rings, radius, dbu, distance):
-    diffusion = regions["diff"].interacting(gate)
+    diffusion = regions["diffusion"].interacting(gate)
     ring_name = "p+" if kind == "NMOS" else "n+"
     right = rings[ring_name]
 
@@ -156,9 +211,19 @@ def check_device(kind, gate, regions, rings, radius, dbu, distance):
     if enclosing.is_empty():
         if around(right, diffusion):
             return f"no closed tap ring, the {ring_name} tap around it does not close"
-        other = regions["tap"] - right
+        other = rings["free"] - right
         if not enclosing_rings(other, diffusion).is_empty():
             return f"no closed tap ring, it is enclosed only by tap of the wrong type (needs {ring_name})"
+        if not tap_of_type(diffusion & regions["tap"], ring_name, regions).is_empty():
+            return (
+                f"no closed tap ring, its only {ring_name} tap is merged with its own diffusion,"
+                f" which does not count as a ring"
+            )
+        if not enclosing_rings(rings["held " + ring_name], diffusion).is_empty():
+            return (
+                f"no closed tap ring, the {ring_name} tap around it is merged with another"
+                f" device's diffusion, which does not count as a ring"
+            )
         return f"no closed tap ring, no {ring_name} tap surrounds it"
 
     if reach_covers(enclosing, diffusion, radius):
@@ -171,22 +236,29 @@ def check_device(kind, gate, regions, rings, radius, dbu, distance):
 
 
 def run(gds_path, cell_name, kit_path):
-    distance = read_distance(kit_path)
+    distance, layers = read_kit(kit_path)
     layout, cell = read_cell(gds_path, cell_name)
     dbu = layout.dbu
     radius = round(distance / dbu)
     if radius < 1:
         raise InputError(f"tie distance {distance} um is below the {dbu} um grid of {gds_path}")
-    regions = flat_layers(layout, cell)
+    regions = flat_layers(layout, cell, layers)
 
-    rings = {
-        "p+": ((regions["tap"] & regions["psdm"]) - regions["nwell"]).merged(),
-        "n+": (regions["tap"] & regions["nsdm"] & regions["nwell"]).merged(),
-    }
-
-    gates = (regions["poly"] & regions["diff"]).merged()
+    gates = (regions["poly"] & regions["diffusion"]).merged()
     if gates.is_empty():
         raise InputError(f"no MOS device in cell {cell_name} of {gds_path}")
+
+    # A tap polygon that carries a gate is that device's own diffusion, never a ring. This
+    # only matters where taps and diffusion share a layer, as Activ does on SG13G2.
+    free = regions["tap"].not_interacting(gates)
+    held = regions["tap"] - free
+    rings = {
+        "free": free,
+        "p+": tap_of_type(free, "p+", regions),
+        "n+": tap_of_type(free, "n+", regions),
+        "held p+": tap_of_type(held, "p+", regions),
+        "held n+": tap_of_type(held, "n+", regions),
+    }
 
     # Report in a fixed order so that two runs on the same layout print the same lines.
     ordered = sorted(gates.each(), key=lambda polygon: (polygon.bbox().center().y, polygon.bbox().center().x))
@@ -197,10 +269,7 @@ def run(gds_path, cell_name, kit_path):
         where = f"({center.x * dbu:.3f}, {center.y * dbu:.3f}) um"
         kind = classify(gate, regions)
         if kind is None:
-            failures.append(
-                f"MOS at {where}: device type unclear, the gate is neither under nsdm outside"
-                f" nwell nor under psdm inside nwell"
-            )
+            failures.append(f"MOS at {where}: {unclear_type(regions)}")
             continue
         problem = check_device(kind, gate, regions, rings, radius, dbu, distance)
         if problem:
@@ -217,7 +286,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Check that every MOS device sits in a closed tap ring of its type.")
     parser.add_argument("--gds", required=True, help="layout to check")
     parser.add_argument("--cell", required=True, help="top cell, checked flattened")
-    parser.add_argument("--kit", required=True, help="kit TOML with [ties] distance_um")
+    parser.add_argument("--kit", required=True, help="kit TOML with the [ties] distance and layers")
     arguments = parser.parse_args(argv)
 
     try:

@@ -17,8 +17,18 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 RULE = ROOT / "rules" / "tie_rule.py"
 CASES = ROOT / "tests" / "cases" / "ties"
-SHARED_KIT = CASES / "kit.toml"
 TOP_CELL = "bf_switch"
+
+# Case kits, by the name a case gives in its kit key, and the project kit each one copies
+KITS = {
+    "shared": CASES / "kit.toml",
+    "sg13g2": CASES / "kit_sg13g2.toml",
+}
+PROJECT_KITS = {
+    "shared": ROOT / "kits" / "sky130.toml",
+    "sg13g2": ROOT / "kits" / "sg13g2.toml",
+}
+LAYER_NAMES = ("nwell", "diffusion", "tap", "poly", "p_implant", "n_implant")
 
 # Drawing sizes
 RING_WIDTH = 0.5
@@ -40,7 +50,20 @@ def load_rule():
 
 
 tie_rule = load_rule()
-LAYERS = tie_rule.LAYERS
+
+
+# The drawing reads the kit's layers on its own, so that a fault in the rule's reader cannot
+# draw the test layouts to match.
+def kit_layers(kit_path):
+    ties = tomllib.loads(Path(kit_path).read_text())["ties"]
+    layers = {}
+    for name in LAYER_NAMES:
+        if ties[name] == "none":
+            layers[name] = None
+        else:
+            layer, datatype = ties[name].split("/")
+            layers[name] = (int(layer), int(datatype))
+    return layers
 
 
 # Layout drawing
@@ -71,8 +94,8 @@ def draw_device(layout, shapes, device):
         poly += box(layout, (center - length / 2, y - width / 2 - POLY_ENDCAP,
                              center + length / 2, y + width / 2 + POLY_ENDCAP))
 
-    implant = "nsdm" if device["type"] == "nmos" else "psdm"
-    shapes["diff"] += diffusion
+    implant = "n_implant" if device["type"] == "nmos" else "p_implant"
+    shapes["diffusion"] += diffusion
     shapes["poly"] += poly
     shapes[implant] += grown(layout, diffusion, IMPLANT_ENCLOSURE)
 
@@ -96,27 +119,35 @@ def draw_ring(layout, shapes, ring):
         }
         tap -= box(layout, cuts[side])
 
-    implant = "psdm" if ring["type"] == "p" else "nsdm"
+    implant = "p_implant" if ring["type"] == "p" else "n_implant"
     shapes["tap"] += tap
     shapes[implant] += grown(layout, tap, IMPLANT_ENCLOSURE)
     if ring.get("well"):
         shapes["nwell"] += grown(layout, tap, WELL_ENCLOSURE)
 
 
-def write_layout(case, path):
+def draw_tap(layout, shapes, tap):
+    area = box(layout, tap["box"])
+    implant = "p_implant" if tap["type"] == "p" else "n_implant"
+    shapes["tap"] += area
+    shapes[implant] += grown(layout, area, IMPLANT_ENCLOSURE)
+
+
+def write_layout(case, path, layers):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(TOP_CELL)
     child = layout.create_cell("bf_child")
 
-    # Each device and ring goes into the cell as soon as it is drawn, so the GDS keeps the
-    # order of the case file.
+    # Each device, ring and tap goes into the cell as soon as it is drawn, so the GDS keeps the
+    # order of the case file. Shapes on a layer the kit does not have are left out.
     def place(cell, shapes):
         for name, region in shapes.items():
-            cell.shapes(layout.layer(*LAYERS[name])).insert(region)
+            if layers[name] is not None:
+                cell.shapes(layout.layer(*layers[name])).insert(region)
 
     def fresh():
-        return {name: db.Region() for name in LAYERS}
+        return {name: db.Region() for name in LAYER_NAMES}
 
     for device in case.get("device", []):
         shapes = fresh()
@@ -125,6 +156,10 @@ def write_layout(case, path):
     for ring in case.get("ring", []):
         shapes = fresh()
         draw_ring(layout, shapes, ring)
+        place(top, shapes)
+    for tap in case.get("tap", []):
+        shapes = fresh()
+        draw_tap(layout, shapes, tap)
         place(top, shapes)
     for corners in case.get("nwell", []):
         place(top, {"nwell": box(layout, corners)})
@@ -139,14 +174,19 @@ def write_layout(case, path):
 # Case inputs
 
 def prepare(case, folder):
+    kit_name = case.get("kit", "shared")
+    if kit_name not in KITS and kit_name != "absent":
+        raise ValueError(f"unknown kit kind {kit_name}")
+    layers = kit_layers(KITS.get(kit_name, KITS["shared"]))
+
     gds = folder / "cell.gds"
     kind = case.get("gds", "drawn")
     if kind == "drawn":
-        write_layout(case, gds)
+        write_layout(case, gds, layers)
     elif kind == "random":
         gds.write_bytes(random.Random(130).randbytes(4096))
     elif kind == "truncated":
-        write_layout(case, gds)
+        write_layout(case, gds, layers)
         data = gds.read_bytes()
         gds.write_bytes(data[: len(data) // 2])
     elif kind != "absent":
@@ -155,16 +195,14 @@ def prepare(case, folder):
     kit = folder / "kit.toml"
     if "kit_text" in case:
         kit.write_text(case["kit_text"])
-    elif case.get("kit", "shared") == "shared":
-        kit.write_text(SHARED_KIT.read_text())
-    elif case["kit"] != "absent":
-        raise ValueError(f"unknown kit kind {case['kit']}")
+    elif kit_name != "absent":
+        kit.write_text(KITS[kit_name].read_text())
 
     return ["--gds", str(gds), "--cell", case.get("cell", TOP_CELL), "--kit", str(kit)]
 
 
 def case_files():
-    return sorted(path for path in CASES.glob("*.toml") if path != SHARED_KIT)
+    return sorted(path for path in CASES.glob("*.toml") if path not in KITS.values())
 
 
 def failing_locations(lines):
@@ -209,7 +247,18 @@ def test_case(case_path, tmp_path, capsys):
 
 
 def test_case_folder_is_read():
-    assert len(case_files()) >= 20
+    cases = [tomllib.loads(path.read_text()) for path in case_files()]
+    assert len(cases) >= 50
+    assert sum(case.get("kit") == "sg13g2" for case in cases) >= 12
+
+
+@pytest.mark.parametrize("kit_name", sorted(KITS))
+def test_case_kit_matches_project_kit(kit_name):
+    # The cases are drawn on the case kit's layers, so those must be the kit's real ones.
+    case_ties = tomllib.loads(KITS[kit_name].read_text())["ties"]
+    project_ties = tomllib.loads(PROJECT_KITS[kit_name].read_text())["ties"]
+    for key in ("distance_um", *LAYER_NAMES):
+        assert case_ties[key] == project_ties[key], key
 
 
 # Command line
@@ -236,18 +285,21 @@ def test_command_line_pass_and_fail(tmp_path):
     assert "tap ring too far" in result.stdout
 
 
-def test_command_line_reads_project_kit(tmp_path):
+@pytest.mark.parametrize("kit_name", sorted(KITS))
+def test_command_line_reads_project_kit(kit_name, tmp_path):
     # No point of this diffusion is more than 1.75 um from its ring, so it passes under any
     # tie distance the kit could sensibly hold.
     case = {
+        "kit": kit_name,
         "device": [{"type": "nmos", "at": [0.0, 0.0], "width": 2.0, "length": 0.5}],
         "ring": [{"type": "p", "hole": [-1.75, -2.0, 1.75, 2.0]}],
     }
     arguments = prepare(case, tmp_path)
-    arguments[-1] = str(ROOT / "kits" / "sky130.toml")
+    arguments[-1] = str(PROJECT_KITS[kit_name])
 
     result = run_command(arguments)
     assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1] == "tie rule: 1 device, 0 failing"
 
 
 def test_command_line_missing_argument():

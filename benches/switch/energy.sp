@@ -15,10 +15,11 @@ Vphi phi 0 pulse(0 {vdd_lv} 50n 1n 1n 250n 1u)
 .control
 * $meter_devices (from the run header) lists the pull-up and pull-down of every node switched
 * between VDD_HV and VSS, so that the runner can split the supply charge into the part that
-* charges those nodes and the part that flows straight through.
+* charges those nodes and the part that flows straight through. $meter_current names the
+* drain-current output of the kit's MOS model (id for BSIM4, ids for PSP).
 save all
 foreach device $meter_devices
-  save @{$device}[id]
+  save @{$device}[$meter_current]
 end
 run
 
@@ -49,9 +50,9 @@ print i_hv_low i_hv_high i_lv_low i_lv_high
 * charge through each metered device in each window
 let k = 0
 foreach device $meter_devices
-  meas tran q_device integ @{$device}[id] from=25n to=275n
+  meas tran q_device integ @{$device}[$meter_current] from=25n to=275n
   echo "q_device_rise_$&k = $&q_device"
-  meas tran q_device integ @{$device}[id] from=275n to=525n
+  meas tran q_device integ @{$device}[$meter_current] from=275n to=525n
   echo "q_device_fall_$&k = $&q_device"
   let k = k + 1
 end

@@ -6,9 +6,9 @@ capacitance_min_pf = 30.0
 capacitance_ratio = 7.7
 frequency_hz = 150.0
 
-# With a diode drop of 0.47 V, the model's maximum lies at 0.20, 0.40, 0.79 and 1.57 V for N = 1,
-# 2, 4 and 8, so the sweep's grid of 0.8 to 1.2 times that stays above the validity bound of
-# 0.075 V and under the 2.0 V of V_REC,max on SG13G2. It still does for a drop of 0.3 to 0.6 V.
+# With the kit's typical diode drop of 0.62 V, the model's maximum lies at 0.12, 0.32, 0.71 and
+# 1.49 V for N = 1, 2, 4 and 8, so the sweep's grid of 0.8 to 1.2 times that stays above the
+# validity bound of 0.075 V and under the 2.0 V of V_REC,max on SG13G2.
 voc_v = 0.25
 
 [bank]

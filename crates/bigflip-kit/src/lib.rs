@@ -27,6 +27,24 @@ pub enum LeafFormat {
     Klayout,
 }
 
+/// How the leaf schematics write device sizes: plain micrometres for models that scale lengths
+/// by 1e-6, or metres with the suffix u.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum LengthUnit {
+    Micrometre,
+    Metre,
+}
+
+impl LengthUnit {
+    /// A length in micrometres as the kit's models read it.
+    pub fn format(self, um: f64) -> String {
+        match self {
+            LengthUnit::Micrometre => format!("{um}"),
+            LengthUnit::Metre => format!("{um}u"),
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub enum Value {
     Number(f64),
@@ -41,6 +59,16 @@ pub struct Devices {
     pub capacitor: String,
     pub diode: String,
     pub min_length_um: f64,
+    pub netlist_length_unit: LengthUnit,
+    pub diode_parameters: DiodeParameters,
+}
+
+/// How a diode instance gives its size: area and perimeter in um2 and um, or the sides of its
+/// junction.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum DiodeParameters {
+    AreaPerimeter,
+    Sides,
 }
 
 #[derive(Debug, Clone)]
@@ -79,7 +107,23 @@ pub struct Unit {
     pub contact_side_um: f64,
     pub pitch_x_um: f64,
     pub pitch_y_um: f64,
+    /// Metal fingers under the capacitor, when the kit file gives them.
+    pub fingers: Option<Fingers>,
 }
+
+/// Interdigitated fingers of the unit's two plate nets in the lowest `metals` routing metals,
+/// under the bottom plate. They are wiring to LVS, so the sizer adds their extracted
+/// plate-to-plate capacitance to the MIM's at every capacitor corner.
+#[derive(Debug, Clone)]
+pub struct Fingers {
+    pub metals: u32,
+    pub width_um: f64,
+    pub space_um: f64,
+    pub capacitance_pf: f64,
+}
+
+/// The optional keys of the unit's fingers: all or none.
+const FINGER_KEYS: [&str; 4] = ["finger_metals", "finger_width_um", "finger_space_um", "finger_capacitance_pf"];
 
 #[derive(Debug, Clone, Copy)]
 pub struct Mos {
@@ -145,9 +189,17 @@ pub struct Layout {
     pub cuts: Vec<Cut>,
 }
 
+/// The tie rule's layers. `n_implant` is None where the kit draws no n+ implant and n+ active is
+/// active outside `p_implant`.
 #[derive(Debug, Clone)]
 pub struct Ties {
     pub distance_um: f64,
+    pub nwell: GdsLayer,
+    pub diffusion: GdsLayer,
+    pub tap: GdsLayer,
+    pub poly: GdsLayer,
+    pub p_implant: GdsLayer,
+    pub n_implant: Option<GdsLayer>,
 }
 
 #[derive(Debug, Clone)]
@@ -180,10 +232,12 @@ impl Kit {
         }
     }
 
-    /// Capacitance of one bf_mim_unit in pF at a capacitor corner, with the model's edge bias.
+    /// Capacitance of one bf_mim_unit in pF at a capacitor corner: the MIM with the model's edge
+    /// bias, plus the fingers' extracted capacitance where the unit has fingers.
     pub fn unit_capacitance_pf(&self, corner: &str) -> Option<f64> {
         let side = self.unit.mim_side_um + self.capacitor.edge_bias_um;
-        self.density_ff_um2(corner).map(|d| d * side * side * 1e-3)
+        let fingers = self.unit.fingers.as_ref().map_or(0.0, |f| f.capacitance_pf);
+        self.density_ff_um2(corner).map(|d| d * side * side * 1e-3 + fingers)
     }
 }
 
@@ -257,6 +311,16 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
         capacitor: reader.text("devices", "capacitor")?,
         diode: reader.text("devices", "diode")?,
         min_length_um: reader.positive("devices", "min_length_um")?,
+        netlist_length_unit: match reader.text("devices", "netlist_length_unit")?.as_str() {
+            "um" => LengthUnit::Micrometre,
+            "m" => LengthUnit::Metre,
+            _ => return Err(reader.error("devices.netlist_length_unit", "\"um\" or \"m\"")),
+        },
+        diode_parameters: match reader.text("devices", "diode_parameters")?.as_str() {
+            "area" => DiodeParameters::AreaPerimeter,
+            "sides" => DiodeParameters::Sides,
+            _ => return Err(reader.error("devices.diode_parameters", "\"area\" or \"sides\"")),
+        },
     };
 
     let supply = Supply {
@@ -317,6 +381,16 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
         contact_side_um: reader.positive("unit", "contact_side_um")?,
         pitch_x_um: reader.positive("unit", "pitch_x_um")?,
         pitch_y_um: reader.positive("unit", "pitch_y_um")?,
+        fingers: if FINGER_KEYS.iter().any(|key| reader.has("unit", key)) {
+            Some(Fingers {
+                metals: reader.count("unit", "finger_metals")?,
+                width_um: reader.positive("unit", "finger_width_um")?,
+                space_um: reader.positive("unit", "finger_space_um")?,
+                capacitance_pf: reader.positive("unit", "finger_capacitance_pf")?,
+            })
+        } else {
+            None
+        },
     };
 
     if unit.contact_side_um >= unit.mim_side_um {
@@ -360,8 +434,27 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
     };
 
     let layout = reader.layout()?;
+    if let Some(fingers) = &unit.fingers {
+        check_fingers(&reader, fingers, &layout)?;
+    }
 
-    let ties = Ties { distance_um: reader.positive("ties", "distance_um")? };
+    let ties = Ties {
+        distance_um: reader.positive("ties", "distance_um")?,
+        nwell: reader.gds_layer("ties", "nwell")?,
+        diffusion: reader.gds_layer("ties", "diffusion")?,
+        tap: reader.gds_layer("ties", "tap")?,
+        poly: reader.gds_layer("ties", "poly")?,
+        p_implant: reader.gds_layer("ties", "p_implant")?,
+        n_implant: if reader.peek_text("ties", "n_implant").as_deref() == Some("none") {
+            reader.text("ties", "n_implant")?;
+            None
+        } else {
+            Some(reader.gds_layer("ties", "n_implant").map_err(|mut e| {
+                e.expected = format!("{}, or \"none\" where the kit draws no n+ implant", e.expected);
+                e
+            })?)
+        },
+    };
 
     reader.reject_unread()?;
     Ok(Kit {
@@ -380,6 +473,29 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
         ties,
         parameters: reader.parameters,
     })
+}
+
+/// Fingers lie in metals below the highest routing metal, at no less than each one's minimum
+/// width and space.
+fn check_fingers(reader: &Reader, fingers: &Fingers, layout: &Layout) -> Result<(), KitError> {
+    let below = layout.metals.len() - 1;
+    if fingers.metals as usize > below {
+        return Err(reader.error("unit.finger_metals", &format!("at most {below}, the metals below the highest")));
+    }
+    for (index, metal) in layout.metals.iter().enumerate().take(fingers.metals as usize) {
+        let n = index + 1;
+        if fingers.width_um < metal.width_um - 1e-9 {
+            return Err(
+                reader.error("unit.finger_width_um", &format!("at least {} (layout.met{n}_width_um)", metal.width_um))
+            );
+        }
+        if fingers.space_um < metal.space_um - 1e-9 {
+            return Err(
+                reader.error("unit.finger_space_um", &format!("at least {} (layout.met{n}_space_um)", metal.space_um))
+            );
+        }
+    }
+    Ok(())
 }
 
 /// V_REC,max: the slow supply less the cold diode drop and the margin, rounded down to 0.1 V.
@@ -439,6 +555,17 @@ impl Reader<'_> {
                 Ok(s)
             }
             _ => Err(self.error(&dotted, "a non-empty string")),
+        }
+    }
+
+    fn has(&self, table: &str, key: &str) -> bool {
+        matches!(self.root.get(table), Some(toml::Value::Table(t)) if t.contains_key(key))
+    }
+
+    fn peek_text(&self, table: &str, key: &str) -> Option<String> {
+        match self.root.get(table) {
+            Some(toml::Value::Table(t)) => t.get(key).and_then(|v| v.as_str()).map(str::to_string),
+            _ => None,
         }
     }
 

@@ -182,3 +182,107 @@ fn garbled_gds_layer_is_refused() {
         "layout.lef_metals",
     );
 }
+
+#[test]
+fn sg13g2_loads() {
+    let kit = load(&kits_dir(), "sg13g2").unwrap();
+    assert_eq!(kit.signoff_kit, "ihp-sg13g2");
+    assert_eq!(kit.leaf_format, LeafFormat::Klayout);
+    assert_eq!(kit.devices.nmos, "sg13_hv_nmos");
+    assert_eq!(kit.devices.netlist_length_unit, LengthUnit::Metre);
+    assert_eq!(kit.devices.diode_parameters, DiodeParameters::Sides);
+    assert_eq!(kit.limits.vrec_max_v, 2.0);
+    assert_eq!(kit.ties.n_implant, None);
+    assert_eq!(kit.ties.tap, kit.ties.diffusion);
+    assert_eq!(kit.ties.p_implant, GdsLayer { layer: 14, datatype: 0 });
+}
+
+#[test]
+fn lengths_in_the_kit_unit() {
+    assert_eq!(LengthUnit::Micrometre.format(0.5), "0.5");
+    assert_eq!(LengthUnit::Metre.format(0.45), "0.45u");
+    assert_eq!(LengthUnit::Metre.format(10.0), "10u");
+    let kit = load(&kits_dir(), "sky130").unwrap();
+    assert_eq!(kit.devices.netlist_length_unit, LengthUnit::Micrometre);
+    assert_eq!(kit.devices.diode_parameters, DiodeParameters::AreaPerimeter);
+}
+
+#[test]
+fn unknown_length_unit_and_diode_parameters() {
+    expect_error(parse_edit("netlist_length_unit = \"um\"", "netlist_length_unit = \"nm\""), "devices.netlist_length_unit");
+    expect_error(parse_edit("diode_parameters = \"area\"", "diode_parameters = \"perimeter\""), "devices.diode_parameters");
+    expect_error(parse_edit("netlist_length_unit = \"um\"\n", ""), "devices.netlist_length_unit");
+}
+
+#[test]
+fn tie_layers() {
+    let kit = load(&kits_dir(), "sky130").unwrap();
+    assert_eq!(kit.ties.n_implant, Some(GdsLayer { layer: 93, datatype: 44 }));
+    assert_eq!(kit.ties.tap, GdsLayer { layer: 65, datatype: 44 });
+    assert!(parse_edit("n_implant = \"93/44\"", "n_implant = \"none\"").unwrap().ties.n_implant.is_none());
+    let error = expect_error(parse_edit("n_implant = \"93/44\"", "n_implant = \"nsdm\""), "ties.n_implant");
+    assert!(error.expected.contains("\"none\""), "{error}");
+    expect_error(parse_edit("poly = \"66/20\"", "poly = 66"), "ties.poly");
+    expect_error(parse_edit("nwell = \"64/20\"\n", ""), "ties.nwell");
+}
+
+const SKY130_FINGERS: &str =
+    "pitch_y_um = 51.5\nfinger_metals = 2\nfinger_width_um = 0.14\nfinger_space_um = 0.14\nfinger_capacitance_pf = 1.0\n";
+
+#[test]
+fn fingers_are_optional() {
+    let kit = load(&kits_dir(), "sky130").unwrap();
+    assert!(kit.unit.fingers.is_none());
+    assert!(!kit.parameters.iter().any(|(k, _)| k.starts_with("unit_finger")));
+    let with = parse_edit("pitch_y_um = 51.5\n", SKY130_FINGERS).unwrap();
+    let fingers = with.unit.fingers.as_ref().unwrap();
+    assert_eq!((fingers.metals, fingers.width_um, fingers.space_um), (2, 0.14, 0.14));
+    // the sizer counts them: 5.030 pF of MiM plus 1.0 pF of fingers
+    assert!((with.unit_capacitance_pf("typ").unwrap() - 6.030).abs() < 0.001);
+    assert!(with.parameters.contains(&("unit_finger_capacitance_pf".to_string(), Value::Number(1.0))));
+}
+
+#[test]
+fn fingers_all_or_none() {
+    let error = expect_error(
+        parse_edit("pitch_y_um = 51.5\n", "pitch_y_um = 51.5\nfinger_width_um = 0.14\n"),
+        "unit.finger_metals",
+    );
+    assert!(error.expected.contains("missing"), "{error}");
+    let without_capacitance = SKY130_FINGERS.replace("finger_capacitance_pf = 1.0\n", "");
+    expect_error(parse_edit("pitch_y_um = 51.5\n", &without_capacitance), "unit.finger_capacitance_pf");
+    let zero = SKY130_FINGERS.replace("finger_capacitance_pf = 1.0", "finger_capacitance_pf = 0.0");
+    expect_error(parse_edit("pitch_y_um = 51.5\n", &zero), "unit.finger_capacitance_pf");
+}
+
+#[test]
+fn fingers_within_the_metals_and_their_minima() {
+    let error = expect_error(
+        parse_edit("pitch_y_um = 51.5\n", &SKY130_FINGERS.replace("finger_metals = 2", "finger_metals = 5")),
+        "unit.finger_metals",
+    );
+    assert!(error.expected.contains("at most 4"), "{error}");
+    // met3 is 0.3 um wide at least, so three finger metals of 0.14 um are refused
+    let error = expect_error(
+        parse_edit("pitch_y_um = 51.5\n", &SKY130_FINGERS.replace("finger_metals = 2", "finger_metals = 3")),
+        "unit.finger_width_um",
+    );
+    assert!(error.expected.contains("layout.met3_width_um"), "{error}");
+    expect_error(
+        parse_edit("pitch_y_um = 51.5\n", &SKY130_FINGERS.replace("finger_space_um = 0.14", "finger_space_um = 0.13")),
+        "unit.finger_space_um",
+    );
+}
+
+#[test]
+fn sg13g2_unit_counts_its_fingers() {
+    // 30 um drawn plus 0.053 um edge bias: 30.053^2 um2 at 1.5 fF/um2 is 1.3548 pF, and the
+    // fingers add 10.61 pF at every corner.
+    let kit = load(&kits_dir(), "sg13g2").unwrap();
+    let fingers = kit.unit.fingers.as_ref().unwrap();
+    assert_eq!((fingers.metals, fingers.width_um, fingers.space_um), (4, 0.2, 0.21));
+    assert!((kit.unit_capacitance_pf("typ").unwrap() - 11.9648).abs() < 0.0001);
+    assert!((kit.unit_capacitance_pf("low").unwrap() - 11.8293).abs() < 0.0001);
+    assert!((kit.unit_capacitance_pf("high").unwrap() - 12.1003).abs() < 0.0001);
+    assert!(kit.capacitor.rating_source.contains("2.12 MIM Capacitor"));
+}

@@ -4,6 +4,8 @@ mod output;
 mod size;
 
 use std::path::PathBuf;
+
+use bigflip_kit::LeafFormat;
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: bigflip params --kit KIT [--kits DIR] [--out DIR]\n       \
@@ -54,7 +56,14 @@ fn params(options: &Options) -> Result<(), String> {
     let out = options.out.clone().unwrap_or_else(|| PathBuf::from("build"));
 
     let folder = out.join("params");
-    output::write_atomic(&folder.join(format!("{}.tcl", kit.name)), &leaves::tcl_parameters(&kit))?;
+    match kit.leaf_format {
+        LeafFormat::Magic => {
+            output::write_atomic(&folder.join(format!("{}.tcl", kit.name)), &leaves::tcl_parameters(&kit))?
+        }
+        LeafFormat::Klayout => {
+            output::write_atomic(&folder.join(format!("{}.py", kit.name)), &leaves::python_parameters(&kit))?
+        }
+    }
     output::write_atomic(&folder.join(format!("{}.json", kit.name)), &leaves::json_parameters(&kit))?;
 
     let cells = out.join("cells").join(&kit.name);

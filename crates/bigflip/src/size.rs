@@ -221,7 +221,7 @@ impl Sizing {
             (
                 "flying capacitance Ck".into(),
                 format!(
-                    "{:.1} pF, realised {:.1} pF ({:.1} to {:.1} pF over the MiM corners)",
+                    "{:.1} pF, realised {:.1} pF ({:.1} to {:.1} pF over the capacitor corners)",
                     self.flying_capacitance / PF,
                     typ / PF,
                     low / PF,

@@ -133,3 +133,61 @@ fn missing_kit_option() {
     assert_eq!(output.status.code(), Some(2));
     assert!(String::from_utf8_lossy(&output.stderr).contains("--kit"));
 }
+
+fn with_sg13g2(name: &str, text: &str) -> PathBuf {
+    let folder = scratch(name);
+    fs::write(folder.join("kits/sg13g2.toml"), text).unwrap();
+    folder
+}
+
+fn sg13g2() -> String {
+    fs::read_to_string(project().join("kits/sg13g2.toml")).unwrap()
+}
+
+#[test]
+fn sg13g2_writes_a_python_module_and_schematics_in_metres() {
+    let folder = with_sg13g2("sg13g2", &sg13g2());
+    let output = run(&folder, "sg13g2");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let first = outputs(&folder);
+    let names: Vec<&str> = first.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(
+        names,
+        [
+            "build/cells/sg13g2/bf_fbr.spice",
+            "build/cells/sg13g2/bf_mim_stack2.spice",
+            "build/cells/sg13g2/bf_mim_unit.spice",
+            "build/cells/sg13g2/bf_switch.spice",
+            "build/params/sg13g2.json",
+            "build/params/sg13g2.py",
+        ]
+    );
+    let python = fs::read_to_string(folder.join("build/params/sg13g2.py")).unwrap();
+    assert!(python.contains("kit = \"sg13g2\"\n"), "{python}");
+    assert!(python.contains("switch_length_um = 0.45\n"), "{python}");
+    assert!(python.contains("ties_n_implant = \"none\"\n"), "{python}");
+    let switch = fs::read_to_string(folder.join("build/cells/sg13g2/bf_switch.spice")).unwrap();
+    assert!(switch.contains(" sg13_hv_nmos w="), "{switch}");
+    assert!(switch.lines().filter(|l| l.starts_with('X')).all(|l| l.contains("u l=") && l.contains("u")), "{switch}");
+    let bridge = fs::read_to_string(folder.join("build/cells/sg13g2/bf_fbr.spice")).unwrap();
+    assert!(bridge.contains("XD1 VSS VP dantenna w=10u l=10u\n"), "{bridge}");
+    assert!(run(&folder, "sg13g2").status.success());
+    assert_eq!(first, outputs(&folder));
+}
+
+#[test]
+fn sg13g2_refusals_are_one_line() {
+    for (name, text, key) in [
+        ("sg13g2-garbled", sg13g2().replace("[switch]", "[switch"), "TOML"),
+        ("sg13g2-missing", sg13g2().replace("n_implant = \"none\"\n", ""), "ties.n_implant"),
+        ("sg13g2-unit", sg13g2().replace("netlist_length_unit = \"m\"", "netlist_length_unit = \"mm\""), "devices.netlist_length_unit"),
+    ] {
+        let folder = with_sg13g2(name, &text);
+        let output = run(&folder, "sg13g2");
+        assert_eq!(output.status.code(), Some(2));
+        let message = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(message.trim_end().lines().count(), 1, "{message}");
+        assert!(message.contains("sg13g2.toml") && message.contains(key), "{message}");
+        assert!(outputs(&folder).is_empty(), "a refused run wrote files");
+    }
+}

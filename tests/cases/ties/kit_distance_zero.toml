@@ -1,6 +1,15 @@
 # A tie distance of zero cannot be met by any device.
 expect = "fail"
-kit_text = "[ties]\ndistance_um = 0.0\n"
+kit_text = '''
+[ties]
+distance_um = 0.0
+nwell = "64/20"
+diffusion = "65/20"
+tap = "65/44"
+poly = "66/20"
+p_implant = "94/20"
+n_implant = "93/44"
+'''
 text = ["must be positive"]
 
 [[device]]

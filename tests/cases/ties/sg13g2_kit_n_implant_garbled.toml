@@ -1,0 +1,24 @@
+# An SG13G2 kit whose n_implant is neither a layer nor none.
+expect = "fail"
+kit = "sg13g2"
+kit_text = '''
+[ties]
+distance_um = 5.0
+nwell = "31/0"
+diffusion = "1/0"
+tap = "1/0"
+poly = "5/0"
+p_implant = "14/0"
+n_implant = "nothing"
+'''
+text = ["[ties] n_implant in", 'or "none"', "got 'nothing'"]
+
+[[device]]
+type = "nmos"
+at = [0.0, 0.0]
+width = 2.0
+length = 0.5
+
+[[ring]]
+type = "p"
+hole = [-3.0, -3.0, 3.0, 3.0]

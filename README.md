@@ -10,22 +10,26 @@ bank, its switch array with level-shifted drivers, and a passive full-bridge rec
 The tool is a Rust workspace. From transducer data and a kit file it sizes the bank, writes the
 leaf parameters and schematics, and writes the SPICE netlist, top-cell GDS and LEF of an
 instance, tiled from hand-drawn leaf cells. The first signed-off instance is
-`bigflip_sky130_n4`: SKY130, N = 4, Ck = Cp = 180 pF.
+`bigflip_sky130_n4`: SKY130, N = 4, Ck = Cp = 180 pF. The IHP SG13G2 side has its kit file, its
+capacitor study and its first leaf cells, and every SG13G2 row is stretch in this release.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | builds bigflip_sky130_n4 into build/: the tool, the leaf cells, the sizing report, the netlist, the LEF and the merged GDS |
+| `make` | builds bigflip_sky130_n4 into build/: the tool, the leaf cells, the sizing report, the netlist, the LEF and the merged GDS, and the SG13G2 part below |
 | `make bigflip_sky130_nN` | the same for one SKY130 instance, N = 1, 2, 4 or 8 |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
+| `make sg13g2` | the SG13G2 leaf cells drawn so far (`make leaves-sg13g2`), the capacitor study's test cell, and the sizing report and netlist of bigflip_sg13g2_n4 |
 | `make test` | runs cargo test, the layout rules, pytest and `signoff run` on every configuration |
-| `make rules` | runs the project's own layout rules: substrate ties on the switch cell (`make check-ties`) and deep n-well ties on the rectifier cell (`make check-isolation`) |
-| `make characterise` | characterises the extracted switch cell and the rectifier's diode drop |
+| `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and deep n-well ties on the rectifier cell (`make check-isolation`) |
+| `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
 | `make sim BENCH=flip CORNER=tt` | runs one block bench (flip or leak) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
 
 `bigflip params --kit sky130` reads kits/sky130.toml and writes build/params/sky130.tcl and
-.json (read by the leaf generators) and the leaf schematics in build/cells/sky130/.
+.json (read by the leaf generators) and the leaf schematics in build/cells/sky130/. With
+`--kit sg13g2` it writes build/params/sg13g2.py for the KLayout generators instead of the Tcl
+file.
 
 `bigflip size --kit sky130 --case tests/cases/piezo_180p.toml --stages 4` sizes the bank for a
 transducer case and writes the predictions (eta_F, power maxima, steady-state capacitor
@@ -49,7 +53,7 @@ and what was expected, and nothing is written.
 
 ## Tools it needs
 
-Magic, netgen, KLayout and ngspice with the SKY130 kit under `$PDK_ROOT`, a Rust toolchain,
+Magic, netgen, KLayout and ngspice with the SKY130 and IHP SG13G2 kits under `$PDK_ROOT`, a Rust toolchain,
 Python 3 with venv, and `signoff`, the sign-off command installed on the machine. `signoff run`
 judges each configuration in signoff/, and only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
@@ -62,7 +66,8 @@ The tiler writes GDS and LEF with the gds21 and lef21 crates from crates.io.
 |---|---|
 | crates/ | bigflip-model (the equations), bigflip-kit (the kit reader), bigflip-netlist (connectivity and the SPICE writer), bigflip-tile (placement, routing, GDS and LEF) and bigflip (the command line) |
 | kits/ | kit files: device names, supplies, capacitor data, leaf sizes |
-| cells/sky130/ | Magic Tcl generators of the leaf cells |
+| cells/sky130/ | Magic Tcl generators of the SKY130 leaf cells |
+| cells/sg13g2/ | KLayout Python generators of the SG13G2 leaf cells, which place the kit's SG13_dev PCells, and the capacitor study's test cell |
 | cells/merge.py | merges an instance's top cell with its leaf cells (KLayout) |
 | views/ | hand-over views, checked against the rebuilt ones by signoff: the LEF of bigflip_sky130_n4 |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |

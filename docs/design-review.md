@@ -14,7 +14,7 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | R5 | The paper's triboelectric model neglects the diode drop. | In part. The model carries k V_D, and cargo test `triboelectric_power_without_a_drop_is_equation_3` checks that V_D = 0 gives equation 3 of the charge-boosting rectifier paper exactly. The triboelectric sweep against ngspice comes later. |
 | R6 | Upper FBR diodes drawn as p+ in an n-well are emitters of a vertical PNP. | Yes. bf_fbr draws the upper diodes as n+ in isolated p-wells, and signoff's LVS matches them as diode_pw2nd_05v5 with their anodes on VP and VN. A p+ diode in an n-well would extract as diode_pd2nw_05v5 and not match (by reasoning, not run). A trial copy without the deep n-wells failed LVS with VP, VN and VSS shorted. See also case C1. |
 | R7 | CI could not finish on a 2-core machine. | In part. .ci/run prints the wall time of each step, and each signoff configuration gets its share of the cores with `-j`. The flip bench starts from the tool's predicted steady state, runs six flips and one with settling windows, and takes 15 to 25 s of CPU per corner or sample (docs/bigflip_sky130_n4.md). |
-| R8 | Four 180 pF cmim capacitors cannot pass the SG13G2 MIM area rule. | Not yet. The SG13G2 study comes with the SG13G2 kit file and leaf cells. |
+| R8 | Four 180 pF cmim capacitors cannot pass the SG13G2 MIM area rule. | In part. The SG13G2 capacitor study (docs/studies/sg13g2_capacitors.md, rerun by pytest `test_sg13g2_capacitor_study`) chooses a 30 um cmim over metal fingers of its two plates in Metal1 to Metal4, 16 units to a capacitor: Ck = 191.4 pF and eta_F = 0.673 at N = 4 with ideal switches, 57,600 um2 of MIM (a third of MIM.gR) and a bank of 331,776 um2. bf_mim_unit and the study's test cell bf_finger_test pass DRC with the recommended rules, LVS and PEX in `signoff run signoff/bigflip_sg13g2_n4.toml`. The study finds that Magic's extraction reads the fingers about 1.8 times above a field solution of the kit's stack, which would give Ck = 114 pF and eta_F = 0.608. The SG13G2 instance and its eta_f row come later. |
 | R9 | The stacked-capacitance row could not hold at the capacitor corners. | In part. kits/sky130.toml holds the MiM density at the low, typical and high corners, and cargo test `unit_capacitance_by_hand` checks the unit capacitance at each. The sizer reports the realised capacitance at each of the three densities (sizing.json, `realised_capacitance_pf`). The stacked unit bf_mim_stack2 passes DRC, LVS and PEX. The stacked bank and its bench are not built yet. |
 | R10 | The headroom row read block nets that sit at VDD_HV by design. | Not yet. The power bench reads only the signal nets the netlister lists, and comes with the netlister and the benches. |
 | R11 | The block with every phase low is not a plain bridge, so the baseline read low. | In part. The switch characterisation measures the path: 4.28 uA at 85 C and tt with the source 0.45 V below VSS (docs/switch_sky130.md). The power bench's bf_fbr baseline comes later. |

@@ -1,11 +1,13 @@
-# Flip studies
+# Studies
 
-Two short studies of the bias-flip front end with ideal switches. The first asks where the triboelectric power maximum lies when the flying capacitors carry charge between two unequal flips. The second shows what an unloaded storage capacitor does in bias-flip mode and what the V_REC,max rule changes.
+Short studies behind the design. The first two run the bias-flip front end with ideal switches: where the triboelectric power maximum lies when the flying capacitors carry charge between two unequal flips, and what an unloaded storage capacitor does in bias-flip mode and what the V_REC,max rule changes. The SG13G2 ones settle how that kit's flying capacitors can be built at all (sg13g2_capacitors.md, which has a note of its own) and the diode drop behind its V_REC,max.
 
 | file | runs with | time on one core |
 |---|---|---|
 | tribo_flip_steady_state.py | `python3 tribo_flip_steady_state.py` (numpy only) | about 8 s |
 | storage_overcharge.sp | `ngspice -b storage_overcharge.sp` | about 4 s |
+| sg13g2_capacitors.py | `build/venv/bin/python docs/studies/sg13g2_capacitors.py` after `make leaves-sg13g2` | about 15 s |
+| sg13g2_diode_drop.py | `python3 docs/studies/sg13g2_diode_drop.py` | under 1 s |
 
 ## Triboelectric maximum with steady-state flip efficiencies
 
@@ -54,3 +56,15 @@ The bridge is a plain diode with the kit's forward law for sky130_fd_pr__diode_p
 By the plan's bias-flip equation each half period delivers Cp (2 Voc - (V_REC + k V_D)(1 - eta_F)). With k = 1, V_D = 0.5 V, V_REC = 3.5 V and eta_F = 2/3 this is 180 pF (4.0 V - 4.0 V / 3) = 480 pC, or 144 nA at 300 half periods per second. Delivery stops only when (V_REC + V_D)(1 - eta_F) = 2 Voc, at V_REC + V_D = 12 V. The deck's 430 pC is lower because the small storage capacitor rises by about 0.2 V per half period, so the flying capacitors lag and eta_F near 3.5 V reads 0.63 to 0.64. Near 10.6 V it reads 0.66, and V_REC + V_D reaches 11.86 V after 80 periods, still rising. The claim holds. Nothing in the block stops the charging before the terminals pass VDD_HV and the MiM rating, which in silicon would forward-bias the PMOS drains into VDD_HV.
 
 With the rule the charging stops, but V_REC does not fall to the FBR open-circuit value of Voc - 2 V_D, about 1.1 V. That value is what the passive bridge charges an empty capacitor to, not a limit that pulls a charged one down. Without a load V_REC stays where the rule left it. It reaches 3.65 V, because the bridge keeps conducting through two drops for the rest of the half period in which the rule acts. It then creeps up by 25 mV over the remaining 78 periods through the diode's soft knee, as the peaks of V_PT touch V_REC + 2 V_D, and ends at 3.67 V. With a storage capacitor of a microfarad or more the overshoot would be under a millivolt. The terminals stay below 4 V, inside VDD_HV,min.
+
+## SG13G2 diode drop
+
+V_REC,max is VDD_HV,min less the rectifier diode's drop at -40 C and a 0.2 V margin, rounded down to 0.1 V (kits/sg13g2.toml). The SG13G2 rectifier cell is not drawn yet, so the script runs the kit's typical dantenna model at the 10 um side that the kit file gives both rectifier diodes, over the rectifier's current range at -40, 27 and 85 C.
+
+| current | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| 100 nA | 0.725 V | 0.581 V | 0.452 V |
+| 339.3 nA | 0.751 V | 0.615 V | 0.492 V |
+| 1000 nA | 0.777 V | 0.648 V | 0.531 V |
+
+The cold drop stays under 0.8 V up to 1 uA, so V_REC,max = 3.0 - 0.8 - 0.2 = 2.0 V as planned. The drops at the piezo case's 339.3 nA peak give the kit file's typical drop (0.62 V) and hot drop (0.49 V). pytest `test_sg13g2_diode_drops_behind_the_kit_file` reruns the script and checks the kit file against it. Once bf_fbr is drawn for SG13G2, its extracted diodes take this place, as on SKY130.
