@@ -70,7 +70,7 @@ def test_sg13g2_capacitor_study():
     found = figures(run.stdout)
     # drawn lengths: 23 gaps of 19.0 um and 24 tips of 0.2 um on each metal of the test cell
     assert found["test_facing_um_per_metal"] == 441.8
-    # Magic's coefficients by hand: 187.8 + 231.5 + 228.4 + 231.4 aF/um per gap
+    # Magic's coefficients on the drawn lengths: 187.8 + 231.5 + 228.4 + 231.4 aF/um per gap
     assert found["per_gap_magic_af_um"] == 879.1
     # the field solution of the kit's stack sits a factor of 1.6 to 2.1 below Magic's coefficients
     assert 1.6 < found["magic_over_field"] < 2.1

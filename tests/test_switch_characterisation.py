@@ -434,7 +434,7 @@ def test_largest_delay_in_either_order(values):
 
 
 # SG13G2 on the extracted netlist: R_on at 0 V against the PSP hand estimate, and the level
-# shifter at tt, where its slowest stage is checked by hand, and at sf_cold, its worst corner
+# shifter at tt, where its slowest stage meets its hand estimate, and at sf_cold, its worst corner
 
 def test_sg13g2_extracted_ron_and_level_shifter(tmp_path):
     assert EXTRACTED_SG13G2.is_file(), (
@@ -488,7 +488,7 @@ def test_missing_lone_finger_figure_fails():
         characterise.require(figures, garbled, characterise.LONE_FIGURES, "leak_tt_hot")
 
 
-# slowest level-shifter stage by hand
+# slowest level-shifter stage against its hand estimate
 
 NMOS_TERMS = (4.65e-3, 3e-10)
 PMOS_TERMS = (4.97e-3, 3.5e-10)

@@ -33,7 +33,7 @@ except ImportError:
     sys.exit("sg13g2_capacitors.py: needs the klayout module (build/venv/bin/python)")
 
 REPO = Path(__file__).resolve().parents[2]
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
+PDK = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech"
 EXTRACT_TECH = PDK / "magic" / "ihp-sg13g2-extract.tech"
 ITF = PDK / "parasitics" / "itf" / "sg13g2_typ.itf"
 CELLS = REPO / "build" / "cells" / "sg13g2"
@@ -257,6 +257,9 @@ def extracted(name):
 
 
 def main():
+    for needed in (EXTRACT_TECH, ITF):
+        if not os.environ.get("PDK_ROOT") or not needed.is_file():
+            sys.exit(f"sg13g2_capacitors.py: no {needed} (is PDK_ROOT set?)")
     sidewall, overlap = magic_coefficients()
     metals, er = itf_stack()
     print("# the kit's stack (ITF) and Magic's nominal sidewall coefficients")

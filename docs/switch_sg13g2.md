@@ -2,7 +2,7 @@
 
 This note sizes the SG13G2 switch cell and characterises it from ngspice runs on its extracted
 netlist. It covers on-resistance, gate-drive energy, off-state leakage and the level shifter at
-every locked corner, each with a check by hand or by a second simulation, and it is the twin of
+every locked corner, each compared with a hand estimate or a second simulation, and it is the twin of
 the note The bf_switch cell on SKY130. The block uses 2N + 2 of these cells, and two of them
 touch the top plate of each flying capacitor (SP_k and SN_k).
 
@@ -253,8 +253,8 @@ error of 2 in either direction cannot stay inside it.
 
 ### On-resistance at 0 V
 
-The PSP model has no BSIM card to read, so we evaluate its own mobility and series-resistance
-terms by hand with the local parameters that ngspice prints for the lone NMOS finger of run
+The PSP model has no BSIM card to read, so the runner puts its own mobility and series-resistance
+terms into a hand formula with the local parameters that ngspice prints for the lone NMOS finger of run
 ron_tt (after geometry scaling and the corner factors), together with the finger's operating
 point. The square law for the pass NMOS is R = Leff / (k' Weff (Vgs - Vth)) per finger, divided
 by the two fingers, with k' = uo Cox from the card's uo and oxide thickness. PSP divides the

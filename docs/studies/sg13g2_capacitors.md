@@ -33,11 +33,11 @@ The finger pattern is the same on each finger metal. Fingers 0.2 um wide at 0.21
 | estimate | per gap, four metals | test cell | extracted / estimate |
 |---|---|---|---|
 | signoff's extraction (Magic) | | 384.7 fF | |
-| Magic's nominal coefficients by hand | 879.1 aF/um (187.8, 231.5, 228.4, 231.4) | 388.9 fF (388.4 sidewall, 0.5 overlap) | 0.989 |
+| Magic's nominal coefficients on the drawn lengths | 879.1 aF/um (187.8, 231.5, 228.4, 231.4) | 388.9 fF (388.4 sidewall, 0.5 overlap) | 0.989 |
 | parallel plates plus fringe | 550.6 aF/um | 243.2 fF | 1.58 |
 | 2-D field solution of the kit's stack | 471.9 aF/um | 208.5 fF | 1.85 |
 
-- **Magic's coefficients by hand.** The kit's extraction rules give each metal a sidewall term c / (s + o) per um of facing edge: 28.735 / (0.21 - 0.057) for Metal1, 40.981 / (0.21 - 0.033), 37.679 / (0.21 - 0.045) and 49.526 / (0.21 + 0.004) for Metal2 to Metal4 (nominal variant of ihp-sg13g2-extract.tech). Applied to the drawn 441.8 um per metal, with the overlaps of the MIM's wiring on the metal below (67.225 and 42.708 aF/um2), they give 388.9 fF. The extraction is 1.1 % lower. Magic therefore counts the fingers as its rules say, and nothing else of size.
+- **Magic's coefficients on the drawn lengths.** The kit's extraction rules give each metal a sidewall term c / (s + o) per um of facing edge: 28.735 / (0.21 - 0.057) for Metal1, 40.981 / (0.21 - 0.033), 37.679 / (0.21 - 0.045) and 49.526 / (0.21 + 0.004) for Metal2 to Metal4 (nominal variant of ihp-sg13g2-extract.tech). Applied to the drawn 441.8 um per metal, with the overlaps of the MIM's wiring on the metal below (67.225 and 42.708 aF/um2), they give 388.9 fF. The extraction is 1.1 % lower. Magic therefore counts the fingers as its rules say, and nothing else of size.
 - **Parallel plates plus fringe.** From the kit's ITF stack (libs.tech/parasitics/itf/sg13g2_typ.itf: oxide of er = 4.1, Metal1 0.42 um and Metal2 to Metal4 0.49 um thick) the two facing sidewalls are plates of eps t / s, 72.6 aF/um on Metal1 and 84.7 aF/um on the others. The fringe through the top and bottom half-spaces, taken as that of two coplanar strips of width w at gap s, is eps K(k') / K(k) with k = s / (s + 2w), which is 1.542 eps or 56.0 aF/um. The four metals give 550.6 aF/um per gap and 243.2 fF for the cell.
 - **Field solution.** A finite-difference solution of Laplace's equation on a 0.01 um grid across an endless row of alternating TOP and BOT fingers on all four metals, with the ITF's heights, er = 4.1 throughout and the substrate grounded under them, gives 471.9 aF/um per gap (478.5 under a Metal5 plate). This is lower than plates plus fringe because the fingers above and below, of the same net, take part of each finger's fringe field. In a check outside the script a grid of 0.005 um moved a one-metal case by 0.2 %.
 
@@ -55,7 +55,7 @@ The cell keeps its SKY130 name, bf_mim_unit, where the architecture's leaf-cell 
 |---|---|
 | extracted device | `X0 TOP BOT cap_cmim l=30u w=30u`: 1.355 pF by the model (1.5 fF/um2 on 30.053 um square, the perimeter term as an edge bias), 1.219 and 1.490 pF at cap_bcs and cap_wcs |
 | extracted wiring TOP to BOT | 10.607 pF |
-| Magic's coefficients by hand | 10.75 pF (10.74 sidewall on 12,214 um per metal, 0.016 overlaps, mostly the Metal4 TOP fingers under the plate); extracted / hand = 0.986 |
+| Magic's coefficients on the drawn lengths | 10.75 pF (10.74 sidewall on 12,214 um per metal, 0.016 overlaps, mostly the Metal4 TOP fingers under the plate); extracted / coefficients = 0.986 |
 | plates plus fringe, field solution | 6.72 pF, 5.76 pF |
 | extracted TOP and BOT to the substrate | 0.159 pF, 0.160 pF |
 | unit as the sizer counts it | 11.965 pF (11.829 to 12.100 over the cap corners) |
