@@ -9,17 +9,19 @@ at -40, 27 and 85 C, and print each drop, 339.3 nA (the piezo case's peak) among
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import ngspice_run  # noqa: E402
 
 SIDE_UM = 10.0
 CURRENTS_NA = (100, 300, 339.3, 500, 1000)
 TEMPERATURES_C = (-40, 27, 85)
 
 
-def deck(models):
+def deck(model_lines):
     sweeps = []
     for temperature in TEMPERATURES_C:
         sweeps.append(f"set temp = {temperature}")
@@ -29,8 +31,9 @@ def deck(models):
             sweeps.append("op")
             sweeps.append(f'echo "drop_{temperature}_{current} = $&v(a)"')
     body = "\n".join(sweeps)
+    models = "\n".join(model_lines)
     return f"""* dantenna forward drop
-.lib {models}/cornerDIO.lib dio_tt
+{models}
 X1 a 0 dantenna l={SIDE_UM}u w={SIDE_UM}u
 I1 0 a 300n
 .control
@@ -45,22 +48,23 @@ def main():
     if not root:
         print("sg13g2_diode_drop: PDK_ROOT is not set")
         return 2
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    if not (models / "cornerDIO.lib").is_file():
-        print(f"sg13g2_diode_drop: no cornerDIO.lib in {models}")
-        return 2
 
+    # the typical corner of the kit, as the switch characterisation loads it
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "drop.sp"
-        path.write_text(deck(models))
-        run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    if run.returncode != 0 or re.search(r"^Error|error:", run.stdout + run.stderr, re.MULTILINE):
-        print(run.stdout[-2000:] + run.stderr[-2000:])
-        print("sg13g2_diode_drop: ngspice failed")
+        try:
+            ngspice_run.prepare(path.parent, ngspice_run.sg13g2_spiceinit(root))
+            path.write_text(deck(ngspice_run.sg13g2_models(root, "tt")))
+            text, _, warnings = ngspice_run.run(path)
+        except ngspice_run.NgspiceError as error:
+            print(f"sg13g2_diode_drop: {error}")
+            return 1
+    if warnings:
+        print(f"sg13g2_diode_drop: ngspice warned: {warnings[0]}")
         return 1
 
     found = {}
-    for name, value in re.findall(r"^(drop_\S+) = (\S+)$", run.stdout, re.MULTILINE):
+    for name, value in re.findall(r"^(drop_\S+) = (\S+)$", text, re.MULTILINE):
         found[name] = float(value)
     expected = [f"drop_{t}_{i}" for t in TEMPERATURES_C for i in CURRENTS_NA]
     missing = [name for name in expected if name not in found or not math.isfinite(found[name])]

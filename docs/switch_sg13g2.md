@@ -39,16 +39,17 @@ file, which the drawing and the schematic both read.
 The bigflip architecture (section Leaf cells) asks for the switches to settle with about a
 factor of two of margin at the slow corner. We size the pass gate so that its largest R_on at
 ss_hot, over the whole range a terminal can reach (0 V to V_REC,max + V_D = 2.0 V + 0.8 V), is
-about that of the SKY130 cell (494 ohm), because the flying and transducer capacitors are the
-same 180 pF on both kits. A slot then settles in the same time, and the margin against the 1.8
-us on-time is the same.
+about that of the SKY130 cell (494 ohm), because the transducer capacitance is the same 180 pF
+on both kits and the flying capacitors nearly so (the sizer realises 191.4 pF on SG13G2 and
+181.1 pF on SKY130). A slot then settles in about the same time, and the margin against the 1.8
+us on-time is about the same.
 
 The slowest slot is the short, where Cp discharges through S0P and S0N in series. With the
 largest R_on of 475 ohm measured below, the time constant is at most 2 x 475 ohm x 180 pF = 171
 ns, and 99 % settling takes 4.6 time constants, 0.79 us, a factor of 2.3 inside the on-time
-(0.82 us on SKY130). A sharing slot puts Ck and Cp in series (90 pF) behind two switches and
-settles in at most 0.39 us. Summed over the nine slots with their 0.2 us gaps, that bounds t_seq
-at about 5.7 us against the 20 us limit. In practice it is shorter, because R_on is well under
+(0.82 us on SKY130). A sharing slot puts Ck and Cp in series (92.8 pF) behind two switches and
+settles in at most 0.41 us. Summed over the nine slots with their 0.2 us gaps, that bounds t_seq
+at about 5.8 us against the 20 us limit. In practice it is shorter, because R_on is well under
 its largest value over most of the swing. The 50 us settling windows of the t_seq measurement
 are far longer than any of these.
 
