@@ -27,7 +27,7 @@ SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
-.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation rules characterise sim test cargo-test pytest signoff clean \
+.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation rules characterise sim test cargo-test pytest signoff check-power-model clean \
 	$(SKY130_INSTANCES)
 
 all: bigflip_sky130_n4 sg13g2
@@ -78,12 +78,12 @@ leaves-sg13g2: $(leaf_files_sg13g2) $(SG13G2_CELLS)/bf_finger_test.gds
 # one instance: sizing, netlist, top cell and LEF, merged GDS
 # $(1) instance, $(2) kit, $(3) stages, $(4) case file
 define instance
-$(1): build/$(1)/sizing.json build/$(1)/$(1).spice build/$(1)/$(1).lef build/gds/$(1).gds
+$(1): build/$(1)/sizing.json build/$(1)/$(1).spice build/$(1)/signal_nets.txt build/$(1)/$(1).lef build/gds/$(1).gds
 
 build/$(1)/sizing.json: kits/$(2).toml $(4) $(BIGFLIP)
 	$(BIGFLIP) size --kit $(2) --case $(4) --stages $(3)
 
-build/$(1)/$(1).spice: kits/$(2).toml $(4) $(BIGFLIP)
+build/$(1)/$(1).spice build/$(1)/signal_nets.txt &: kits/$(2).toml $(4) $(BIGFLIP)
 	$(BIGFLIP) netlist --kit $(2) --case $(4) --stages $(3)
 
 build/$(1)/$(1)_top.gds build/$(1)/$(1).lef &: kits/$(2).toml $(4) $(BIGFLIP) $(leaf_files_$(2))
@@ -100,7 +100,7 @@ sg13g2: build/bigflip_sg13g2_n4/sizing.json build/bigflip_sg13g2_n4/bigflip_sg13
 build/bigflip_sg13g2_n4/sizing.json: kits/sg13g2.toml $(PIEZO_CASE) $(BIGFLIP)
 	$(BIGFLIP) size --kit sg13g2 --case $(PIEZO_CASE) --stages 4
 
-build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.spice: kits/sg13g2.toml $(PIEZO_CASE) $(BIGFLIP)
+build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.spice build/bigflip_sg13g2_n4/signal_nets.txt &: kits/sg13g2.toml $(PIEZO_CASE) $(BIGFLIP)
 	$(BIGFLIP) netlist --kit sg13g2 --case $(PIEZO_CASE) --stages 4
 
 # the project's own layout rules
@@ -138,12 +138,12 @@ characterise: $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED
 # one block bench alone on the extracted instance, outside signoff: make sim BENCH=leak CORNER=ss_hot
 BENCH ?= flip
 CORNER ?= tt
-sim: $(EXTRACTED)/bigflip_sky130_n4.spice
+sim: $(EXTRACTED)/bigflip_sky130_n4.spice $(EXTRACTED)/bf_fbr.spice
 	python3 benches/$(BENCH).py --cell bigflip_sky130_n4 --corner $(CORNER)
 
 # tests and sign-off
 test:
-	@for target in cargo-test rules pytest signoff; do \
+	@for target in cargo-test rules pytest signoff check-power-model; do \
 	  start=$$SECONDS; \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "make test: $$target took $$((SECONDS - start)) s"; \
@@ -155,6 +155,10 @@ cargo-test:
 pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/bigflip_sky130_n4.spice \
 	$(EXTRACTED)/sg13g2/bf_switch.spice
 	$(PYTEST) -q tests
+
+# The model's bias-flip power against the power bench of the last sign-off run, at tt
+check-power-model: $(BIGFLIP)
+	python3 benches/power_model.py
 
 # Configurations run side by side. Each gets a share of the cores in proportion to its
 # CPU-minutes in the architecture's budget, rounded, and at least one.

@@ -191,7 +191,12 @@ def standalone(limits_file, corner_name, netlist, folder, pdk_root, temp=None):
     corners = {entry["name"]: entry for entry in limits.get("corner", [])}
     if corner_name not in corners:
         raise BenchError(f"{limits_file} has no corner {corner_name}")
-    corner = corners[corner_name]
+    return at_corner(corners[corner_name], netlist, folder, pdk_root, temp)
+
+
+def at_corner(corner, netlist, folder, pdk_root, temp=None):
+    """The setting of a run outside signoff at a corner written out in full."""
+    corner_name = corner["name"]
     if not Path(netlist).is_file():
         raise BenchError(f"netlist {netlist} is missing")
     folder = Path(folder)

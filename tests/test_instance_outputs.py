@@ -46,6 +46,7 @@ def test_two_builds_are_byte_identical(tmp_path):
     assert build(second) is None
     outputs = [
         Path(INSTANCE) / f"{INSTANCE}.spice",
+        Path(INSTANCE) / "signal_nets.txt",
         Path(INSTANCE) / f"{INSTANCE}_top.gds",
         Path(INSTANCE) / f"{INSTANCE}.lef",
         Path("gds") / f"{INSTANCE}.gds",
@@ -64,7 +65,7 @@ def test_tile_with_a_missing_leaf_writes_nothing(tmp_path):
     failed = build(out, leaves)
     assert failed is not None and "bf_fbr.gds" in failed.stderr
     assert len(failed.stderr.strip().splitlines()) == 1
-    assert files_in(out) == [Path(INSTANCE) / f"{INSTANCE}.spice"]
+    assert files_in(out) == sorted([Path(INSTANCE) / f"{INSTANCE}.spice", Path(INSTANCE) / "signal_nets.txt"])
 
 
 def test_blocked_output_leaves_no_partial_file(tmp_path):

@@ -223,6 +223,18 @@ impl Circuit {
         let _ = writeln!(text, ".ends {}", self.name);
         text
     }
+
+    /// The signal nets one a line, after the header lines as `#` comments.
+    pub fn signal_net_list(&self, header: &str) -> String {
+        let mut text = String::new();
+        for line in header.lines() {
+            let _ = writeln!(text, "# {line}");
+        }
+        for net in &self.signal_nets {
+            let _ = writeln!(text, "{net}");
+        }
+        text
+    }
 }
 
 #[cfg(test)]

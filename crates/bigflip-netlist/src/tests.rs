@@ -81,6 +81,17 @@ fn signal_nets_are_terminals_output_and_plates() {
 }
 
 #[test]
+fn signal_net_list_is_one_net_a_line_and_names_only_nets_of_the_circuit() {
+    let circuit = circuit(&plan(2)).unwrap();
+    let text = circuit.signal_net_list("bigflip_sky130_n2\nwritten by a test");
+    assert_eq!(text, "# bigflip_sky130_n2\n# written by a test\nVP\nVN\nVREC\nPLATE1\nPLATE2\n");
+    let nets = circuit.nets();
+    for net in &circuit.signal_nets {
+        assert!(nets.contains(net), "{net}");
+    }
+}
+
+#[test]
 fn bad_plans_are_refused() {
     assert!(circuit(&Plan { stages: 0, ..plan(4) }).is_err());
     assert!(circuit(&Plan { units_per_capacitor: 0, ..plan(4) }).is_err());

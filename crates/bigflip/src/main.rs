@@ -11,7 +11,8 @@ use std::process::ExitCode;
 const USAGE: &str = "usage: bigflip params --kit KIT [--kits DIR] [--out DIR]\n       \
 bigflip size --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR]\n       \
 bigflip netlist --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR]\n       \
-bigflip tile --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR] [--leaves DIR]";
+bigflip tile --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR] [--leaves DIR]\n       \
+bigflip power --kit KIT --case FILE --eta ETA --diode-drop VD --vrec V [--kits DIR]";
 
 #[derive(Default)]
 struct Options {
@@ -22,6 +23,9 @@ struct Options {
     stages: Option<String>,
     ck: Option<String>,
     leaves: Option<PathBuf>,
+    eta: Option<String>,
+    diode_drop: Option<String>,
+    vrec: Option<String>,
 }
 
 fn parse_options(args: &[String], allowed: &[&str]) -> Result<Options, String> {
@@ -39,6 +43,9 @@ fn parse_options(args: &[String], allowed: &[&str]) -> Result<Options, String> {
             "--case" => options.case = Some(PathBuf::from(value)),
             "--stages" => options.stages = Some(value),
             "--leaves" => options.leaves = Some(PathBuf::from(value)),
+            "--eta" => options.eta = Some(value),
+            "--diode-drop" => options.diode_drop = Some(value),
+            "--vrec" => options.vrec = Some(value),
             _ => options.ck = Some(value),
         }
     }
@@ -122,8 +129,16 @@ fn circuit(options: &Options) -> Result<(bigflip_kit::Kit, bigflip_netlist::Circ
 fn netlist(options: &Options) -> Result<(), String> {
     let (kit, circuit) = circuit(options)?;
     let header = format!("{}: written by bigflip netlist from the kit file and the case; do not edit.", circuit.name);
-    let text = circuit.spice(&format!("../cells/{}", kit.name), &header);
-    output::write_atomic(&out_folder(options).join(&circuit.name).join(format!("{}.spice", circuit.name)), &text)
+    let spice = circuit.spice(&format!("../cells/{}", kit.name), &header);
+    let list_header = format!(
+        "{}: written by bigflip netlist; the nets that meet a pass-device junction or an upper diode.",
+        circuit.name
+    );
+    let signal_nets = circuit.signal_net_list(&list_header);
+
+    let folder = out_folder(options).join(&circuit.name);
+    output::write_atomic(&folder.join(format!("{}.spice", circuit.name)), &spice)?;
+    output::write_atomic(&folder.join("signal_nets.txt"), &signal_nets)
 }
 
 fn tile(options: &Options) -> Result<(), String> {
@@ -160,6 +175,43 @@ fn tile(options: &Options) -> Result<(), String> {
     Ok(())
 }
 
+fn number(flag: &str, value: &Option<String>, accept: fn(f64) -> bool, expected: &str) -> Result<f64, String> {
+    let text = value.as_deref().ok_or_else(|| format!("{flag} is required"))?;
+    match text.parse::<f64>() {
+        Ok(x) if accept(x) => Ok(x),
+        _ => Err(format!("{flag} {text}: expected {expected}")),
+    }
+}
+
+fn power(options: &Options) -> Result<(), String> {
+    let kit = load_kit(options)?;
+    let case_path = options.case.as_ref().ok_or("--case is required")?;
+    let case = case::load(case_path)?;
+    let case::Transducer::Piezo(source) = case.transducer else {
+        return Err(format!(
+            "{}: bigflip power takes a piezoelectric case, not a {} one",
+            case_path.display(),
+            case.model()
+        ));
+    };
+
+    let eta =
+        number("--eta", &options.eta, |x| (0.0..1.0).contains(&x), "a flip efficiency of at least 0 and below 1")?;
+    let v_d =
+        number("--diode-drop", &options.diode_drop, |x| x.is_finite() && x >= 0.0, "a voltage in V of zero or more")?;
+    let v_rec = number("--vrec", &options.vrec, |x| x.is_finite() && x > 0.0, "a voltage in V above zero")?;
+
+    let drops = bigflip_model::ACTIVE_LOW_SIDE_DROPS;
+    let power = bigflip_model::bias_flip_power(&source, eta, v_rec, v_d, drops);
+    let maximum = bigflip_model::bias_flip_maximum(&source, eta, v_d, drops, kit.limits.vrec_max_v)
+        .map_err(|e| format!("bias-flip maximum: {e}"))?;
+    println!("power_nw = {:.6}", power * 1e9);
+    println!("maximum_vrec_v = {:.6}", maximum.v_rec);
+    println!("maximum_power_nw = {:.6}", maximum.power * 1e9);
+    println!("bound_limited = {}", u8::from(maximum.bound_limited));
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
@@ -172,6 +224,8 @@ fn main() -> ExitCode {
             parse_options(&args[1..], &["--kit", "--kits", "--out", "--case", "--stages", "--ck", "--leaves"])
                 .and_then(|o| tile(&o))
         }
+        Some("power") => parse_options(&args[1..], &["--kit", "--kits", "--case", "--eta", "--diode-drop", "--vrec"])
+            .and_then(|o| power(&o)),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             return ExitCode::SUCCESS;

@@ -53,6 +53,33 @@ fn netlist_of_the_first_instance() {
 }
 
 #[test]
+fn signal_nets_beside_the_netlist() {
+    let folder = scratch("signal");
+    let output = bigflip("netlist", &folder, &["--kit", "sky130", "--case", &piezo(), "--stages", "4"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let instance = folder.join("build/bigflip_sky130_n4");
+    let list = fs::read_to_string(instance.join("signal_nets.txt")).unwrap();
+    let mut lines = list.lines();
+    assert!(lines.next().unwrap().starts_with("# bigflip_sky130_n4: written by bigflip netlist"), "{list}");
+    let listed: Vec<&str> = lines.collect();
+    assert_eq!(listed, ["VP", "VN", "VREC", "PLATE1", "PLATE2", "PLATE3", "PLATE4"]);
+
+    // nets of the subcircuit, comments left out
+    let spice = fs::read_to_string(instance.join("bigflip_sky130_n4.spice")).unwrap();
+    let body: Vec<&str> = spice
+        .lines()
+        .skip_while(|l| !l.starts_with(".subckt "))
+        .take_while(|l| !l.starts_with(".ends"))
+        .filter(|l| !l.starts_with('*'))
+        .flat_map(str::split_whitespace)
+        .collect();
+    for net in listed {
+        assert!(body.contains(&net), "{net} is not in the subcircuit");
+    }
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
 fn netlist_refuses_bad_input_and_writes_nothing() {
     let folder = scratch("bad");
     let output = bigflip("netlist", &folder, &["--kit", "nokit", "--case", &piezo(), "--stages", "4"]);

@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""Power model check: the power bench's bias-flip points against the tool's power equation.
+
+For each V_REC point of the power bench we ask `bigflip power` for the model's power at the flip
+efficiency the flip bench measured and at the diode drop the power bench saw at that point, and
+compare the gross power into V_REC with it. The check passes when every point lies within
+LIMIT_PCT of the model and the bench's best V_REC is where the model puts its maximum, on the
+V_REC,max bound or off it alike. Anything missing or garbled stops the check with an error.
+"""
+
+import argparse
+import json
+import subprocess
+import sys
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ngspice_run import BenchError, number, read_figures  # noqa: E402
+
+REPO = Path(__file__).resolve().parents[1]
+SPEC_RUNS = REPO / "build" / "signoff" / "bigflip_sky130_n4" / "spec"
+POWER_REPORT = SPEC_RUNS / "power" / "tt" / "power.json"
+FLIP_LOG = SPEC_RUNS / "flip" / "tt" / "command.log"
+CASE_FILE = REPO / "tests" / "cases" / "piezo_180p.toml"
+BIGFLIP = REPO / "target" / "release" / "bigflip"
+
+# acceptance
+CORNER = "tt"
+LIMIT_PCT = 10.0
+MINIMUM_POINTS = 4
+VREC_TOLERANCE_V = 1e-3
+
+TOOL_FIGURES = ["power_nw", "maximum_vrec_v", "maximum_power_nw", "bound_limited"]
+
+
+@dataclass(frozen=True)
+class Point:
+    vrec: float
+    bench_nw: float
+    v_d: float
+
+
+@dataclass(frozen=True)
+class Bench:
+    points: list
+    best_vrec: float
+    bound_limited: bool
+
+
+@dataclass(frozen=True)
+class Model:
+    power_nw: float
+    maximum_vrec: float
+    bound_limited: bool
+
+
+# flip log
+
+def read_eta(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"flip log {path} is missing")
+    try:
+        eta = read_figures(path.read_text(errors="replace"), ["eta_f"])["eta_f"]
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not 0.0 < eta < 1.0:
+        raise BenchError(f"{path}: eta_f is {eta:g}, not between 0 and 1")
+    return eta
+
+
+# power report
+
+def unique_keys(pairs):
+    keys = [key for key, _ in pairs]
+    for key in keys:
+        if keys.count(key) > 1:
+            raise BenchError(f"key {key} appears twice")
+    return dict(pairs)
+
+
+def entry(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise BenchError(f"{where} has no {key}")
+    return table[key]
+
+
+def json_number(table, key, where):
+    value = entry(table, key, where)
+    # JSON true and false would pass as 1 and 0, and a quoted number as a number.
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise BenchError(f"{where}.{key} is {value!r}, not a number")
+    return number(value, f"{where}.{key}")
+
+
+def flip_points(data):
+    table = entry(data, "flip", "the report")
+    if not isinstance(table, list):
+        raise BenchError("flip is not a list of points")
+    points = []
+    for index, row in enumerate(table):
+        where = f"flip[{index}]"
+        points.append(Point(json_number(row, "vrec_v", where),
+                            json_number(row, "p_rec_uw", where) * 1e3,
+                            json_number(row, "v_d", where)))
+
+    ordered = sorted(point.vrec for point in points)
+    for lower, upper in zip(ordered, ordered[1:]):
+        if upper - lower < VREC_TOLERANCE_V:
+            raise BenchError(f"two flip points at V_REC {lower:.4f} V")
+    if len(points) < MINIMUM_POINTS:
+        raise BenchError(f"{len(points)} flip points, the check needs at least {MINIMUM_POINTS}")
+    return points
+
+
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"power report {path} is missing")
+    try:
+        data = json.loads(path.read_text(), object_pairs_hook=unique_keys)
+        corner = entry(data, "corner", "the report")
+        if corner != CORNER:
+            raise BenchError(f"the report is of corner {corner}, the check needs {CORNER}")
+        points = flip_points(data)
+        figures = entry(data, "figures", "the report")
+        best_vrec = json_number(figures, "vrec_flip", "figures")
+        bound_limited = json_number(figures, "flip_bound_limited", "figures")
+    except (BenchError, OSError, ValueError, OverflowError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if bound_limited not in (0.0, 1.0):
+        raise BenchError(f"{path}: figures.flip_bound_limited is {bound_limited:g}, not 1 or 0")
+    return Bench(points, best_vrec, bound_limited == 1.0)
+
+
+# model
+
+def read_model(text):
+    try:
+        figures = read_figures(text, TOOL_FIGURES)
+    except BenchError as error:
+        raise BenchError(f"bigflip power printed what we cannot read: {error}") from None
+    if figures["bound_limited"] not in (0.0, 1.0):
+        raise BenchError(f"bigflip power printed bound_limited = {figures['bound_limited']:g}")
+    return Model(figures["power_nw"], figures["maximum_vrec_v"], figures["bound_limited"] == 1.0)
+
+
+def tool_model(bigflip, kit, case, eta, v_d, vrec):
+    """The model at one point, from `bigflip power` run in the repository, where the kits lie."""
+    command = [str(Path(bigflip).resolve()), "power", "--kit", kit, "--case", str(Path(case).resolve()),
+               "--eta", repr(eta), "--diode-drop", repr(v_d), "--vrec", repr(vrec)]
+    try:
+        done = subprocess.run(command, cwd=REPO, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise BenchError(f"{bigflip} power: {error}") from None
+    if done.returncode != 0:
+        lines = done.stderr.strip().splitlines()
+        raise BenchError(f"bigflip power exited with {done.returncode}: "
+                         f"{lines[-1] if lines else 'nothing on stderr'}")
+    return read_model(done.stdout)
+
+
+# comparison
+
+def deviation(bench_nw, model_nw):
+    if not model_nw > 0.0:
+        raise BenchError(f"the model gives {model_nw:g} nW, no power to compare with")
+    return bench_nw / model_nw - 1.0
+
+
+def within_limit(change):
+    return abs(change) * 100.0 <= LIMIT_PCT
+
+
+def worst(deviations):
+    """The (V_REC, deviation) pair furthest from the model, above or below it."""
+    if not deviations:
+        raise BenchError("no flip point to judge")
+    return max(deviations, key=lambda pair: abs(pair[1]))
+
+
+def best_point(points, vrec):
+    for point in points:
+        if abs(point.vrec - vrec) <= VREC_TOLERANCE_V:
+            return point
+    raise BenchError(f"figures.vrec_flip is {vrec:g} V, which is none of the flip points")
+
+
+def maximum_agrees(bench, model):
+    return (abs(model.maximum_vrec - bench.best_vrec) <= VREC_TOLERANCE_V
+            and model.bound_limited == bench.bound_limited)
+
+
+def bound_text(bound_limited):
+    return "on the bound" if bound_limited else "off the bound"
+
+
+def check(bench, eta, model, report=print):
+    """Compares every flip point and the maximum; True when the check passes."""
+    best = best_point(bench.points, bench.best_vrec)
+    deviations = []
+    maximum = None
+    for point in bench.points:
+        figures = model(eta, point.v_d, point.vrec)
+        change = deviation(point.bench_nw, figures.power_nw)
+        deviations.append((point.vrec, change))
+        if point is best:
+            maximum = figures
+        report(f"V_REC {point.vrec:.3f} V: bench {point.bench_nw:.3f} nW, "
+               f"model {figures.power_nw:.3f} nW, deviation {change * 100:+.2f} %")
+
+    agrees = maximum_agrees(bench, maximum)
+    report(f"maximum: bench at {bench.best_vrec:.3f} V {bound_text(bench.bound_limited)}, "
+           f"model at {maximum.maximum_vrec:.3f} V {bound_text(maximum.bound_limited)}, "
+           f"{'in agreement' if agrees else 'in disagreement'}")
+
+    vrec, change = worst(deviations)
+    passed = agrees and within_limit(change)
+    report(f"power model check: worst deviation {change * 100:+.2f} % at V_REC {vrec:.3f} V, "
+           f"limit {LIMIT_PCT:g} %: {'passed' if passed else 'failed'}")
+    return passed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Power bench against the tool's power model at tt.")
+    parser.add_argument("--power", type=Path, default=POWER_REPORT, help="power.json of the tt power bench")
+    parser.add_argument("--flip", type=Path, default=FLIP_LOG, help="log of the tt flip bench")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--case", type=Path, default=CASE_FILE, help="transducer case of the power bench")
+    parser.add_argument("--bigflip", type=Path, default=BIGFLIP, help="the tool")
+    arguments = parser.parse_args(argv)
+    try:
+        eta = read_eta(arguments.flip)
+        bench = read_report(arguments.power)
+        passed = check(bench, eta, partial(tool_model, arguments.bigflip, arguments.kit, arguments.case))
+    except BenchError as error:
+        print(f"power model check: error: {error}", file=sys.stderr)
+        return 1
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -21,10 +21,10 @@ capacitor study and its first leaf cells, and every SG13G2 row is stretch in thi
 | `make bigflip_sky130_nN` | the same for one SKY130 instance, N = 1, 2, 4 or 8 |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
 | `make sg13g2` | the SG13G2 leaf cells drawn so far (`make leaves-sg13g2`), the capacitor study's test cell, and the sizing report and netlist of bigflip_sg13g2_n4 |
-| `make test` | runs cargo test, the layout rules, pytest and `signoff run` on every configuration |
+| `make test` | runs cargo test, the layout rules, pytest, `signoff run` on every configuration and the power model check |
 | `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and deep n-well ties on the rectifier cell (`make check-isolation`) |
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
-| `make sim BENCH=flip CORNER=tt` | runs one block bench (flip or leak) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
+| `make sim BENCH=flip CORNER=tt` | runs one block bench (flip, leak or power) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
 
 `bigflip params --kit sky130` reads kits/sky130.toml and writes build/params/sky130.tcl and
 .json (read by the leaf generators) and the leaf schematics in build/cells/sky130/. With
@@ -37,15 +37,24 @@ voltages, bank area) to build/bigflip_sky130_n4/sizing.json, with a short table 
 docs/sizing.md describes the model behind it.
 
 `bigflip netlist` and `bigflip tile` take the same options as `bigflip size`. The first writes
-build/INST/INST.spice, one subcircuit that includes the leaf schematics. The second reads the
-leaf GDS files from build/cells/KIT/ (or `--leaves DIR`), writes the top cell
-build/INST/INST_top.gds and the abstract build/INST/INST.lef, and prints the outline and its
-own run time. make then merges the top cell and the leaf cells into build/gds/INST.gds with
+build/INST/INST.spice, one subcircuit that includes the leaf schematics, and beside it
+build/INST/signal_nets.txt, the nets that meet a pass-device junction or an upper diode, one a
+line. The second reads the leaf GDS files from build/cells/KIT/ (or `--leaves DIR`), writes the
+top cell build/INST/INST_top.gds and the abstract build/INST/INST.lef, and prints the outline
+and its own run time. make then merges the top cell and the leaf cells into build/gds/INST.gds with
 cells/merge.py. docs/layout.md describes the floorplan.
 
-The flip and leak benches (benches/flip.py and benches/leak.py with their decks) are what
-signoff runs on the extracted instance at every corner. Each prints its figures as `name = value`
-and exits non-zero when a run fails or a figure cannot be made. docs/bigflip_sky130_n4.md gives
+`bigflip power --kit sky130 --case tests/cases/piezo_180p.toml --eta ETA --diode-drop VD --vrec V`
+prints the model's bias-flip power of a piezoelectric case at one V_REC, and its maximum within
+the kit's V_REC,max, as `name = value` lines.
+
+The flip, leak and power benches (benches/flip.py, leak.py and power.py with their decks) are
+what signoff runs on the extracted instance at every corner. Each prints its figures as
+`name = value` and exits non-zero when a run fails or a figure cannot be made. `make sim
+BENCH=power CORNER=ss_hot` runs one of them alone. After sign-off, `make test` runs
+`make check-power-model`, which compares the power bench's bias-flip points at tt with `bigflip
+power` fed with the flip bench's eta_f. `python3 benches/crossings.py` runs the benches once at
+the corner crossings of benches/crossings.toml, outside CI. docs/bigflip_sky130_n4.md gives all
 their figures.
 
 A bad kit file, case file or option stops any of these commands with one line naming the file, the key
@@ -71,7 +80,7 @@ The tiler writes GDS and LEF with the gds21 and lef21 crates from crates.io.
 | cells/merge.py | merges an instance's top cell with its leaf cells (KLayout) |
 | views/ | hand-over views, checked against the rebuilt ones by signoff: the LEF of bigflip_sky130_n4 |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
-| benches/ | ngspice decks and their runners: the flip and leak benches of an instance, switch and rectifier characterisation, and their shared helpers |
+| benches/ | ngspice decks and their runners: the flip, leak and power benches of an instance, the power model check, the corner crossings, switch and rectifier characterisation, and their shared helpers |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |
 | tests/ | pytest suites, the ideal-switch flip deck, transducer and rule cases, planted faults, known misses |
 | docs/ | design review table, studies, cell notes, the sizing model, the instance layout and the instance's figures |

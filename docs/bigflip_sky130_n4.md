@@ -2,9 +2,10 @@
 
 bigflip_sky130_n4 is the first instance: SKY130, N = 4 flying capacitors of Ck = Cp = 180 pF
 (36 MiM units each), ten switch cells and the on-chip bridge, 644.5 by 682.4 um
-(docs/layout.md). This note gives the figures of the flip and leak benches, which signoff runs
-on the netlist it extracts from the merged GDS, at the four corners of the locked limits. The
-power rows (p_ratio, headroom) come with the power bench and stay in signoff/pending until then.
+(docs/layout.md). This note gives the figures of the flip, leak and power benches, which
+signoff runs on the netlist it extracts from the merged GDS, at the four corners of the locked
+limits. Every binding row of the block is measured and met, and `signoff run` ends with SIGNOFF
+PASS for this configuration.
 
 ## The benches
 
@@ -39,11 +40,42 @@ phase is low. After 3.33 ms (half a period at 150 Hz) loss_pct is the largest ch
 plate's charge, a gain counting as well as a loss. The leak row holds at 85 C, so signoff runs
 this bench at every corner's process and supplies with the temperature set to 85 C.
 
+**Power bench.** benches/power.py with benches/power.sp drives the cell under test from the
+piezo case piezo_180p (a 339.3 nA sine at 150 Hz beside Cp = 180 pF) and holds VREC with an
+ideal source whose current it integrates over whole periods. The baseline is the extracted
+bf_fbr alone, at nine values of V_REC from 0.1 to 0.9 V. Its maximum is the vertex of a parabola
+through the best point and its two neighbours, and a best point at either end of the grid stops
+the bench as undecided. The block with every phase low is run once, at the baseline's best grid
+point, and printed as p_idle_uw beside it. The bias-flip grid has four points, 2.0 to 3.5 V,
+with flips that start at every zero crossing of the source in the corrected sequence and the low
+terminal on its ground switch between flips. P_flip is the power into VREC less the average
+power from VDD_HV and VDD_LV, and p_ratio is the best P_flip over the baseline's maximum. A
+bias-flip maximum at V_REC,max is bound-limited and reported so. The flying capacitors and the
+terminals start at the voltages the model predicts, with the diode drop the baseline measured at
+the same corner. Each point runs two periods, and if they differ by more than 1 % it runs again
+from the start with four, whose last two must agree, or the bench fails. TSTEP is 10 ns and the
+maximum step 20 us, and the phase sources' breakpoints resolve the flips. A point that stops
+with "timestep too small" runs again with a maximum step of 15 us and then 25 us, because the
+kit diode's junction charge steps at 0.1 V of forward bias in ngspice-45 (docs/rectifier_sky130.md).
+No point of the signed-off run needed the second try. v_headroom is VDD_HV less the highest
+voltage, over every block run of the bench, of the nets in build/bigflip_sky130_n4/signal_nets.txt,
+which the netlister writes: VP, VN, VREC and the four top plates.
+
+**Unloaded run.** The same runner with `--unloaded` puts 100 nF on VREC in place of the source,
+starting one half period's rise below V_REC,max. It takes that rise as 2 Cp Voc / 100 nF =
+7.2 mV, the whole charge of a half period, which no flip can exceed. A bench phase source samples
+V_REC 2 us before each zero crossing and from the first crossing at which V_REC plus the rise
+would pass V_REC,max it holds every phase input low for the rest of the run, three periods in
+all. The run prints the highest V_REC and VDD_HV less the highest signal net. Two rows of the
+project's own configuration hold them: vrec_max at most 3.5 V and v_headroom at least 0.2 V.
+
 ## Figures per corner
 
-Run: `signoff run signoff/bigflip_sky130_n4.toml -j 8` on 2026-12-20, on the tree of the
-commit that adds this note, 432 s of wall time and 1015 s of CPU for the whole configuration,
-faults included. Margins are against the limits in the locked specification.
+Run: `signoff run signoff/bigflip_sky130_n4.toml -j 6` on 2026-12-21, on the tree of the
+commit that adds the power bench, which ended with SIGNOFF PASS after 733 s of wall time and
+29.2 minutes of CPU for the whole configuration, faults and samples included, while other work
+shared the machine. The budget of this configuration is 40 CPU-minutes. Margins are against the
+limits in the locked specification and, for the two unloaded rows, in signoff/bigflip_sky130_n4.toml.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | limit | worst margin |
 |---|---|---|---|---|---|---|
@@ -54,8 +86,19 @@ faults included. Margins are against the limits in the locked specification.
 | t_seq_us | 3.38 | 4.03 | 2.94 | 3.00 | at most 20 us | 16.0 us at ss_hot |
 | e_drv_pj | 61.5 | 46.3 | 84.7 | 86.4 | at most 200 pJ | 114 pJ at sf_cold |
 | loss_pct at 85 C | 0.183 | 0.072 | 0.487 | 0.985 | at most 2 % | 1.01 % at sf |
-| flip bench CPU | 19.0 s | 18.2 s | 17.4 s | 20.1 s | | |
-| leak bench CPU | 2.4 s | 1.8 s | 1.5 s | 1.6 s | | |
+| p_fbr_uw | 0.0401 | 0.0614 | 0.0222 | 0.0222 | | |
+| vrec_fbr (V) | 0.609 | 0.754 | 0.453 | 0.453 | | |
+| p_idle_uw | 0.0282 | 0.0587 | 0.0175 | 0.0177 | | |
+| p_flip_uw | 0.492 | 0.506 | 0.463 | 0.472 | | |
+| vrec_flip (V) | 3.5, bound-limited | 3.5, bound-limited | 3.5, bound-limited | 3.5, bound-limited | | |
+| p_ratio | 12.25 | 8.24 | 20.82 | 21.22 | at least 3 | 5.24 at ss_hot |
+| v_headroom (V) | 1.023 | 0.654 | 1.383 | 1.383 | at least 0.2 V | 0.454 V at ss_hot |
+| unloaded vrec_max (V) | 3.4978 | 3.4979 | 3.4976 | 3.4977 | at most 3.5 V | 2.1 mV at ss_hot |
+| unloaded v_headroom (V) | 1.028 | 0.653 | 1.389 | 1.389 | at least 0.2 V | 0.453 V at ss_hot |
+| flip bench CPU | 25.0 s | 21.3 s | 24.1 s | 25.9 s | | |
+| leak bench CPU | 2.7 s | 2.0 s | 2.0 s | 1.6 s | | |
+| power bench CPU | 64.9 s | 56.5 s | 63.3 s | 66.7 s | | |
+| unloaded run CPU | 8.4 s | 9.5 s | 9.0 s | 9.8 s | | |
 
 The sizer predicts eta_F = 0.6673, 0.6789 and 0.6539 at the typical, high and low MiM
 densities. The block flips a little better than that at tt because the extracted plates carry
@@ -64,8 +107,18 @@ does not count. Every row is met at every corner.
 
 The 20 mismatch samples of the eta_f row, at tt, give eta_f from 0.671283 to 0.671298. The
 flip efficiency is a ratio of capacitances and the switches settle fully in each slot, so
-device mismatch moves it by a few parts per million. Each sample's run took 17.5 to 24.8 s of
+device mismatch moves it by a few parts per million. Each sample's run took 22.8 to 28.1 s of
 CPU while other runs shared the machine.
+
+The power bench made 23 ngspice runs at each corner. Eight or nine of the nine baseline points
+needed the second try with four periods, the block with every phase low took one or two runs,
+and every bias-flip point agreed to 1 % within two periods. No run stopped on the diode's
+charge step, so no point needed a second maximum step. The highest signal net is the high
+terminal during conduction at V_REC,max, one diode drop above VREC (3.977 V at tt, 3.846 V at
+ss_hot, 4.117 V at -40 C). The block with every phase low delivers 70 % of the baseline at tt,
+about 80 % at -40 C and 96 % at ss_hot, and draws 7.7 to 33.8 nW from its supplies meanwhile. In the
+unloaded run the block flips at the first crossing and the phase source holds every phase low
+from the second on, so V_REC ends 2 to 2.4 mV under V_REC,max.
 
 In every flip the held terminal dips below VSS. When a switch joins the active terminal to a
 plate, the step couples through Cp into the held terminal faster than its ground switch can
@@ -83,13 +136,74 @@ runs the bench and the switch characterisation afresh at tt.
 | e_drv_pj at tt | 61.5 pJ | 50.3 pJ | 1.22 | nine on-off cycles of one switch cell, each 2.097 pJ of gate charge (83.89 fF of switched gate capacitance times 5.0 V squared), 3.431 pJ of crowbar current measured in the cell's energy run, and 0.062 pJ from VDD_LV |
 | loss_pct, tt at 85 C | 0.1835 % | 0.1849 % | 0.99 | the extracted switch cell's off current into A with 3.85 V across (0.3989 nA) and with none (5.3 pA), times 3.333 ms, over 189.26 pF (the sizer's 181.08 pF plus the plate's extracted wiring capacitance) times 3.85 V |
 | eta_err inputs | | | | sizing.json as the bench reads it equals a fresh `bigflip size` run, and its eta_F at each capacitor corner equals N Ck / (Cp + (N + 1) Ck) with that corner's realised Ck to 1e-5 |
+| source charge per half period | 719.98 pC | 720.00 pC | 1.000 | 2 Cp Voc, the current source's integral over the first half of the last period |
+| p_fbr_uw at tt | 40.15 nW | 32.11 nW | 1.25 | f Cp (Voc - 2 V_D)^2 with V_D = 0.4547 V, the charge-weighted drop of the same run at its best point, 0.6 V |
 
-The test bands are 0.75 to 1.33, so a factor of 2 either way fails. The driver energy reads
+The source charge is held to 1 % and the other test bands are 0.75 to 1.33, so a factor of 2
+either way fails. The two power comparisons are pytest cases in tests/test_power_bench.py, which
+run the baseline afresh on the extracted bf_fbr at tt. The baseline reads 25 % above f Cp
+(Voc - 2 V_D)^2. That formula takes the bridge as two ideal diodes that conduct only at
+V_REC + 2 V_D, while the kit diode's current rises exponentially, so the bridge starts to conduct
+at a lower voltage than the charge-weighted drop, and less of the source's charge goes into
+swinging Cp. Fitted to the bench, the formula needs a drop of 0.39 V, which the diode shows at
+about 25 nA (extrapolated from the 100 nA figure of docs/rectifier_sky130.md at 23 mV for each
+halving of the current). The driver energy reads
 22 % above the estimate. The estimate counts only gate capacitance; the switch cell's own run
 finds 2.730 pJ of node charging per cycle against the 2.097 pJ of gate capacitance, so drain
 junctions and wiring add about 5.7 pJ per flip, and the pass devices' junctions to the VDD_HV
 n-wells, which the moving terminals charge and discharge, add the rest (by reasoning, not
 measured apart).
+
+## The power model
+
+`make check-power-model` runs benches/power_model.py after sign-off. It feeds `bigflip power`
+with the flip bench's eta_f at tt (0.671292) and, for each bias-flip point of the power bench at
+tt, the diode drop that point measured, and compares the model's power with the bench's power
+into VREC before the drivers are taken off. Within 10 % at every point passes, and the model's
+maximum must lie at the bench's best V_REC, both bound-limited or both not. On the signed-off
+run the bench reads 0.84 to 0.89 % above the model at all four points, and both put the maximum
+at V_REC,max, bound-limited.
+
+| V_REC | bench | model | deviation |
+|---|---|---|---|
+| 2.0 V | 347.4 nW | 344.4 nW | +0.88 % |
+| 2.5 V | 411.9 nW | 408.3 nW | +0.89 % |
+| 3.0 V | 467.5 nW | 463.4 nW | +0.88 % |
+| 3.5 V | 513.9 nW | 509.6 nW | +0.84 % |
+
+The power bench's own flips read eta 0.673 to 0.676, a little above the flip bench's 0.6713.
+Fed with those, the model rises by 0.2 to 0.5 %, so half of the 0.9 % or more has another
+cause, which we have not traced.
+
+## Corner crossings
+
+`python3 benches/crossings.py --jobs 2` ran the flip, leak, power and unloaded benches once at the
+four crossings of benches/crossings.toml, outside CI, on 2026-12-21 on the same tree as the
+signed-off run. Each crossing is a locked corner moved in temperature, supplies or capacitor
+corner. The leak bench ran at 85 C as in sign-off, the others at the crossing's temperature.
+
+| crossing | process | VDD_HV, VDD_LV | temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold | ss | 4.5 V, 1.62 V | -40 C | high, high |
+| ff_hot_low | ff | 4.5 V, 1.62 V | 85 C | low, low |
+| ff_cap_high | ff | 5.5 V, 1.98 V | -40 C | high, high |
+| ss_cap_low | ss | 4.5 V, 1.62 V | 85 C | low, low |
+
+| row | limit | ss_cold | ff_hot_low | ff_cap_high | ss_cap_low |
+|---|---|---|---|---|---|
+| eta_f | at least 0.58 | 0.6815 | 0.6571 | 0.6815 | 0.6583 |
+| eta_err | at most 0.05 | 0.0026 | 0.0032 | 0.0026 | 0.0043 |
+| t_seq (us) | at most 20 | 3.35 | 3.63 | 3.04 | 3.83 |
+| leak (%) | at most 2 | 0.072 | 0.491 | 0.390 | 0.090 |
+| e_drv (pJ) | at most 200 | 43.5 | 50.9 | 84.6 | 46.3 |
+| p_ratio | at least 3 | 22.37 | 7.26 | 21.55 | 7.96 |
+| headroom (V) | at least 0.2 | 0.383 | 0.654 | 1.383 | 0.654 |
+| unloaded headroom (V) | at least 0.2 | 0.389 | 0.653 | 1.389 | 0.653 |
+| unloaded V_REC (V) | at most 3.5 | 3.498 | 3.498 | 3.498 | 3.498 |
+
+Every row is met at every crossing, so none comes into CI. The closest is the headroom at
+ss_cold, 0.383 V against 0.2 V, where the lowest VDD_HV meets the largest diode drop. The block
+kept working at all four.
 
 ## Record runs
 
@@ -130,7 +244,21 @@ bigflip_sky130_n4`, extracts it and runs the one row the fault must fail.
   ss_hot, then read on the switched terminal, rose only from 3.5 to 5.1 us, and with its width
   divided by ten the flip bench stopped with
   "timestep too small". There the held terminal rests near -0.1 V through its weakened ground
-  switch, where the kit diode's sidewall junction, with php = 0.2 V and the default fcs of 0.5,
-  changes its capacitance formula, and ngspice fails to step across. A copy of the diode with
+  switch, where the kit diode's junction charge steps in ngspice-45 (fcs times php, see
+  docs/rectifier_sky130.md), and ngspice fails to step across. A copy of the diode with
   fcs = 0.9 ran to the end (by experiment, in a scratch copy, not in the project). Any bench
   that leaves a lower diode near 0.1 V of forward bias can meet the same stop.
+- The power bench gets past that charge step by running each point alone and, if it stops,
+  again with another maximum step. This works round a simulator fault and does not remove it.
+  A point that stops at all three maximum steps fails the bench, and a change to the block or
+  the corners can make that happen.
+- The baseline reads 25 % above its hand formula, inside the band of 0.75 to 1.33 but near its
+  upper edge. The reason given above is reasoning, not a separate run.
+- p_idle_uw is taken at one V_REC, the baseline's best grid point, not over a grid of its own.
+- The unloaded run starts one half period's rise under V_REC,max, so the block flips once before
+  the hold. It shows the decision and the bound, not a long charge-up, and its decision is made
+  by an ideal bench sampler, not by the sequencer of the next release. The rise it assumes is the
+  whole charge of a half period (7.2 mV), more than any flip delivers, so a sequencer that
+  assumes less will run V_REC closer to V_REC,max.
+- The tightest crossing is the headroom at ss_cold, 0.383 V against 0.2 V. It is not a corner of
+  CI, since it is met.

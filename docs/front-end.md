@@ -10,21 +10,27 @@ With every phase input low the block is not a plain passive bridge. The low term
 one diode drop below VSS, the off NMOS switches on it see a gate-source voltage of +V_D, and the
 chains SP_k, top plate, SN_k pass current from the high terminal to the low one past VREC. The
 switch cell passes 4.28 uA at 85 C in that state (docs/switch_sky130.md), against a source peak
-of 339 nA. The passive baseline is therefore the bf_fbr cell alone.
+of 339 nA. The passive baseline is therefore the bf_fbr cell alone. The power bench runs the
+block in this state beside it: at tt and 0.6 V it delivers 28.2 nW where bf_fbr alone delivers
+40.1 nW, and 17.5 nW against 22.0 nW at ff_cold and 0.5 V (docs/bigflip_sky130_n4.md).
 
 ## Ports
 
-| port | direction | domain | meaning |
-|---|---|---|---|
-| VP, VN | inout | analog | transducer terminals |
-| VREC | inout | analog | rectified output, to the storage capacitor |
-| VSS | supply | | ground and substrate |
-| VDD_HV | supply | HV | switch drivers and pass-gate wells |
-| VDD_LV | supply | LV | level-shifter inputs |
-| PHI_P1 .. PHI_PN | input | LV | close SP_k |
-| PHI_N1 .. PHI_NN | input | LV | close SN_k |
-| PHI_0P | input | LV | closes S0P (VP to VSS) |
-| PHI_0N | input | LV | closes S0N (VN to VSS) |
+| port | direction | domain | meaning | duty of the user |
+|---|---|---|---|---|
+| VP, VN | inout | analog | transducer terminals | |
+| VREC | inout | analog | rectified output, to the storage capacitor | at least 100 nF |
+| VSS | supply | | ground and substrate | |
+| VDD_HV | supply | HV | switch drivers and pass-gate wells | |
+| VDD_LV | supply | LV | level-shifter inputs | |
+| PHI_P1 .. PHI_PN | input | LV | close SP_k | all phases held low, see below |
+| PHI_N1 .. PHI_NN | input | LV | close SN_k | all phases held low, see below |
+| PHI_0P | input | LV | closes S0P (VP to VSS) | all phases held low, see below |
+| PHI_0N | input | LV | closes S0N (VN to VSS) | all phases held low, see below |
+
+Whoever drives the phases decides at each zero crossing, before a flip starts, and holds every
+phase input low from the first crossing at which V_REC plus one half period's rise would pass
+V_REC,max. The next section says why.
 
 The phase inputs are active high and come from outside the block in this release. They need
 fast edges. The flip bench drives them with 1 ns edges, and with 10 ns edges the same run at tt
@@ -44,6 +50,11 @@ Stopping only once V_REC has reached V_REC,max is too late. The study deck
 docs/studies/storage_overcharge.sp shows why with a 2 nF storage capacitor: 11.45 V after 80
 periods without any rule, and with the late rule 3.65 V after the half period in which the
 phases stop and 3.67 V at the end, with the high terminal one diode drop above that.
+
+The power bench's unloaded run holds the extracted block to this duty at every corner under
+signoff. With 100 nF on VREC, starting 7.2 mV below V_REC,max, the block flips once, the phases
+are held low from the next crossing, and V_REC ends at 3.498 V at most. The highest signal net
+stays at least 0.65 V under VDD_HV (docs/bigflip_sky130_n4.md).
 
 ## Cells
 

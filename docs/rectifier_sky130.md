@@ -110,8 +110,23 @@ current read zero up to 0.60 V and then jumped in multiples of 61 uA, while the 
 was 13.3 uA at 0.60 V and 59.3 uA at 0.65 V. An operating point that forced 300 nA into the
 cell from current sources did not converge within two minutes (gmin and source stepping both
 failed). Our deck therefore drives the terminals from voltage sources and reads the junction's
-own current (`@d...[id]`). The power bench, which measures the current of the VREC source, must
-expect the same quantisation.
+own current (`@d...[id]`). The power bench sets rs_int = 0 on every diode_pw2nd_05v5 (design
+review R15), which removes the inner node and this quantisation with it.
+
+A second hazard remains with rs_int = 0. Above fcs times php, 0.1 V of forward bias for this
+card, ngspice-45 computes the sidewall's depletion charge with the bottom junction's F1
+coefficient instead of the sidewall's, so the junction charge steps as the diode passes 0.1 V.
+A ramp across one diode at tt shows a step of 0.49 fC in one 1 us time step where its
+neighbours carry 0.03 fC (pytest `test_the_kit_diode_charge_steps_at_a_tenth_of_a_volt`, which
+will fail once ngspice joins the two pieces). The step does no harm to a figure, since it is
+a millionth of the charge a half period carries, but Newton cannot converge across it when the
+time step happens to be small just there, and the run then stops with "timestep too small".
+Every diode of the bridge passes 0.1 V twice a period. The power bench therefore runs each grid
+point alone, which makes such a stop rare, and runs a point that stops again with the next
+maximum step of a fixed list (benches/power.py). In trial runs of bf_fbr at the four corners,
+decks with nine values of V_REC side by side stopped in 13 of 24 cases (maximum steps of 5, 10
+and 20 us, trapezoidal and Gear integration), while single points stopped in one case of 180
+(five maximum steps from 10 to 30 us). We did not loosen any tolerance to get past the step.
 
 ## What was not measured
 
