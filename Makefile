@@ -62,10 +62,13 @@ $(SKY130_CELLS)/%.gds: cells/sky130/%.tcl build/params/sky130.tcl
 leaves-sky130: $(leaf_files_sky130)
 
 # KLayout leaf layouts: each script writes its cell to $(out), which make renames once it exists.
+# The kit's PCell library writes its modules to files of fixed names in the temporary folder and
+# deletes them once loaded, so KLayout runs side by side delete each other's files. Each cell
+# therefore gets a temporary folder of its own.
 $(SG13G2_CELLS)/%.gds: cells/sg13g2/%.py cells/sg13g2/pcells.py build/params/sg13g2.py
-	mkdir -p $(SG13G2_CELLS)
+	mkdir -p $(SG13G2_CELLS) build/tmp/$*
 	rm -f $@ $@.part
-	$(KLAYOUT) -r $< -rd params=$(CURDIR)/build/params/sg13g2.py -rd out=$(CURDIR)/$@.part \
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r $< -rd params=$(CURDIR)/build/params/sg13g2.py -rd out=$(CURDIR)/$@.part \
 	  >$(SG13G2_CELLS)/$*.klayout.log 2>&1 || { tail -n 20 $(SG13G2_CELLS)/$*.klayout.log; exit 1; }
 	test -s $@.part || { tail -n 20 $(SG13G2_CELLS)/$*.klayout.log; echo "make: $@ was not written"; exit 1; }
 	mv $@.part $@
