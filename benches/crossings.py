@@ -119,7 +119,7 @@ def main(argv=None):
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "summary.md").write_text(text)
     print(text, end="")
-    failed = any(error for _, error in results.values()) or "missed" in text
+    failed = any(error for _, error in results.values()) or "missed" in text or "no figure" in text
     return 1 if failed else 0
 
 

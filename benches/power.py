@@ -180,10 +180,6 @@ def sample_pulses(periods, period):
     return flip.pwl(intervals, 1.0, periods * period)
 
 
-def port_net(port):
-    return flip.port_net(port)
-
-
 def probe(net):
     """The bench node of one of the block's signal nets."""
     name = net.lower()
@@ -202,11 +198,11 @@ def setup_text(instance, mode, v_rec, v_d, periods, tmax, ports, setting):
         lines.append(f"Xfbr vp vn vrec 0 {RECTIFIER}")
         ics += [f"v(vn)={v_rec + v_d:.6g}", f"v(vp)={-v_d:.6g}"]
     else:
-        lines.append(f"Xdut {' '.join(port_net(port) for port in ports)} {instance.name}")
+        lines.append(f"Xdut {' '.join(flip.port_net(port) for port in ports)} {instance.name}")
         lines += ["Vhv vdd_hv 0 {vdd}", "Vlv vdd_lv 0 {vdd_lv}"]
         saves += ["i(vhv)", "i(vlv)"] + [probe(net) for net in instance.signal_nets
                                          if net.lower() not in ("vp", "vn", "vrec")]
-        phase_ports = sorted(port_net(port) for port in ports if port.lower().startswith("phi_"))
+        phase_ports = sorted(flip.port_net(port) for port in ports if port.lower().startswith("phi_"))
         if mode == "idle":
             lines += [f"V{name} {name} 0 0" for name in phase_ports]
             ics += [f"v(vn)={v_rec + v_d:.6g}", f"v(vp)={-v_d:.6g}"]

@@ -9,11 +9,11 @@ PASS for this configuration.
 
 ## The benches
 
-Both benches are Python runners with a plain ngspice deck beside them (benches/flip.py and
-flip.sp, benches/leak.py and leak.sp). signoff calls each runner once per corner, and the flip
-runner also once per mismatch sample of the eta_f row. The runner copies signoff's model header
-and extracted netlist into its run folder, gives the four rectifier diodes rs_int = 0 in that
-copy and changes nothing else (design-review finding R15), writes the sources and start voltages
+The benches are Python runners with a plain ngspice deck beside them (benches/flip.py and
+flip.sp, leak.py and leak.sp, power.py and power.sp). signoff calls each runner once per
+corner, and the flip runner also once per mismatch sample of the eta_f row. The runner copies
+signoff's model header and extracted netlist into its run folder, gives every rectifier diode
+rs_int = 0 in that copy and changes nothing else (design-review finding R15), writes the sources and start voltages
 of the run, runs ngspice with one thread and works out the figures from the waveforms ngspice
 writes. `make sim BENCH=flip CORNER=ss_hot` runs the same runner outside signoff, on
 build/extracted/bigflip_sky130_n4.spice.
@@ -53,13 +53,19 @@ power from VDD_HV and VDD_LV, and p_ratio is the best P_flip over the baseline's
 bias-flip maximum at V_REC,max is bound-limited and reported so. The flying capacitors and the
 terminals start at the voltages the model predicts, with the diode drop the baseline measured at
 the same corner. Each point runs two periods, and if they differ by more than 1 % it runs again
-from the start with four, whose last two must agree, or the bench fails. TSTEP is 10 ns and the
-maximum step 20 us, and the phase sources' breakpoints resolve the flips. A point that stops
-with "timestep too small" runs again with a maximum step of 15 us and then 25 us, because the
-kit diode's junction charge steps at 0.1 V of forward bias in ngspice-45 (docs/rectifier_sky130.md).
-No point of the signed-off run needed the second try. v_headroom is VDD_HV less the highest
-voltage, over every block run of the bench, of the nets in build/bigflip_sky130_n4/signal_nets.txt,
-which the netlister writes: VP, VN, VREC and the four top plates.
+from the start with four, whose last two must agree, or the bench fails. v_headroom is VDD_HV
+less the highest voltage, over every block run of the bench, of the nets in
+build/bigflip_sky130_n4/signal_nets.txt, which the netlister writes: VP, VN, VREC and the four
+top plates.
+
+Every point is one ngspice run with TSTEP 10 ns and a maximum step of 20 us, and the phase
+sources' breakpoints resolve the flips. Before we fixed the grids and period counts we timed the
+extracted block at tt in trial runs: 5.8 s of CPU per period with a 20 us maximum step and 8.7 s
+with 5 us, whose powers differ by 0.02 %. Four copies of the block side by side in one deck took
+133 s for three periods, against 18 s for one copy alone, so every point runs alone. A point
+that stops with "timestep too small" runs again with a maximum step of 15 us and then 25 us,
+because the kit diode's junction charge steps at 0.1 V of forward bias in ngspice-45
+(docs/rectifier_sky130.md). No point of the signed-off run needed another maximum step.
 
 **Unloaded run.** The same runner with `--unloaded` puts 100 nF on VREC in place of the source,
 starting one half period's rise below V_REC,max. It takes that rise as 2 Cp Voc / 100 nF =
