@@ -85,7 +85,7 @@ def test_the_case_report_passes_with_every_point_listed(tmp_path):
 
 
 def test_eta_f_is_read_from_the_flip_log():
-    assert power_model.read_eta(CASES / "flip.log") == ETA
+    assert power_model.read_eta(CASES / "flip_output.txt") == ETA
 
 
 def test_the_report_is_read_in_nanowatts():
@@ -258,7 +258,7 @@ def test_fewer_than_four_points_fail(tmp_path):
 
 def log_with(tmp_path, old, new):
     path = tmp_path / "command.log"
-    path.write_text((CASES / "flip.log").read_text().replace(old, new))
+    path.write_text((CASES / "flip_output.txt").read_text().replace(old, new))
     return path
 
 
@@ -322,7 +322,7 @@ def test_a_missing_tool_fails(tmp_path):
 # command line
 
 def main_arguments(tmp_path, report=REPORT, tool=None):
-    arguments = ["--power", str(write(tmp_path, report)), "--flip", str(CASES / "flip.log")]
+    arguments = ["--power", str(write(tmp_path, report)), "--flip", str(CASES / "flip_output.txt")]
     return arguments + (["--bigflip", str(tool)] if tool else [])
 
 
@@ -347,7 +347,7 @@ def test_a_tool_error_ends_the_command_with_one_error_line(tmp_path, capsys):
 
 
 def test_a_missing_report_ends_the_command_with_one_error_line(tmp_path, capsys):
-    arguments = ["--power", str(tmp_path / "power.json"), "--flip", str(CASES / "flip.log")]
+    arguments = ["--power", str(tmp_path / "power.json"), "--flip", str(CASES / "flip_output.txt")]
     assert power_model.main(arguments) == 1
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1 and error[0].startswith("power model check: error: power report")
