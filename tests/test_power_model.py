@@ -1,6 +1,5 @@
 import copy
 import json
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
