@@ -27,7 +27,7 @@ SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
-.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation rules characterise sim test cargo-test pytest signoff check-power-model clean \
+.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation rules characterise sim sweep teng test cargo-test pytest signoff check-power-model clean \
 	$(SKY130_INSTANCES)
 
 all: bigflip_sky130_n4 sg13g2
@@ -144,6 +144,14 @@ CORNER ?= tt
 sim: $(EXTRACTED)/bigflip_sky130_n4.spice $(EXTRACTED)/bf_fbr.spice
 	python3 benches/$(BENCH).py --cell bigflip_sky130_n4 --corner $(CORNER)
 
+# the tool against ngspice over N = 1, 2, 4 and 8 at schematic level, as pytest runs it
+sweep: $(BIGFLIP)
+	python3 benches/sweep.py --jobs $(CORES)
+
+# the triboelectric bench on the extracted bigflip_sky130_n4 at tt, outside CI
+teng: $(EXTRACTED)/bigflip_sky130_n4.spice build/bigflip_sky130_n4/sizing.json
+	python3 benches/teng.py --cell bigflip_sky130_n4 --jobs $(CORES)
+
 # tests and sign-off
 test:
 	@for target in cargo-test rules pytest signoff check-power-model; do \
@@ -157,7 +165,7 @@ cargo-test:
 
 pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/bigflip_sky130_n4.spice \
 	$(EXTRACTED)/sg13g2/bf_switch.spice
-	$(PYTEST) -q tests
+	SWEEP_JOBS=$(CORES) $(PYTEST) -q tests
 
 # The model's bias-flip power against the power bench of the last sign-off run, at tt
 check-power-model: $(BIGFLIP)

@@ -83,9 +83,10 @@ def run(deck):
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
-    if code != 0:
-        raise NgspiceError(f"{deck}: ngspice exited with {code}")
     errors = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
+    # The first error line names the cause, such as a timestep failure that a runner retries.
+    if code != 0:
+        raise NgspiceError(f"{deck}: ngspice exited with {code}" + (f": {errors[0]}" if errors else ""))
     if errors:
         raise NgspiceError(f"{deck}: ngspice reported: {errors[0]}")
     warnings = sorted({line.strip() for line in text.splitlines() if WARNING_PATTERN.search(line)})

@@ -1,5 +1,7 @@
-"""Marks the pytest cases listed in known_misses.md as expected failures."""
+"""Marks the pytest cases listed in known_misses.md as expected failures, and runs the sweep once
+for the tests that read it."""
 
+import os
 import re
 from pathlib import Path
 
@@ -43,3 +45,31 @@ def pytest_collection_modifyitems(config, items):
             collected[case].add_marker(pytest.mark.xfail(reason=reason, strict=True))
         elif case.split("::")[0] in files:
             raise pytest.UsageError(f"known_misses.md lists {case}, which pytest did not collect")
+
+
+# the sweep, run once for every test that reads it
+
+SWEEP_REPORT = pytest.StashKey[list]()
+
+
+@pytest.fixture(scope="session")
+def sweep_results(request):
+    """Every run of the SKY130 sweep, side by side on SWEEP_JOBS workers (default: half the
+    cores). Its report is printed at the end of the session."""
+    import sys
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import sweep
+
+    jobs = int(os.environ.get("SWEEP_JOBS") or max(1, (os.cpu_count() or 2) // 2))
+    lines = []
+    request.config.stash[SWEEP_REPORT] = lines
+    return sweep.sweep("sky130", sweep.STAGES, jobs, report=lines.append)
+
+
+def pytest_terminal_summary(terminalreporter, config):
+    lines = config.stash.get(SWEEP_REPORT, None)
+    if lines:
+        terminalreporter.section("sweep")
+        for line in lines:
+            terminalreporter.write_line(line)

@@ -15,6 +15,15 @@ from ngspice_run import BenchError  # noqa: E402
 CASES = REPO / "tests" / "cases" / "benches"
 
 
+# ngspice runs
+
+def test_a_failed_run_names_its_first_error(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\nR1 a 0 1k\nXmissing a 0 nosuchcell\n.tran 1n 10n\n.end\n")
+    with pytest.raises(ngspice_run.NgspiceError, match="exited with 1: Error: unknown subckt"):
+        ngspice_run.run(deck)
+
+
 # netlist copy
 
 def test_rectifier_diodes_get_rs_int_zero_and_nothing_else_changes(tmp_path):

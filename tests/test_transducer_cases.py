@@ -1,16 +1,24 @@
-"""The triboelectric cases against the sizer: each kit's Voc must put the model's power maximum
-where the sweep can bracket it."""
+"""The triboelectric cases against the sizer: each case must put the model's power maximum where
+the sweep can bracket it, at the stage counts it serves."""
 
 import json
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 PROJECT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(PROJECT / "benches"))
+import sweep  # noqa: E402
+
 BIGFLIP = PROJECT / "target" / "release" / "bigflip"
 STAGES = (1, 2, 4, 8)
 GRID = (0.8, 1.2)
+
+# the SKY130 cases of the sweep, and the one SG13G2 case for every stage count until that kit joins it
+CASES = dict(sweep.TRIBOELECTRIC_CASES)
+CASES.update({("sg13g2", n): "teng_b7_sg13g2" for n in STAGES})
 
 
 def size(kit, case, stages, out):
@@ -22,14 +30,14 @@ def size(kit, case, stages, out):
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_triboelectric_maximum_lies_inside_the_window(kit, tmp_path):
-    case = PROJECT / "tests" / "cases" / f"teng_b7_{kit}.toml"
+@pytest.mark.parametrize("stages", STAGES)
+def test_triboelectric_maximum_lies_inside_the_window(kit, stages, tmp_path):
+    case = PROJECT / "tests" / "cases" / f"{CASES[(kit, stages)]}.toml"
     assert case.is_file()
-    for stages in STAGES:
-        sizing = size(kit, case, stages, tmp_path)
-        best = sizing["bias_flip_maximum"]
-        assert "vrec_v" in best, best
-        assert not best["bound_limited"], (stages, best)
-        assert GRID[0] * best["vrec_v"] > sizing["validity_bound_v"], (stages, best)
-        assert GRID[1] * best["vrec_v"] <= sizing["vrec_max_v"], (stages, best)
+    sizing = size(kit, case, stages, tmp_path)
+    best = sizing["bias_flip_maximum"]
+    assert "vrec_v" in best, best
+    assert not best["bound_limited"], best
+    assert GRID[0] * best["vrec_v"] > sizing["validity_bound_v"], best
+    assert GRID[1] * best["vrec_v"] <= sizing["vrec_max_v"], best
 

@@ -57,13 +57,15 @@ pub fn sshi_power(source: &Triboelectric, eta_p: f64, eta_n: f64, v_rec: f64, v_
         * ((eta_p * eta_n - 1.0) * (v_rec + k * v_d) + (eta_n + 1.0) * source.paper_voc()))
 }
 
-/// The two flips of a settled cycle at one V_REC, with the top-plate voltages after each.
+/// The two flips of a settled cycle at one V_REC, with the top-plate voltages after each and
+/// |V_PT| at C_T,max, just before the flip from negative to positive.
 #[derive(Debug, Clone, PartialEq)]
 pub struct TriboelectricFlips {
     pub eta_p: f64,
     pub eta_n: f64,
     pub after_p: Vec<f64>,
     pub after_n: Vec<f64>,
+    pub before_n: f64,
 }
 
 /// The settled cycle at `v_rec`. The flip from positive to negative V_PT runs at C_T,min from
@@ -100,7 +102,13 @@ pub fn steady_state_flips(
     let fly_after_p = fly.clone();
     let before_n = (after_p + v_oc) / ratio;
     let after_n = share_charge(before_n, c_max, ck, &mut fly);
-    Ok(TriboelectricFlips { eta_p: after_p / high, eta_n: after_n / before_n, after_p: fly_after_p, after_n: fly })
+    Ok(TriboelectricFlips {
+        eta_p: after_p / high,
+        eta_n: after_n / before_n,
+        after_p: fly_after_p,
+        after_n: fly,
+        before_n,
+    })
 }
 
 #[derive(Debug, Clone, PartialEq)]

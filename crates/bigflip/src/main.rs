@@ -12,7 +12,8 @@ const USAGE: &str = "usage: bigflip params --kit KIT [--kits DIR] [--out DIR]\n 
 bigflip size --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR]\n       \
 bigflip netlist --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR]\n       \
 bigflip tile --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR] [--leaves DIR]\n       \
-bigflip power --kit KIT --case FILE --eta ETA --diode-drop VD --vrec V [--kits DIR]";
+bigflip power --kit KIT --case PIEZO --eta ETA --diode-drop VD --vrec V [--kits DIR]\n       \
+bigflip power --kit KIT --case TRIBOELECTRIC --stages N --diode-drop VD --vrec V [--ck PF] [--kits DIR]";
 
 #[derive(Default)]
 struct Options {
@@ -80,23 +81,31 @@ fn params(options: &Options) -> Result<(), String> {
     Ok(())
 }
 
+fn stages(options: &Options) -> Result<u32, String> {
+    let stages = options.stages.as_deref().ok_or("--stages is required")?;
+    match stages.parse::<i64>() {
+        Ok(n) if (1..=64).contains(&n) => Ok(n as u32),
+        _ => Err(format!("--stages {stages}: expected a whole number from 1 to 64")),
+    }
+}
+
+fn flying_capacitance(options: &Options) -> Result<Option<f64>, String> {
+    match options.ck.as_deref() {
+        None => Ok(None),
+        Some(text) => match text.parse::<f64>() {
+            Ok(pf) if pf.is_finite() && pf > 0.0 => Ok(Some(pf * 1e-12)),
+            _ => Err(format!("--ck {text}: expected a capacitance in pF above zero")),
+        },
+    }
+}
+
 fn sizing(options: &Options) -> Result<(bigflip_kit::Kit, size::Sizing), String> {
     let kit = load_kit(options)?;
     let case_path = options.case.as_ref().ok_or("--case is required")?;
     let case = case::load(case_path)?;
 
-    let stages = options.stages.as_deref().ok_or("--stages is required")?;
-    let stages: u32 = match stages.parse::<i64>() {
-        Ok(n) if (1..=64).contains(&n) => n as u32,
-        _ => return Err(format!("--stages {stages}: expected a whole number from 1 to 64")),
-    };
-    let ck = match options.ck.as_deref() {
-        None => None,
-        Some(text) => match text.parse::<f64>() {
-            Ok(pf) if pf.is_finite() && pf > 0.0 => Some(pf * 1e-12),
-            _ => return Err(format!("--ck {text}: expected a capacitance in pF above zero")),
-        },
-    };
+    let stages = stages(options)?;
+    let ck = flying_capacitance(options)?;
 
     let sizing = size::size(&kit, &case, stages, ck)?;
     Ok((kit, sizing))
@@ -187,29 +196,64 @@ fn power(options: &Options) -> Result<(), String> {
     let kit = load_kit(options)?;
     let case_path = options.case.as_ref().ok_or("--case is required")?;
     let case = case::load(case_path)?;
-    let case::Transducer::Piezo(source) = case.transducer else {
-        return Err(format!(
-            "{}: bigflip power takes a piezoelectric case, not a {} one",
-            case_path.display(),
-            case.model()
-        ));
-    };
-
-    let eta =
-        number("--eta", &options.eta, |x| (0.0..1.0).contains(&x), "a flip efficiency of at least 0 and below 1")?;
     let v_d =
         number("--diode-drop", &options.diode_drop, |x| x.is_finite() && x >= 0.0, "a voltage in V of zero or more")?;
     let v_rec = number("--vrec", &options.vrec, |x| x.is_finite() && x > 0.0, "a voltage in V above zero")?;
-
     let drops = bigflip_model::ACTIVE_LOW_SIDE_DROPS;
-    let power = bigflip_model::bias_flip_power(&source, eta, v_rec, v_d, drops);
-    let maximum = bigflip_model::bias_flip_maximum(&source, eta, v_d, drops, kit.limits.vrec_max_v)
-        .map_err(|e| format!("bias-flip maximum: {e}"))?;
-    println!("power_nw = {:.6}", power * 1e9);
+    let v_rec_max = kit.limits.vrec_max_v;
+
+    match &case.transducer {
+        case::Transducer::Piezo(source) => {
+            for (flag, given) in [("--stages", &options.stages), ("--ck", &options.ck)] {
+                if given.is_some() {
+                    return Err(format!("{flag}: a piezoelectric case takes its flip efficiency from --eta"));
+                }
+            }
+            let eta = number(
+                "--eta",
+                &options.eta,
+                |x| (0.0..1.0).contains(&x),
+                "a flip efficiency of at least 0 and below 1",
+            )?;
+            let power = bigflip_model::bias_flip_power(source, eta, v_rec, v_d, drops);
+            let maximum = bigflip_model::bias_flip_maximum(source, eta, v_d, drops, v_rec_max)
+                .map_err(|e| format!("bias-flip maximum: {e}"))?;
+            println!("power_nw = {:.6}", power * 1e9);
+            print_maximum(&maximum);
+        }
+        case::Transducer::Triboelectric(source) => {
+            if options.eta.is_some() {
+                return Err(format!(
+                    "--eta: {} is triboelectric, whose flip efficiencies come from the settled cycle at --stages",
+                    case_path.display()
+                ));
+            }
+            let stages = stages(options)?;
+            let ck = flying_capacitance(options)?.unwrap_or(case.flying_capacitance);
+            let flips = bigflip_model::steady_state_flips(source, stages, ck, v_rec, v_d, drops)
+                .map_err(|e| format!("{}: {e}", case_path.display()))?;
+            let power = bigflip_model::sshi_power(source, flips.eta_p, flips.eta_n, v_rec, v_d, drops)
+                .map_err(|e| format!("{}: {e}", case_path.display()))?;
+            let best = bigflip_model::sshi_maximum(source, stages, ck, v_d, drops, v_rec_max)
+                .map_err(|e| format!("triboelectric maximum: {e}"))?;
+            println!("power_nw = {:.6}", power * 1e9);
+            println!("eta_p = {:.6}", flips.eta_p);
+            println!("eta_n = {:.6}", flips.eta_n);
+            println!("before_flip_n_v = {:.6}", flips.before_n);
+            for (k, plate) in flips.after_p.iter().enumerate() {
+                println!("plate{}_v = {plate:.6}", k + 1);
+            }
+            println!("validity_bound_v = {:.6}", source.validity_bound());
+            print_maximum(&best.maximum);
+        }
+    }
+    Ok(())
+}
+
+fn print_maximum(maximum: &bigflip_model::Maximum) {
     println!("maximum_vrec_v = {:.6}", maximum.v_rec);
     println!("maximum_power_nw = {:.6}", maximum.power * 1e9);
     println!("bound_limited = {}", u8::from(maximum.bound_limited));
-    Ok(())
 }
 
 fn main() -> ExitCode {
@@ -224,8 +268,11 @@ fn main() -> ExitCode {
             parse_options(&args[1..], &["--kit", "--kits", "--out", "--case", "--stages", "--ck", "--leaves"])
                 .and_then(|o| tile(&o))
         }
-        Some("power") => parse_options(&args[1..], &["--kit", "--kits", "--case", "--eta", "--diode-drop", "--vrec"])
-            .and_then(|o| power(&o)),
+        Some("power") => parse_options(
+            &args[1..],
+            &["--kit", "--kits", "--case", "--eta", "--diode-drop", "--vrec", "--stages", "--ck"],
+        )
+        .and_then(|o| power(&o)),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             return ExitCode::SUCCESS;

@@ -19,8 +19,15 @@ fn power(args: &[&str]) -> Output {
         .unwrap()
 }
 
-/// The run's `name = value` lines as numbers.
+/// The run's `name = value` lines as numbers, in the order a piezoelectric case prints them.
 fn printed(output: &Output) -> Vec<(String, f64)> {
+    let figures = lines(output);
+    let names: Vec<&str> = figures.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(names, ["power_nw", "maximum_vrec_v", "maximum_power_nw", "bound_limited"]);
+    figures
+}
+
+fn lines(output: &Output) -> Vec<(String, f64)> {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = String::from_utf8_lossy(&output.stdout);
     let mut figures = Vec::new();
@@ -28,8 +35,6 @@ fn printed(output: &Output) -> Vec<(String, f64)> {
         let (name, value) = line.split_once(" = ").unwrap_or_else(|| panic!("not name = value: {line}"));
         figures.push((name.to_string(), value.parse().unwrap_or_else(|_| panic!("not a number: {line}"))));
     }
-    let names: Vec<&str> = figures.iter().map(|(n, _)| n.as_str()).collect();
-    assert_eq!(names, ["power_nw", "maximum_vrec_v", "maximum_power_nw", "bound_limited"]);
     figures
 }
 
@@ -133,9 +138,74 @@ fn missing_case_file() {
     assert_refused(&output, &["absent.toml", "file"]);
 }
 
-#[test]
-fn triboelectric_case() {
+/// teng_b7_sky130 at one point, with sky130's V_REC,max.
+fn teng(extra: &[&str]) -> Output {
     let teng = case("teng_b7_sky130.toml");
-    let output = power(&["--kit", "sky130", "--case", &teng, "--eta", "0.6", "--diode-drop", "0.41", "--vrec", "3.0"]);
-    assert_refused(&output, &["teng_b7_sky130.toml", "piezoelectric"]);
+    let mut args = vec!["--kit", "sky130", "--case", &teng];
+    args.extend_from_slice(extra);
+    power(&args)
+}
+
+#[test]
+fn triboelectric_point_is_equation_3_with_the_drop() {
+    let figures = lines(&teng(&["--stages", "4", "--diode-drop", "0.38", "--vrec", "1.4", "--ck", "181.1"]));
+    let names: Vec<&str> = figures.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(
+        names,
+        [
+            "power_nw",
+            "eta_p",
+            "eta_n",
+            "before_flip_n_v",
+            "plate1_v",
+            "plate2_v",
+            "plate3_v",
+            "plate4_v",
+            "validity_bound_v",
+            "maximum_vrec_v",
+            "maximum_power_nw",
+            "bound_limited"
+        ]
+    );
+
+    // f C_T,min V ((eta_P eta_N - 1)(V + V_D) + (eta_N + 1) V_OC) with V_OC = 2 Voc = 0.8 V, in nW
+    let (f, c_min, v_oc, beta, v, v_d) = (150.0, 30e-12, 0.8, 7.7, 1.4, 0.38);
+    let (eta_p, eta_n) = (figure(&figures, "eta_p"), figure(&figures, "eta_n"));
+    let expected = f * c_min * v * ((eta_p * eta_n - 1.0) * (v + v_d) + (eta_n + 1.0) * v_oc) * 1e9;
+    let power = figure(&figures, "power_nw");
+    assert!((power - expected).abs() < 1e-4, "{power} against {expected}");
+
+    // the flip at C_T,max starts from (eta_P (V + V_D) + V_OC) / beta
+    let before = (eta_p * (v + v_d) + v_oc) / beta;
+    assert!((figure(&figures, "before_flip_n_v") - before).abs() < 1e-5, "{figures:?}");
+    assert!((figure(&figures, "validity_bound_v") - v_oc / (beta - 1.0)).abs() < 1e-6);
+    assert!(figure(&figures, "plate1_v") > figure(&figures, "plate4_v"), "{figures:?}");
+    assert_eq!(figure(&figures, "bound_limited"), 0.0);
+}
+
+#[test]
+fn triboelectric_refuses_eta_and_piezo_refuses_stages() {
+    let output = teng(&["--stages", "4", "--eta", "0.6", "--diode-drop", "0.38", "--vrec", "1.4"]);
+    assert_refused(&output, &["--eta", "teng_b7_sky130.toml"]);
+    let piezo_case = case("piezo_180p.toml");
+    for extra in [["--stages", "4"], ["--ck", "181.1"]] {
+        let mut args =
+            vec!["--kit", "sky130", "--case", &piezo_case, "--eta", "0.6", "--diode-drop", "0.41", "--vrec", "3.0"];
+        args.extend_from_slice(&extra);
+        assert_refused(&power(&args), &[extra[0], "--eta"]);
+    }
+}
+
+#[test]
+fn triboelectric_needs_stages() {
+    assert_refused(&teng(&["--diode-drop", "0.38", "--vrec", "1.4"]), &["--stages", "required"]);
+    assert_refused(&teng(&["--stages", "0", "--diode-drop", "0.38", "--vrec", "1.4"]), &["--stages", "0"]);
+}
+
+#[test]
+fn triboelectric_below_the_validity_bound() {
+    // V_OC / (beta - 1) = 0.8 / 6.7 = 0.1194 V
+    assert_refused(&teng(&["--stages", "4", "--diode-drop", "0.38", "--vrec", "0.119"]), &["0.1194", "V_REC"]);
+    let figures = lines(&teng(&["--stages", "4", "--diode-drop", "0.38", "--vrec", "0.12"]));
+    assert!(figure(&figures, "power_nw").is_finite());
 }

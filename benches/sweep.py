@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""The sweep: the tool's two predictions against ngspice over the stage counts, at schematic level.
+
+For each N we write the tool's netlist from the leaf schematics, run the flip bench's sequence
+on the piezo case for eta_F, and run the triboelectric bench at five points around the model's
+power maximum. All runs of all stage counts go to one pool of workers, one ngspice thread each.
+The comparisons below decide; anything missing or garbled fails them.
+"""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flip  # noqa: E402
+import ngspice_run  # noqa: E402
+import power  # noqa: E402
+import teng  # noqa: E402
+from ngspice_run import BenchError  # noqa: E402
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
+BIGFLIP = REPO / "target" / "release" / "bigflip"
+
+STAGES = (1, 2, 4, 8)
+CORNER = "tt"
+LIMITS = {"sky130": REPO / "signoff" / "bigflip_sky130_n4.limits.toml"}
+PIEZO_CASE = "piezo_180p"
+# The triboelectric case of each stage count. Each file says why its Voc suits those counts.
+TRIBOELECTRIC_CASES = {
+    ("sky130", 1): "teng_b7_sky130_n1",
+    ("sky130", 2): "teng_b7_sky130_n2",
+    ("sky130", 4): "teng_b7_sky130",
+    ("sky130", 8): "teng_b7_sky130",
+}
+
+ETA_TOLERANCE = 0.05
+MAXIMUM_TOLERANCE = 0.10
+
+
+@dataclass
+class Stage:
+    """What the sweep found at one kit and stage count."""
+    kit: str
+    stages: int
+    eta: dict = None
+    points: list = field(default_factory=list)
+    maximum: dict = None
+    errors: list = field(default_factory=list)
+    cpu_piezo: float = 0.0
+    cpu_teng: float = 0.0
+
+
+# comparisons
+
+def eta_within(simulated, predicted, tolerance=ETA_TOLERANCE):
+    """|eta_F simulated - predicted|; beyond the tolerance, or not a number, fails."""
+    for name, value in (("simulated eta_F", simulated), ("predicted eta_F", predicted)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0.0 < value < 1.0:
+            raise BenchError(f"{name} is {value!r}, not a flip efficiency")
+    error = abs(simulated - predicted)
+    if not error <= tolerance:
+        raise BenchError(f"eta_F {simulated:.4f} lies {error:.4f} from the prediction {predicted:.4f}, "
+                         f"more than {tolerance}")
+    return error
+
+
+def relative_error(model, simulated, what):
+    for name, value in (("model", model), ("ngspice", simulated)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
+            raise BenchError(f"{what} of the {name} is {value!r}, not a positive number")
+    return abs(simulated - model) / model
+
+
+def maximum_within(model, simulated, tolerance=MAXIMUM_TOLERANCE):
+    """Both the V_REC and the power of ngspice's maximum within the tolerance of the model's."""
+    errors = {"vrec": relative_error(model[0], simulated[0], "V_REC of the maximum"),
+              "power": relative_error(model[1], simulated[1], "power of the maximum")}
+    misses = [f"{name} {error:.1%}" for name, error in errors.items() if not error <= tolerance]
+    if misses:
+        raise BenchError(f"ngspice's maximum ({simulated[0]:.4f} V, {simulated[1] * 1e9:.4f} nW) misses the "
+                         f"model's ({model[0]:.4f} V, {model[1] * 1e9:.4f} nW) by more than {tolerance:.0%}: "
+                         + ", ".join(misses))
+    return errors
+
+
+# building the netlists
+
+def tool(*arguments):
+    if not BIGFLIP.is_file():
+        raise BenchError(f"{BIGFLIP} is not built (make tool)")
+    run = subprocess.run([str(BIGFLIP), *arguments, "--kits", str(REPO / "kits")], cwd=REPO,
+                         capture_output=True, text=True, timeout=120)
+    if run.returncode != 0:
+        raise BenchError(f"bigflip {arguments[0]}: {run.stderr.strip()}")
+
+
+def flatten(spice, destination):
+    """The tool's netlist with its leaf schematics written in where it includes them."""
+    lines = []
+    for line in Path(spice).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            included = (Path(spice).parent / words[1]).resolve()
+            if not included.is_file():
+                raise BenchError(f"{spice} includes {words[1]}, which is missing")
+            lines.append(included.read_text().rstrip("\n"))
+        else:
+            lines.append(line)
+    Path(destination).write_text("\n".join(lines) + "\n")
+
+
+def build(kit, stages, folder):
+    """Leaf schematics, sizing reports and flattened netlists of every stage count."""
+    folder = Path(folder)
+    tool("params", "--kit", kit, "--out", str(folder))
+    netlists = {}
+    for n in stages:
+        cell = f"bigflip_{kit}_n{n}"
+        piezo_case = str(CASES / f"{PIEZO_CASE}.toml")
+        teng_case = str(CASES / f"{TRIBOELECTRIC_CASES[(kit, n)]}.toml")
+        tool("size", "--kit", kit, "--case", piezo_case, "--stages", str(n), "--out", str(folder / "piezo"))
+        tool("size", "--kit", kit, "--case", teng_case, "--stages", str(n), "--out", str(folder / "teng"))
+        tool("netlist", "--kit", kit, "--case", piezo_case, "--stages", str(n), "--out", str(folder))
+        netlists[n] = folder / cell / f"{cell}_flat.spice"
+        flatten(folder / cell / f"{cell}.spice", netlists[n])
+    return netlists
+
+
+def corner(kit):
+    with open(LIMITS[kit], "rb") as handle:
+        corners = {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+    return corners[CORNER]
+
+
+# runs
+
+def piezo_run(kit, n, netlist, folder):
+    """The flip bench's sequence on the schematic, without its settling windows: eta_F only."""
+    instance = flip.load_instance(f"bigflip_{kit}_n{n}", Path(folder).parent.parent / "piezo")
+    setting = ngspice_run.at_corner(corner(kit), netlist, folder, ngspice_run.pdk_root())
+    ngspice_run.copy_netlist(netlist, setting.folder / "cells.spice")
+    ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", instance.name)
+    timeline = flip.schedule(instance.stages, window=flip.SLOT_S - flip.GAP_S)
+    (setting.folder / "flip_setup.spice").write_text(
+        flip.setup_text(instance, ports, timeline, setting, flip.FLIP_VREC_V[kit]))
+    shutil.copyfile(flip.DECK, setting.folder / "flip.sp")
+    try:
+        _, cpu, _ = ngspice_run.run(setting.folder / "flip.sp")
+    except ngspice_run.NgspiceError as error:
+        raise BenchError(str(error)) from None
+    time_, v_p, v_n = ngspice_run.read_columns(setting.folder / "flip.dat", ["v(vp)", "v(vn)"])
+    v_pt = [p - q for p, q in zip(v_p, v_n)]
+    etas = [(each.sign, flip.flip_efficiency(time_, v_pt, each)) for each in timeline.flips]
+    result = flip.efficiencies(etas, instance.eta_by_corner[setting.capacitor])
+    result["predicted"] = instance.eta_by_corner[setting.capacitor]
+    return result, cpu
+
+
+def teng_setting(kit, n, netlist, folder):
+    instance = teng.load_instance(f"bigflip_{kit}_n{n}", Path(folder).parent.parent / "teng")
+    source = teng.load_source(CASES / f"{TRIBOELECTRIC_CASES[(kit, n)]}.toml")
+    setting = ngspice_run.at_corner(corner(kit), netlist, folder, ngspice_run.pdk_root())
+    teng.charge_kept(source, setting.folder / "source_check")
+    ports, _ = power.prepare(instance, setting, rectifier=False)
+    return instance, source, setting, ports
+
+
+def sweep(kit, stages=STAGES, jobs=1, out=REPO / "build" / "sweep", report=print):
+    """Every run of one kit, side by side; returns a Stage for each stage count."""
+    folder = Path(out) / kit
+    if folder.exists():
+        shutil.rmtree(folder)
+    netlists = build(kit, stages, folder)
+    results = {n: Stage(kit, n) for n in stages}
+    settings = {}
+    for n in stages:
+        try:
+            settings[n] = teng_setting(kit, n, netlists[n], folder / f"n{n}" / "teng")
+        except BenchError as error:
+            results[n].errors.append(f"triboelectric set-up: {error}")
+
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = []
+        # longest first, so the pool does not end on one long run
+        for n in sorted(stages, reverse=True):
+            if n in settings:
+                instance, source, setting, ports = settings[n]
+                for v_rec in teng.grid(teng.grid_centre(instance, source, setting.capacitor)):
+                    futures.append(("teng", n, pool.submit(teng.run_point, instance, source, setting, ports, v_rec)))
+            futures.append(("piezo", n, pool.submit(piezo_run, kit, n, netlists[n], folder / f"n{n}" / "piezo")))
+        for kind, n, future in futures:
+            stage = results[n]
+            try:
+                value = future.result()
+            except BenchError as error:
+                stage.errors.append(f"{kind}: {error}")
+                continue
+            if kind == "piezo":
+                stage.eta, stage.cpu_piezo = value
+            else:
+                stage.points.append(value)
+                stage.cpu_teng += value.cpu
+
+    for n in stages:
+        stage = results[n]
+        stage.points.sort(key=lambda point: point.v_rec)
+        if n in settings and len(stage.points) == len(teng.GRID_FACTORS):
+            instance, source, setting, _ = settings[n]
+            try:
+                stage.maximum = teng.compare(instance, source, stage.points, setting.capacitor)
+            except BenchError as error:
+                stage.errors.append(f"triboelectric maximum: {error}")
+        report_stage(stage, report)
+    report(f"sweep {kit}: {time.monotonic() - started:.0f} s of wall time on {jobs} workers, "
+           f"{sum(s.cpu_piezo + s.cpu_teng for s in results.values()):.0f} s of ngspice CPU")
+    return results
+
+
+def report_stage(stage, report=print):
+    report(f"sweep {stage.kit} N = {stage.stages}: ngspice CPU {stage.cpu_piezo:.1f} s piezo, "
+           f"{stage.cpu_teng:.1f} s triboelectric")
+    if stage.eta:
+        report(f"  piezo eta_p {stage.eta['eta_p']:.4f}, eta_n {stage.eta['eta_n']:.4f}, "
+               f"eta_F {stage.eta['eta_f']:.4f} against {stage.eta['predicted']:.4f}")
+    def indented(line):
+        report("  " + line)
+
+    if stage.points:
+        teng.report_points(stage.points, indented, figures=False)
+    if stage.maximum:
+        teng.report_maximum(stage.maximum, indented)
+    for error in stage.errors:
+        report(f"  error: {error}")
+
+
+def judge(results):
+    """Every comparison of every stage count; returns the failures as lines."""
+    failures = []
+    for n, stage in sorted(results.items()):
+        failures += [f"N = {n}: {error}" for error in stage.errors]
+        if stage.eta:
+            try:
+                eta_within(stage.eta["eta_f"], stage.eta["predicted"])
+            except BenchError as error:
+                failures.append(f"N = {n}: {error}")
+        if stage.maximum:
+            try:
+                maximum_within(stage.maximum["model"], stage.maximum["simulated"])
+            except BenchError as error:
+                failures.append(f"N = {n}: {error}")
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The tool's predictions against ngspice over N.")
+    parser.add_argument("--kit", default="sky130", choices=sorted(LIMITS))
+    parser.add_argument("--stages", type=int, nargs="+", default=list(STAGES))
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--out", type=Path, default=REPO / "build" / "sweep")
+    arguments = parser.parse_args(argv)
+    try:
+        results = sweep(arguments.kit, arguments.stages, arguments.jobs, arguments.out)
+    except BenchError as error:
+        print(f"sweep: error: {error}", file=sys.stderr)
+        return 1
+    failures = judge(results)
+    for line in failures:
+        print(f"sweep: {line}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    sys.exit(main())

@@ -1,0 +1,150 @@
+"""The sweep's comparisons on made-up figures: tolerances, the maximum of a grid, bad input."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+PROJECT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(PROJECT / "benches"))
+import sweep  # noqa: E402
+import teng  # noqa: E402
+from ngspice_run import BenchError  # noqa: E402
+
+
+# eta_F within 0.05
+
+@pytest.mark.parametrize("simulated", [0.6673 - 0.0499, 0.6673 + 0.0499])
+def test_eta_just_inside_the_tolerance(simulated):
+    assert sweep.eta_within(simulated, 0.6673) < 0.05
+
+
+@pytest.mark.parametrize("simulated", [0.6673 - 0.0501, 0.6673 + 0.0501])
+def test_eta_just_past_the_tolerance(simulated):
+    with pytest.raises(BenchError, match="more than 0.05"):
+        sweep.eta_within(simulated, 0.6673)
+
+
+@pytest.mark.parametrize("simulated", [None, "0.66", math.nan, math.inf, 0.0, 1.2])
+def test_eta_missing_or_garbled(simulated):
+    with pytest.raises(BenchError, match="not a flip efficiency"):
+        sweep.eta_within(simulated, 0.6673)
+
+
+# the maximum within 10 %
+
+MODEL = (2.0, 10e-9)
+
+
+@pytest.mark.parametrize("simulated", [(2.0 * 1.099, 10e-9), (2.0 * 0.901, 10e-9),
+                                       (2.0, 10e-9 * 1.099), (2.0, 10e-9 * 0.901)])
+def test_maximum_just_inside_the_tolerance(simulated):
+    errors = sweep.maximum_within(MODEL, simulated)
+    assert max(errors.values()) < 0.1
+
+
+@pytest.mark.parametrize("simulated, what", [((2.0 * 1.101, 10e-9), "vrec"), ((2.0 * 0.899, 10e-9), "vrec"),
+                                             ((2.0, 10e-9 * 1.101), "power"), ((2.0, 10e-9 * 0.899), "power")])
+def test_maximum_just_past_the_tolerance(simulated, what):
+    with pytest.raises(BenchError, match=f"{what} 10.1%"):
+        sweep.maximum_within(MODEL, simulated)
+
+
+@pytest.mark.parametrize("simulated", [(None, 10e-9), (2.0, math.nan), (2.0, -1e-9), (0.0, 10e-9)])
+def test_maximum_missing_or_garbled(simulated):
+    with pytest.raises(BenchError, match="not a positive number"):
+        sweep.maximum_within(MODEL, simulated)
+
+
+# the vertex of a grid
+
+def parabola(v):
+    return 10.0 - (v - 1.05) ** 2
+
+
+GRID = [0.8, 0.9, 1.0, 1.1, 1.2]
+
+
+def test_the_vertex_of_a_parabola_is_its_top():
+    v_rec, value = teng.grid_maximum([(v, parabola(v)) for v in GRID])
+    assert v_rec == pytest.approx(1.05)
+    assert value == pytest.approx(10.0)
+
+
+def test_unequal_values_give_the_best_in_either_order():
+    rising = [(0.8, 1.0), (0.9, 2.0), (1.0, 4.0), (1.1, 3.0), (1.2, 0.5)]
+    falling = [(0.8, 0.5), (0.9, 3.0), (1.0, 4.0), (1.1, 2.0), (1.2, 1.0)]
+    v_up, p_up = teng.grid_maximum(rising)
+    v_down, p_down = teng.grid_maximum(falling)
+    assert 1.0 < v_up < 1.1 and 0.9 < v_down < 1.0
+    assert p_up == pytest.approx(p_down)
+    # the best point moves to its neighbour when that neighbour is larger
+    assert 0.9 < teng.grid_maximum([(0.8, 1.0), (0.9, 4.0), (1.0, 3.9), (1.1, 3.0), (1.2, 0.5)])[0] < 1.0
+    assert 1.0 < teng.grid_maximum([(0.8, 0.5), (0.9, 3.0), (1.0, 3.9), (1.1, 4.0), (1.2, 1.0)])[0] < 1.2
+
+
+@pytest.mark.parametrize("values", [[5.0, 4.0, 3.0, 2.0, 1.0], [1.0, 2.0, 3.0, 4.0, 5.0]])
+def test_a_best_point_on_either_end_is_undecided(values):
+    with pytest.raises(BenchError, match="undecided"):
+        teng.grid_maximum(list(zip(GRID, values)))
+
+
+@pytest.mark.parametrize("pairs", [
+    [(0.8, 1.0), (0.9, 2.0)],
+    [(0.8, 1.0), (0.9, math.nan), (1.0, 1.0)],
+    [(0.8, 1.0), (0.9, None), (1.0, 1.0)],
+    [(0.9, 1.0), (0.8, 2.0), (1.0, 1.0)],
+])
+def test_a_short_garbled_or_unordered_grid_fails(pairs):
+    with pytest.raises(BenchError):
+        teng.grid_maximum(pairs)
+
+
+# the triboelectric comparison
+
+class FakePoint:
+    def __init__(self, v_rec, p_sshi, v_d):
+        self.v_rec, self.p_sshi, self.v_d = v_rec, p_sshi, v_d
+
+
+class FakeSource:
+    validity_bound = 0.5
+
+
+def test_the_model_takes_the_drop_of_the_best_point_and_points_below_the_bound_drop_out():
+    points = [FakePoint(0.4, 9e-9, 0.1), FakePoint(0.8, 1e-9, 0.2), FakePoint(0.9, 3e-9, 0.3),
+              FakePoint(1.0, 4e-9, 0.4), FakePoint(1.1, 2e-9, 0.5)]
+    asked = []
+
+    def model(instance, source, v_rec, v_d, capacitor):
+        asked.append((v_rec, v_d))
+        return {"power_nw": parabola(v_rec), "maximum_vrec_v": 1.05, "maximum_power_nw": 10.0}
+
+    result = teng.compare(None, FakeSource(), points, model=model)
+    assert [point.v_rec for point in result["dropped"]] == [0.4]
+    assert asked == [(0.8, 0.4), (0.9, 0.4), (1.0, 0.4), (1.1, 0.4)]
+    assert result["model"][0] == pytest.approx(1.05)
+    assert result["exact"] == (1.05, 10.0e-9)
+    assert 0.9 < result["simulated"][0] < 1.1
+
+
+def test_a_grid_mostly_below_the_bound_cannot_be_compared():
+    points = [FakePoint(v, 1e-9, 0.3) for v in (0.3, 0.4, 0.5, 0.6, 0.7)]
+    with pytest.raises(BenchError, match="cannot place"):
+        teng.compare(None, FakeSource(), points, model=None)
+
+
+# the netlist
+
+def test_a_netlist_whose_leaf_is_missing_fails(tmp_path):
+    spice = tmp_path / "cell.spice"
+    spice.write_text(".include ../cells/absent.spice\n.subckt cell A\n.ends cell\n")
+    with pytest.raises(BenchError, match="missing"):
+        sweep.flatten(spice, tmp_path / "flat.spice")
+
+
+def test_every_stage_count_has_a_triboelectric_case():
+    for stages in sweep.STAGES:
+        case = sweep.CASES / f"{sweep.TRIBOELECTRIC_CASES[('sky130', stages)]}.toml"
+        assert teng.load_source(case).ratio == 7.7

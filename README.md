@@ -21,10 +21,12 @@ capacitor study and its first leaf cells, and every SG13G2 row is stretch in thi
 | `make bigflip_sky130_nN` | the same for one SKY130 instance, N = 1, 2, 4 or 8 |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
 | `make sg13g2` | the SG13G2 leaf cells drawn so far (`make leaves-sg13g2`), the capacitor study's test cell, and the sizing report and netlist of bigflip_sg13g2_n4 |
-| `make test` | runs cargo test, the layout rules, pytest, `signoff run` on every configuration and the power model check |
+| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration and the power model check |
 | `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and deep n-well ties on the rectifier cell (`make check-isolation`) |
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
 | `make sim BENCH=flip CORNER=tt` | runs one block bench (flip, leak or power) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
+| `make sweep` | runs the sweep alone: the tool's eta_F and triboelectric power maximum against ngspice at N = 1, 2, 4 and 8 on SKY130, at schematic level |
+| `make teng` | runs the triboelectric bench on the extracted bigflip_sky130_n4 at tt, outside CI |
 
 `bigflip params --kit sky130` reads kits/sky130.toml and writes build/params/sky130.tcl and
 .json (read by the leaf generators) and the leaf schematics in build/cells/sky130/. With
@@ -57,6 +59,15 @@ power` fed with the flip bench's eta_f. `python3 benches/crossings.py` runs the 
 the corner crossings of benches/crossings.toml, outside CI. docs/bigflip_sky130_n4.md gives all
 their figures.
 
+The triboelectric bench (benches/teng.py with teng.sp and the charge-defined source
+teng_source.sp) drives an instance from a triboelectric case and prints the harvested power and
+both flip efficiencies at each V_REC of a grid. The sweep (benches/sweep.py, run by pytest
+tests/test_sweep.py) writes the tool's netlists for N = 1, 2, 4 and 8 from the leaf schematics
+and compares, at tt, the flip bench's eta_F with the prediction and the triboelectric bench's
+power maximum with the model's. `bigflip power` takes a triboelectric case with `--stages` in
+place of `--eta` and prints the model's power, both efficiencies and the start voltages of the
+flying capacitors at one V_REC. docs/sweep.md gives the sweep's figures.
+
 A bad kit file, case file or option stops any of these commands with one line naming the file, the key
 and what was expected, and nothing is written.
 
@@ -80,7 +91,7 @@ The tiler writes GDS and LEF with the gds21 and lef21 crates from crates.io.
 | cells/merge.py | merges an instance's top cell with its leaf cells (KLayout) |
 | views/ | hand-over views, checked against the rebuilt ones by signoff: the LEF of bigflip_sky130_n4 |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
-| benches/ | ngspice decks and their runners: the flip, leak and power benches of an instance, the power model check, the corner crossings, switch and rectifier characterisation, and their shared helpers |
+| benches/ | ngspice decks and their runners: the flip, leak, power and triboelectric benches of an instance, the sweep, the power model check, the corner crossings, switch and rectifier characterisation, and their shared helpers |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |
 | tests/ | pytest suites, the ideal-switch flip deck, transducer and rule cases, planted faults, known misses |
 | docs/ | design review table, studies, cell notes, the sizing model, the instance layout and the instance's figures |

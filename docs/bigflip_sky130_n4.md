@@ -181,6 +181,25 @@ The power bench's own flips read eta 0.673 to 0.676, a little above the flip ben
 Fed with those, the model rises by 0.2 to 0.5 %, so half of the 0.9 % or more has another
 cause, which we have not traced.
 
+## Triboelectric bench
+
+`make teng` ran the triboelectric bench (docs/sweep.md) once on the extracted block at tt,
+outside CI, on 2026-12-21 on the tree that added the bench: teng_b7_sky130 (C_T from 30 to
+231 pF, Voc = 0.4 V, 150 Hz) at five V_REC around the model's maximum, each from the model's
+settled cycle and run six periods, all of which settled to 0.2 %. It took 159 s of CPU.
+
+| V_REC | P | eta_F,P | eta_F,N | V_D |
+|---|---|---|---|---|
+| 1.118 V | 3.770 nW | 0.2295 | 1.2460 | 0.390 V |
+| 1.258 V | 3.917 nW | 0.2259 | 1.2905 | 0.386 V |
+| 1.398 V | 3.988 nW | 0.2229 | 1.3327 | 0.381 V |
+| 1.538 V | 3.984 nW | 0.2203 | 1.3729 | 0.376 V |
+| 1.677 V | 3.906 nW | 0.2180 | 1.4112 | 0.368 V |
+
+The maximum lies at 1.461 V and 3.996 nW. The model, at the bench's drop of 0.381 V, puts it at
+1.442 V and 3.725 nW, so ngspice reads 1.3 % higher in V_REC and 7.3 % higher in power. On the
+schematic the sweep finds 1.458 V and 3.952 nW, so extraction adds 1.1 % of power here.
+
 ## Corner crossings
 
 `python3 benches/crossings.py --jobs 2` ran the flip, leak, power and unloaded benches once at the

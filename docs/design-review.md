@@ -11,7 +11,7 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | R2 | Off NMOS switches drained the flying capacitors while the low terminal sat at -V_D. | Yes. The switch characterisation (docs/switch_sky130.md) measures the extracted cell at 85 C: at tt 0.399 nA into A with B at VSS and 4.28 uA with B 0.45 V below VSS, at sf (the worst corner) 2.17 nA and 16.5 uA. The leak bench holds the low terminal on its ground switch and loses at most 0.99 % at 85 C under signoff. pytest `test_the_leak_bench_sees_the_passive_low_side` runs it with the low terminal 0.35 V below VSS and requires ten times the loss (at tt it loses 106 %, the plates ending below VSS). |
 | R3 | The piezo bias-flip maximum lay outside every legal voltage, the FBR maximum below the planned grid. | Yes. The model reports a maximum above V_REC,max at V_REC,max as bound-limited (cargo test `piezo_maximum_just_either_side_of_the_bound`). The power bench runs the bf_fbr baseline at nine points from 0.1 to 0.9 V, which bracket its maximum at 0.45 to 0.75 V at every corner, and the bias-flip grid at four points up to 3.5 V, whose maximum it reports as bound-limited at V_REC,max. A best point on any other grid edge stops the bench (pytest `test_a_baseline_maximum_on_either_edge_is_undecided`, `test_a_bias_flip_maximum_on_the_lower_edge_is_undecided`). The headroom row holds at every corner under signoff, at least 0.654 V (docs/bigflip_sky130_n4.md). |
 | R4 | V_REC,max + 2 V_D exceeded VDD_HV,min and the MiM rating. | In part. kits/sky130.toml holds V_REC,max with its derivation, and the kit reader refuses a value that does not follow it (cargo test `vrec_max_must_follow_its_derivation`). benches/fbr/diode_drop.py measures the extracted rectifier's diodes: at most 0.627 V at 500 nA and -40 C, which allows 3.6 V, so 3.5 V holds (pytest `test_the_extracted_cell_meets_the_kit`, docs/rectifier_sky130.md). The sizer takes the worst plate voltage as V_REC,max + V_D(-40 C) = 4.3 V, under the 5.0 V rating, so the flip bank stays unstacked (docs/sizing.md). The leak bench holds every plate and the high terminal at V_REC,max plus the hot drop at 85 C and loses at most 0.99 % of a capacitor's charge (docs/bigflip_sky130_n4.md). |
-| R5 | The paper's triboelectric model neglects the diode drop. | In part. The model carries k V_D, and cargo test `triboelectric_power_without_a_drop_is_equation_3` checks that V_D = 0 gives equation 3 of the charge-boosting rectifier paper exactly. The triboelectric sweep against ngspice comes later. |
+| R5 | The paper's triboelectric model neglects the diode drop. | Yes. The model carries k V_D, and cargo test `triboelectric_power_without_a_drop_is_equation_3` checks that V_D = 0 gives equation 3 of the charge-boosting rectifier paper exactly. The sweep (docs/sweep.md) feeds the model the drop of the bench's own diode and finds ngspice's power maximum within 1.3 % in V_REC and 6 % in power of the model's at N = 1, 2, 4 and 8 on SKY130 (pytest `test_triboelectric_maximum`). pytest `test_power_at_one_vrec_against_equation_3_by_hand` holds equation 3 with the drop, fed with the bench's pair and drop at one V_REC, against the bench and the tool. |
 | R6 | Upper FBR diodes drawn as p+ in an n-well are emitters of a vertical PNP. | Yes. bf_fbr draws the upper diodes as n+ in isolated p-wells, and signoff's LVS matches them as diode_pw2nd_05v5 with their anodes on VP and VN. A p+ diode in an n-well would extract as diode_pd2nw_05v5 and not match (by reasoning, not run). A trial copy without the deep n-wells failed LVS with VP, VN and VSS shorted. See also case C1. |
 | R7 | CI could not finish on a 2-core machine. | In part. .ci/run prints the wall time of each step, and each signoff configuration gets its share of the cores with `-j`. The flip bench starts from the tool's predicted steady state, runs six flips and one with settling windows, and takes 15 to 25 s of CPU per corner or sample (docs/bigflip_sky130_n4.md). |
 | R8 | Four 180 pF cmim capacitors cannot pass the SG13G2 MIM area rule. | In part. The SG13G2 capacitor study (docs/studies/sg13g2_capacitors.md, rerun by pytest `test_sg13g2_capacitor_study`) chooses a 30 um cmim over metal fingers of its two plates in Metal1 to Metal4, 16 units to a capacitor: Ck = 191.4 pF and eta_F = 0.673 at N = 4 with ideal switches, 57,600 um2 of MIM (a third of MIM.gR) and a bank of 331,776 um2. bf_mim_unit and the study's test cell bf_finger_test pass DRC with the recommended rules, LVS and PEX in `signoff run signoff/bigflip_sg13g2_n4.toml`. The study finds that Magic's extraction reads the fingers about 1.8 times above a field solution of the kit's stack, which would give Ck = 114 pF and eta_F = 0.608. The SG13G2 instance and its eta_f row come later. |
@@ -19,7 +19,7 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | R10 | The headroom row read block nets that sit at VDD_HV by design. | Yes. `bigflip netlist` writes the signal nets (VP, VN, VREC and every top plate) to build/INST/signal_nets.txt, and the power bench reads only those. pytest `test_a_net_planted_a_tenth_of_a_volt_under_vdd_hv_fails_the_row` plants a top plate 0.1 V under VDD_HV and sees the figure fall below the locked limit. |
 | R11 | The block with every phase low is not a plain bridge, so the baseline read low. | Yes. The power bench's baseline is the extracted bf_fbr alone, at the same source and corner, and it prints the block with every phase low beside it: 28.2 against 40.1 nW at tt, 58.7 against 61.2 nW at ss_hot. The baseline maximum is compared once with f Cp (Voc - 2 V_D)^2 using the drop from the same run (ratio 1.25, pytest `test_the_baseline_maximum_against_f_cp_voc_less_two_drops_squared`). The switch characterisation measures the path itself: 4.28 uA at 85 C and tt with the source 0.45 V below VSS (docs/switch_sky130.md). |
 | R12 | Holding the phases once V_REC reached V_REC,max came too late. | Yes. docs/front-end.md states the decision at each zero crossing and the 100 nF storage capacitor in the port table. The power bench's unloaded run (100 nF, a phase source that decides before each crossing) ends at 3.498 V at most with the highest signal net at least 0.653 V under VDD_HV, and two rows of the project's configuration hold both at every corner under signoff. |
-| R13 | A coarse sweep could not place the triboelectric maximum within 10 %. | In part. The sizer gives the model's V_REC of the maximum for each N, and the teng cases put the sweep's grid of 0.8 to 1.2 times it inside the legal window (pytest tests/test_transducer_cases.py, SKY130 only until the SG13G2 kit file exists). The sweep comes later. |
+| R13 | A coarse sweep could not place the triboelectric maximum within 10 %. | Yes. The sweep runs five points at 0.8 to 1.2 times the model's V_REC of the maximum, each from the model's settled cycle and converged to 0.2 % between periods, and takes both maxima as the vertex through the best three points (benches/sweep.py, docs/sweep.md). pytest `test_triboelectric_maximum` compares them at N = 1, 2, 4 and 8 on SKY130, and tests/test_sweep_arithmetic.py covers the comparisons: a case just past each tolerance, the best point picked from unequal values in both orders, a best point on either end, and a short, garbled or unordered grid, each of which fails. The teng cases put each grid inside the legal window (pytest tests/test_transducer_cases.py). SG13G2 is not in the sweep yet. |
 | R14 | New runs had no budget. | Yes. .ci/run prints each step's wall time, and every block bench prints its CPU time per run. One extracted period at tt was timed before the power grids were fixed (about 6 s), and the power bench takes 59 to 69 s of CPU per corner, the unloaded run about 10 s. docs/bigflip_sky130_n4.md gives the configuration's total against its 40 CPU-minutes. The corner crossings run outside CI (benches/crossings.py). |
 | R15 | The kit's rectifier diode, with rs of about 1e-11 ohm, stops every transient of the block. | Yes. benches/ngspice_run.py copies the extracted netlist with rs_int = 0 on each diode_pw2nd_05v5 instance and nothing else changed (pytest `test_rectifier_diodes_get_rs_int_zero_and_nothing_else_changes`), and both block benches say so in their output. One record run at tt with rs_int = 100 instead gives the same eta_f to 1e-6 (docs/bigflip_sky130_n4.md). |
 | R16 | Rows for unbuilt views would have broken the lock. | Yes. signoff/pending holds only locked keys, and the parts that signoff has no item for yet stand there as comment lines. `signoff lock` passes. |
@@ -37,4 +37,4 @@ show it, and all three hold.
 |---|---|---|---|
 | C1 | With the upper rectifier diodes' deep n-well on VREC, the p-well, the deep n-well and the substrate form a vertical PNP whose emitter junction is forward-biased by V_D, so part of the harvested current goes to VSS while the extraction credits it to VREC. | Holds by reasoning. The kit models only the p-well to deep n-well junction, not this PNP, so no simulation was run. | bf_fbr ties each deep n-well to its own diode's anode. LVS cannot see that tie, and a copy wired to VREC passes signoff's DRC and LVS, so rules/isolation_rule.py (`make check-isolation`, 13 cases) checks it, and the fault fbr_well_on_vrec must fail it. |
 | C2 | Nothing stops an unloaded storage capacitor from charging past V_REC,max in bias-flip mode. | Holds. docs/studies/storage_overcharge.sp, 80 periods: 11.45 V without a rule and still rising, 3.67 V when every phase is held low above 3.5 V, terminals below 4 V. | Yes. The rule is stated with the ports in docs/front-end.md, and the power bench's unloaded run with 100 nF holds it on the extracted block at every corner under signoff (rows unloaded_vrec and unloaded_headroom). |
-| C3 | The triboelectric model with one pair of flip efficiencies cannot find the power maximum within 10 %. | Holds. docs/studies/tribo_flip_steady_state.py: the maximum is at 2.04 V_OC with eta_F,P = 0.224 and eta_F,N = 1.269. That pair held constant puts it at 1.59 V_OC (22 % low), and 0.667 for both at 1.50 V_OC. | In part. The model takes eta_F,P and eta_F,N at each V_REC from the settled cycle of charge sharing and searches that curve, and cargo test `triboelectric_cycle_matches_the_stepped_study` finds the study's maximum at 2.036 V_OC with 0.224 and 1.269. The pytest sweep against ngspice comes later. |
+| C3 | The triboelectric model with one pair of flip efficiencies cannot find the power maximum within 10 %. | Holds. docs/studies/tribo_flip_steady_state.py: the maximum is at 2.04 V_OC with eta_F,P = 0.224 and eta_F,N = 1.269. That pair held constant puts it at 1.59 V_OC (22 % low), and 0.667 for both at 1.50 V_OC. | Yes. The model takes eta_F,P and eta_F,N at each V_REC from the settled cycle of charge sharing and searches that curve, and cargo test `triboelectric_cycle_matches_the_stepped_study` finds the study's maximum at 2.036 V_OC with 0.224 and 1.269. The triboelectric bench measures both efficiencies per V_REC on the transistor-level block (0.224 and 1.314 at N = 4 and 1.398 V), and the sweep holds the model's maximum to ngspice's within 10 % at N = 1, 2, 4 and 8 on SKY130 (pytest `test_triboelectric_maximum`). |

@@ -56,20 +56,24 @@ its own diode to the model for its comparison.
 
 ## Triboelectric cases
 
-The case's Voc is chosen per kit so that the maximum lies above the validity bound and below
-V_REC,max at every N of the sweep, with room for the sweep's grid of 0.8 to 1.2 times its V_REC.
-teng_b7_sky130 uses Voc = 0.4 V (V_OC = 0.8 V, validity bound 0.119 V). The same command at N =
-1, 2, 4 and 8 gives:
+Each case's Voc puts the maximum above the validity bound and below V_REC,max, with room for the
+sweep's grid of 0.8 to 1.2 times its V_REC. One Voc cannot also keep the diode drop small against
+V_REC at every N, so one and two stages have cases of their own (docs/sweep.md). The same
+command gives:
 
-| N | V_REC of the maximum | power | eta_F,P | eta_F,N |
-|---|---|---|---|---|
-| 1 | 0.458 V | 0.70 nW | 0.171 | 0.490 |
-| 2 | 0.769 V | 1.54 nW | 0.200 | 0.845 |
-| 4 | 1.394 V | 3.49 nW | 0.220 | 1.338 |
-| 8 | 2.642 V | 7.72 nW | 0.232 | 1.948 |
+| N | case | Voc | V_REC of the maximum | power | eta_F,P | eta_F,N |
+|---|---|---|---|---|---|---|
+| 1 | teng_b7_sky130_n1 | 1.2 V | 1.843 V | 11.43 nW | 0.176 | 0.460 |
+| 2 | teng_b7_sky130_n2 | 0.8 V | 1.774 V | 8.20 nW | 0.203 | 0.813 |
+| 4 | teng_b7_sky130 | 0.4 V | 1.394 V | 3.49 nW | 0.220 | 1.338 |
+| 8 | teng_b7_sky130 | 0.4 V | 2.642 V | 7.72 nW | 0.232 | 1.948 |
 
-teng_b7_sg13g2 uses Voc = 0.25 V. It cannot be sized yet, because kits/sg13g2.toml does not
-exist, and its test is listed in tests/known_misses.md.
+teng_b7_sg13g2 uses Voc = 0.25 V at every N, with SG13G2's V_REC,max of 2.0 V.
+
+`bigflip power` takes a triboelectric case with `--stages N` (and `--ck` for a realised Ck) in
+place of `--eta`, and prints the model's power at one V_REC with a given drop, both efficiencies
+of the settled cycle there, |V_PT| before the flip at C_T,max, the top-plate voltages after the
+flip at C_T,min, and the maximum. The triboelectric bench starts its runs from these voltages.
 
 ## How the figures are checked
 
@@ -79,7 +83,7 @@ exist, and its test is listed in tests/known_misses.md.
 | eta_F and the sequence | tests/ideal_flip.sp, 30 flips with ideal switches: the deck agrees with the formula within 1e-5 for N = 1, 2, 4 and 8 at Ck = Cp and at Ck = 4 Cp (pytest tests/test_ideal_flip.py) |
 | steady state | N = 1 and 2 worked out in the comments of cargo test `steady_state_by_hand`, and the deck's top plates after 30 flips |
 | piezo power and its maximum | the piezo case at N = 4 worked out in the comment of cargo test `piezo_maxima_by_hand`, and equations 2, 7 and 10 written out at k = 2 |
-| triboelectric power | one point worked out in cargo test `triboelectric_power_by_hand`, equation 3 written out at V_D = 0, and the settled cycle against the review study's stepped simulation (maximum at 2.036 V_OC, eta 0.224 and 1.269) |
+| triboelectric power | one point worked out in cargo test `triboelectric_power_by_hand`, equation 3 written out at V_D = 0, the settled cycle against the review study's stepped simulation (maximum at 2.036 V_OC, eta 0.224 and 1.269), the `bigflip power` figures against equation 3 with the drop in cargo test `triboelectric_point_is_equation_3_with_the_drop`, and the maximum against ngspice at N = 1, 2, 4 and 8 in the sweep (docs/sweep.md) |
 | stacked capacitance, bank area | worked out in cargo tests `stacked_capacitance_by_hand` and `bank_area_by_hand` |
 | half-period charge | 2 Cp Voc = 720 pC for the piezo case in cargo test `source_of_the_piezo_case`, and the numerical integral of the source current over a half period |
 
