@@ -21,16 +21,16 @@ SKY130_CELLS := build/cells/sky130
 SG13G2_LEAVES := bf_mim_unit bf_switch
 SG13G2_CELLS := build/cells/sg13g2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-CONFIGS := bigflip_sky130_n4 bigflip_sg13g2_n4
+CONFIGS := bigflip_sky130_n4 bigflip_sg13g2_n4 bigflip_sky130_stack
 PIEZO_CASE := tests/cases/piezo_180p.toml
 SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
 .PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation rules characterise sim sweep teng test cargo-test pytest signoff check-power-model clean \
-	$(SKY130_INSTANCES)
+	$(SKY130_INSTANCES) bigflip_sky130_stack
 
-all: bigflip_sky130_n4 sg13g2
+all: bigflip_sky130_n4 bigflip_sky130_stack sg13g2
 
 tool: $(BIGFLIP)
 
@@ -96,6 +96,7 @@ build/gds/$(1).gds: build/$(1)/$(1)_top.gds cells/merge.py $(leaf_files_$(2))
 	$(PYTHON_EXE) cells/merge.py --top build/$(1)/$(1)_top.gds --leaves build/cells/$(2) --out $$@
 endef
 $(foreach n,1 2 4 8,$(eval $(call instance,bigflip_sky130_n$(n),sky130,$(n),$(PIEZO_CASE))))
+$(eval $(call instance,bigflip_sky130_stack,sky130,4,tests/cases/stack_9v.toml))
 
 # The SG13G2 instance has its sizing and schematic so far, and its leaf cells drawn up to now.
 sg13g2: build/bigflip_sg13g2_n4/sizing.json build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.spice leaves-sg13g2
@@ -173,7 +174,7 @@ check-power-model: $(BIGFLIP)
 
 # Configurations run side by side. Each gets a share of the cores in proportion to its
 # CPU-minutes in the architecture's budget, rounded, and at least one.
-CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sg13g2_n4:15
+CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sg13g2_n4:15 bigflip_sky130_stack:10
 signoff: all
 	@total=0; for entry in $(CONFIG_MINUTES); do total=$$((total + $${entry#*:})); done; \
 	status=0; \

@@ -68,7 +68,7 @@ def eta(n, ck, cp=CP):
 
 def mim_pf(side, density=None):
     """The cmim model: the area density with the perimeter term as an edge bias."""
-    side += cap["edge_bias_um"]
+    side += cap["edge_bias_typ_um"]
     return (density or cap["density_typ_ff_um2"]) * side * side * 1e-3
 
 

@@ -86,7 +86,9 @@ pub struct Capacitor {
     pub density_low_ff_um2: f64,
     pub density_typ_ff_um2: f64,
     pub density_high_ff_um2: f64,
-    pub edge_bias_um: f64,
+    pub edge_bias_low_um: f64,
+    pub edge_bias_typ_um: f64,
+    pub edge_bias_high_um: f64,
     pub rating_v: f64,
     pub rating_source: String,
 }
@@ -223,6 +225,16 @@ pub struct Kit {
 
 impl Kit {
     /// The MiM area density at a capacitor corner: "low", "typ" or "high".
+    /// The width the capacitor model adds to each side of the drawn plate, at a capacitor corner.
+    pub fn edge_bias_um(&self, corner: &str) -> Option<f64> {
+        match corner {
+            "low" => Some(self.capacitor.edge_bias_low_um),
+            "typ" => Some(self.capacitor.edge_bias_typ_um),
+            "high" => Some(self.capacitor.edge_bias_high_um),
+            _ => None,
+        }
+    }
+
     pub fn density_ff_um2(&self, corner: &str) -> Option<f64> {
         match corner {
             "low" => Some(self.capacitor.density_low_ff_um2),
@@ -235,7 +247,7 @@ impl Kit {
     /// Capacitance of one bf_mim_unit in pF at a capacitor corner: the MIM with the model's edge
     /// bias, plus the fingers' extracted capacitance where the unit has fingers.
     pub fn unit_capacitance_pf(&self, corner: &str) -> Option<f64> {
-        let side = self.unit.mim_side_um + self.capacitor.edge_bias_um;
+        let side = self.unit.mim_side_um + self.edge_bias_um(corner)?;
         let fingers = self.unit.fingers.as_ref().map_or(0.0, |f| f.capacitance_pf);
         self.density_ff_um2(corner).map(|d| d * side * side * 1e-3 + fingers)
     }
@@ -347,7 +359,9 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
         density_low_ff_um2: reader.positive("capacitor", "density_low_ff_um2")?,
         density_typ_ff_um2: reader.positive("capacitor", "density_typ_ff_um2")?,
         density_high_ff_um2: reader.positive("capacitor", "density_high_ff_um2")?,
-        edge_bias_um: reader.number("capacitor", "edge_bias_um")?,
+        edge_bias_low_um: reader.number("capacitor", "edge_bias_low_um")?,
+        edge_bias_typ_um: reader.number("capacitor", "edge_bias_typ_um")?,
+        edge_bias_high_um: reader.number("capacitor", "edge_bias_high_um")?,
         rating_v: reader.positive("capacitor", "rating_v")?,
         rating_source: reader.text("capacitor", "rating_source")?,
     };

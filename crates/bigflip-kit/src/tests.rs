@@ -37,13 +37,14 @@ fn sky130_loads() {
 #[test]
 fn unit_capacitance_by_hand() {
     // 50 um drawn plus 0.15 um edge bias: 50.15^2 um2 at 2.00 fF/um2 is 5.030 pF, so 36 units
-    // give 181.1 pF; at 1.78 and 2.23 fF/um2 one unit is 4.477 and 5.608 pF.
+    // give 181.1 pF; 50.055^2 um2 at 1.78 fF/um2 is 4.460 pF and 50.245^2 um2 at 2.23 fF/um2 is
+    // 5.630 pF.
     let kit = load(&kits_dir(), "sky130").unwrap();
     let typ = kit.unit_capacitance_pf("typ").unwrap();
     assert!((typ - 5.030).abs() < 0.001, "{typ}");
     assert!((36.0 * typ - 181.1).abs() < 0.1);
-    assert!((kit.unit_capacitance_pf("low").unwrap() - 4.477).abs() < 0.001);
-    assert!((kit.unit_capacitance_pf("high").unwrap() - 5.608).abs() < 0.001);
+    assert!((kit.unit_capacitance_pf("low").unwrap() - 4.460).abs() < 0.001);
+    assert!((kit.unit_capacitance_pf("high").unwrap() - 5.630).abs() < 0.001);
     assert!(kit.unit_capacitance_pf("fast").is_none());
 }
 
@@ -276,13 +277,14 @@ fn fingers_within_the_metals_and_their_minima() {
 
 #[test]
 fn sg13g2_unit_counts_its_fingers() {
-    // 30 um drawn plus 0.053 um edge bias: 30.053^2 um2 at 1.5 fF/um2 is 1.3548 pF, and the
-    // fingers add 10.61 pF at every corner.
+    // 30 um drawn plus 0.053 um edge bias: 30.053^2 um2 at 1.5 fF/um2 is 1.3548 pF; 30.059^2 um2
+    // at 1.35 fF/um2 is 1.2198 pF and 30.048^2 um2 at 1.65 fF/um2 is 1.4898 pF. The fingers add
+    // 10.61 pF at every corner.
     let kit = load(&kits_dir(), "sg13g2").unwrap();
     let fingers = kit.unit.fingers.as_ref().unwrap();
     assert_eq!((fingers.metals, fingers.width_um, fingers.space_um), (4, 0.2, 0.21));
     assert!((kit.unit_capacitance_pf("typ").unwrap() - 11.9648).abs() < 0.0001);
-    assert!((kit.unit_capacitance_pf("low").unwrap() - 11.8293).abs() < 0.0001);
-    assert!((kit.unit_capacitance_pf("high").unwrap() - 12.1003).abs() < 0.0001);
+    assert!((kit.unit_capacitance_pf("low").unwrap() - 11.8298).abs() < 0.0001);
+    assert!((kit.unit_capacitance_pf("high").unwrap() - 12.0998).abs() < 0.0001);
     assert!(kit.capacitor.rating_source.contains("2.12 MIM Capacitor"));
 }

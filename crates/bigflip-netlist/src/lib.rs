@@ -53,6 +53,8 @@ pub struct Plan {
     pub stages: u32,
     pub units_per_capacitor: u32,
     pub units_in_series: u32,
+    /// The capacitors alone, each with its top plate and midpoints on ports, and no switch array.
+    pub bank_alone: bool,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -85,6 +87,15 @@ pub const VDD_LV: &str = "VDD_LV";
 /// Top plate net of flying capacitor k (from 1).
 pub fn plate(k: u32) -> String {
     format!("PLATE{k}")
+}
+
+/// Top plate and midpoint nets of capacitor k (from 1) in a bank built alone.
+pub fn bank_top(k: u32) -> String {
+    format!("TOP{k}")
+}
+
+pub fn bank_mid(k: u32) -> String {
+    format!("MID{k}")
 }
 
 /// The phase mapping: SP_k joins VP to plate k on PHI_Pk, SN_k joins VN to plate k on PHI_Nk,
@@ -134,9 +145,13 @@ pub fn circuit(plan: &Plan) -> Result<Circuit, String> {
     if plan.units_per_capacitor < 1 {
         return Err(format!("{}: units per capacitor {}: expected 1 or more", plan.instance, plan.units_per_capacitor));
     }
+    if plan.bank_alone {
+        return stacked_bank(plan);
+    }
     if plan.units_in_series != 1 {
         return Err(format!(
-            "{}: {} units in series: only single-unit capacitors are netlisted (the stacked bank is built apart)",
+            "{}: {} units in series: the flying capacitors of a flip instance are single units; stacked \
+             capacitors are netlisted only as a bank alone",
             plan.instance, plan.units_in_series
         ));
     }
@@ -167,6 +182,39 @@ pub fn circuit(plan: &Plan) -> Result<Circuit, String> {
         instances,
         signal_nets,
     })
+}
+
+/// A bank alone: each capacitor is bf_mim_stack2 cells in parallel, top plates on TOP_k,
+/// midpoints on MID_k and bottom plates on VSS.
+fn stacked_bank(plan: &Plan) -> Result<Circuit, String> {
+    if plan.units_in_series != 2 {
+        return Err(format!(
+            "{}: {} units in series: a bank alone is built from bf_mim_stack2, two units in series",
+            plan.instance, plan.units_in_series
+        ));
+    }
+    let cells = plan.units_per_capacitor / plan.units_in_series;
+
+    let mut ports = Vec::new();
+    for k in 1..=plan.stages {
+        ports.push(Port { name: bank_top(k), direction: Direction::Inout });
+    }
+    for k in 1..=plan.stages {
+        ports.push(Port { name: bank_mid(k), direction: Direction::Inout });
+    }
+    ports.push(Port { name: VSS.into(), direction: Direction::Supply });
+
+    let mut instances = Vec::new();
+    for k in 1..=plan.stages {
+        let (top, mid) = (bank_top(k), bank_mid(k));
+        for u in 1..=cells {
+            instances.push(instance(format!("XC{k}_{u}"), MIM_STACK2, &[&top, &mid, VSS]));
+        }
+    }
+    let mut signal_nets: Vec<String> = (1..=plan.stages).map(bank_top).collect();
+    signal_nets.extend((1..=plan.stages).map(bank_mid));
+
+    Ok(Circuit { name: plan.instance.clone(), kit: plan.kit.clone(), ports, instances, signal_nets })
 }
 
 impl Circuit {
@@ -210,7 +258,8 @@ impl Circuit {
         let mut group = "";
         for instance in &self.instances {
             let title = match instance.cell.name {
-                "bf_mim_unit" | "bf_mim_stack2" => "flying capacitors",
+                "bf_mim_unit" => "flying capacitors",
+                "bf_mim_stack2" => "stacked capacitors",
                 "bf_switch" => "switch array",
                 _ => "rectifier",
             };

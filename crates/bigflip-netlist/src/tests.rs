@@ -7,6 +7,18 @@ fn plan(stages: u32) -> Plan {
         stages,
         units_per_capacitor: 36,
         units_in_series: 1,
+        bank_alone: false,
+    }
+}
+
+fn bank() -> Plan {
+    Plan {
+        instance: "bigflip_sky130_stack".into(),
+        kit: "sky130".into(),
+        stages: 4,
+        units_per_capacitor: 144,
+        units_in_series: 2,
+        bank_alone: true,
     }
 }
 
@@ -112,4 +124,26 @@ fn spice_has_one_subcircuit_and_includes_the_leaves() {
     assert!(text.contains("XSP1 VP PLATE1 PHI_P1 VDD_HV VDD_LV VSS bf_switch\n"));
     assert!(text.contains("XC1_36 PLATE1 VSS bf_mim_unit\n"));
     assert!(text.contains("* signal nets: VP VN VREC PLATE1\n"));
+}
+
+#[test]
+fn stacked_bank_has_its_midpoints_on_ports() {
+    let circuit = circuit(&bank()).unwrap();
+    let ports: Vec<&str> = circuit.ports.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(ports, ["TOP1", "TOP2", "TOP3", "TOP4", "MID1", "MID2", "MID3", "MID4", "VSS"]);
+    assert_eq!(circuit.instances.len(), 4 * 72);
+    for instance in &circuit.instances {
+        assert_eq!(instance.cell, MIM_STACK2);
+        let k = &instance.name[2..3];
+        assert_eq!(instance.nets, [format!("TOP{k}"), format!("MID{k}"), "VSS".to_string()], "{}", instance.name);
+    }
+    assert_eq!(circuit.cells(), [MIM_STACK2]);
+}
+
+#[test]
+fn stacked_capacitors_only_as_a_bank_of_two_in_series() {
+    let three = circuit(&Plan { units_in_series: 3, units_per_capacitor: 216, ..bank() }).unwrap_err();
+    assert!(three.contains("3 units in series") && three.contains("bf_mim_stack2"), "{three}");
+    let single = circuit(&Plan { units_in_series: 1, ..bank() }).unwrap_err();
+    assert!(single.contains("1 units in series"), "{single}");
 }

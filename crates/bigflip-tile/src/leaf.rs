@@ -14,17 +14,29 @@ pub struct LeafPin {
     pub rect: Rect,
 }
 
-/// What the tiler needs of a drawn leaf cell: its extent and its pins.
+/// What the tiler needs of a drawn leaf cell: its extent, its pins, every label on a routing
+/// metal as a point, pin shape or not, and the drawn shapes of each routing metal.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Leaf {
     pub name: String,
     pub bbox: Rect,
     pub pins: Vec<LeafPin>,
+    pub labels: Vec<LeafPin>,
+    pub metals: Vec<(usize, Rect)>,
 }
 
 impl Leaf {
     pub fn pin(&self, name: &str) -> Option<&LeafPin> {
         self.pins.iter().find(|p| p.name == name)
+    }
+
+    pub fn label(&self, name: &str) -> Option<&LeafPin> {
+        self.labels.iter().find(|p| p.name == name)
+    }
+
+    /// The drawn shape on routing metal `metal` under the point.
+    pub fn shape_at(&self, metal: usize, x: Nm, y: Nm) -> Option<Rect> {
+        self.metals.iter().filter(|(m, r)| *m == metal && r.contains(x, y)).map(|(_, r)| *r).next()
     }
 }
 
@@ -81,8 +93,10 @@ pub fn read_leaf(path: &Path, name: &str, layout: &Layout) -> Result<Leaf, Strin
     let bbox = bbox.ok_or_else(|| format!("{}: cell {name} is empty", path.display()))?;
 
     let mut pins = Vec::new();
+    let mut points = Vec::new();
     for (layer, text, x, y) in labels {
         let Some(metal) = layout.metals.iter().position(|m| m.label == layer) else { continue };
+        points.push(LeafPin { name: text.clone(), metal, rect: Rect::new(x, y, x, y) });
         let pin_layer = layout.metals[metal].pin;
         let rect = shapes
             .iter()
@@ -94,5 +108,11 @@ pub fn read_leaf(path: &Path, name: &str, layout: &Layout) -> Result<Leaf, Strin
         }
     }
     pins.sort_by(|a, b| a.name.cmp(&b.name));
-    Ok(Leaf { name: name.to_string(), bbox, pins })
+    points.sort_by(|a, b| a.name.cmp(&b.name));
+    let mut metals: Vec<(usize, Rect)> = shapes
+        .iter()
+        .filter_map(|(layer, r)| layout.metals.iter().position(|m| m.drawing == *layer).map(|m| (m, *r)))
+        .collect();
+    metals.sort();
+    Ok(Leaf { name: name.to_string(), bbox, pins, labels: points, metals })
 }

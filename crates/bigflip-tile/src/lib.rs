@@ -2,9 +2,10 @@
 //! cells that are not capacitor units stand in one row, each pin reached by a short stub and a
 //! vertical track in the gap beside its cell. Tracks go down to one horizontal bus per shared
 //! net, down to the block edge for a port with a single pin, or up to a bus per top-plate net,
-//! which meets the capacitor bank above the row. The top cell references the leaf cells by
-//! name; make merges them in.
+//! which meets the capacitor bank above the row. A bank of stacked units is tiled alone
+//! (bank.rs). The top cell references the leaf cells by name; make merges them in.
 
+mod bank;
 mod geometry;
 mod leaf;
 mod output;
@@ -16,7 +17,7 @@ mod tests;
 use std::collections::BTreeMap;
 
 use bigflip_kit::Kit;
-use bigflip_netlist::{Circuit, Direction, Instance, MIM_UNIT};
+use bigflip_netlist::{Circuit, Direction, Instance, MIM_STACK2, MIM_UNIT};
 
 pub use geometry::{nm, Nm, Rect};
 pub use leaf::{read_leaf, Leaf, LeafPin};
@@ -141,6 +142,17 @@ pub fn tile(circuit: &Circuit, kit: &Kit, leaves: &[Leaf]) -> Result<Tile, Strin
     let add = |shapes: &mut Vec<Shape>, layer: Layer, rect: Rect, net: &str| {
         shapes.push(Shape { layer, rect, net: net.to_string() });
     };
+
+    // stacked units form a bank of their own
+    if circuit.instances.iter().any(|i| i.cell == MIM_STACK2) {
+        if let Some(other) = circuit.instances.iter().find(|i| i.cell != MIM_STACK2) {
+            return Err(format!(
+                "{}: a bank of {} is tiled alone, and {} is a {}",
+                circuit.name, MIM_STACK2.name, other.name, other.cell.name
+            ));
+        }
+        return bank::tile(circuit, kit, leaf_of(MIM_STACK2.name)?);
+    }
 
     // bank units and their nets
     let units: Vec<&Instance> = circuit.instances.iter().filter(|i| i.cell == MIM_UNIT).collect();

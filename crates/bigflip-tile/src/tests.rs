@@ -2,7 +2,7 @@ use std::path::PathBuf;
 
 use super::*;
 use crate::geometry::Rect;
-use bigflip_netlist::{circuit, Plan, RECTIFIER, SWITCH};
+use bigflip_netlist::{circuit, Plan, MIM_STACK2, RECTIFIER, SWITCH};
 
 fn kit() -> Kit {
     let kits = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../kits");
@@ -16,7 +16,13 @@ fn pin(name: &str, metal: usize, x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> LeafPin {
 /// Leaf outlines and pins as the SKY130 generators draw them.
 fn leaves() -> Vec<Leaf> {
     vec![
-        Leaf { name: "bf_mim_unit".into(), bbox: Rect::new(-500, -500, 52500, 50500), pins: vec![] },
+        Leaf {
+            name: "bf_mim_unit".into(),
+            bbox: Rect::new(-500, -500, 52500, 50500),
+            pins: vec![],
+            labels: vec![],
+            metals: vec![],
+        },
         Leaf {
             name: SWITCH.name.into(),
             bbox: Rect::new(0, 0, 29900, 25000),
@@ -28,6 +34,8 @@ fn leaves() -> Vec<Leaf> {
                 pin("VDD_LV", 1, 0, 23900, 600, 25000),
                 pin("VSS", 1, 0, 0, 600, 1100),
             ],
+            labels: vec![],
+            metals: vec![],
         },
         Leaf {
             name: RECTIFIER.name.into(),
@@ -38,8 +46,44 @@ fn leaves() -> Vec<Leaf> {
                 pin("VREC", 1, 0, 26000, 600, 27500),
                 pin("VSS", 0, 0, 2000, 600, 3000),
             ],
+            labels: vec![],
+            metals: vec![],
         },
     ]
+}
+
+/// bf_mim_stack2 as the SKY130 generator draws it: the upper unit's met3 plate (the midpoint)
+/// and the lower unit's (the bottom net) 1.2 um apart, the top plate, the midpoint's met4 and
+/// the bottom plate's met4 pickup strip.
+fn stack_leaf() -> Leaf {
+    Leaf {
+        name: MIM_STACK2.name.into(),
+        bbox: Rect::new(-500, -500, 106700, 50500),
+        pins: vec![],
+        labels: vec![
+            pin("BOT", 3, 105700, 25000, 105700, 25000),
+            pin("MID", 3, 53350, 25000, 53350, 25000),
+            pin("TOP", 3, 25000, 25000, 25000, 25000),
+        ],
+        metals: vec![
+            (2, Rect::new(-500, -500, 52500, 50500)),
+            (2, Rect::new(53700, -500, 106700, 50500)),
+            (3, Rect::new(0, 0, 50000, 50000)),
+            (3, Rect::new(51000, 0, 104200, 50000)),
+            (3, Rect::new(105200, 0, 106200, 50000)),
+        ],
+    }
+}
+
+fn bank() -> Plan {
+    Plan {
+        instance: "bigflip_sky130_stack".into(),
+        kit: "sky130".into(),
+        stages: 4,
+        units_per_capacitor: 144,
+        units_in_series: 2,
+        bank_alone: true,
+    }
 }
 
 fn plan(stages: u32) -> Plan {
@@ -49,6 +93,7 @@ fn plan(stages: u32) -> Plan {
         stages,
         units_per_capacitor: 36,
         units_in_series: 1,
+        bank_alone: false,
     }
 }
 
@@ -311,4 +356,77 @@ fn leaf_pins_are_read_from_gds() {
     std::fs::remove_dir_all(&folder).unwrap();
     assert_eq!(leaf.bbox, Rect::new(-200, -300, 5200, 1000));
     assert_eq!(leaf.pins, vec![pin("A", 1, 0, 0, 600, 800)]);
+    assert_eq!(leaf.labels, vec![pin("A", 1, 300, 400, 300, 400), pin("B", 1, 4000, 400, 4000, 400)]);
+    assert_eq!(leaf.metals, vec![(1, Rect::new(0, 0, 5000, 800))]);
+    assert_eq!(leaf.shape_at(1, 4000, 400), Some(Rect::new(0, 0, 5000, 800)));
+}
+
+#[test]
+fn stacked_bank_outline_by_hand() {
+    // 72 cells a capacitor in 3 columns of 24. Width: 1.5 um to the first cell's origin, eleven
+    // column pitches of 107.2 + 1.2 um, the last cell's 106.7 um and 1 um of margin, 1301.6 um.
+    // Height: the bottom bus from 1.5 um, eight plate buses at 3.6 um pitch from 6 um end at
+    // 34.8 um, the cells start 2.5 um higher plus their 0.5 um below the origin at 37.8 um, and
+    // 24 rows end at 37.8 + 23 x 51.5 + 50.5 = 1272.8 um.
+    let circuit = circuit(&bank()).unwrap();
+    let tile = tile(&circuit, &kit(), &[stack_leaf()]).unwrap();
+    assert_eq!((tile.width, tile.height), (1301600, 1272800));
+    assert_eq!(tile.placements.len(), 288);
+    let pins: Vec<&str> = tile.pins.iter().map(|p| p.net.as_str()).collect();
+    assert_eq!(pins, ["TOP1", "TOP2", "TOP3", "TOP4", "MID1", "MID2", "MID3", "MID4", "VSS"]);
+}
+
+#[test]
+fn no_midpoint_metal_touches_the_bottom_net() {
+    // The tiler's shapes and every cell's own plates, on met3 and met4, by net.
+    let circuit = circuit(&bank()).unwrap();
+    let leaf = stack_leaf();
+    let tile = tile(&circuit, &kit(), &[leaf.clone()]).unwrap();
+    let mut metal: Vec<(usize, Rect, String)> = Vec::new();
+    for shape in &tile.shapes {
+        if let Layer::Metal(m) = shape.layer {
+            metal.push((m, shape.rect, shape.net.clone()));
+        }
+    }
+    for placement in &tile.placements {
+        let instance = circuit.instances.iter().find(|i| i.name == placement.instance).unwrap();
+        // the leaf's shapes in order: midpoint plate, bottom plate, top plate, midpoint met4, strip
+        let owners = ["MID", "BOT", "TOP", "MID", "BOT"];
+        for ((m, rect), port) in leaf.metals.iter().zip(owners) {
+            metal.push((*m, rect.shifted(placement.x, placement.y), instance.net(port).unwrap().to_string()));
+        }
+    }
+    for (i, (ma, a, na)) in metal.iter().enumerate() {
+        for (mb, b, nb) in &metal[i + 1..] {
+            if ma == mb && na != nb {
+                assert!(!a.near(b, 300), "{na} and {nb} touch on met{} at {a:?} and {b:?}", ma + 1);
+            }
+        }
+    }
+}
+
+#[test]
+fn stacked_bank_is_deterministic_and_refuses_a_mix() {
+    let kit = kit();
+    let bank_circuit = circuit(&bank()).unwrap();
+    let one = tile(&bank_circuit, &kit, &[stack_leaf()]).unwrap();
+    let two = tile(&bank_circuit, &kit, &[stack_leaf()]).unwrap();
+    assert_eq!(gds_bytes(&one, &kit.layout).unwrap(), gds_bytes(&two, &kit.layout).unwrap());
+
+    let mut mixed = bank_circuit.clone();
+    mixed.instances.push(circuit(&plan(1)).unwrap().instances.into_iter().find(|i| i.cell == SWITCH).unwrap());
+    let mut all = leaves();
+    all.push(stack_leaf());
+    let error = tile(&mixed, &kit, &all).unwrap_err();
+    assert!(error.contains("tiled alone") && error.contains("bf_switch"), "{error}");
+
+    let mut unequal = bank_circuit.clone();
+    unequal.instances.pop();
+    let error = tile(&unequal, &kit, &[stack_leaf()]).unwrap_err();
+    assert!(error.contains("equal capacitors"), "{error}");
+
+    let mut unlabelled = stack_leaf();
+    unlabelled.labels.retain(|l| l.name != "MID");
+    let error = tile(&bank_circuit, &kit, &[unlabelled]).unwrap_err();
+    assert!(error.contains("no label MID"), "{error}");
 }

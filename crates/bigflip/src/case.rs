@@ -16,6 +16,8 @@ pub struct Case {
     pub name: String,
     pub transducer: Transducer,
     pub flying_capacitance: f64,
+    /// The voltage across each capacitor of a bank built alone, without the switch array.
+    pub capacitor_voltage: Option<f64>,
 }
 
 impl Case {
@@ -103,6 +105,9 @@ pub fn load(path: &Path) -> Result<Case, String> {
         _ => return Err(fail("model", "\"piezo\" or \"triboelectric\"")),
     };
     let flying_capacitance = number(Some("bank"), "flying_capacitance_pf")? * PF;
+    let has_voltage =
+        matches!(root.get("bank"), Some(toml::Value::Table(bank)) if bank.contains_key("capacitor_voltage_v"));
+    let capacitor_voltage = if has_voltage { Some(number(Some("bank"), "capacitor_voltage_v")?) } else { None };
 
     // unknown keys
     let known = |dotted: &str| dotted == "name" || dotted == "model" || read.iter().any(|r| r == dotted);
@@ -121,5 +126,5 @@ pub fn load(path: &Path) -> Result<Case, String> {
         }
     }
 
-    Ok(Case { name, transducer, flying_capacitance })
+    Ok(Case { name, transducer, flying_capacitance, capacitor_voltage })
 }

@@ -130,6 +130,7 @@ fn circuit(options: &Options) -> Result<(bigflip_kit::Kit, bigflip_netlist::Circ
         stages: sizing.stages,
         units_per_capacitor: sizing.stack.units(),
         units_in_series: sizing.stack.in_series,
+        bank_alone: sizing.bank_alone,
     };
     let circuit = bigflip_netlist::circuit(&plan)?;
     Ok((kit, circuit))

@@ -13,6 +13,8 @@ const CORNERS: [&str; 3] = ["low", "typ", "high"];
 
 pub struct Sizing {
     pub instance: String,
+    /// The bank built alone, without the switch array and the rectifier.
+    pub bank_alone: bool,
     pub kit: String,
     pub case: String,
     pub model: &'static str,
@@ -52,13 +54,17 @@ pub fn instance_name(kit: &str, stages: u32) -> String {
     format!("bigflip_{kit}_n{stages}")
 }
 
+pub fn bank_name(kit: &str) -> String {
+    format!("bigflip_{kit}_stack")
+}
+
 pub fn size(kit: &Kit, case: &Case, stages: u32, flying_capacitance: Option<f64>) -> Result<Sizing, String> {
     let ck = flying_capacitance.unwrap_or(case.flying_capacitance);
     let model_error = |e: ModelError| e.to_string();
 
     // capacitors and switches
     let unit = |corner| kit.unit_capacitance_pf(corner).expect("corner") * PF;
-    let worst_plate_v = kit.limits.vrec_max_v + kit.limits.diode_drop_cold_v;
+    let worst_plate_v = case.capacitor_voltage.unwrap_or(kit.limits.vrec_max_v + kit.limits.diode_drop_cold_v);
     let stack = model::stack(ck, worst_plate_v, kit.capacitor.rating_v, unit("typ")).map_err(model_error)?;
     let realised = CORNERS.map(|c| (c, stack.capacitance_with(unit(c))));
     let bank_area_um2 =
@@ -96,8 +102,10 @@ pub fn size(kit: &Kit, case: &Case, stages: u32, flying_capacitance: Option<f64>
         }
     };
 
+    let bank_alone = case.capacitor_voltage.is_some();
     Ok(Sizing {
-        instance: instance_name(&kit.name, stages),
+        instance: if bank_alone { bank_name(&kit.name) } else { instance_name(&kit.name, stages) },
+        bank_alone,
         kit: kit.name.clone(),
         case: case.name.clone(),
         model: case.model(),
@@ -107,7 +115,7 @@ pub fn size(kit: &Kit, case: &Case, stages: u32, flying_capacitance: Option<f64>
         worst_plate_v,
         rating_v: kit.capacitor.rating_v,
         realised,
-        switch_cells: 2 * stages + 2,
+        switch_cells: if bank_alone { 0 } else { 2 * stages + 2 },
         diode_drop_v: v_d,
         vrec_max_v: v_rec_max,
         source_current: model::current_amplitude(capacitance, frequency, voc),
@@ -161,6 +169,7 @@ impl Sizing {
             ("case", format!("\"{}\"", self.case)),
             ("model", format!("\"{}\"", self.model)),
             ("stages", self.stages.to_string()),
+            ("bank_alone", self.bank_alone.to_string()),
             ("flying_capacitance_pf", format!("{:.3}", self.flying_capacitance / PF)),
             ("units_per_capacitor", self.stack.units().to_string()),
             ("units_in_series", self.stack.in_series.to_string()),

@@ -191,3 +191,38 @@ fn wrong_model_type_or_unknown_key() {
         assert_refused(&output, &folder, &[name, key]);
     }
 }
+
+#[test]
+fn nine_volts_across_a_capacitor_stack_two_units() {
+    // ceil(9.0 / 5.0) = 2 elements of 2 x 180 pF in series: 360 / 5.030 pF rounds up to 72 units
+    // an element, which give 72 x 5.030 / 2 = 181.1 pF, and 160.6 and 202.7 pF at 4.460 and
+    // 5.630 pF a unit.
+    let folder = scratch("stack");
+    let output = size(&folder, &["--kit", "sky130", "--case", &case("stack_9v.toml"), "--stages", "4"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = fs::read_to_string(folder.join("build/bigflip_sky130_stack/sizing.json")).unwrap();
+    for row in [
+        "\"bank_alone\": true",
+        "\"units_in_series\": 2",
+        "\"units_per_element\": 72",
+        "\"units_per_capacitor\": 144",
+        "\"midpoint_v\": [4.5000]",
+        "\"realised_capacitance_pf\": {\"low\": 160.553, \"typ\": 181.082, \"high\": 202.672}",
+        "\"switch_cells\": 0",
+    ] {
+        assert!(text.contains(row), "{row} not in {text}");
+    }
+    fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn capacitor_voltage_zero_or_garbled() {
+    let folder = scratch("stack-voltage");
+    for (to, expected) in [("0.0", "a number above zero"), ("\"9 V\"", "a number")] {
+        let edited =
+            edited_case(&folder, "stack_9v.toml", "capacitor_voltage_v = 9.0", &format!("capacitor_voltage_v = {to}"));
+        let output = size(&folder, &["--kit", "sky130", "--case", &edited, "--stages", "4"]);
+        assert_refused(&output, &folder, &["bank.capacitor_voltage_v", expected]);
+    }
+    fs::remove_dir_all(&folder).unwrap();
+}
