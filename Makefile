@@ -27,7 +27,7 @@ SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
-.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation rules characterise sim sweep teng test cargo-test pytest signoff check-power-model clean \
+.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack clean \
 	$(SKY130_INSTANCES) bigflip_sky130_stack
 
 all: bigflip_sky130_n4 bigflip_sky130_stack sg13g2
@@ -130,6 +130,9 @@ $(EXTRACTED)/%.spice: $(SKY130_CELLS)/%.gds $(SKY130_CELLS)/%.spice
 $(EXTRACTED)/bigflip_sky130_n4.spice: build/gds/bigflip_sky130_n4.gds build/bigflip_sky130_n4/bigflip_sky130_n4.spice
 	$(SIGNOFF) extract signoff/bigflip_sky130_n4.toml bigflip_sky130_n4
 
+$(EXTRACTED)/bigflip_sky130_stack.spice: build/gds/bigflip_sky130_stack.gds build/bigflip_sky130_stack/bigflip_sky130_stack.spice
+	$(SIGNOFF) extract signoff/bigflip_sky130_stack.toml bigflip_sky130_stack
+
 # SG13G2 extractions go to a folder of their own, since the leaf cells share their names.
 $(EXTRACTED)/sg13g2/%.spice: $(SG13G2_CELLS)/%.gds $(SG13G2_CELLS)/%.spice
 	$(SIGNOFF) extract signoff/bigflip_sg13g2_n4.toml $* --to $(EXTRACTED)/sg13g2 --out build/signoff-extract/sg13g2
@@ -155,7 +158,7 @@ teng: $(EXTRACTED)/bigflip_sky130_n4.spice build/bigflip_sky130_n4/sizing.json
 
 # tests and sign-off
 test:
-	@for target in cargo-test rules pytest signoff check-power-model; do \
+	@for target in cargo-test rules pytest signoff check-power-model check-stack; do \
 	  start=$$SECONDS; \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "make test: $$target took $$((SECONDS - start)) s"; \
@@ -165,8 +168,13 @@ cargo-test:
 	cargo test --release --locked
 
 pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/bigflip_sky130_n4.spice \
+	$(EXTRACTED)/bigflip_sky130_stack.spice $(EXTRACTED)/bf_mim_unit.spice \
 	$(EXTRACTED)/sg13g2/bf_switch.spice
 	SWEEP_JOBS=$(CORES) $(PYTEST) -q tests
+
+# The stacked bank's rows on its extracted netlist less Magic's met4-over-met3 term inside each MiM
+check-stack: $(EXTRACTED)/bigflip_sky130_stack.spice build/bigflip_sky130_stack/sizing.json
+	python3 benches/stack_check.py
 
 # The model's bias-flip power against the power bench of the last sign-off run, at tt
 check-power-model: $(BIGFLIP)

@@ -119,7 +119,7 @@ class Setting:
     netlist: Path
     corner: str
     vdd_hv: float
-    vdd_lv: float
+    vdd_lv: float | None
     temp: float
     capacitor: str
 
@@ -134,14 +134,19 @@ def number(text, what):
     return value
 
 
-def from_signoff(environment=None):
-    """The setting that signoff's command bench hands over, or None outside signoff."""
+def from_signoff(environment=None, low_voltage=True):
+    """The setting that signoff's command bench hands over, or None outside signoff.
+
+    A configuration without a low supply passes low_voltage=False, so that SIGNOFF_VDD_LV is not
+    needed and vdd_lv is None.
+    """
     environment = os.environ if environment is None else environment
     if "SIGNOFF_DIR" not in environment:
         return None
-    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
-                               "SIGNOFF_VDD", "SIGNOFF_VDD_LV", "SIGNOFF_TEMP")
-               if not environment.get(key)]
+    required = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+                "SIGNOFF_VDD_LV", "SIGNOFF_TEMP")
+    missing = [key for key in required
+               if not environment.get(key) and (low_voltage or key != "SIGNOFF_VDD_LV")]
     if missing:
         raise BenchError(f"signoff did not set {', '.join(missing)}")
     capacitor = environment.get("SIGNOFF_CAP") or "typ"
@@ -150,7 +155,7 @@ def from_signoff(environment=None):
     return Setting(Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
                    Path(environment["SIGNOFF_NETLIST"]), environment["SIGNOFF_CORNER"],
                    number(environment["SIGNOFF_VDD"], "SIGNOFF_VDD"),
-                   number(environment["SIGNOFF_VDD_LV"], "SIGNOFF_VDD_LV"),
+                   number(environment["SIGNOFF_VDD_LV"], "SIGNOFF_VDD_LV") if low_voltage else None,
                    number(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
                    CAPACITOR_CORNERS[capacitor])
 
@@ -185,18 +190,19 @@ def corner_header(corner, pdk_root, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def standalone(limits_file, corner_name, netlist, folder, pdk_root, temp=None):
+def standalone(limits_file, corner_name, netlist, folder, pdk_root, temp=None, low_voltage=True):
     """The setting of a run outside signoff: one corner of the limits file, the built netlist."""
     with open(limits_file, "rb") as handle:
         limits = tomllib.load(handle)
     corners = {entry["name"]: entry for entry in limits.get("corner", [])}
     if corner_name not in corners:
         raise BenchError(f"{limits_file} has no corner {corner_name}")
-    return at_corner(corners[corner_name], netlist, folder, pdk_root, temp)
+    return at_corner(corners[corner_name], netlist, folder, pdk_root, temp, low_voltage)
 
 
-def at_corner(corner, netlist, folder, pdk_root, temp=None):
-    """The setting of a run outside signoff at a corner written out in full."""
+def at_corner(corner, netlist, folder, pdk_root, temp=None, low_voltage=True):
+    """The setting of a run outside signoff at a corner written out in full; low_voltage as in
+    from_signoff."""
     corner_name = corner["name"]
     if not Path(netlist).is_file():
         raise BenchError(f"netlist {netlist} is missing")
@@ -205,7 +211,7 @@ def at_corner(corner, netlist, folder, pdk_root, temp=None):
     header = folder / "header.spice"
     header.write_text(corner_header(corner, pdk_root, temp))
     return Setting(folder, header, Path(netlist), corner_name, float(corner["vdd"]),
-                   float(corner["params"]["vdd_lv"]),
+                   float(corner["params"]["vdd_lv"]) if low_voltage else None,
                    float(corner["temp"] if temp is None else temp),
                    CAPACITOR_CORNERS[corner.get("cap", "typ")])
 
@@ -226,6 +232,26 @@ def copy_netlist(source, destination, diodes=ZERO_RS_DIODES, rs_int=0.0):
         lines.append(line)
     Path(destination).write_text("\n".join(lines) + "\n")
     return count
+
+
+def flatten(source, destination):
+    """Writes a schematic netlist with each included file in place of its .include line."""
+    source, destination = Path(source), Path(destination)
+    if not source.is_file():
+        raise BenchError(f"netlist {source} is missing")
+    lines = []
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            included = source.parent / words[1].strip("\"'")
+            if not included.is_file():
+                raise BenchError(f"{source} includes {included}, which is missing")
+            lines += included.read_text().splitlines()
+        else:
+            lines.append(line)
+    destination.parent.mkdir(parents=True, exist_ok=True)
+    destination.write_text("\n".join(lines) + "\n")
+    return destination
 
 
 def subckt_ports(path, name):

@@ -103,21 +103,6 @@ def tool(*arguments):
         raise BenchError(f"bigflip {arguments[0]}: {run.stderr.strip()}")
 
 
-def flatten(spice, destination):
-    """The tool's netlist with its leaf schematics written in where it includes them."""
-    lines = []
-    for line in Path(spice).read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            included = (Path(spice).parent / words[1]).resolve()
-            if not included.is_file():
-                raise BenchError(f"{spice} includes {words[1]}, which is missing")
-            lines.append(included.read_text().rstrip("\n"))
-        else:
-            lines.append(line)
-    Path(destination).write_text("\n".join(lines) + "\n")
-
-
 def build(kit, stages, folder):
     """Leaf schematics, sizing reports and flattened netlists of every stage count."""
     folder = Path(folder)
@@ -131,7 +116,7 @@ def build(kit, stages, folder):
         tool("size", "--kit", kit, "--case", teng_case, "--stages", str(n), "--out", str(folder / "teng"))
         tool("netlist", "--kit", kit, "--case", piezo_case, "--stages", str(n), "--out", str(folder))
         netlists[n] = folder / cell / f"{cell}_flat.spice"
-        flatten(folder / cell / f"{cell}.spice", netlists[n])
+        ngspice_run.flatten(folder / cell / f"{cell}.spice", netlists[n])
     return netlists
 
 

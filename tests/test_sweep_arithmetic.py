@@ -8,6 +8,7 @@ import pytest
 
 PROJECT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT / "benches"))
+import ngspice_run  # noqa: E402
 import sweep  # noqa: E402
 import teng  # noqa: E402
 from ngspice_run import BenchError  # noqa: E402
@@ -141,7 +142,7 @@ def test_a_netlist_whose_leaf_is_missing_fails(tmp_path):
     spice = tmp_path / "cell.spice"
     spice.write_text(".include ../cells/absent.spice\n.subckt cell A\n.ends cell\n")
     with pytest.raises(BenchError, match="missing"):
-        sweep.flatten(spice, tmp_path / "flat.spice")
+        ngspice_run.flatten(spice, tmp_path / "flat.spice")
 
 
 def test_every_stage_count_has_a_triboelectric_case():

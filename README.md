@@ -11,7 +11,9 @@ The tool is a Rust workspace. From transducer data and a kit file it sizes the b
 leaf parameters and schematics, and writes the SPICE netlist, top-cell GDS and LEF of an
 instance, tiled from hand-drawn leaf cells. The first signed-off instance is
 `bigflip_sky130_n4`: SKY130, N = 4, Ck = Cp = 180 pF. The IHP SG13G2 side has its kit file, its
-capacitor study and its first leaf cells, and every SG13G2 row is stretch in this release.
+capacitor study and its first leaf cells, and every SG13G2 row is stretch in this release. The
+stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in series
+(docs/bigflip_sky130_stack.md).
 
 ## Commands
 
@@ -19,12 +21,14 @@ capacitor study and its first leaf cells, and every SG13G2 row is stretch in thi
 |---|---|
 | `make` | builds bigflip_sky130_n4 into build/: the tool, the leaf cells, the sizing report, the netlist, the LEF and the merged GDS, and the SG13G2 part below |
 | `make bigflip_sky130_nN` | the same for one SKY130 instance, N = 1, 2, 4 or 8 |
+| `make bigflip_sky130_stack` | the stacked bank: four 180 pF capacitors of two MiM units in series, sized from tests/cases/stack_9v.toml, tiled alone |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
 | `make sg13g2` | the SG13G2 leaf cells drawn so far (`make leaves-sg13g2`), the capacitor study's test cell, and the sizing report and netlist of bigflip_sg13g2_n4 |
-| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration and the power model check |
+| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check and the stacked bank's own check |
 | `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and deep n-well ties on the rectifier cell (`make check-isolation`) |
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
 | `make sim BENCH=flip CORNER=tt` | runs one block bench (flip, leak or power) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
+| `make check-stack` | runs the stack bench on the extracted stacked bank less Magic's met4-over-met3 term inside each MiM, at every corner |
 | `make sweep` | runs the sweep alone: the tool's eta_F and triboelectric power maximum against ngspice at N = 1, 2, 4 and 8 on SKY130, at schematic level |
 | `make teng` | runs the triboelectric bench on the extracted bigflip_sky130_n4 at tt, outside CI |
 
@@ -89,7 +93,7 @@ The tiler writes GDS and LEF with the gds21 and lef21 crates from crates.io.
 | cells/sky130/ | Magic Tcl generators of the SKY130 leaf cells |
 | cells/sg13g2/ | KLayout Python generators of the SG13G2 leaf cells, which place the kit's SG13_dev PCells, and the capacitor study's test cell |
 | cells/merge.py | merges an instance's top cell with its leaf cells (KLayout) |
-| views/ | hand-over views, checked against the rebuilt ones by signoff: the LEF of bigflip_sky130_n4 |
+| views/ | hand-over views, checked against the rebuilt ones by signoff: the LEFs of bigflip_sky130_n4 and bigflip_sky130_stack |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
 | benches/ | ngspice decks and their runners: the flip, leak, power and triboelectric benches of an instance, the sweep, the power model check, the corner crossings, switch and rectifier characterisation, and their shared helpers |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |

@@ -22,11 +22,11 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | R13 | A coarse sweep could not place the triboelectric maximum within 10 %. | Yes. The sweep runs five points at 0.8 to 1.2 times the model's V_REC of the maximum, each from the model's settled cycle and converged to 0.2 % between periods, and takes both maxima as the vertex through the best three points (benches/sweep.py, docs/sweep.md). pytest `test_triboelectric_maximum` compares them at N = 1, 2, 4 and 8 on SKY130, and tests/test_sweep_arithmetic.py covers the comparisons: a case just past each tolerance, the best point picked from unequal values in both orders, a best point on either end, and a short, garbled or unordered grid, each of which fails. The teng cases put each grid inside the legal window (pytest tests/test_transducer_cases.py). SG13G2 is not in the sweep yet. |
 | R14 | New runs had no budget. | Yes. .ci/run prints each step's wall time, and every block bench prints its CPU time per run. One extracted period at tt was timed before the power grids were fixed (about 6 s), and the power bench takes 59 to 69 s of CPU per corner, the unloaded run about 10 s. docs/bigflip_sky130_n4.md gives the configuration's total against its 40 CPU-minutes. The corner crossings run outside CI (benches/crossings.py). |
 | R15 | The kit's rectifier diode, with rs of about 1e-11 ohm, stops every transient of the block. | Yes. benches/ngspice_run.py copies the extracted netlist with rs_int = 0 on each diode_pw2nd_05v5 instance and nothing else changed (pytest `test_rectifier_diodes_get_rs_int_zero_and_nothing_else_changes`), and both block benches say so in their output. One record run at tt with rs_int = 100 instead gives the same eta_f to 1e-6 (docs/bigflip_sky130_n4.md). |
-| R16 | Rows for unbuilt views would have broken the lock. | Yes. signoff/pending holds only locked keys, and the parts that signoff has no item for yet stand there as comment lines. `signoff lock` passes. |
-| R17 | The stacked-capacitance row would be decided by one extraction term. | Not yet. Comes with the stacked bank. |
-| R18 | The unit-voltage bench would stress the unit it measures. | Not yet. Comes with the stack bench. |
-| R19 | The midpoint-short fault could end as no catch. | Not yet. Comes with the stacked bank. |
-| R20 | The stacked bank had no room in the CPU budget. | Not yet. Comes with the stacked bank. |
+| R16 | Rows for unbuilt views would have broken the lock. | Yes. signoff/pending holds only locked keys and 'tool:' rows, and the parts that signoff has no item for stand there as comment lines: the hand-over views (xschem symbol, Verilog-A model, datasheet) and the SG13G2 half of the sweep. `signoff lock` passes. |
+| R17 | The stacked capacitance row would be decided by one extraction term. | Yes. The study "SKY130 MiM unit: device capacitance and the met4-over-met3 term" (docs/studies/sky130_mim_capacitance.md, rerun by pytest tests/test_mim_capacitance_study.py) finds the device at 4.4598, 5.0300 and 5.6298 pF at the three capacitor corners by extraction, by the model card and in ngspice, and the term an extraction error: Magic counts met4 over met3 at 84.03 aF/um2 through the MiM's own top plate and the term does not move when the top plate is taken out. The kit file and the sizer carry each corner's width bias (0.055, 0.15 and 0.245 um). signoff's c_err stays pending as a 'tool:' row with its figures (5.67 % at ff_cold), and `make check-stack` holds the row on the extracted netlist less the term (0.96 % at worst, docs/bigflip_sky130_stack.md), with its own tests of the copy (tests/test_stack_check.py). |
+| R18 | The unit-voltage bench would stress the unit it measures. | Yes. The stack bench starts both sources at 0 V, steps them together from a 0 V operating point, holds the bias resistor's time constant at 1000 times the run and takes the largest magnitude on either unit over the whole run (benches/stack.py). pytest tests/test_stack_bench.py checks the operating point is read, and compares the offset of the midpoint at the step with the divider of the midpoint's extracted capacitance. v_unit_max is 4.52 V at worst. |
+| R19 | The midpoint-short fault could end as no catch. | Yes. The stacked bank has a fill of its own, met3 only between plates of one net (cargo test `no_midpoint_metal_touches_the_bottom_net`), and passed LVS before the fault was added. The fault stack_midpoint_shorted draws met3 across one cell's two plates on the bottom net; it touches only leaf metal, so the tiler builds it, and its [[fault]] entry carries `build = "make bigflip_sky130_stack"` and fails LVS in signoff's faults check. |
+| R20 | The stacked bank had no room in the CPU budget. | Yes. One extracted stack bench run takes under a second of ngspice CPU, so the 23 runs of the configuration are a small part of it; DRC, LVS, extraction and the fault's rebuild make the rest (docs/bigflip_sky130_stack.md gives the times). |
 
 ## Cases of the second review
 

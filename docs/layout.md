@@ -71,8 +71,8 @@ only, and have not compared it with another extraction. To the flip it is simply
 
 ## Limits of the tiler
 
-- It tiles capacitors of single units only. The stacked bank of bf_mim_stack2 is refused with
-  a message until its own floorplan exists.
+- A bank of bf_mim_stack2 is tiled alone, with no row cells (docs/bigflip_sky130_stack.md). A
+  circuit that mixes stacked units with other cells is refused with one line.
 - All capacitors must have the same unit count, and the unit count per capacitor is split into
   equal columns, so a prime count gives one tall column.
 - Its own spacing check covers the wires it draws, not the leaf cells under them. Sign-off's

@@ -19,10 +19,10 @@ sizing`) on this commit:
 
 | quantity | value |
 |---|---|
-| flying capacitance Ck | 180 pF, 36 units of 5.03 pF, 181.1 pF at typ, 161.2 to 201.9 pF over the MiM corners |
+| flying capacitance Ck | 180 pF, 36 units of 5.03 pF, 181.1 pF at typ, 160.6 to 202.7 pF over the MiM corners, each with its own width bias |
 | stacking | none: the worst plate sees V_REC,max + V_D(-40 C) = 4.3 V under the 5.0 V rating |
 | switch cells | 10 |
-| eta_F | 0.667 (0.654 to 0.679 with the realised Ck at the MiM corners) |
+| eta_F | 0.667 (0.653 to 0.679 with the realised Ck at the MiM corners) |
 | FBR maximum | 30.34 nW at 0.530 V |
 | bias-flip maximum | 505.89 nW, bound-limited at V_REC,max = 3.5 V |
 | steady state | 0.667, 0.500, 0.333 and 0.167 of V_PT before the flip |
