@@ -18,7 +18,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo
 
 SKY130_LEAVES := bf_mim_unit bf_mim_stack2 bf_switch bf_fbr
 SKY130_CELLS := build/cells/sky130
-SG13G2_LEAVES := bf_mim_unit bf_switch
+SG13G2_LEAVES := bf_mim_unit bf_switch bf_mim_stack2 bf_fbr
 SG13G2_CELLS := build/cells/sg13g2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := bigflip_sky130_n4 bigflip_sg13g2_n4 bigflip_sky130_stack
@@ -27,7 +27,7 @@ SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
-.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack clean \
+.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation check-isolation-sg13g2 rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack clean \
 	$(SKY130_INSTANCES) bigflip_sky130_stack
 
 all: bigflip_sky130_n4 bigflip_sky130_stack sg13g2
@@ -74,9 +74,12 @@ $(SG13G2_CELLS)/%.gds: cells/sg13g2/%.py cells/sg13g2/pcells.py build/params/sg1
 	mv $@.part $@
 
 # the metal-finger test cell of the SG13G2 capacitor study, and the unit's fingers
-$(SG13G2_CELLS)/bf_finger_test.gds $(SG13G2_CELLS)/bf_mim_unit.gds: cells/sg13g2/fingers.py
+$(SG13G2_CELLS)/bf_finger_test.gds $(SG13G2_CELLS)/bf_mim_unit.gds $(SG13G2_CELLS)/bf_mim_stack2.gds: cells/sg13g2/fingers.py
 
-leaves-sg13g2: $(leaf_files_sg13g2) $(SG13G2_CELLS)/bf_finger_test.gds
+# the rectifier and the rectifier study's isolation test cell share their diode drawing
+$(SG13G2_CELLS)/bf_fbr.gds $(SG13G2_CELLS)/bf_isolation_test.gds: cells/sg13g2/diodes.py
+
+leaves-sg13g2: $(leaf_files_sg13g2) $(SG13G2_CELLS)/bf_finger_test.gds $(SG13G2_CELLS)/bf_isolation_test.gds
 
 # one instance: sizing, netlist, top cell and LEF, merged GDS
 # $(1) instance, $(2) kit, $(3) stages, $(4) case file
@@ -120,7 +123,10 @@ check-ties-sg13g2: $(SG13G2_CELLS)/bf_switch.gds
 check-isolation: $(SKY130_CELLS)/bf_fbr.gds
 	$(PYTHON_EXE) rules/isolation_rule.py --gds $< --cell bf_fbr
 
-rules: check-ties check-isolation
+check-isolation-sg13g2: $(SG13G2_CELLS)/bf_fbr.gds
+	$(PYTHON_EXE) rules/isolation_rule.py --gds $< --cell bf_fbr --kit sg13g2
+
+rules: check-ties check-isolation check-isolation-sg13g2
 
 # extracted leaf cells and their characterisation
 EXTRACTED := build/extracted
@@ -132,6 +138,11 @@ $(EXTRACTED)/bigflip_sky130_n4.spice: build/gds/bigflip_sky130_n4.gds build/bigf
 
 $(EXTRACTED)/bigflip_sky130_stack.spice: build/gds/bigflip_sky130_stack.gds build/bigflip_sky130_stack/bigflip_sky130_stack.spice
 	$(SIGNOFF) extract signoff/bigflip_sky130_stack.toml bigflip_sky130_stack
+
+# Magic sizes an SG13G2 dantenna in an isolated p-well by the whole p-well, so the rectifier's
+# extracted netlist is the project's own: signoff's extraction with those diodes at their drawn size.
+$(EXTRACTED)/sg13g2/bf_fbr.spice: $(SG13G2_CELLS)/bf_fbr.gds $(SG13G2_CELLS)/bf_fbr.spice cells/sg13g2/own_extraction.py
+	$(PYTHON_EXE) cells/sg13g2/own_extraction.py --cell bf_fbr --gds $< --schematic $(SG13G2_CELLS)/bf_fbr.spice --out $@
 
 # SG13G2 extractions go to a folder of their own, since the leaf cells share their names.
 $(EXTRACTED)/sg13g2/%.spice: $(SG13G2_CELLS)/%.gds $(SG13G2_CELLS)/%.spice
@@ -149,7 +160,7 @@ sim: $(EXTRACTED)/bigflip_sky130_n4.spice $(EXTRACTED)/bf_fbr.spice
 	python3 benches/$(BENCH).py --cell bigflip_sky130_n4 --corner $(CORNER)
 
 # the tool against ngspice over N = 1, 2, 4 and 8 at schematic level, as pytest runs it
-sweep: $(BIGFLIP)
+sweep: $(BIGFLIP) $(EXTRACTED)/sg13g2/bf_mim_unit.spice $(EXTRACTED)/sg13g2/bf_switch.spice
 	python3 benches/sweep.py --jobs $(CORES)
 
 # the triboelectric bench on the extracted bigflip_sky130_n4 at tt, outside CI
@@ -168,8 +179,8 @@ cargo-test:
 	cargo test --release --locked
 
 pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/bigflip_sky130_n4.spice \
-	$(EXTRACTED)/bigflip_sky130_stack.spice $(EXTRACTED)/bf_mim_unit.spice \
-	$(EXTRACTED)/sg13g2/bf_switch.spice
+	$(EXTRACTED)/bigflip_sky130_stack.spice $(EXTRACTED)/bf_mim_unit.spice $(EXTRACTED)/sg13g2/bf_mim_unit.spice \
+	$(EXTRACTED)/sg13g2/bf_switch.spice $(EXTRACTED)/sg13g2/bf_fbr.spice
 	SWEEP_JOBS=$(CORES) $(PYTEST) -q tests
 
 # The stacked bank's rows on its extracted netlist less Magic's met4-over-met3 term inside each MiM

@@ -190,6 +190,24 @@ def corner_header(corner, pdk_root, temp=None):
     return "\n".join(lines) + "\n"
 
 
+# SG13G2 names its capacitor corners best and worst case, the cmim density low and high.
+SG13G2_CAPACITOR_CORNERS = {"bcs": "low", "typ": "typ", "wcs": "high"}
+
+
+def sg13g2_corner_header(corner, pdk_root, temp=None):
+    """The SG13G2 model header for one corner of a limits file."""
+    capacitor = corner.get("cap", "typ")
+    if capacitor not in SG13G2_CAPACITOR_CORNERS:
+        raise BenchError(f"corner {corner.get('name')}: SG13G2 has no capacitor corner {capacitor}")
+    lines = [f"* {corner['name']}"]
+    lines += sg13g2_models(pdk_root, corner["process"], corner.get("res", "typ"), capacitor)
+    lines.append(f".temp {corner['temp'] if temp is None else temp}")
+    lines.append(f".param vdd={corner['vdd']}")
+    for name, value in corner.get("params", {}).items():
+        lines.append(f".param {name}={value}")
+    return "\n".join(lines) + "\n"
+
+
 def standalone(limits_file, corner_name, netlist, folder, pdk_root, temp=None, low_voltage=True):
     """The setting of a run outside signoff: one corner of the limits file, the built netlist."""
     with open(limits_file, "rb") as handle:
@@ -200,20 +218,27 @@ def standalone(limits_file, corner_name, netlist, folder, pdk_root, temp=None, l
     return at_corner(corners[corner_name], netlist, folder, pdk_root, temp, low_voltage)
 
 
-def at_corner(corner, netlist, folder, pdk_root, temp=None, low_voltage=True):
+def at_corner(corner, netlist, folder, pdk_root, temp=None, low_voltage=True, kit="sky130"):
     """The setting of a run outside signoff at a corner written out in full; low_voltage as in
     from_signoff."""
     corner_name = corner["name"]
     if not Path(netlist).is_file():
         raise BenchError(f"netlist {netlist} is missing")
     folder = Path(folder)
-    prepare(folder)
     header = folder / "header.spice"
-    header.write_text(corner_header(corner, pdk_root, temp))
+    if kit == "sky130":
+        prepare(folder)
+        header.write_text(corner_header(corner, pdk_root, temp))
+        capacitor = CAPACITOR_CORNERS[corner.get("cap", "typ")]
+    elif kit == "sg13g2":
+        prepare(folder, sg13g2_spiceinit(pdk_root))
+        header.write_text(sg13g2_corner_header(corner, pdk_root, temp))
+        capacitor = SG13G2_CAPACITOR_CORNERS[corner.get("cap", "typ")]
+    else:
+        raise BenchError(f"no model header for kit {kit}")
     return Setting(folder, header, Path(netlist), corner_name, float(corner["vdd"]),
                    float(corner["params"]["vdd_lv"]) if low_voltage else None,
-                   float(corner["temp"] if temp is None else temp),
-                   CAPACITOR_CORNERS[corner.get("cap", "typ")])
+                   float(corner["temp"] if temp is None else temp), capacitor)
 
 
 def copy_netlist(source, destination, diodes=ZERO_RS_DIODES, rs_int=0.0):

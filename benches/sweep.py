@@ -30,9 +30,11 @@ REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
 BIGFLIP = REPO / "target" / "release" / "bigflip"
 
+KITS = ("sky130", "sg13g2")
 STAGES = (1, 2, 4, 8)
 CORNER = "tt"
-LIMITS = {"sky130": REPO / "signoff" / "bigflip_sky130_n4.limits.toml"}
+LIMITS = {"sky130": REPO / "signoff" / "bigflip_sky130_n4.limits.toml",
+          "sg13g2": REPO / "signoff" / "bigflip_sg13g2_n4.limits.toml"}
 PIEZO_CASE = "piezo_180p"
 # The triboelectric case of each stage count. Each file says why its Voc suits those counts.
 TRIBOELECTRIC_CASES = {
@@ -40,7 +42,21 @@ TRIBOELECTRIC_CASES = {
     ("sky130", 2): "teng_b7_sky130_n2",
     ("sky130", 4): "teng_b7_sky130",
     ("sky130", 8): "teng_b7_sky130",
+    ("sg13g2", 1): "teng_b7_sg13g2_n1",
+    ("sg13g2", 2): "teng_b7_sg13g2_n2",
+    ("sg13g2", 4): "teng_b7_sg13g2_n4",
+    ("sg13g2", 8): "teng_b7_sg13g2",
 }
+# SG13G2's triboelectric runs do not fit the sweep: at N = 4 they need about ten periods to settle
+# to 0.2 %, each run takes minutes where SKY130 takes seconds, and one run in five held its time
+# step near 1e-10 s for good at the end of a return slot (docs/sweep.md). On that kit the sweep
+# holds eta_F alone for now.
+TRIBOELECTRIC = {"sky130": True, "sg13g2": False}
+# The SG13G2 flying capacitor's metal fingers exist only in its extraction, so on that kit the
+# sweep's netlists take these leaf cells as extracted, in place of their schematics. bf_fbr's is
+# the project's own, since Magic misreads its upper diodes' size.
+EXTRACTED_LEAVES = {"sky130": (), "sg13g2": ("bf_mim_unit", "bf_switch", "bf_fbr")}
+EXTRACTED = REPO / "build" / "extracted"
 
 ETA_TOLERANCE = 0.05
 MAXIMUM_TOLERANCE = 0.10
@@ -103,10 +119,20 @@ def tool(*arguments):
         raise BenchError(f"bigflip {arguments[0]}: {run.stderr.strip()}")
 
 
+def extracted_leaf(kit, cell):
+    """The leaf's netlist as signoff extracts it, for the kit's own folder of extractions."""
+    path = EXTRACTED / ("" if kit == "sky130" else kit) / f"{cell}.spice"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; run make {path.relative_to(REPO)}")
+    return path
+
+
 def build(kit, stages, folder):
-    """Leaf schematics, sizing reports and flattened netlists of every stage count."""
+    """Leaf netlists, sizing reports and flattened netlists of every stage count."""
     folder = Path(folder)
     tool("params", "--kit", kit, "--out", str(folder))
+    for cell in EXTRACTED_LEAVES[kit]:
+        shutil.copyfile(extracted_leaf(kit, cell), folder / "cells" / kit / f"{cell}.spice")
     netlists = {}
     for n in stages:
         cell = f"bigflip_{kit}_n{n}"
@@ -131,7 +157,7 @@ def corner(kit):
 def piezo_run(kit, n, netlist, folder):
     """The flip bench's sequence on the schematic, without its settling windows: eta_F only."""
     instance = flip.load_instance(f"bigflip_{kit}_n{n}", Path(folder).parent.parent / "piezo")
-    setting = ngspice_run.at_corner(corner(kit), netlist, folder, ngspice_run.pdk_root())
+    setting = ngspice_run.at_corner(corner(kit), netlist, folder, ngspice_run.pdk_root(), kit=kit)
     ngspice_run.copy_netlist(netlist, setting.folder / "cells.spice")
     ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", instance.name)
     timeline = flip.schedule(instance.stages, window=flip.SLOT_S - flip.GAP_S)
@@ -153,38 +179,51 @@ def piezo_run(kit, n, netlist, folder):
 def teng_setting(kit, n, netlist, folder):
     instance = teng.load_instance(f"bigflip_{kit}_n{n}", Path(folder).parent.parent / "teng")
     source = teng.load_source(CASES / f"{TRIBOELECTRIC_CASES[(kit, n)]}.toml")
-    setting = ngspice_run.at_corner(corner(kit), netlist, folder, ngspice_run.pdk_root())
+    setting = ngspice_run.at_corner(corner(kit), netlist, folder, ngspice_run.pdk_root(), kit=kit)
     teng.charge_kept(source, setting.folder / "source_check")
-    ports, _ = power.prepare(instance, setting, rectifier=False)
+    ports, _ = teng.prepare(instance, setting)
     return instance, source, setting, ports
 
 
-def sweep(kit, stages=STAGES, jobs=1, out=REPO / "build" / "sweep", report=print):
-    """Every run of one kit, side by side; returns a Stage for each stage count."""
-    folder = Path(out) / kit
-    if folder.exists():
-        shutil.rmtree(folder)
-    netlists = build(kit, stages, folder)
-    results = {n: Stage(kit, n) for n in stages}
-    settings = {}
-    for n in stages:
+def sweep(kits=KITS, stages=STAGES, jobs=1, out=REPO / "build" / "sweep", report=print):
+    """Every run of the kits, side by side in one pool; returns a Stage for each kit and stage
+    count."""
+    out = Path(out).resolve()
+    results = {(kit, n): Stage(kit, n) for kit in kits for n in stages}
+    netlists, settings = {}, {}
+    for kit in kits:
+        folder = Path(out) / kit
+        if folder.exists():
+            shutil.rmtree(folder)
         try:
-            settings[n] = teng_setting(kit, n, netlists[n], folder / f"n{n}" / "teng")
+            built = build(kit, stages, folder)
         except BenchError as error:
-            results[n].errors.append(f"triboelectric set-up: {error}")
+            for n in stages:
+                results[(kit, n)].errors.append(f"build: {error}")
+            continue
+        for n in stages:
+            netlists[(kit, n)] = built[n]
+            if not TRIBOELECTRIC[kit]:
+                continue
+            try:
+                settings[(kit, n)] = teng_setting(kit, n, built[n], folder / f"n{n}" / "teng")
+            except BenchError as error:
+                results[(kit, n)].errors.append(f"triboelectric set-up: {error}")
 
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = []
         # longest first, so the pool does not end on one long run
-        for n in sorted(stages, reverse=True):
-            if n in settings:
-                instance, source, setting, ports = settings[n]
+        for key in sorted(netlists, key=lambda key: -key[1]):
+            kit, n = key
+            if key in settings:
+                instance, source, setting, ports = settings[key]
                 for v_rec in teng.grid(teng.grid_centre(instance, source, setting.capacitor)):
-                    futures.append(("teng", n, pool.submit(teng.run_point, instance, source, setting, ports, v_rec)))
-            futures.append(("piezo", n, pool.submit(piezo_run, kit, n, netlists[n], folder / f"n{n}" / "piezo")))
-        for kind, n, future in futures:
-            stage = results[n]
+                    futures.append(("teng", key, pool.submit(teng.run_point, instance, source, setting, ports, v_rec)))
+            folder = Path(out) / kit / f"n{n}" / "piezo"
+            futures.append(("piezo", key, pool.submit(piezo_run, kit, n, netlists[key], folder)))
+        for kind, key, future in futures:
+            stage = results[key]
             try:
                 value = future.result()
             except BenchError as error:
@@ -196,18 +235,24 @@ def sweep(kit, stages=STAGES, jobs=1, out=REPO / "build" / "sweep", report=print
                 stage.points.append(value)
                 stage.cpu_teng += value.cpu
 
-    for n in stages:
-        stage = results[n]
+    for key, stage in results.items():
         stage.points.sort(key=lambda point: point.v_rec)
-        if n in settings and len(stage.points) == len(teng.GRID_FACTORS):
-            instance, source, setting, _ = settings[n]
+        if key in settings and len(stage.points) == len(teng.GRID_FACTORS):
+            instance, source, setting, _ = settings[key]
             try:
                 stage.maximum = teng.compare(instance, source, stage.points, setting.capacitor)
             except BenchError as error:
                 stage.errors.append(f"triboelectric maximum: {error}")
         report_stage(stage, report)
-    report(f"sweep {kit}: {time.monotonic() - started:.0f} s of wall time on {jobs} workers, "
-           f"{sum(s.cpu_piezo + s.cpu_teng for s in results.values()):.0f} s of ngspice CPU")
+    for kit in kits:
+        if not TRIBOELECTRIC[kit]:
+            report(f"sweep {kit}: no triboelectric runs, since they do not fit the sweep on this kit yet")
+        if EXTRACTED_LEAVES[kit]:
+            report(f"sweep {kit}: netlists hold signoff's extraction of {', '.join(EXTRACTED_LEAVES[kit])}; "
+                   "the comparison measures the model against those netlists")
+        cpu = sum(stage.cpu_piezo + stage.cpu_teng for stage in results.values() if stage.kit == kit)
+        report(f"sweep {kit}: {cpu:.0f} s of ngspice CPU")
+    report(f"sweep: {time.monotonic() - started:.0f} s of wall time on {jobs} workers")
     return results
 
 
@@ -229,26 +274,27 @@ def report_stage(stage, report=print):
 
 
 def judge(results):
-    """Every comparison of every stage count; returns the failures as lines."""
+    """Every comparison of every kit and stage count; returns the failures as lines."""
     failures = []
-    for n, stage in sorted(results.items()):
-        failures += [f"N = {n}: {error}" for error in stage.errors]
+    for (kit, n), stage in sorted(results.items()):
+        where = f"{kit} N = {n}"
+        failures += [f"{where}: {error}" for error in stage.errors]
         if stage.eta:
             try:
                 eta_within(stage.eta["eta_f"], stage.eta["predicted"])
             except BenchError as error:
-                failures.append(f"N = {n}: {error}")
+                failures.append(f"{where}: {error}")
         if stage.maximum:
             try:
                 maximum_within(stage.maximum["model"], stage.maximum["simulated"])
             except BenchError as error:
-                failures.append(f"N = {n}: {error}")
+                failures.append(f"{where}: {error}")
     return failures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The tool's predictions against ngspice over N.")
-    parser.add_argument("--kit", default="sky130", choices=sorted(LIMITS))
+    parser.add_argument("--kit", nargs="+", default=list(KITS), choices=KITS)
     parser.add_argument("--stages", type=int, nargs="+", default=list(STAGES))
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--out", type=Path, default=REPO / "build" / "sweep")

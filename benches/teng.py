@@ -45,8 +45,10 @@ TMAX_S = 20.0e-6
 # steps there in ngspice-45 (the power bench's note on TMAX) and a run can stop with "timestep
 # too small" at a phase edge. A smaller maximum step does not help, since the step is already
 # tiny at the edge, so such a run is tried again with slower phase edges. At three points that
-# stopped, 2, 5 and 10 ns edges gave powers within 0.1 % of each other.
-EDGES_S = (flip.EDGE_S, 2.0e-9, 5.0e-9)
+# stopped, 2, 5 and 10 ns edges gave powers within 0.1 % of each other. On SG13G2 a 1 ns edge at
+# the end of a return slot can hold the time step near 1e-10 s for good, without an error to
+# retry on, so that kit starts from 5 ns.
+EDGES_S = {"sky130": (flip.EDGE_S, 2.0e-9, 5.0e-9), "sg13g2": (5.0e-9, 10.0e-9, 20.0e-9)}
 
 # source check
 CHARGE_KEPT = 0.001
@@ -280,15 +282,28 @@ def point_figures(columns, source, stages, v_rec, periods):
 
 # runs
 
+def prepare(instance, setting):
+    """The netlist copy and header in the run folder, beside the start-up file of its kit; returns
+    the block's ports and the count of rectifier diodes given rs_int = 0."""
+    setting.folder.mkdir(parents=True, exist_ok=True)
+    if not (setting.folder / ".spiceinit").is_file():
+        raise BenchError(f"{setting.folder} has no .spiceinit for its kit")
+    diodes = ngspice_run.copy_netlist(setting.netlist, setting.folder / "cells.spice")
+    ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", instance.name)
+    if setting.header.resolve() != (setting.folder / "header.spice").resolve():
+        shutil.copyfile(setting.header, setting.folder / "header.spice")
+    return ports, diodes
+
+
 def simulate(instance, source, setting, ports, v_rec, start, periods):
     """One run, tried with each phase edge of EDGES_S until ngspice gets through."""
     failures = []
-    for edge in EDGES_S:
+    for edge in EDGES_S[instance.kit]:
         folder = setting.folder / f"vrec_{v_rec:.4f}_{periods}p_{edge * 1e9:g}ns"
-        ngspice_run.prepare(folder)
+        ngspice_run.prepare(folder, (setting.folder / ".spiceinit").read_text())
         for name in ("header.spice", "cells.spice"):
             (folder / name).unlink(missing_ok=True)
-            (folder / name).symlink_to(setting.folder / name)
+            (folder / name).symlink_to((setting.folder / name).resolve())
         shutil.copyfile(SOURCE_MODEL, folder / SOURCE_MODEL.name)
         shutil.copyfile(DECK, folder / DECK.name)
         (folder / "teng_setup.spice").write_text(
@@ -412,7 +427,7 @@ def half_period_charge(source, folder, model=SOURCE_MODEL):
 
 def run(instance, source, setting, v_recs, jobs=1, report=print):
     charge_kept(source, setting.folder / "source_check")
-    ports, diodes = power.prepare(instance, setting, rectifier=False)
+    ports, diodes = prepare(instance, setting)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         points = list(pool.map(lambda v: run_point(instance, source, setting, ports, v), v_recs))
     report(f"teng bench: {instance.name} on {source.name} at {setting.corner}, rs_int set to 0 on {diodes} "

@@ -1,10 +1,10 @@
 """Deep n-well rule for the bigflip rectifier cell.
 
-Each upper diode of the bridge is an n+ diode in a p-well isolated by a deep n-well, and that
-deep n-well must be tied to the diode's anode, so that the p-well, deep n-well and substrate
-cannot act as a PNP. LVS sees the diode and its p-well but not which net the deep n-well is on,
-so we trace the wiring here. A deep n-well passes when its n-well ring and its isolated p-well
-are one net and it holds exactly one n+ diode.
+Each upper diode of the bridge is an n+ diode in a p-well isolated by a deep n-well (nBuLay on
+SG13G2), and that deep n-well must be tied to the diode's anode, so that the p-well, deep n-well
+and substrate cannot act as a PNP. LVS sees the diode and its p-well but not which net the deep
+n-well is on, so we trace the wiring here. A deep n-well passes when its n-well ring and its
+isolated p-well are one net and it holds exactly one n+ diode.
 """
 
 import argparse
@@ -13,22 +13,29 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "dnwell": (64, 18),
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "licon": (66, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
+# Layers of each kit. SG13G2 draws taps and diodes on Activ, with pSD marking p+.
+KITS = {
+    "sky130": {
+        "layers": {
+            "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44),
+            "psdm": (94, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+            "via": (68, 44), "met2": (69, 20),
+        },
+        "labels": {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)},
+        "contact": "licon",
+        "wiring": ["li", "mcon", "met1", "via", "met2"],
+    },
+    "sg13g2": {
+        "layers": {
+            "dnwell": (32, 0), "nwell": (31, 0), "activ": (1, 0), "psd": (14, 0), "cont": (6, 0),
+            "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+            "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+        },
+        "labels": {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25), "metal5": (67, 25)},
+        "contact": "cont",
+        "wiring": ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5"],
+    },
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
-WIRING = ["li", "mcon", "met1", "via", "met2"]
 
 
 class InputError(Exception):
@@ -52,14 +59,14 @@ def read_cell(gds_path, cell_name):
     return layout, cell
 
 
-def flat_layers(layout, cell):
+def flat_layers(layout, cell, kit):
     regions = {}
-    for name, (layer, datatype) in LAYERS.items():
+    for name, (layer, datatype) in kit["layers"].items():
         index = layout.find_layer(layer, datatype)
         shapes = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         regions[name] = shapes.merged()
     texts = {}
-    for name, (layer, datatype) in LABELS.items():
+    for name, (layer, datatype) in kit["labels"].items():
         index = layout.find_layer(layer, datatype)
         texts[name] = db.Texts() if index is None else db.Texts(cell.begin_shapes_rec(index))
     return regions, texts
@@ -67,17 +74,33 @@ def flat_layers(layout, cell):
 
 # Connectivity
 
-def trace(cell_name, dbu, regions, texts):
+def devices(kit_name, regions):
+    """The n+ and p+ taps and the n+ diodes of the kit's drawing."""
+    if kit_name == "sky130":
+        return {
+            "ntap": (regions["tap"] & regions["nsdm"]).merged(),
+            "ptap": (regions["tap"] & regions["psdm"]).merged(),
+            "diode": (regions["diff"] & regions["nsdm"]).merged(),
+        }
+    n_plus = regions["activ"] - regions["psd"]
+    return {
+        "ntap": (n_plus & regions["nwell"]).merged(),
+        "ptap": ((regions["activ"] & regions["psd"]) - regions["nwell"]).merged(),
+        "diode": (n_plus - regions["nwell"]).merged(),
+    }
+
+
+def trace(cell_name, dbu, regions, texts, kit_name):
     """Nets of the wells, taps, diodes and wiring, with the derived layers they were traced on."""
+    kit = KITS[kit_name]
+    contact, wiring = kit["contact"], kit["wiring"]
     derived = {
         "well": regions["nwell"],
         "isolated": (regions["dnwell"] - regions["nwell"]).merged(),
-        "ntap": (regions["tap"] & regions["nsdm"]).merged(),
-        "ptap": (regions["tap"] & regions["psdm"]).merged(),
-        "diode": (regions["diff"] & regions["nsdm"]).merged(),
-        "licon": regions["licon"],
+        **devices(kit_name, regions),
+        contact: regions[contact],
     }
-    for name in WIRING:
+    for name in wiring:
         derived[name] = regions[name]
 
     netlist = db.LayoutToNetlist(cell_name, dbu)
@@ -91,9 +114,9 @@ def trace(cell_name, dbu, regions, texts):
     netlist.connect(derived["well"], derived["ntap"])
     netlist.connect(derived["isolated"], derived["ptap"])
     for name in ("ntap", "ptap", "diode"):
-        netlist.connect(derived[name], derived["licon"])
-    netlist.connect(derived["licon"], derived["li"])
-    for lower, upper in zip(WIRING, WIRING[1:]):
+        netlist.connect(derived[name], derived[contact])
+    netlist.connect(derived[contact], derived[wiring[0]])
+    for lower, upper in zip(wiring, wiring[1:]):
         netlist.connect(derived[lower], derived[upper])
     for name, text in texts.items():
         netlist.connect(derived[name], text)
@@ -135,14 +158,16 @@ def check_well(netlist, derived, well):
     return None
 
 
-def run(gds_path, cell_name):
+def run(gds_path, cell_name, kit_name="sky130"):
+    if kit_name not in KITS:
+        raise InputError(f"no layers for kit {kit_name}; the rule knows {', '.join(sorted(KITS))}")
     layout, cell = read_cell(gds_path, cell_name)
-    regions, texts = flat_layers(layout, cell)
+    regions, texts = flat_layers(layout, cell, KITS[kit_name])
     wells = list(regions["dnwell"].each())
     if not wells:
         return 0, [f"no deep n-well in cell {cell_name}: the upper diodes are not isolated"]
 
-    netlist, derived = trace(cell_name, layout.dbu, regions, texts)
+    netlist, derived = trace(cell_name, layout.dbu, regions, texts, kit_name)
 
     # Report in a fixed order so that two runs on the same layout print the same lines.
     wells.sort(key=lambda polygon: (polygon.bbox().center().y, polygon.bbox().center().x))
@@ -164,10 +189,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Check that every deep n-well is tied to its own diode's anode.")
     parser.add_argument("--gds", required=True, help="layout to check")
     parser.add_argument("--cell", required=True, help="top cell, checked flattened")
+    parser.add_argument("--kit", default="sky130", help="kit whose layers the layout uses (default sky130)")
     arguments = parser.parse_args(argv)
 
     try:
-        count, failures = run(arguments.gds, arguments.cell)
+        count, failures = run(arguments.gds, arguments.cell, arguments.kit)
     except InputError as error:
         print(f"isolation rule: FAIL, {error}")
         return 2

@@ -54,8 +54,8 @@ SWEEP_REPORT = pytest.StashKey[list]()
 
 @pytest.fixture(scope="session")
 def sweep_results(request):
-    """Every run of the SKY130 sweep, side by side on SWEEP_JOBS workers (default: half the
-    cores). Its report is printed at the end of the session."""
+    """Every run of the sweep on both kits, side by side on SWEEP_JOBS workers (default: half
+    the cores). Its report is printed at the end of the session."""
     import sys
 
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -64,7 +64,7 @@ def sweep_results(request):
     jobs = int(os.environ.get("SWEEP_JOBS") or max(1, (os.cpu_count() or 2) // 2))
     lines = []
     request.config.stash[SWEEP_REPORT] = lines
-    return sweep.sweep("sky130", sweep.STAGES, jobs, report=lines.append)
+    return sweep.sweep(sweep.KITS, sweep.STAGES, jobs, report=lines.append)
 
 
 def pytest_terminal_summary(terminalreporter, config):

@@ -17,10 +17,18 @@ RULE = ROOT / "rules" / "isolation_rule.py"
 CASES = ROOT / "tests" / "cases" / "isolation"
 TOP_CELL = "bf_fbr"
 
-LAYERS = {
-    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "licon": (66, 44), "li": (67, 20),
-    "mcon": (67, 44), "met1": (68, 20), "li_label": (67, 5),
+# GDS layers of each drawing role, per kit. A tap or diode is the overlap of its layers.
+KIT_LAYERS = {
+    "sky130": {
+        "deep": [(64, 18)], "nwell": [(64, 20)], "ntap": [(65, 44), (93, 44)], "ptap": [(65, 44), (94, 20)],
+        "diode": [(65, 20), (93, 44)], "contact": [(66, 44)], "wire1": [(67, 20)], "via": [(67, 44)],
+        "wire2": [(68, 20)], "label": [(67, 5)],
+    },
+    "sg13g2": {
+        "deep": [(32, 0)], "nwell": [(31, 0)], "ntap": [(1, 0)], "ptap": [(1, 0), (14, 0)],
+        "diode": [(1, 0), (99, 31)], "contact": [(6, 0)], "wire1": [(8, 0)], "via": [(19, 0)],
+        "wire2": [(10, 0)], "label": [(8, 25)],
+    },
 }
 
 # Drawing sizes, half sides from the block's centre (um)
@@ -51,7 +59,7 @@ def contact(layout, x, y):
 
 
 def label(shapes, layout, text, x, y):
-    shapes["li_label"].append((text, x, y))
+    shapes["label"].append((text, x, y))
 
 
 def draw_block(layout, shapes, block):
@@ -64,20 +72,18 @@ def draw_block(layout, shapes, block):
 
     # wells and the n-tap ring
     if deep:
-        shapes["dnwell"] += box(layout, cx - DEEP_WELL, cy - DEEP_WELL, cx + DEEP_WELL, cy + DEEP_WELL)
+        shapes["deep"] += box(layout, cx - DEEP_WELL, cy - DEEP_WELL, cx + DEEP_WELL, cy + DEEP_WELL)
         shapes["nwell"] += ring(layout, cx, cy, WELL_OUTER, WELL_INNER)
         ntap = ring(layout, cx, cy, NTAP_OUTER, NTAP_INNER)
-        shapes["tap"] += ntap
-        shapes["nsdm"] += ntap
-        shapes["li"] += ntap
-        shapes["licon"] += contact(layout, cx - 4.0, cy + middle)
+        shapes["ntap"] += ntap
+        shapes["wire1"] += ntap
+        shapes["contact"] += contact(layout, cx - 4.0, cy + middle)
 
     # p-tap ring
     ptap = ring(layout, cx, cy, PTAP_OUTER, PTAP_INNER)
-    shapes["tap"] += ptap
-    shapes["psdm"] += ptap
-    shapes["li"] += ptap
-    shapes["licon"] += contact(layout, cx - 4.0, cy + ptap_middle)
+    shapes["ptap"] += ptap
+    shapes["wire1"] += ptap
+    shapes["contact"] += contact(layout, cx - 4.0, cy + ptap_middle)
     label(shapes, layout, "ANODE", cx - ptap_middle, cy)
 
     # diodes
@@ -87,18 +93,17 @@ def draw_block(layout, shapes, block):
         places = [(cx - 6.0 + 3.0 + 6.0 * k / max(diodes - 1, 1), cy, 2.0) for k in range(diodes)]
     for x, y, half in places:
         diode = box(layout, x - half, y - half, x + half, y + half)
-        shapes["diff"] += diode
-        shapes["nsdm"] += diode
-        shapes["li"] += diode
-        shapes["licon"] += contact(layout, x, y)
+        shapes["diode"] += diode
+        shapes["wire1"] += diode
+        shapes["contact"] += contact(layout, x, y)
         label(shapes, layout, "CATHODE", x, y)
 
     # ties
     if tie == "anode":
-        shapes["li"] += box(layout, cx - 4.5, cy + PTAP_INNER, cx - 3.5, cy + NTAP_OUTER)
+        shapes["wire1"] += box(layout, cx - 4.5, cy + PTAP_INNER, cx - 3.5, cy + NTAP_OUTER)
     elif tie == "cathode":
-        shapes["mcon"] += contact(layout, cx, cy + middle) + contact(layout, cx, cy)
-        shapes["met1"] += box(layout, cx - 0.5, cy - 0.5, cx + 0.5, cy + NTAP_OUTER)
+        shapes["via"] += contact(layout, cx, cy + middle) + contact(layout, cx, cy)
+        shapes["wire2"] += box(layout, cx - 0.5, cy - 0.5, cx + 0.5, cy + NTAP_OUTER)
     elif tie == "name":
         label(shapes, layout, "ANODE", cx, cy + middle)
     elif tie != "none":
@@ -109,16 +114,21 @@ def write_case(case, folder):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(case.get("cell", TOP_CELL))
-    shapes = {name: ([] if name == "li_label" else db.Region()) for name in LAYERS}
+    roles = KIT_LAYERS[case.get("kit", "sky130")]
+    shapes = {role: ([] if role == "label" else db.Region()) for role in roles}
     for block in case.get("block", []):
         draw_block(layout, shapes, block)
-    for name, (layer, datatype) in LAYERS.items():
-        index = layout.layer(layer, datatype)
-        if name == "li_label":
-            for text, x, y in shapes[name]:
-                cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-        else:
-            cell.shapes(index).insert(shapes[name].merged())
+    drawn = {}
+    for role, layers in roles.items():
+        if role == "label":
+            continue
+        for layer in layers:
+            drawn[layer] = drawn.get(layer, db.Region()) + shapes[role]
+    for (layer, datatype), region in drawn.items():
+        cell.shapes(layout.layer(layer, datatype)).insert(region.merged())
+    text_layer = layout.layer(*roles["label"][0])
+    for text, x, y in shapes["label"]:
+        cell.shapes(text_layer).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
     path = folder / "case.gds"
     layout.write(str(path))
     if case.get("gds") == "truncated":
@@ -127,9 +137,11 @@ def write_case(case, folder):
     return path
 
 
-def run_rule(gds, cell=TOP_CELL):
-    result = subprocess.run([sys.executable, str(RULE), "--gds", str(gds), "--cell", cell],
-                            capture_output=True, text=True)
+def run_rule(gds, cell=TOP_CELL, kit=None):
+    command = [sys.executable, str(RULE), "--gds", str(gds), "--cell", cell]
+    if kit:
+        command += ["--kit", kit]
+    result = subprocess.run(command, capture_output=True, text=True)
     return result.returncode, result.stdout.splitlines()
 
 
@@ -140,7 +152,7 @@ CASE_FILES = sorted(CASES.glob("*.toml"))
 def test_case(path, tmp_path):
     case = tomllib.loads(path.read_text())
     gds = tmp_path / "absent.gds" if case.get("gds") == "missing" else write_case(case, tmp_path)
-    status, lines = run_rule(gds)
+    status, lines = run_rule(gds, kit=case.get("rule_kit", case.get("kit")))
     text = "\n".join(lines)
 
     for phrase in case.get("text", []):
@@ -164,9 +176,22 @@ def test_case(path, tmp_path):
 
 def test_every_case_is_run():
     assert len(CASE_FILES) >= 13
+    assert sum(tomllib.loads(path.read_text()).get("kit") == "sg13g2" for path in CASE_FILES) >= 8
 
 
 def test_the_rectifier_cell_passes():
     status, lines = run_rule(ROOT / "build" / "cells" / "sky130" / "bf_fbr.gds")
     assert status == 0, "\n".join(lines)
     assert lines[-1] == "isolation rule: 2 deep n-wells, 0 failing"
+
+
+def test_the_sg13g2_rectifier_cell_passes():
+    status, lines = run_rule(ROOT / "build" / "cells" / "sg13g2" / "bf_fbr.gds", kit="sg13g2")
+    assert status == 0, "\n".join(lines)
+    assert lines[-1] == "isolation rule: 2 deep n-wells, 0 failing"
+
+
+def test_an_sg13g2_layout_read_with_sky130_layers_finds_no_deep_well():
+    status, lines = run_rule(ROOT / "build" / "cells" / "sg13g2" / "bf_fbr.gds")
+    assert status == 1
+    assert lines[-1] == "isolation rule: FAIL, 0 deep n-wells, 1 failing"

@@ -1,5 +1,5 @@
-"""The sweep on SKY130: eta_F and the triboelectric power maximum of the tool against ngspice at
-N = 1, 2, 4 and 8, on the tool's netlists from the leaf schematics at tt."""
+"""The sweep: eta_F and the triboelectric power maximum of the tool against ngspice at N = 1, 2, 4
+and 8 at tt, on SKY130 from the leaf schematics and on SG13G2 with its extracted leaf cells."""
 
 import sys
 from pathlib import Path
@@ -16,23 +16,25 @@ HAND_STAGES = 4
 HAND_POINT = 2
 
 
-def stage_of(results, stages, kind):
-    stage = results[stages]
+def stage_of(results, kit, stages, kind):
+    stage = results[(kit, stages)]
     errors = [error for error in stage.errors if error.startswith(kind)]
     assert not errors, errors
     return stage
 
 
+@pytest.mark.parametrize("kit", sweep.KITS)
 @pytest.mark.parametrize("stages", sweep.STAGES)
-def test_piezo_flip_efficiency(sweep_results, stages):
-    stage = stage_of(sweep_results, stages, "piezo")
+def test_piezo_flip_efficiency(sweep_results, kit, stages):
+    stage = stage_of(sweep_results, kit, stages, "piezo")
     assert stage.eta is not None, "the piezo run gave no flip efficiency"
     sweep.eta_within(stage.eta["eta_f"], stage.eta["predicted"])
 
 
+@pytest.mark.parametrize("kit", [kit for kit in sweep.KITS if sweep.TRIBOELECTRIC[kit]])
 @pytest.mark.parametrize("stages", sweep.STAGES)
-def test_triboelectric_maximum(sweep_results, stages):
-    stage = stage_of(sweep_results, stages, "triboelectric")
+def test_triboelectric_maximum(sweep_results, kit, stages):
+    stage = stage_of(sweep_results, kit, stages, "triboelectric")
     assert not [error for error in stage.errors if error.startswith("teng")], stage.errors
     assert stage.maximum is not None, "the grid gave no maximum"
     sweep.maximum_within(stage.maximum["model"], stage.maximum["simulated"])
@@ -41,7 +43,7 @@ def test_triboelectric_maximum(sweep_results, stages):
 def test_power_at_one_vrec_against_equation_3_by_hand(sweep_results):
     """The simulated power, equation 3 with the drop fed with the simulated pair and the bench's
     own drop, and the tool's power at the same V_REC, all at the middle point of N = 4."""
-    stage = stage_of(sweep_results, HAND_STAGES, "teng")
+    stage = stage_of(sweep_results, "sky130", HAND_STAGES, "teng")
     assert stage.maximum is not None, "the grid gave no maximum"
     point = stage.maximum["kept"][HAND_POINT]
     source = teng.load_source(sweep.CASES / f"{sweep.TRIBOELECTRIC_CASES[('sky130', HAND_STAGES)]}.toml")

@@ -145,7 +145,8 @@ def test_a_netlist_whose_leaf_is_missing_fails(tmp_path):
         ngspice_run.flatten(spice, tmp_path / "flat.spice")
 
 
-def test_every_stage_count_has_a_triboelectric_case():
-    for stages in sweep.STAGES:
-        case = sweep.CASES / f"{sweep.TRIBOELECTRIC_CASES[('sky130', stages)]}.toml"
-        assert teng.load_source(case).ratio == 7.7
+def test_every_kit_and_stage_count_has_a_triboelectric_case():
+    for kit in sweep.KITS:
+        for stages in sweep.STAGES:
+            case = sweep.CASES / f"{sweep.TRIBOELECTRIC_CASES[(kit, stages)]}.toml"
+            assert teng.load_source(case).ratio == 7.7

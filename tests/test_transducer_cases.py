@@ -16,9 +16,7 @@ BIGFLIP = PROJECT / "target" / "release" / "bigflip"
 STAGES = (1, 2, 4, 8)
 GRID = (0.8, 1.2)
 
-# the SKY130 cases of the sweep, and the one SG13G2 case for every stage count until that kit joins it
-CASES = dict(sweep.TRIBOELECTRIC_CASES)
-CASES.update({("sg13g2", n): "teng_b7_sg13g2" for n in STAGES})
+CASES = sweep.TRIBOELECTRIC_CASES
 
 
 def size(kit, case, stages, out):

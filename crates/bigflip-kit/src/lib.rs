@@ -109,6 +109,8 @@ pub struct Unit {
     pub contact_side_um: f64,
     pub pitch_x_um: f64,
     pub pitch_y_um: f64,
+    /// Capacitance from the midpoint of one bf_mim_stack2 to the substrate, as extracted.
+    pub stack_midpoint_substrate_pf: f64,
     /// Metal fingers under the capacitor, when the kit file gives them.
     pub fingers: Option<Fingers>,
 }
@@ -395,6 +397,7 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
         contact_side_um: reader.positive("unit", "contact_side_um")?,
         pitch_x_um: reader.positive("unit", "pitch_x_um")?,
         pitch_y_um: reader.positive("unit", "pitch_y_um")?,
+        stack_midpoint_substrate_pf: reader.number("unit", "stack_midpoint_substrate_pf")?,
         fingers: if FINGER_KEYS.iter().any(|key| reader.has("unit", key)) {
             Some(Fingers {
                 metals: reader.count("unit", "finger_metals")?,

@@ -1,12 +1,14 @@
-use crate::{positive, stage_count, ModelError, Result};
+use crate::{not_negative, positive, stage_count, ModelError, Result};
 
 /// One flying capacitor built from kit units: `in_series` elements in series, each of
-/// `units_per_element` units in parallel.
+/// `units_per_element` units in parallel. Each midpoint carries `midpoint_load` to the bottom
+/// net (the substrate under its plates).
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Stack {
     pub in_series: u32,
     pub units_per_element: u32,
     pub unit_capacitance: f64,
+    pub midpoint_load: f64,
 }
 
 impl Stack {
@@ -14,9 +16,16 @@ impl Stack {
         self.in_series * self.units_per_element
     }
 
-    /// The series capacitance with units of `unit_capacitance` (another capacitor corner).
+    /// The capacitance from top plate to bottom net with units of `unit_capacitance` (another
+    /// capacitor corner), the elements taken from the bottom up with each midpoint's load.
     pub fn capacitance_with(&self, unit_capacitance: f64) -> f64 {
-        self.units_per_element as f64 * unit_capacitance / self.in_series as f64
+        let element = self.units_per_element as f64 * unit_capacitance;
+        let mut below = element;
+        for _ in 1..self.in_series {
+            let loaded = below + self.midpoint_load;
+            below = element * loaded / (element + loaded);
+        }
+        below
     }
 
     pub fn capacitance(&self) -> f64 {
@@ -37,16 +46,18 @@ pub fn units_in_series(v_worst: f64, rating: f64) -> Result<u32> {
 }
 
 /// The stack for a capacitor of `ck`: m elements of m Ck in series, each the smallest count
-/// of units that reaches m Ck.
-pub fn stack(ck: f64, v_worst: f64, rating: f64, unit_capacitance: f64) -> Result<Stack> {
+/// of units that reaches m Ck. Every stacked cell loads each of its midpoints by `midpoint_per_cell`.
+pub fn stack(ck: f64, v_worst: f64, rating: f64, unit_capacitance: f64, midpoint_per_cell: f64) -> Result<Stack> {
     let ck = positive("flying capacitance", ck)?;
     let unit_capacitance = positive("unit capacitance", unit_capacitance)?;
+    let midpoint_per_cell = not_negative("midpoint load", midpoint_per_cell)?;
     let in_series = units_in_series(v_worst, rating)?;
     let per_element = (in_series as f64 * ck / unit_capacitance - 1e-9).ceil();
     if per_element > 100_000.0 {
         return Err(ModelError::Input { name: "flying capacitance", expected: "at most 100000 units", value: ck });
     }
-    Ok(Stack { in_series, units_per_element: per_element as u32, unit_capacitance })
+    let midpoint_load = if in_series > 1 { per_element * midpoint_per_cell } else { 0.0 };
+    Ok(Stack { in_series, units_per_element: per_element as u32, unit_capacitance, midpoint_load })
 }
 
 /// Voltages of the inner nodes, counted up from the bottom plate, with `v` across the stack and

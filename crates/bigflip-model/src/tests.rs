@@ -283,16 +283,23 @@ fn stacked_capacitance_by_hand() {
     // 9.0 V on a 5.0 V rating needs 2 in series. Each element is 360 pF, 72 units of 5.030 pF
     // (71.57 rounded up), 144 units in all, and 72 x 5.030 / 2 = 181.1 pF.
     let unit = 5.030 * PF;
-    let stacked = stack(180.0 * PF, 9.0, 5.0, unit).unwrap();
+    let stacked = stack(180.0 * PF, 9.0, 5.0, unit, 0.0).unwrap();
     assert_eq!((stacked.in_series, stacked.units_per_element, stacked.units()), (2, 72, 144));
     close(stacked.capacitance(), 181.08 * PF, 1e-15);
+
+    // With 44.5 fF from each cell's midpoint to the bottom net, 3.204 pF on a midpoint of 72
+    // cells: 362.16 pF in series with 365.364 pF is 181.877 pF.
+    let loaded = stack(180.0 * PF, 9.0, 5.0, unit, 0.0445 * PF).unwrap();
+    close(loaded.midpoint_load, 3.204 * PF, 1e-16);
+    close(loaded.capacitance(), 181.877 * PF, 1e-15);
     assert_eq!(midpoint_voltages(9.0, 2), vec![4.5]);
     assert_eq!(midpoint_voltages(9.0, 3), vec![3.0, 6.0]);
     assert!(midpoint_voltages(4.3, 1).is_empty());
 
     // the flip bank: V_REC,max + V_D = 3.5 + 0.8 V stays single, 36 units
-    let single = stack(180.0 * PF, 4.3, 5.0, unit).unwrap();
+    let single = stack(180.0 * PF, 4.3, 5.0, unit, 0.0445 * PF).unwrap();
     assert_eq!((single.in_series, single.units()), (1, 36));
+    assert_eq!(single.midpoint_load, 0.0);
 }
 
 #[test]
@@ -303,13 +310,14 @@ fn units_in_series_just_either_side_of_the_rating() {
     assert_eq!(units_in_series(10.001, 5.0).unwrap(), 3);
     assert!(units_in_series(0.0, 5.0).is_err());
     assert!(units_in_series(4.0, -5.0).is_err());
-    assert!(stack(0.0, 4.0, 5.0, PF).is_err());
+    assert!(stack(0.0, 4.0, 5.0, PF, 0.0).is_err());
+    assert!(stack(PF, 9.0, 5.0, PF, -1e-15).is_err());
 }
 
 #[test]
 fn bank_area_by_hand() {
     // 4 capacitors x 36 units x 53.5 um x 51.5 um = 144 x 2,755.25 um2 = 396,756 um2
-    let single = stack(180.0 * PF, 4.3, 5.0, 5.030 * PF).unwrap();
+    let single = stack(180.0 * PF, 4.3, 5.0, 5.030 * PF, 0.0).unwrap();
     close(bank_area(4, &single, 53.5, 51.5).unwrap(), 396_756.0, 1e-6);
     assert!(bank_area(0, &single, 53.5, 51.5).is_err());
 }

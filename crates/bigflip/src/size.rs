@@ -65,7 +65,8 @@ pub fn size(kit: &Kit, case: &Case, stages: u32, flying_capacitance: Option<f64>
     // capacitors and switches
     let unit = |corner| kit.unit_capacitance_pf(corner).expect("corner") * PF;
     let worst_plate_v = case.capacitor_voltage.unwrap_or(kit.limits.vrec_max_v + kit.limits.diode_drop_cold_v);
-    let stack = model::stack(ck, worst_plate_v, kit.capacitor.rating_v, unit("typ")).map_err(model_error)?;
+    let midpoint = kit.unit.stack_midpoint_substrate_pf * PF;
+    let stack = model::stack(ck, worst_plate_v, kit.capacitor.rating_v, unit("typ"), midpoint).map_err(model_error)?;
     let realised = CORNERS.map(|c| (c, stack.capacitance_with(unit(c))));
     let bank_area_um2 =
         model::bank_area(stages, &stack, kit.unit.pitch_x_um, kit.unit.pitch_y_um).map_err(model_error)?;

@@ -195,8 +195,9 @@ fn wrong_model_type_or_unknown_key() {
 #[test]
 fn nine_volts_across_a_capacitor_stack_two_units() {
     // ceil(9.0 / 5.0) = 2 elements of 2 x 180 pF in series: 360 / 5.030 pF rounds up to 72 units
-    // an element, which give 72 x 5.030 / 2 = 181.1 pF, and 160.6 and 202.7 pF at 4.460 and
-    // 5.630 pF a unit.
+    // an element, 362.16 pF. The midpoint carries 72 x 44.46 fF = 3.201 pF to the bottom net, so
+    // the capacitor is 362.16 pF in series with 365.36 pF, 181.88 pF; at 4.4598 and 5.6298 pF a
+    // unit it is 161.35 and 203.47 pF.
     let folder = scratch("stack");
     let output = size(&folder, &["--kit", "sky130", "--case", &case("stack_9v.toml"), "--stages", "4"]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
@@ -207,7 +208,7 @@ fn nine_volts_across_a_capacitor_stack_two_units() {
         "\"units_per_element\": 72",
         "\"units_per_capacitor\": 144",
         "\"midpoint_v\": [4.5000]",
-        "\"realised_capacitance_pf\": {\"low\": 160.553, \"typ\": 181.082, \"high\": 202.672}",
+        "\"realised_capacitance_pf\": {\"low\": 161.349, \"typ\": 181.878, \"high\": 203.469}",
         "\"switch_cells\": 0",
     ] {
         assert!(text.contains(row), "{row} not in {text}");

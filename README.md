@@ -11,7 +11,8 @@ The tool is a Rust workspace. From transducer data and a kit file it sizes the b
 leaf parameters and schematics, and writes the SPICE netlist, top-cell GDS and LEF of an
 instance, tiled from hand-drawn leaf cells. The first signed-off instance is
 `bigflip_sky130_n4`: SKY130, N = 4, Ck = Cp = 180 pF. The IHP SG13G2 side has its kit file, its
-capacitor study and its first leaf cells, and every SG13G2 row is stretch in this release. The
+capacitor and rectifier studies and all its leaf cells (docs/cells_sg13g2.md), and every SG13G2
+row is stretch in this release. The
 stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in series
 (docs/bigflip_sky130_stack.md).
 
@@ -23,9 +24,9 @@ stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in 
 | `make bigflip_sky130_nN` | the same for one SKY130 instance, N = 1, 2, 4 or 8 |
 | `make bigflip_sky130_stack` | the stacked bank: four 180 pF capacitors of two MiM units in series, sized from tests/cases/stack_9v.toml, tiled alone |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
-| `make sg13g2` | the SG13G2 leaf cells drawn so far (`make leaves-sg13g2`), the capacitor study's test cell, and the sizing report and netlist of bigflip_sg13g2_n4 |
+| `make sg13g2` | the SG13G2 leaf cells (`make leaves-sg13g2`), the test cells of the capacitor and rectifier studies, and the sizing report and netlist of bigflip_sg13g2_n4 |
 | `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check and the stacked bank's own check |
-| `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and deep n-well ties on the rectifier cell (`make check-isolation`) |
+| `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and the isolation ties of both kits' rectifier cells (`make check-isolation`, `make check-isolation-sg13g2`) |
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
 | `make sim BENCH=flip CORNER=tt` | runs one block bench (flip, leak or power) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
 | `make check-stack` | runs the stack bench on the extracted stacked bank less Magic's met4-over-met3 term inside each MiM, at every corner |

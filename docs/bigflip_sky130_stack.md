@@ -10,14 +10,16 @@ of a later release takes these capacitors. The bank stands alone, with no switch
 tests/cases/stack_9v.toml asks for 9.0 V across each capacitor (`capacitor_voltage_v` in its bank
 table). `bigflip size --kit sky130 --case tests/cases/stack_9v.toml --stages 4` stacks
 ceil(9.0 / 5.0) = 2 units in series, each element 72 units of 5.030 pF (2 Ck, 362.2 pF), and
-names the instance bigflip_sky130_stack. With each capacitor corner's density and width bias the
-series capacitance is:
+names the instance bigflip_sky130_stack. Each cell's midpoint carries 44.46 fF to the substrate
+(kits/sky130.toml, from signoff's extraction of bf_mim_stack2), 3.201 pF on a midpoint of 72
+cells, which the sizer counts as a load on the lower element. With each capacitor corner's
+density and width bias the capacitance from top plate to VSS is:
 
-| capacitor corner | unit | series capacitance |
+| capacitor corner | unit | capacitance |
 |---|---|---|
-| low | 4.460 pF | 160.553 pF |
-| typical | 5.030 pF | 181.082 pF |
-| high | 5.630 pF | 202.672 pF |
+| low | 4.460 pF | 161.349 pF |
+| typical | 5.030 pF | 181.878 pF |
+| high | 5.630 pF | 203.469 pF |
 
 The width bias per corner (0.055, 0.15 and 0.245 um) is the model card's; a single 0.15 um would
 put the unit 0.38 % off at the low and high corners (study "SKY130 MiM unit: device capacitance
@@ -59,7 +61,8 @@ the cells by net. Two builds are byte-identical (cargo test
 ## Sign-off
 
 `signoff run signoff/bigflip_sky130_stack.toml -j 2` on 2026-12-21, on the tree that added the
-bank, ended SIGNOFF OPEN with spec open for c_err alone. DRC is clean in Magic's and KLayout's
+bank, ended SIGNOFF OPEN with spec open for c_err alone; its c_err figures below come from a
+second run of the spec check after the sizer began to count the midpoint's load. DRC is clean in Magic's and KLayout's
 decks, LVS matches with pins and device sizes, the extraction and the LEF pass, the LEF equals
 views/bigflip_sky130_stack.lef, and the faults check catches stack_midpoint_shorted in LVS.
 
@@ -72,8 +75,8 @@ largest voltage on either unit of any stack over the whole run is v_unit_max.
 
 | row | limit | tt | ss_hot | ff_cold | samples at tt |
 |---|---|---|---|---|---|
-| c_err, as signoff extracts | at most 5 % | 5.031 % | 4.495 % | 5.674 % | |
-| c_err, less the term (`make check-stack`) | at most 5 % | 0.854 % | 0.763 % | 0.963 % | |
+| c_err, as signoff extracts | at most 5 % | 4.571 % | 4.086 % | 5.152 % | |
+| c_err, less the term (`make check-stack`) | at most 5 % | 0.413 % | 0.369 % | 0.465 % | |
 | v_unit | at most 5.0 V | | | | 4.5178 to 4.5179 V |
 | v_unit_corners (the project's row) | at most 5.0 V | 4.5179 V | 4.5161 V | 4.5201 V | |
 
@@ -84,7 +87,7 @@ row on its samples alone, so v_unit_corners holds the same figure at every corne
 
 signoff's extraction puts 16.0 pF between TOP and MID and 16.5 pF between MID and VSS of each
 stack beside the MiM devices, which raises each capacitor to about 190.1 pF and c_err over the
-limit at tt and ff_cold. The study of the unit found 84.03 aF/um2 of it to be Magic's met4 over
+limit at ff_cold. The study of the unit found 84.03 aF/um2 of it to be Magic's met4 over
 met3 counted straight through the MiM's own top plate, which in silicon lies between them on the
 top plate's net, so it is an extraction error: 15.13 pF a pair over 72 units of 2500 um2. c_err
 as signoff measures it stays in signoff/pending as a 'tool:' row with these figures. `make
@@ -115,8 +118,8 @@ the fault's rebuild and LVS took 22 s. `make check-stack` takes about 2 s.
 
 ## Where it is weak
 
-- c_err as signoff measures it misses the limit at tt and ff_cold, and stands on the project's own
-  check until Magic's extraction sees the MiM's top plate between met3 and met4.
+- c_err as signoff measures it misses the limit at ff_cold, and stands on the project's own check
+  until Magic's extraction sees the MiM's top plate between met3 and met4.
 - The bank has no substrate tap of its own. Magic names its substrate untied_substrate, and
   signoff's netlist ties that to ground; in a chip the surrounding cells tie it to VSS.
 - The midpoint carries 3.0 pF more to VSS and the substrate than to its top plate, which pulls it

@@ -23,10 +23,22 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | R14 | New runs had no budget. | Yes. .ci/run prints each step's wall time, and every block bench prints its CPU time per run. One extracted period at tt was timed before the power grids were fixed (about 6 s), and the power bench takes 59 to 69 s of CPU per corner, the unloaded run about 10 s. docs/bigflip_sky130_n4.md gives the configuration's total against its 40 CPU-minutes. The corner crossings run outside CI (benches/crossings.py). |
 | R15 | The kit's rectifier diode, with rs of about 1e-11 ohm, stops every transient of the block. | Yes. benches/ngspice_run.py copies the extracted netlist with rs_int = 0 on each diode_pw2nd_05v5 instance and nothing else changed (pytest `test_rectifier_diodes_get_rs_int_zero_and_nothing_else_changes`), and both block benches say so in their output. One record run at tt with rs_int = 100 instead gives the same eta_f to 1e-6 (docs/bigflip_sky130_n4.md). |
 | R16 | Rows for unbuilt views would have broken the lock. | Yes. signoff/pending holds only locked keys and 'tool:' rows, and the parts that signoff has no item for stand there as comment lines: the hand-over views (xschem symbol, Verilog-A model, datasheet) and the SG13G2 half of the sweep. `signoff lock` passes. |
-| R17 | The stacked capacitance row would be decided by one extraction term. | Yes. The study "SKY130 MiM unit: device capacitance and the met4-over-met3 term" (docs/studies/sky130_mim_capacitance.md, rerun by pytest tests/test_mim_capacitance_study.py) finds the device at 4.4598, 5.0300 and 5.6298 pF at the three capacitor corners by extraction, by the model card and in ngspice, and the term an extraction error: Magic counts met4 over met3 at 84.03 aF/um2 through the MiM's own top plate and the term does not move when the top plate is taken out. The kit file and the sizer carry each corner's width bias (0.055, 0.15 and 0.245 um). signoff's c_err stays pending as a 'tool:' row with its figures (5.67 % at ff_cold), and `make check-stack` holds the row on the extracted netlist less the term (0.96 % at worst, docs/bigflip_sky130_stack.md), with its own tests of the copy (tests/test_stack_check.py). |
+| R17 | The stacked capacitance row would be decided by one extraction term. | Yes. The study "SKY130 MiM unit: device capacitance and the met4-over-met3 term" (docs/studies/sky130_mim_capacitance.md, rerun by pytest tests/test_mim_capacitance_study.py) finds the device at 4.4598, 5.0300 and 5.6298 pF at the three capacitor corners by extraction, by the model card and in ngspice, and the term an extraction error: Magic counts met4 over met3 at 84.03 aF/um2 through the MiM's own top plate and the term does not move when the top plate is taken out. The kit file and the sizer carry each corner's width bias (0.055, 0.15 and 0.245 um). signoff's c_err stays pending as a 'tool:' row with its figures (5.15 % at ff_cold), and `make check-stack` holds the row on the extracted netlist less the term (0.47 % at worst, docs/bigflip_sky130_stack.md), with its own tests of the copy (tests/test_stack_check.py). |
 | R18 | The unit-voltage bench would stress the unit it measures. | Yes. The stack bench starts both sources at 0 V, steps them together from a 0 V operating point, holds the bias resistor's time constant at 1000 times the run and takes the largest magnitude on either unit over the whole run (benches/stack.py). pytest tests/test_stack_bench.py checks the operating point is read, and compares the offset of the midpoint at the step with the divider of the midpoint's extracted capacitance. v_unit_max is 4.52 V at worst. |
 | R19 | The midpoint-short fault could end as no catch. | Yes. The stacked bank has a fill of its own, met3 only between plates of one net (cargo test `no_midpoint_metal_touches_the_bottom_net`), and passed LVS before the fault was added. The fault stack_midpoint_shorted draws met3 across one cell's two plates on the bottom net; it touches only leaf metal, so the tiler builds it, and its [[fault]] entry carries `build = "make bigflip_sky130_stack"` and fails LVS in signoff's faults check. |
 | R20 | The stacked bank had no room in the CPU budget. | Yes. One extracted stack bench run takes under a second of ngspice CPU, so the 23 runs of the configuration are a small part of it; DRC, LVS, extraction and the fault's rebuild make the rest (docs/bigflip_sky130_stack.md gives the times). |
+
+## Findings of the later reviews
+
+| id | finding | covered by |
+|---|---|---|
+| R21 | signoff's SG13G2 extraction counts minimum-space fingers about 1.9 times high. | Not yet. The kit file keeps the extracted finger capacitance and states the field value beside it. The sweep's SG13G2 half runs on netlists with the extracted value and says so in its output (docs/sweep.md). `make check-fingers` comes with the SG13G2 instance. |
+| R22 | Both isolated rectifier devices of the SG13G2 kit are ones that Magic does not extract. | Yes. The study "SG13G2 rectifier diodes" (docs/studies/sg13g2_rectifier.md, rerun by pytest tests/test_sg13g2_rectifier_study.py) settled the path on a test cell first: a dantenna in a p-well isolated by nBuLay and an NWell ring, both tied to the anode, extracts as a dantenna with the right nets, but Magic sizes it by the whole p-well (174.24 um2 against the drawn 100 um2). bf_fbr is signed off on the project's own extraction (cells/sg13g2/own_extraction.py, pytest tests/test_own_extraction.py), which checks each drawn diode against the schematic and gives PEX the drawn size, and signoff/pending carries the LVS size as a 'tool:' row. The isolation rule runs on the SG13G2 cell, and the fault fbr_well_on_vrec, which ties the isolation to VREC, is caught in `signoff run signoff/bigflip_sg13g2_n4.toml`. |
+| R23 | A configuration whose locked rows are all stretch cannot be closed with pending rows. | Not yet. Comes with the SG13G2 and N = 8 instances. |
+| R24 | The CPU budget had no room for the N = 8 configuration or the finger check. | Not yet. Comes with those configurations. |
+| R25 | The finger check could not catch a wrong correction. | Not yet. Comes with `make check-fingers`. |
+| R26 | Judged on forward drop alone, the Schottky would win and lose the harvest. | Yes. The study "SG13G2 rectifier diodes" holds each candidate's reverse current at 2.49 V and 85 C against the 168.8 nA the block delivers: the chosen isolated dantenna leaks 0.84 nA (0.5 %), the smallest Schottky 100.7 nA (60 %). |
+| R27 | A row with mismatch samples is held on its samples alone. | In part. The stacked bank's configuration holds v_unit at every corner in a row of its own, v_unit_corners, and signoff/pending says why in a 'tool:' comment line. bigflip_sky130_n4's eta_f row is not covered yet. |
 
 ## Cases of the second review
 

@@ -3,15 +3,21 @@
 The sweep holds the tool's two predictions against ngspice over the stage counts: the flip
 efficiency eta_F of the piezo case, and the power maximum of the triboelectric case, where the
 model takes both flip efficiencies from the settled cycle of charge sharing at each V_REC. It
-runs on SKY130 at N = 1, 2, 4 and 8, on the tool's netlists built from the leaf schematics, at
-tt. pytest runs it in CI (tests/test_sweep.py), and `make sweep` runs it alone.
+runs at N = 1, 2, 4 and 8 at tt on both kits: on SKY130 with the tool's netlists built from the
+leaf schematics, on SG13G2 with the extracted bf_mim_unit, bf_switch and bf_fbr in place of their
+schematics, since the flying capacitor's fingers exist only in the extraction (bf_fbr's is the
+project's own, docs/cells_sg13g2.md). On SG13G2 it
+compares eta_F alone for now. pytest runs it in CI (tests/test_sweep.py), and `make sweep` runs
+it alone.
 
 ## What it runs
 
 benches/sweep.py writes the leaf schematics, two sizing reports (piezo and triboelectric case)
-and the netlist of each stage count with the tool into build/sweep/sky130/, and writes the leaf
-schematics into each netlist in place of its include lines. Every run uses the combined model
-library at tt, one ngspice thread, and a folder of its own. All runs of all stage counts go to
+and the netlist of each stage count with the tool into build/sweep/KIT/, puts the kit's extracted
+leaf cells in place of their schematics, and writes the leaf netlists into each netlist in place
+of its include lines. Every run uses the kit's models at tt (the combined
+library on SKY130, the compiled PSP models on SG13G2), one ngspice thread, and a folder of its
+own. All runs of all stage counts go to
 one pool of SWEEP_JOBS workers (make passes the machine's core count, pytest alone takes half of
 it), longest first.
 
@@ -81,6 +87,39 @@ drop is weighted by charge, while the diode begins to conduct below it, as the p
 baseline also shows (docs/bigflip_sky130_n4.md, hand comparisons), and the terminals' junction
 and wiring capacitance, which the model leaves out, shares in every flip.
 
+### SG13G2
+
+From `make pytest` on 2026-12-21, on the tree that added the kit to the sweep, with eight
+workers. The flying capacitors carry signoff's finger capacitance, which the design review's
+finding R21 reads about 1.9 times above a field solution, so the comparison measures the model
+against those netlists, and the sweep's output says so.
+
+| N | eta_F | predicted | error |
+|---|---|---|---|
+| 1 | 0.3401 | 0.3401 | 0.0000 |
+| 2 | 0.5090 | 0.5076 | 0.0014 |
+| 4 | 0.6745 | 0.6734 | 0.0011 |
+| 8 | 0.8051 | 0.8048 | 0.0003 |
+
+The triboelectric runs on SG13G2 are not in the sweep. We tried them at N = 4 outside CI, on
+2026-12-21, with the cases of each stage count that tests/cases now holds for the kit
+(teng_b7_sg13g2_n1, _n2, _n4 and teng_b7_sg13g2 for N = 8, each putting the maximum between 1.3
+and 1.5 V).
+
+- With the 1 ns phase edges of SKY130, the time step collapsed to about 1e-10 s at the end of a
+  return slot of the first or second flip, and the run made no progress in minutes, with
+  trapezoidal and with Gear integration, with KLU and without, and with a plain 231 pF capacitor
+  in place of the transducer. The charge-defined source is therefore not the cause.
+- With 5 ns edges four of the five grid points ran six periods, but none settled to 0.2 %: the
+  power still fell by 0.3 % in the sixth period, each period's fall about half the one before. The
+  fifth point held its time step near 1e-10 s for good in its fourth period.
+- Each six-period run took three to four minutes on the loaded machine, where SKY130 takes about
+  20 s, so the grid of four stage counts would need about an hour of CPU against the sweep's 20
+  CPU-minutes for both kits.
+
+The bench keeps the kit's own phase edges (5, 10 and 20 ns on SG13G2), but the SG13G2 power
+maximum is not compared, and we have not found the cause of the stall.
+
 ## Hand comparisons
 
 | figure | bench | by hand | test |
@@ -109,13 +148,15 @@ quarter, with the same power to 1e-7.
 | 4 | 12.4 s | 104.5 s |
 | 8 | 51.6 s | 388.5 s |
 
-That is 622 s, 10.4 CPU-minutes, of the sweep's 20 in the architecture's budget, which SG13G2
-shares once it joins. With eight workers the sweep took 82 s of wall time.
+That is 622 s, 10.4 CPU-minutes, of the sweep's 20 in the architecture's budget. The SG13G2 piezo
+runs took 4.4, 13.4, 29.7 and 143.6 s of CPU at N = 1, 2, 4 and 8, 3.2 CPU-minutes, since its PSP
+models cost several times as much per step. With eight workers the SKY130 sweep
+alone took 82 s of wall time.
 
 ## Where it is weak
 
-- SG13G2 is not in the sweep. Its instance and rectifier are not drawn, and signoff/pending says
-  so in a comment line.
+- SG13G2 compares eta_F alone. Its triboelectric runs stall (above), its rectifier is the
+  schematic until bf_fbr is drawn on that kit, and signoff/pending says so in a comment line.
 - ngspice-45 steps the lower diode's junction charge at 0.1 V of forward bias, and a flip that
   pulls the held terminal about that far below VSS can stop a run with "timestep too small" at a
   phase edge. The bench then runs the point again with 2 ns and then 5 ns phase edges (one point
