@@ -55,6 +55,18 @@ def test_upper_diodes_are_those_off_the_substrate():
     assert own_extraction.upper_diodes(BRIDGE, "VSS") == {"XD3": (10.0, 10.0), "XD4": (10.0, 10.0)}
 
 
+def test_an_instance_finds_the_diodes_of_its_included_leaf(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "bf_fbr.spice").write_text(BRIDGE)
+    instance = tmp_path / "block.spice"
+    instance.write_text(".include cells/bf_fbr.spice\n.subckt block VP VN VREC VSS\nXFBR VP VN VREC VSS bf_fbr\n.ends block\n")
+    text = own_extraction.inlined(instance)
+    assert own_extraction.upper_diodes(text, "VSS") == {"XD3": (10.0, 10.0), "XD4": (10.0, 10.0)}
+    instance.write_text(".include cells/absent.spice\n")
+    with pytest.raises(own_extraction.ExtractionError, match="missing"):
+        own_extraction.inlined(instance)
+
+
 def test_a_diode_without_sizes_fails():
     with pytest.raises(own_extraction.ExtractionError, match="no w and l"):
         own_extraction.upper_diodes(BRIDGE.replace("XD3 VP VREC dantenna w=10u l=10u", "XD3 VP VREC dantenna"), "VSS")

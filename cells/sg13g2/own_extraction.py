@@ -65,6 +65,24 @@ def isolated_diodes(gds, cell_name):
 
 # Schematic
 
+def inlined(schematic):
+    """The schematic's text with each included leaf schematic written in place of its line, so
+    that an instance's diodes are found as a leaf cell's are."""
+    if not schematic.is_file():
+        raise ExtractionError(f"no schematic {schematic}")
+    lines = []
+    for line in schematic.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            included = schematic.parent / words[1].strip("\"'")
+            if not included.is_file():
+                raise ExtractionError(f"{schematic} includes {included}, which is missing")
+            lines += included.read_text().splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def upper_diodes(text, substrate):
     """Names and sizes of the dantenna instances whose anode is not the substrate."""
     found = {}
@@ -104,9 +122,7 @@ def extract(cell, gds, schematic, substrate, out):
     magic_side = math.sqrt(areas.pop())
     drawn_w, drawn_l = sizes.pop()
 
-    if not schematic.is_file():
-        raise ExtractionError(f"no schematic {schematic}")
-    text = schematic.read_text()
+    text = inlined(schematic)
     upper = upper_diodes(text, substrate)
     if len(upper) != len(wells):
         raise ExtractionError(f"{schematic.name} has {len(upper)} dantenna off {substrate} and the layout {len(wells)} isolated p-wells")
@@ -118,11 +134,11 @@ def extract(cell, gds, schematic, substrate, out):
         raise ExtractionError("signoff is not on PATH")
     with tempfile.TemporaryDirectory(prefix=f"{cell}_own_") as folder:
         folder = Path(folder)
-        helper = folder / f"{cell}.spice"
-        helper.write_text(resized(text, set(upper), magic_side))
-        config = folder / "helper.toml"
+        at_magic_size = folder / f"{cell}.spice"
+        at_magic_size.write_text(resized(text, set(upper), magic_side))
+        config = folder / "extract.toml"
         config.write_text(f'include = "{LIMITS_FILE}"\n\n[library]\ncells = ["{cell}"]\n'
-                          f'layout = "{gds.resolve()}"\nschematic = "{helper}"\n')
+                          f'layout = "{gds.resolve()}"\nschematic = "{at_magic_size}"\n')
         run = subprocess.run(["signoff", "extract", str(config), cell, "--to", str(folder / "extracted"),
                               "--out", str(folder / "signoff")], cwd=REPO, capture_output=True, text=True, timeout=600)
         lines = [line for line in (run.stdout + run.stderr).splitlines() if line.strip()]

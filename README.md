@@ -30,7 +30,7 @@ stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in 
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
 | `make sim BENCH=flip CORNER=tt` | runs one block bench (flip, leak or power) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
 | `make check-stack` | runs the stack bench on the extracted stacked bank less Magic's met4-over-met3 term inside each MiM, at every corner |
-| `make sweep` | runs the sweep alone: the tool's eta_F and triboelectric power maximum against ngspice at N = 1, 2, 4 and 8 on SKY130, at schematic level |
+| `make sweep` | runs the sweep alone: the tool's eta_F and triboelectric power maximum against ngspice at N = 1, 2, 4 and 8, on SKY130 from the leaf schematics and on SG13G2 (eta_F alone) from its extracted leaf cells |
 | `make teng` | runs the triboelectric bench on the extracted bigflip_sky130_n4 at tt, outside CI |
 
 `bigflip params --kit sky130` reads kits/sky130.toml and writes build/params/sky130.tcl and
@@ -67,8 +67,8 @@ their figures.
 The triboelectric bench (benches/teng.py with teng.sp and the charge-defined source
 teng_source.sp) drives an instance from a triboelectric case and prints the harvested power and
 both flip efficiencies at each V_REC of a grid. The sweep (benches/sweep.py, run by pytest
-tests/test_sweep.py) writes the tool's netlists for N = 1, 2, 4 and 8 from the leaf schematics
-and compares, at tt, the flip bench's eta_F with the prediction and the triboelectric bench's
+tests/test_sweep.py) writes the tool's netlists for N = 1, 2, 4 and 8 on both kits and compares,
+at tt, the flip bench's eta_F with the prediction and, on SKY130, the triboelectric bench's
 power maximum with the model's. `bigflip power` takes a triboelectric case with `--stages` in
 place of `--eta` and prints the model's power, both efficiencies and the start voltages of the
 flying capacitors at one V_REC. docs/sweep.md gives the sweep's figures.

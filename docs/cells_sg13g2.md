@@ -15,10 +15,11 @@ deck and its recommended rules, LVS and extraction.
 
 ## bf_mim_stack2
 
-The two units stand one unit pitch apart, the upper one's bottom plate and fingers and the lower
-one's top plate forming MID. The two fingers that face each other where the units meet are both
-MID, so TOP never faces BOT. A TopMetal1 strip of 3.78 um takes MID from the upper unit's top
-plate down to sixteen TopVia1 on a Metal5 tab of the lower unit's bottom plate. We first joined
+The unit between TOP and MID sits at the origin and the unit between MID and BOT one unit pitch
+above it, so the first unit's bottom plate with its fingers and the second unit's top plate form
+MID. The two fingers that face each other where the units meet are both MID, so TOP never faces
+BOT. A TopMetal1 strip of 3.78 um takes MID from the second unit's top plate down to sixteen
+TopVia1 on a Metal5 tab of the first unit's bottom plate. We first joined
 the units with a bar in Metal1 to Metal4 across the gap between the two MID fingers, which broke
 the wide-line spacing rules (M1.e to M4.e), so the strip replaced it. TOP is labelled on
 TopMetal1, MID and BOT on Metal5, where bf_mim_unit puts its pins.

@@ -35,7 +35,7 @@ build/cells/sg13g2/bf_isolation_test.gds`, reruns every figure below in about 7 
 with the kit's typical diode models, on one thread in a folder of its own, and three `signoff
 extract` runs of the test cell. pytest `tests/test_sg13g2_rectifier_study.py` checks them.
 
-By hand we ran `signoff run --only drc,lvs,pex` on a scratch configuration in build/ that
+Outside the script we ran `signoff run --only drc,lvs,pex` on a scratch configuration in build/ that
 includes the locked limits file signoff/bigflip_sg13g2_n4.limits.toml and lists the test cell
 and bf_fbr. We also ran the kit's own KLayout LVS script on the test cell once.
 
