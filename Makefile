@@ -28,7 +28,7 @@ leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=
 leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
 .PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation check-isolation-sg13g2 rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack clean \
-	$(SKY130_INSTANCES) bigflip_sky130_stack
+	$(SKY130_INSTANCES) bigflip_sky130_stack bigflip_sg13g2_n4
 
 all: bigflip_sky130_n4 bigflip_sky130_stack sg13g2
 
@@ -101,14 +101,10 @@ endef
 $(foreach n,1 2 4 8,$(eval $(call instance,bigflip_sky130_n$(n),sky130,$(n),$(PIEZO_CASE))))
 $(eval $(call instance,bigflip_sky130_stack,sky130,4,tests/cases/stack_9v.toml))
 
-# The SG13G2 instance has its sizing and schematic so far, and its leaf cells drawn up to now.
-sg13g2: build/bigflip_sg13g2_n4/sizing.json build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.spice leaves-sg13g2
+$(eval $(call instance,bigflip_sg13g2_n4,sg13g2,4,$(PIEZO_CASE)))
 
-build/bigflip_sg13g2_n4/sizing.json: kits/sg13g2.toml $(PIEZO_CASE) $(BIGFLIP)
-	$(BIGFLIP) size --kit sg13g2 --case $(PIEZO_CASE) --stages 4
-
-build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.spice build/bigflip_sg13g2_n4/signal_nets.txt &: kits/sg13g2.toml $(PIEZO_CASE) $(BIGFLIP)
-	$(BIGFLIP) netlist --kit sg13g2 --case $(PIEZO_CASE) --stages 4
+# the SG13G2 instance, and the study cells drawn with its leaves
+sg13g2: bigflip_sg13g2_n4 leaves-sg13g2
 
 # the project's own layout rules
 .PHONY: check-ties-sky130 check-ties-sg13g2
@@ -143,6 +139,11 @@ $(EXTRACTED)/bigflip_sky130_stack.spice: build/gds/bigflip_sky130_stack.gds buil
 # extracted netlist is the project's own: signoff's extraction with those diodes at their drawn size.
 $(EXTRACTED)/sg13g2/bf_fbr.spice: $(SG13G2_CELLS)/bf_fbr.gds $(SG13G2_CELLS)/bf_fbr.spice cells/sg13g2/own_extraction.py
 	$(PYTHON_EXE) cells/sg13g2/own_extraction.py --cell bf_fbr --gds $< --schematic $(SG13G2_CELLS)/bf_fbr.spice --out $@
+
+$(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice: build/gds/bigflip_sg13g2_n4.gds build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.spice \
+	$(SG13G2_CELLS)/bf_fbr.spice cells/sg13g2/own_extraction.py
+	$(PYTHON_EXE) cells/sg13g2/own_extraction.py --cell bigflip_sg13g2_n4 --gds $< \
+	  --schematic build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.spice --out $@
 
 # SG13G2 extractions go to a folder of their own, since the leaf cells share their names.
 $(EXTRACTED)/sg13g2/%.spice: $(SG13G2_CELLS)/%.gds $(SG13G2_CELLS)/%.spice
@@ -193,7 +194,7 @@ check-power-model: $(BIGFLIP)
 
 # Configurations run side by side. Each gets a share of the cores in proportion to its
 # CPU-minutes in the architecture's budget, rounded, and at least one.
-CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sg13g2_n4:15 bigflip_sky130_stack:10
+CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sg13g2_n4:25 bigflip_sky130_stack:10
 signoff: all
 	@total=0; for entry in $(CONFIG_MINUTES); do total=$$((total + $${entry#*:})); done; \
 	status=0; \

@@ -180,10 +180,13 @@ pub struct Cut {
     pub size_um: f64,
     pub space_um: f64,
     pub enclosure_um: f64,
+    /// The space in one direction of an array of more than three rows and three columns, where
+    /// the kit asks more than `space_um` there.
+    pub array_space_um: Option<f64>,
 }
 
 /// Layout data of the top cell: `metals[0]` is the lowest routing metal and `cuts[i]` joins
-/// `metals[i]` to `metals[i + 1]`.
+/// `metals[i]` to `metals[i + 1]`. The wiring roles are indices into `metals`.
 #[derive(Debug, Clone)]
 pub struct Layout {
     pub boundary: GdsLayer,
@@ -191,6 +194,17 @@ pub struct Layout {
     pub obstructed: Vec<String>,
     pub metals: Vec<Metal>,
     pub cuts: Vec<Cut>,
+    /// The widest metal that needs no slit, on kits that ask for slits.
+    pub max_width_um: Option<f64>,
+    /// Vertical tracks from the pins of the row cells.
+    pub track_metal: usize,
+    /// Horizontal buses of the shared nets under the row.
+    pub bus_metal: usize,
+    /// Horizontal buses of the top plates between the row and the bank.
+    pub plate_bus_metal: usize,
+    /// The flying capacitor's plates as the unit cell draws them.
+    pub capacitor_top_metal: usize,
+    pub capacitor_bottom_metal: usize,
 }
 
 /// The tie rule's layers. `n_implant` is None where the kit draws no n+ implant and n+ active is
@@ -608,6 +622,14 @@ impl Reader<'_> {
         Ok(value)
     }
 
+    fn optional_positive(&mut self, table: &str, key: &str) -> Result<Option<f64>, KitError> {
+        if self.has(table, key) {
+            self.positive(table, key).map(Some)
+        } else {
+            Ok(None)
+        }
+    }
+
     fn at_least(&mut self, table: &str, key: &str, floor: f64) -> Result<f64, KitError> {
         let value = self.positive(table, key)?;
         if value < floor - 1e-12 {
@@ -652,8 +674,8 @@ impl Reader<'_> {
         let obstructed: Vec<String> =
             self.text(table, "lef_obstructed")?.split_whitespace().map(str::to_string).collect();
         let names: Vec<String> = self.text(table, "lef_metals")?.split_whitespace().map(str::to_string).collect();
-        if names.len() != 5 {
-            return Err(self.error("layout.lef_metals", "five LEF layer names, lowest metal first"));
+        if names.len() < 5 {
+            return Err(self.error("layout.lef_metals", "five or more LEF layer names, lowest metal first"));
         }
         let mut metals = Vec::new();
         for (index, lef_name) in names.into_iter().enumerate() {
@@ -675,9 +697,49 @@ impl Reader<'_> {
                 size_um: self.positive(table, &format!("{prefix}_size_um"))?,
                 space_um: self.positive(table, &format!("{prefix}_space_um"))?,
                 enclosure_um: self.number(table, &format!("{prefix}_enclosure_um"))?,
+                array_space_um: self.optional_positive(table, &format!("{prefix}_array_space_um"))?,
             });
         }
-        Ok(Layout { boundary, obstructed, metals, cuts })
+        let max_width_um = self.optional_positive(table, "max_width_um")?;
+
+        let track_metal = self.metal_name(table, "track_metal", &metals)?;
+        let bus_metal = self.metal_name(table, "bus_metal", &metals)?;
+        let plate_bus_metal = self.metal_name(table, "plate_bus_metal", &metals)?;
+        let capacitor_top_metal = self.metal_name(table, "capacitor_top_metal", &metals)?;
+        let capacitor_bottom_metal = self.metal_name(table, "capacitor_bottom_metal", &metals)?;
+        if bus_metal == track_metal {
+            return Err(self.error("layout.bus_metal", "a metal other than layout.track_metal, which crosses it"));
+        }
+        if plate_bus_metal == track_metal || plate_bus_metal == capacitor_top_metal {
+            return Err(self.error(
+                "layout.plate_bus_metal",
+                "a metal other than layout.track_metal and layout.capacitor_top_metal, which cross it",
+            ));
+        }
+        if capacitor_bottom_metal == capacitor_top_metal {
+            return Err(self.error("layout.capacitor_bottom_metal", "a metal other than layout.capacitor_top_metal"));
+        }
+        Ok(Layout {
+            boundary,
+            obstructed,
+            metals,
+            cuts,
+            max_width_um,
+            track_metal,
+            bus_metal,
+            plate_bus_metal,
+            capacitor_top_metal,
+            capacitor_bottom_metal,
+        })
+    }
+
+    /// A routing metal given by its LEF name, as its index in `metals`.
+    fn metal_name(&mut self, table: &str, key: &str, metals: &[Metal]) -> Result<usize, KitError> {
+        let name = self.text(table, key)?;
+        metals.iter().position(|m| m.lef_name == name).ok_or_else(|| {
+            let names: Vec<&str> = metals.iter().map(|m| m.lef_name.as_str()).collect();
+            self.error(&Self::dotted(table, key), &format!("one of {} (layout.lef_metals)", names.join(", ")))
+        })
     }
 
     fn reject_unread(&self) -> Result<(), KitError> {

@@ -185,6 +185,56 @@ fn garbled_gds_layer_is_refused() {
 }
 
 #[test]
+fn wiring_metals_by_name() {
+    let sky130 = load(&kits_dir(), "sky130").unwrap().layout;
+    assert_eq!((sky130.track_metal, sky130.bus_metal, sky130.plate_bus_metal), (2, 3, 4));
+    assert_eq!((sky130.capacitor_top_metal, sky130.capacitor_bottom_metal), (3, 2));
+    let sg13g2 = load(&kits_dir(), "sg13g2").unwrap().layout;
+    assert_eq!(sg13g2.metals.len(), 6);
+    assert_eq!(sg13g2.metals[5].lef_name, "TopMetal1");
+    assert_eq!(sg13g2.cuts[4].layer, GdsLayer { layer: 125, datatype: 0 });
+    assert_eq!((sg13g2.track_metal, sg13g2.bus_metal, sg13g2.plate_bus_metal), (3, 2, 4));
+    assert_eq!((sg13g2.capacitor_top_metal, sg13g2.capacitor_bottom_metal), (5, 4));
+}
+
+#[test]
+fn missing_or_garbled_wiring_metal() {
+    let error = expect_error(parse_edit("plate_bus_metal = \"met5\"\n", ""), "layout.plate_bus_metal");
+    assert!(error.expected.contains("missing"), "{error}");
+    let error = expect_error(
+        parse_edit("capacitor_top_metal = \"met4\"", "capacitor_top_metal = \"met6\""),
+        "layout.capacitor_top_metal",
+    );
+    assert!(error.expected.contains("met1, met2, met3, met4, met5"), "{error}");
+    expect_error(parse_edit("track_metal = \"met3\"", "track_metal = 3"), "layout.track_metal");
+}
+
+#[test]
+fn wiring_metals_that_would_cross_are_refused() {
+    expect_error(parse_edit("bus_metal = \"met4\"", "bus_metal = \"met3\""), "layout.bus_metal");
+    expect_error(parse_edit("plate_bus_metal = \"met5\"", "plate_bus_metal = \"met4\""), "layout.plate_bus_metal");
+    expect_error(
+        parse_edit("capacitor_bottom_metal = \"met3\"", "capacitor_bottom_metal = \"met4\""),
+        "layout.capacitor_bottom_metal",
+    );
+}
+
+#[test]
+fn slit_width_and_array_space_are_optional() {
+    let sky130 = load(&kits_dir(), "sky130").unwrap().layout;
+    assert_eq!(sky130.max_width_um, None);
+    assert!(sky130.cuts.iter().all(|c| c.array_space_um.is_none()));
+    let sg13g2 = load(&kits_dir(), "sg13g2").unwrap().layout;
+    assert_eq!(sg13g2.max_width_um, Some(30.0));
+    assert_eq!(sg13g2.cuts[2].array_space_um, Some(0.29));
+    assert_eq!(sg13g2.cuts[4].array_space_um, None);
+    let zero = "via3_enclosure_um = 0.09\nvia3_array_space_um = 0.0\n";
+    expect_error(parse_edit("via3_enclosure_um = 0.09\n", zero), "layout.via3_array_space_um");
+    let garbled = "boundary = \"235/4\"\nmax_width_um = \"wide\"\n";
+    expect_error(parse_edit("boundary = \"235/4\"\n", garbled), "layout.max_width_um");
+}
+
+#[test]
 fn sg13g2_loads() {
     let kit = load(&kits_dir(), "sg13g2").unwrap();
     assert_eq!(kit.signoff_kit, "ihp-sg13g2");

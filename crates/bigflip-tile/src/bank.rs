@@ -1,20 +1,21 @@
 //! The stacked bank: capacitors of bf_mim_stack2 cells tiled alone, each in whole columns of
-//! cells. Within a column, met4 bridges join the top plates and the midpoints, and met3 fill
-//! joins the bottom plates of one kind only (midpoint to midpoint, bottom to bottom), so no
-//! midpoint touches the bottom net. Below the bank, one met5 bus per top plate and per
-//! midpoint and one met3 bus for the bottom net collect a drop from each column.
+//! cells. Within a column, bridges on the top-plate metal join the top plates and the midpoints,
+//! and fill on the bottom-plate metal joins the bottom plates of one kind only (midpoint to
+//! midpoint, bottom to bottom), so no midpoint touches the bottom net. Below the bank, one
+//! top-plate bus per top plate and per midpoint and one bus on the bottom-plate metal for the
+//! bottom net collect a drop from each column.
 
 use bigflip_kit::Kit;
 use bigflip_netlist::{Circuit, Instance, MIM_STACK2};
 
 use crate::geometry::{Nm, Rect};
 use crate::rules::Rules;
-use crate::{columns_per_capacitor, Layer, Leaf, Pin, Placement, Shape, Tile};
-use crate::{BUS_BASE, BUS_WIDTH, MET3, MET4, MET5, PIN_DEPTH, PLATE_BUS_WIDTH, PLATE_PAD, ROW_SPACE};
+use crate::{columns_per_capacitor, plate_pitch, shape_of, Drawing, Layer, Leaf, Pin, Placement, Shape, Tile};
+use crate::{BUS_BASE, BUS_WIDTH, PIN_DEPTH, PLATE_BUS_WIDTH, ROW_SPACE};
 
 // The gap between columns, between one cell's bottom-net plate and the next cell's midpoint
-// plate. It keeps the next column's MiM 1.7 um from foreign met3, as the cell keeps its own two
-// units, where Magic asks 1.34 um (capm.11).
+// plate. It keeps the next column's MiM 1.7 um from foreign bottom-plate metal, as the cell keeps
+// its own two units, where Magic asks 1.34 um (capm.11).
 const COLUMN_GAP: Nm = 1200;
 const MARGIN: Nm = 1000;
 const BRIDGE_WIDTH: Nm = 10000;
@@ -28,16 +29,11 @@ struct Nets {
     mid: String,
 }
 
-/// The drawn shape of a port's net on `metal`, found under the port's label.
-fn shape_of(leaf: &Leaf, port: &str, metal: usize, circuit: &Circuit) -> Result<Rect, String> {
-    let label = leaf.label(port).ok_or_else(|| format!("{}: leaf {} has no label {port}", circuit.name, leaf.name))?;
-    leaf.shape_at(metal, label.rect.x0, label.rect.y0).ok_or_else(|| {
-        format!("{}: leaf {} has no metal {} under its label {port}", circuit.name, leaf.name, metal + 1)
-    })
-}
-
 pub(crate) fn tile(circuit: &Circuit, kit: &Kit, leaf: &Leaf) -> Result<Tile, String> {
-    let rules = Rules::new(&kit.layout);
+    let layout = &kit.layout;
+    let (top, bottom_metal, bus_metal) =
+        (layout.capacitor_top_metal, layout.capacitor_bottom_metal, layout.plate_bus_metal);
+    let rules = Rules::new(layout);
     let cells: Vec<&Instance> = circuit.instances.iter().filter(|i| i.cell == MIM_STACK2).collect();
     let bottom = cells[0].net("BOT").unwrap_or_default().to_string();
 
@@ -68,22 +64,24 @@ pub(crate) fn tile(circuit: &Circuit, kit: &Kit, leaf: &Leaf) -> Result<Tile, St
         ));
     }
 
-    // the cell's plates: the top plate and the midpoint on met4, the midpoint's and the bottom
-    // net's met3 plates under the top plate's and the bottom's labels
-    let top_plate = shape_of(leaf, "TOP", MET4, circuit)?;
-    let mid_plate = shape_of(leaf, "MID", MET4, circuit)?;
-    let mid_sheet = shape_of(leaf, "TOP", MET3, circuit)?;
-    let bottom_sheet = shape_of(leaf, "BOT", MET3, circuit)?;
+    // the cell's plates: the top plate and the midpoint on the top-plate metal, the midpoint's
+    // and the bottom net's bottom plates under the top plate's and the bottom's labels
+    let top_plate = shape_of(leaf, "TOP", top, layout, circuit)?;
+    let mid_plate = shape_of(leaf, "MID", top, layout, circuit)?;
+    let mid_sheet = shape_of(leaf, "TOP", bottom_metal, layout, circuit)?;
+    let bottom_sheet = shape_of(leaf, "BOT", bottom_metal, layout, circuit)?;
     if mid_sheet.near(&bottom_sheet, 0) {
-        return Err(format!("{}: leaf {} has one met3 plate under TOP and BOT", circuit.name, leaf.name));
+        return Err(format!(
+            "{}: leaf {} has one {} plate under TOP and BOT",
+            circuit.name, leaf.name, layout.metals[bottom_metal].lef_name
+        ));
     }
     let top_x = (top_plate.x0 + top_plate.x1) / 2;
     let mid_x = (mid_plate.x0 + mid_plate.x1) / 2;
     let bottom_label = leaf.label("BOT").map(|l| l.rect.x0).unwrap_or(bottom_sheet.x1);
 
-    // y plan: the bottom-net bus, then a met5 bus per top plate and per midpoint, then the bank
-    let plate_pitch =
-        PLATE_BUS_WIDTH + rules.metals[MET5].space.max(PLATE_PAD - PLATE_BUS_WIDTH + rules.metals[MET4].space);
+    // y plan: the bottom-net bus, then a bus per top plate and per midpoint, then the bank
+    let plate_pitch = plate_pitch(layout, &rules);
     let bottom_bus_y = BUS_BASE;
     let bus_y = |b: usize| bottom_bus_y + BUS_WIDTH + ROW_SPACE + b as Nm * plate_pitch;
     let buses = 2 * capacitors.len();
@@ -103,10 +101,7 @@ pub(crate) fn tile(circuit: &Circuit, kit: &Kit, leaf: &Leaf) -> Result<Tile, St
     let width = cell_at(total_columns - 1, 0).0 + leaf.bbox.x1 + MARGIN;
     let height = cell_at(0, rows - 1).1 + leaf.bbox.y1;
 
-    let mut shapes: Vec<Shape> = Vec::new();
-    let mut placements: Vec<Placement> = Vec::new();
-    let mut pins: Vec<Pin> = Vec::new();
-    let mut add = |layer: Layer, rect: Rect, net: &str| shapes.push(Shape { layer, rect, net: net.to_string() });
+    let mut drawing = Drawing { rules, shapes: Vec::new(), placements: Vec::new(), pins: Vec::new() };
 
     for (j, nets) in capacitors.iter().enumerate() {
         let owned: Vec<&&Instance> = cells.iter().filter(|c| c.net("TOP") == Some(nets.top.as_str())).collect();
@@ -114,19 +109,19 @@ pub(crate) fn tile(circuit: &Circuit, kit: &Kit, leaf: &Leaf) -> Result<Tile, St
             let c = j * columns as usize + n / rows as usize;
             let r = n as u32 % rows;
             let (x, y) = cell_at(c, r);
-            placements.push(Placement { instance: cell.name.clone(), cell: leaf.name.clone(), x, y });
+            drawing.placements.push(Placement { instance: cell.name.clone(), cell: leaf.name.clone(), x, y });
             if r + 1 == rows {
                 continue;
             }
 
-            // to the cell above: met4 bridges, and met3 fill under each plate of its own net
+            // to the cell above: bridges on the top-plate metal, and fill under each plate of its own net
             let (_, above) = cell_at(c, r + 1);
             let gap = |sheet: Rect| Rect::new(x + sheet.x0, y + sheet.y1, x + sheet.x1, above + sheet.y0);
             let bridge = |centre: Nm| Rect::new(x + centre - BRIDGE_WIDTH / 2, y, x + centre + BRIDGE_WIDTH / 2, above);
-            add(Layer::Metal(MET4), bridge(top_x), &nets.top);
-            add(Layer::Metal(MET4), bridge(mid_x), &nets.mid);
-            add(Layer::Metal(MET3), gap(mid_sheet), &nets.mid);
-            add(Layer::Metal(MET3), gap(bottom_sheet), &bottom);
+            drawing.add(Layer::Metal(top), bridge(top_x), &nets.top);
+            drawing.add(Layer::Metal(top), bridge(mid_x), &nets.mid);
+            drawing.add(Layer::Metal(bottom_metal), gap(mid_sheet), &nets.mid);
+            drawing.add(Layer::Metal(bottom_metal), gap(bottom_sheet), &bottom);
         }
 
         // drops from the bottom row of each column
@@ -136,23 +131,22 @@ pub(crate) fn tile(circuit: &Circuit, kit: &Kit, leaf: &Leaf) -> Result<Tile, St
                 let bus = Rect::new(0, bus_y(b), 0, bus_y(b) + PLATE_BUS_WIDTH);
                 let drop =
                     Rect::new(x + centre - DROP_WIDTH / 2, bus.y0, x + centre + DROP_WIDTH / 2, y + DROP_OVERLAP);
-                add(Layer::Metal(MET4), drop, net);
-                for cut in rules.cut_array(MET4, &Rect::new(drop.x0, bus.y0, drop.x1, bus.y1))? {
-                    add(Layer::Cut(MET4), cut, net);
-                }
+                drawing.add(Layer::Metal(top), drop, net);
+                drawing.via_stack(top, bus_metal, &Rect::new(drop.x0, bus.y0, drop.x1, bus.y1), net)?;
             }
             let right = (bottom_label + BOTTOM_DROP_WIDTH / 2).min(bottom_sheet.x1);
             let drop =
                 Rect::new(x + right - BOTTOM_DROP_WIDTH, bottom_bus_y, x + right, y + bottom_sheet.y0 + DROP_OVERLAP);
-            add(Layer::Metal(MET3), drop, &bottom);
+            drawing.add(Layer::Metal(bottom_metal), drop, &bottom);
         }
     }
 
     // buses from the left edge, where each carries its pin, to the last drop on it
     let reach = |net: &str| {
-        shapes
+        drawing
+            .shapes
             .iter()
-            .filter(|s| s.net == net && s.layer == Layer::Metal(MET4) && s.rect.y0 < bank_y)
+            .filter(|s| s.net == net && s.layer == Layer::Metal(top) && s.rect.y0 < bank_y)
             .map(|s| s.rect.x1)
             .max()
     };
@@ -160,32 +154,33 @@ pub(crate) fn tile(circuit: &Circuit, kit: &Kit, leaf: &Leaf) -> Result<Tile, St
     for (j, nets) in capacitors.iter().enumerate() {
         for (b, net) in [(2 * j, &nets.top), (2 * j + 1, &nets.mid)] {
             let x1 = reach(net).ok_or_else(|| format!("{}: {net} has no drop", circuit.name))?;
-            buses_drawn.push((net.clone(), MET5, Rect::new(0, bus_y(b), x1, bus_y(b) + PLATE_BUS_WIDTH)));
+            buses_drawn.push((net.clone(), bus_metal, Rect::new(0, bus_y(b), x1, bus_y(b) + PLATE_BUS_WIDTH)));
         }
     }
-    buses_drawn.push((bottom.clone(), MET3, Rect::new(0, bottom_bus_y, width, bottom_bus_y + BUS_WIDTH)));
+    buses_drawn.push((bottom.clone(), bottom_metal, Rect::new(0, bottom_bus_y, width, bottom_bus_y + BUS_WIDTH)));
     for (net, metal, rect) in buses_drawn {
         let port = circuit
             .ports
             .iter()
             .find(|p| p.name == net)
             .ok_or_else(|| format!("{}: bus {net} is no port of the bank", circuit.name))?;
-        pins.push(Pin {
+        drawing.pins.push(Pin {
             net: net.clone(),
             direction: port.direction,
             metal,
             rect: Rect::new(0, rect.y0, PIN_DEPTH, rect.y1),
         });
-        shapes.push(Shape { layer: Layer::Metal(metal), rect, net });
+        drawing.shapes.push(Shape { layer: Layer::Metal(metal), rect, net });
     }
 
     for port in &circuit.ports {
-        if !pins.iter().any(|p| p.net == port.name) {
+        if !drawing.pins.iter().any(|p| p.net == port.name) {
             return Err(format!("{}: port {} reaches no pin of the bank", circuit.name, port.name));
         }
     }
-    pins.sort_by_key(|p| circuit.ports.iter().position(|q| q.name == p.net));
+    drawing.pins.sort_by_key(|p| circuit.ports.iter().position(|q| q.name == p.net));
 
+    let Drawing { rules, shapes, placements, pins } = drawing;
     let tile = Tile { name: circuit.name.clone(), width, height, placements, shapes, pins };
     crate::check_spacing(&tile, &rules)?;
     Ok(tile)

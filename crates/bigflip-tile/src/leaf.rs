@@ -1,7 +1,7 @@
 use std::path::Path;
 
 use bigflip_kit::{GdsLayer, Layout};
-use gds21::{GdsElement, GdsLibrary};
+use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
 use crate::geometry::{Nm, Rect};
 
@@ -34,14 +34,70 @@ impl Leaf {
         self.labels.iter().find(|p| p.name == name)
     }
 
-    /// The drawn shape on routing metal `metal` under the point.
+    /// The largest drawn shape on routing metal `metal` under the point. A label on a plate may
+    /// also sit on the end of a strap that joins it, and the plate is the larger of the two.
     pub fn shape_at(&self, metal: usize, x: Nm, y: Nm) -> Option<Rect> {
-        self.metals.iter().filter(|(m, r)| *m == metal && r.contains(x, y)).map(|(_, r)| *r).next()
+        self.metals
+            .iter()
+            .filter(|(m, r)| *m == metal && r.contains(x, y))
+            .map(|(_, r)| *r)
+            .max_by_key(|r| (r.width() * r.height(), *r))
     }
 }
 
 fn layer_of(layer: i16, datatype: i16) -> GdsLayer {
     GdsLayer { layer, datatype }
+}
+
+/// Collects the boundaries of `cell` and of the cells it places, moved by `offset`. A device
+/// PCell that a leaf places travels in the leaf's own file. A reference to a cell the file
+/// lacks, an array, or a placement that is more than a shift is refused.
+fn flatten(
+    library: &GdsLibrary,
+    cell: &GdsStruct,
+    offset: (Nm, Nm),
+    scale: Nm,
+    depth: usize,
+    shapes: &mut Vec<(GdsLayer, Rect)>,
+) -> Result<(), String> {
+    for element in &cell.elems {
+        match element {
+            GdsElement::GdsBoundary(b) => {
+                let xs = b.xy.iter().map(|p| p.x as Nm * scale + offset.0);
+                let ys = b.xy.iter().map(|p| p.y as Nm * scale + offset.1);
+                let r = Rect::new(
+                    xs.clone().min().unwrap_or(0),
+                    ys.clone().min().unwrap_or(0),
+                    xs.max().unwrap_or(0),
+                    ys.max().unwrap_or(0),
+                );
+                shapes.push((layer_of(b.layer, b.datatype), r));
+            }
+            GdsElement::GdsStructRef(r) => {
+                let Some(inner) = library.structs.iter().find(|s| s.name == r.name) else {
+                    return Err(format!(
+                        "holds an instance of {}, which the file does not define: leaf cells are flat but for \
+                         subcells of their own file",
+                        r.name
+                    ));
+                };
+                let turned = r.strans.as_ref().is_some_and(|t| {
+                    t.reflected || t.mag.is_some_and(|m| m != 1.0) || t.angle.is_some_and(|a| a != 0.0)
+                });
+                if turned {
+                    return Err(format!("places {} turned, mirrored or scaled", r.name));
+                }
+                if depth > 8 {
+                    return Err(format!("nests cells more than eight deep at {}", r.name));
+                }
+                let at = (offset.0 + r.xy.x as Nm * scale, offset.1 + r.xy.y as Nm * scale);
+                flatten(library, inner, at, scale, depth + 1, shapes)?;
+            }
+            GdsElement::GdsArrayRef(a) => return Err(format!("holds an array of {}", a.name)),
+            _ => {}
+        }
+    }
+    Ok(())
 }
 
 /// Reads cell `name` from the GDS file at `path`.
@@ -59,38 +115,19 @@ pub fn read_leaf(path: &Path, name: &str, layout: &Layout) -> Result<Leaf, Strin
     let cell =
         library.structs.iter().find(|s| s.name == name).ok_or_else(|| format!("{}: no cell {name}", path.display()))?;
 
-    let mut bbox: Option<Rect> = None;
     let mut shapes: Vec<(GdsLayer, Rect)> = Vec::new();
     let mut labels: Vec<(GdsLayer, String, Nm, Nm)> = Vec::new();
     for element in &cell.elems {
-        match element {
-            GdsElement::GdsBoundary(b) => {
-                let xs = b.xy.iter().map(|p| p.x as Nm * scale);
-                let ys = b.xy.iter().map(|p| p.y as Nm * scale);
-                let r = Rect::new(
-                    xs.clone().min().unwrap_or(0),
-                    ys.clone().min().unwrap_or(0),
-                    xs.max().unwrap_or(0),
-                    ys.max().unwrap_or(0),
-                );
-                bbox = Some(bbox.map_or(r, |b| b.union(&r)));
-                shapes.push((layer_of(b.layer, b.datatype), r));
-            }
-            GdsElement::GdsTextElem(t) => {
-                labels.push((
-                    layer_of(t.layer, t.texttype),
-                    t.string.clone(),
-                    t.xy.x as Nm * scale,
-                    t.xy.y as Nm * scale,
-                ));
-            }
-            GdsElement::GdsStructRef(r) => {
-                return Err(format!("{}: {name} holds an instance of {}: leaf cells are flat", path.display(), r.name));
-            }
-            _ => {}
+        if let GdsElement::GdsTextElem(t) = element {
+            labels.push((layer_of(t.layer, t.texttype), t.string.clone(), t.xy.x as Nm * scale, t.xy.y as Nm * scale));
         }
     }
-    let bbox = bbox.ok_or_else(|| format!("{}: cell {name} is empty", path.display()))?;
+    flatten(&library, cell, (0, 0), scale, 0, &mut shapes).map_err(|e| format!("{}: {name} {e}", path.display()))?;
+    let bbox = shapes
+        .iter()
+        .map(|(_, r)| *r)
+        .reduce(|a, b| a.union(&b))
+        .ok_or_else(|| format!("{}: cell {name} is empty", path.display()))?;
 
     let mut pins = Vec::new();
     let mut points = Vec::new();

@@ -4,24 +4,34 @@ use super::*;
 use crate::geometry::Rect;
 use bigflip_netlist::{circuit, Plan, MIM_STACK2, RECTIFIER, SWITCH};
 
-fn kit() -> Kit {
+fn load_kit(name: &str) -> Kit {
     let kits = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../kits");
-    bigflip_kit::load(&kits, "sky130").unwrap()
+    bigflip_kit::load(&kits, name).unwrap()
+}
+
+fn kit() -> Kit {
+    load_kit("sky130")
 }
 
 fn pin(name: &str, metal: usize, x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> LeafPin {
     LeafPin { name: name.into(), metal, rect: Rect::new(x0, y0, x1, y1) }
 }
 
-/// Leaf outlines and pins as the SKY130 generators draw them.
+/// Leaf outlines, pins and plates as the SKY130 generators draw them. The unit's met3 bottom
+/// plate is its whole outline; its labels sit on the met4 top plate and on the met4 strip that
+/// picks up the bottom plate.
 fn leaves() -> Vec<Leaf> {
     vec![
         Leaf {
             name: "bf_mim_unit".into(),
             bbox: Rect::new(-500, -500, 52500, 50500),
             pins: vec![],
-            labels: vec![],
-            metals: vec![],
+            labels: vec![pin("BOT", 3, 51500, 25000, 51500, 25000), pin("TOP", 3, 25000, 25000, 25000, 25000)],
+            metals: vec![
+                (2, Rect::new(-500, -500, 52500, 50500)),
+                (3, Rect::new(0, 0, 50000, 50000)),
+                (3, Rect::new(51000, 0, 52000, 50000)),
+            ],
         },
         Leaf {
             name: SWITCH.name.into(),
@@ -50,6 +60,63 @@ fn leaves() -> Vec<Leaf> {
             metals: vec![],
         },
     ]
+}
+
+/// Leaf outlines, pins and plates as the SG13G2 generators draw them. The unit's cmim has its
+/// Metal5 bottom plate on the cell's left edge and its TopMetal1 top plate inside it; a TopMetal1
+/// strip takes the top plate to a Metal5 island on the right edge, over the fingers' spine.
+fn sg13g2_leaves() -> Vec<Leaf> {
+    vec![
+        Leaf {
+            name: "bf_mim_unit".into(),
+            bbox: Rect::new(0, 0, 71400, 71130),
+            pins: vec![pin("BOT", 4, 100, 35365, 500, 35765), pin("TOP", 5, 15100, 35065, 16100, 36065)],
+            labels: vec![pin("BOT", 4, 300, 35565, 300, 35565), pin("TOP", 5, 15600, 35565, 15600, 35565)],
+            metals: vec![
+                (4, Rect::new(0, 19965, 31200, 51165)),
+                (4, Rect::new(69960, 33995, 71400, 37135)),
+                (5, Rect::new(1110, 21075, 30090, 50055)),
+                (5, Rect::new(15600, 33675, 70900, 37455)),
+            ],
+        },
+        Leaf {
+            name: SWITCH.name.into(),
+            bbox: Rect::new(0, 0, 22695, 19740),
+            pins: vec![
+                pin("A", 2, 0, 10395, 600, 11395),
+                pin("B", 2, 22095, 11645, 22695, 12645),
+                pin("PHI", 2, 0, 7095, 600, 7395),
+                pin("VDD_HV", 1, 22095, 18620, 22695, 19720),
+                pin("VDD_LV", 1, 22095, 0, 22695, 1120),
+                pin("VSS", 1, 0, 0, 600, 1120),
+            ],
+            labels: vec![],
+            metals: vec![],
+        },
+        Leaf {
+            name: RECTIFIER.name.into(),
+            bbox: Rect::new(0, 0, 63400, 22200),
+            pins: vec![
+                pin("VP", 2, 0, 18300, 600, 18800),
+                pin("VN", 2, 0, 19200, 600, 19700),
+                pin("VREC", 2, 0, 20100, 600, 20600),
+                pin("VSS", 2, 0, 17400, 600, 17900),
+            ],
+            labels: vec![],
+            metals: vec![],
+        },
+    ]
+}
+
+fn sg13g2_plan() -> Plan {
+    Plan {
+        instance: "bigflip_sg13g2_n4".into(),
+        kit: "sg13g2".into(),
+        stages: 4,
+        units_per_capacitor: 16,
+        units_in_series: 1,
+        bank_alone: false,
+    }
 }
 
 /// bf_mim_stack2 as the SKY130 generator draws it: the upper unit's met3 plate (the midpoint)
@@ -122,6 +189,21 @@ fn cut_arrays_keep_their_enclosure() {
     // 0.365 um is 5 nm short of one cut with its enclosure on both sides
     assert!(rules.cut_array(1, &Rect::new(0, 0, 1000, 365)).is_err());
     assert_eq!(rules.cut_array(1, &Rect::new(0, 0, 1000, 370)).unwrap().len(), 2);
+}
+
+#[test]
+fn large_cut_arrays_keep_the_array_space() {
+    // SG13G2 Via3: 0.19 um cuts 0.22 um apart, 0.05 um enclosure. A 3 x 2 um landing holds seven
+    // columns, and its rows keep the 0.29 um of an array over three by three: four rows, not five.
+    let rules = Rules::new(&load_kit("sg13g2").layout);
+    let cuts = rules.cut_array(2, &Rect::new(0, 0, 3000, 2000)).unwrap();
+    assert_eq!(cuts.len(), 7 * 4);
+    assert_eq!(cuts[7].y0 - cuts[0].y1, 290);
+    assert_eq!(cuts[1].x0 - cuts[0].x1, 220);
+    // three rows or fewer keep the plain space
+    assert_eq!(rules.cut_array(2, &Rect::new(0, 0, 3000, 1000)).unwrap().len(), 7 * 2);
+    // SKY130 gives no array space
+    assert_eq!(Rules::new(&kit().layout).cut_array(2, &Rect::new(0, 0, 3000, 2000)).unwrap().len(), 7 * 5);
 }
 
 fn two_shapes(layer: Layer, gap: Nm, same_net: bool) -> Tile {
@@ -429,4 +511,142 @@ fn stacked_bank_is_deterministic_and_refuses_a_mix() {
     unlabelled.labels.retain(|l| l.name != "MID");
     let error = tile(&bank_circuit, &kit, &[unlabelled]).unwrap_err();
     assert!(error.contains("no label MID"), "{error}");
+}
+
+#[test]
+fn sg13g2_n4_outline_by_hand() {
+    // 16 units a capacitor in 2 columns of 8 make an 8 by 8 bank at 72 um pitch. Width: the
+    // 3 um strap, seven pitches and one unit of 71.4 um, 578.4 um; the row ends at 412.15 um.
+    // Height: the row starts at 18 um as on SKY130 and is 22.2 um tall (the rectifier), four
+    // plate buses at 3 um pitch (2 um and BUS_SPACE) start 2.5 um above it at 42.7 um, so the
+    // bank starts at 42.7 + 12 + 2.5 = 57.2 um and eight rows end at 57.2 + 7 x 72 + 71.13 =
+    // 632.33 um.
+    let circuit = circuit(&sg13g2_plan()).unwrap();
+    let tile = tile(&circuit, &load_kit("sg13g2"), &sg13g2_leaves()).unwrap();
+    assert_eq!((tile.width, tile.height), (578400, 632330));
+    assert!((tile.area_um2() - 365_739.7).abs() < 0.1);
+    assert_eq!(tile.placements.len(), circuit.instances.len());
+}
+
+#[test]
+fn sg13g2_wires_on_the_kit_files_metals() {
+    let kit = load_kit("sg13g2");
+    let circuit = circuit(&sg13g2_plan()).unwrap();
+    let tile = tile(&circuit, &kit, &sg13g2_leaves()).unwrap();
+    let metal_of = |net: &str| tile.pins.iter().find(|p| p.net == net).unwrap().metal;
+    assert_eq!((metal_of("PHI_P1"), metal_of("VREC"), metal_of("VSS"), metal_of("VDD_HV")), (3, 3, 2, 2));
+    // the top plates: bridges and drops on TopMetal1, TopVia1 onto Metal5 buses, no pads
+    let on = |layer: Layer, net: &str| tile.shapes.iter().filter(|s| s.layer == layer && s.net == net).count();
+    assert_eq!(on(Layer::Metal(5), "PLATE1"), 14 + 2);
+    assert_eq!(on(Layer::Cut(4), "PLATE1"), 2 * 2);
+    assert_eq!(on(Layer::Metal(4), "PLATE1"), 1);
+    // The bottom plates: each of the seven row gaps is 40.8 um tall, over the 30 um that needs no
+    // slit, so it holds a strip and a join from each of the eight columns. No column gap is
+    // filled past the islands. Then the strap, and on Metal4 the strap's pad down to the Metal3
+    // bus beside the tracks of the row's VSS pins (ten switches, the B pins of S0P and S0N, and
+    // the rectifier).
+    assert_eq!(on(Layer::Metal(4), "VSS"), 7 * (1 + 8) + 1);
+    assert_eq!(on(Layer::Metal(3), "VSS"), 13 + 1);
+}
+
+#[test]
+fn sg13g2_bottom_plates_keep_off_the_islands() {
+    let leaves = sg13g2_leaves();
+    let circuit = circuit(&sg13g2_plan()).unwrap();
+    let tile = tile(&circuit, &load_kit("sg13g2"), &leaves).unwrap();
+    let island = leaves[0].metals[1].1;
+    for placement in tile.placements.iter().filter(|p| p.cell == "bf_mim_unit") {
+        let island = island.shifted(placement.x, placement.y);
+        for shape in tile.shapes.iter().filter(|s| s.layer == Layer::Metal(4)) {
+            assert!(!shape.rect.near(&island, 600), "{shape:?} comes near the island of {}", placement.instance);
+        }
+    }
+}
+
+#[test]
+fn what_the_sg13g2_bank_cannot_join_is_refused() {
+    let kit = load_kit("sg13g2");
+    let circuit = circuit(&sg13g2_plan()).unwrap();
+
+    let mut blocked = sg13g2_leaves();
+    blocked[0].metals.push((4, Rect::new(40000, 68000, 41000, 69000)));
+    let error = tile(&circuit, &kit, &blocked).unwrap_err();
+    assert!(error.contains("bank rows 1 and 2 cannot be joined past the other Metal5"), "{error}");
+
+    let mut inset = sg13g2_leaves();
+    inset[0].metals[0].1.x0 = 200;
+    let error = tile(&circuit, &kit, &inset).unwrap_err();
+    assert!(error.contains("stops short of the cell's left edge"), "{error}");
+
+    let mut high_pin = sg13g2_leaves();
+    high_pin[1].pins[0].metal = 3;
+    let error = tile(&circuit, &kit, &high_pin).unwrap_err();
+    assert!(error.contains("pin A on Metal4, which is no lower than the tracks' Metal4"), "{error}");
+
+    let mut wide = kit.clone();
+    wide.layout.metals[5].width_um = 3.0;
+    let error = tile(&circuit, &wide, &sg13g2_leaves()).unwrap_err();
+    assert!(error.contains("top-plate drop is 2.5 um wide, under the 3 um that TopMetal1 needs"), "{error}");
+    assert_eq!(error.lines().count(), 1);
+}
+
+#[test]
+fn sg13g2_outputs_are_deterministic() {
+    let kit = load_kit("sg13g2");
+    let circuit = circuit(&sg13g2_plan()).unwrap();
+    let one = tile(&circuit, &kit, &sg13g2_leaves()).unwrap();
+    let two = tile(&circuit, &kit, &sg13g2_leaves()).unwrap();
+    assert_eq!(gds_bytes(&one, &kit.layout).unwrap(), gds_bytes(&two, &kit.layout).unwrap());
+    let lef = lef_text(&one, &kit.layout, &kit.layout.obstructed).unwrap();
+    assert!(lef.contains("SIZE 578.4 BY 632.33"), "{lef}");
+    assert!(lef.contains("LAYER TopMetal1"), "{lef}");
+}
+
+#[test]
+fn leaf_subcells_are_read_in_place() {
+    use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem};
+    let layout = load_kit("sg13g2").layout;
+    let square = |layer: i16, x0: i32, y0: i32, x1: i32, y1: i32| {
+        GdsElement::GdsBoundary(GdsBoundary {
+            layer,
+            datatype: 0,
+            xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
+            ..Default::default()
+        })
+    };
+    let mut device = GdsStruct::new("cmim");
+    device.elems = vec![square(67, -600, -600, 30600, 30600), square(126, 510, 510, 29490, 29490)];
+    let mut unit = GdsStruct::new("bf_probe");
+    unit.elems = vec![
+        GdsElement::GdsStructRef(GdsStructRef {
+            name: "cmim".into(),
+            xy: GdsPoint::new(600, 20565),
+            ..Default::default()
+        }),
+        GdsElement::GdsTextElem(GdsTextElem {
+            string: "TOP".into(),
+            layer: 126,
+            texttype: 25,
+            xy: GdsPoint::new(15600, 35565),
+            ..Default::default()
+        }),
+    ];
+    let mut library = GdsLibrary::new("probe");
+    library.structs = vec![device, unit];
+    let folder = std::env::temp_dir().join(format!("bigflip-tile-subcells-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("bf_probe.gds");
+    library.save(&path).unwrap();
+    let leaf = read_leaf(&path, "bf_probe", &layout).unwrap();
+    assert_eq!(leaf.bbox, Rect::new(0, 19965, 31200, 51165));
+    assert_eq!(leaf.shape_at(5, 15600, 35565), Some(Rect::new(1110, 21075, 30090, 50055)));
+
+    // a mirrored device is refused
+    if let GdsElement::GdsStructRef(r) = &mut library.structs[1].elems[0] {
+        r.strans = Some(GdsStrans { reflected: true, ..Default::default() });
+    }
+    library.save(&path).unwrap();
+    let error = read_leaf(&path, "bf_probe", &layout).unwrap_err();
+    std::fs::remove_dir_all(&folder).unwrap();
+    assert!(error.contains("places cmim turned, mirrored or scaled"), "{error}");
 }

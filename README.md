@@ -11,8 +11,9 @@ The tool is a Rust workspace. From transducer data and a kit file it sizes the b
 leaf parameters and schematics, and writes the SPICE netlist, top-cell GDS and LEF of an
 instance, tiled from hand-drawn leaf cells. The first signed-off instance is
 `bigflip_sky130_n4`: SKY130, N = 4, Ck = Cp = 180 pF. The IHP SG13G2 side has its kit file, its
-capacitor and rectifier studies and all its leaf cells (docs/cells_sg13g2.md), and every SG13G2
-row is stretch in this release. The
+capacitor and rectifier studies, all its leaf cells (docs/cells_sg13g2.md) and the N = 4 instance
+tiled, DRC clean and extracted; its benches do not run yet, and every SG13G2 row is stretch in this
+release. The
 stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in series
 (docs/bigflip_sky130_stack.md).
 
@@ -24,7 +25,7 @@ stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in 
 | `make bigflip_sky130_nN` | the same for one SKY130 instance, N = 1, 2, 4 or 8 |
 | `make bigflip_sky130_stack` | the stacked bank: four 180 pF capacitors of two MiM units in series, sized from tests/cases/stack_9v.toml, tiled alone |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
-| `make sg13g2` | the SG13G2 leaf cells (`make leaves-sg13g2`), the test cells of the capacitor and rectifier studies, and the sizing report and netlist of bigflip_sg13g2_n4 |
+| `make sg13g2` | the SG13G2 leaf cells (`make leaves-sg13g2`), the test cells of the capacitor and rectifier studies, and bigflip_sg13g2_n4 tiled whole |
 | `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check and the stacked bank's own check |
 | `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and the isolation ties of both kits' rectifier cells (`make check-isolation`, `make check-isolation-sg13g2`) |
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
@@ -94,7 +95,7 @@ The tiler writes GDS and LEF with the gds21 and lef21 crates from crates.io.
 | cells/sky130/ | Magic Tcl generators of the SKY130 leaf cells |
 | cells/sg13g2/ | KLayout Python generators of the SG13G2 leaf cells, which place the kit's SG13_dev PCells, and the capacitor study's test cell |
 | cells/merge.py | merges an instance's top cell with its leaf cells (KLayout) |
-| views/ | hand-over views, checked against the rebuilt ones by signoff: the LEFs of bigflip_sky130_n4 and bigflip_sky130_stack |
+| views/ | hand-over views, checked against the rebuilt ones by signoff: the LEFs of bigflip_sky130_n4, bigflip_sky130_stack and bigflip_sg13g2_n4 |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
 | benches/ | ngspice decks and their runners: the flip, leak, power and triboelectric benches of an instance, the sweep, the power model check, the corner crossings, switch and rectifier characterisation, and their shared helpers |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |
