@@ -195,7 +195,8 @@ check-power-model: $(BIGFLIP)
 # Configurations run side by side. Each gets a share of the cores in proportion to its
 # CPU-minutes in the architecture's budget, rounded, and at least one.
 CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sg13g2_n4:25 bigflip_sky130_stack:10
-signoff: all
+# bigflip_sg13g2_n4 is signed off on the project's own extractions of bf_fbr and the instance.
+signoff: all $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice
 	@total=0; for entry in $(CONFIG_MINUTES); do total=$$((total + $${entry#*:})); done; \
 	status=0; \
 	for config in $(CONFIGS); do \

@@ -42,7 +42,7 @@ def one(job):
         if bench in ("flip", "leak"):
             netlist = EXTRACTED / f"{CELL}.spice"
         else:
-            netlist = power.standalone_netlist(CELL, folder.parent / f"{bench}_netlist", EXTRACTED)
+            netlist = power.standalone_netlist(CELL, folder.parent / f"{bench}_netlist", extracted=EXTRACTED)
         temp = LEAK_TEMP if bench == "leak" else None
         setting = ngspice_run.at_corner(corner, netlist, folder, ngspice_run.pdk_root(), temp)
         lines = []

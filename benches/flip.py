@@ -297,7 +297,7 @@ def figures(columns, timeline, setting, instance):
 
 
 def run(instance, setting, report=print, rs_int=0.0):
-    ngspice_run.prepare(setting.folder)
+    ngspice_run.prepare(setting.folder, ngspice_run.spiceinit_for(instance.kit))
     diodes = ngspice_run.copy_netlist(setting.netlist, setting.folder / "cells.spice", rs_int=rs_int)
     ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", instance.name)
     if setting.header.resolve() != (setting.folder / "header.spice").resolve():
@@ -344,7 +344,7 @@ def main(argv=None):
             netlist = arguments.netlist or REPO / "build" / "extracted" / f"{arguments.cell}.spice"
             out = arguments.out or REPO / "build" / "benches" / f"flip_{arguments.cell}_{arguments.corner}"
             setting = ngspice_run.standalone(arguments.limits, arguments.corner, netlist, out,
-                                             ngspice_run.pdk_root())
+                                             ngspice_run.pdk_root(), kit=instance.kit)
         run(instance, setting, rs_int=arguments.diode_rs_int)
     except BenchError as error:
         print(f"flip: error: {error}", file=sys.stderr)

@@ -37,6 +37,7 @@ def load_instance(cell, build=REPO / "build"):
         with open(REPO / "tests" / "cases" / f"{sizing['case']}.toml", "rb") as handle:
             case = tomllib.load(handle)
         return {
+            "kit": sizing["kit"],
             "stages": int(sizing["stages"]),
             "v_rec_max": float(sizing["vrec_max_v"]),
             "v_d_hot": float(kit["limits"]["diode_drop_hot_v"]),
@@ -102,7 +103,7 @@ def worst(changes):
 
 def run(cell, setting, low_terminal="held", report=print):
     instance = load_instance(cell)
-    ngspice_run.prepare(setting.folder)
+    ngspice_run.prepare(setting.folder, ngspice_run.spiceinit_for(instance["kit"]))
     diodes = ngspice_run.copy_netlist(setting.netlist, setting.folder / "cells.spice")
     ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", cell)
     if setting.header.resolve() != (setting.folder / "header.spice").resolve():
@@ -148,7 +149,8 @@ def main(argv=None):
             out = arguments.out or (REPO / "build" / "benches" /
                                     f"leak_{arguments.cell}_{arguments.corner}_{arguments.low_terminal}")
             setting = ngspice_run.standalone(arguments.limits, arguments.corner, netlist, out,
-                                             ngspice_run.pdk_root(), arguments.temp)
+                                             ngspice_run.pdk_root(), arguments.temp,
+                                             kit=load_instance(arguments.cell)["kit"])
         run(arguments.cell, setting, arguments.low_terminal)
     except BenchError as error:
         print(f"leak: error: {error}", file=sys.stderr)

@@ -24,6 +24,15 @@ class NgspiceError(Exception):
     pass
 
 
+def spiceinit_for(kit):
+    """The start-up file of a kit's runs."""
+    if kit == "sky130":
+        return SPICEINIT
+    if kit == "sg13g2":
+        return sg13g2_spiceinit(pdk_root())
+    raise BenchError(f"no start-up file for kit {kit}")
+
+
 def prepare(folder, spiceinit=SPICEINIT):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit)
@@ -150,14 +159,15 @@ def from_signoff(environment=None, low_voltage=True):
     if missing:
         raise BenchError(f"signoff did not set {', '.join(missing)}")
     capacitor = environment.get("SIGNOFF_CAP") or "typ"
-    if capacitor not in CAPACITOR_CORNERS:
-        raise BenchError(f"SIGNOFF_CAP is {capacitor!r}, expected low, typ or high")
+    names = {**CAPACITOR_CORNERS, **SG13G2_CAPACITOR_CORNERS}
+    if capacitor not in names:
+        raise BenchError(f"SIGNOFF_CAP is {capacitor!r}, expected low, typ or high (bcs or wcs on SG13G2)")
     return Setting(Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
                    Path(environment["SIGNOFF_NETLIST"]), environment["SIGNOFF_CORNER"],
                    number(environment["SIGNOFF_VDD"], "SIGNOFF_VDD"),
                    number(environment["SIGNOFF_VDD_LV"], "SIGNOFF_VDD_LV") if low_voltage else None,
                    number(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
-                   CAPACITOR_CORNERS[capacitor])
+                   names[capacitor])
 
 
 def corner_header(corner, pdk_root, temp=None):
@@ -208,14 +218,14 @@ def sg13g2_corner_header(corner, pdk_root, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def standalone(limits_file, corner_name, netlist, folder, pdk_root, temp=None, low_voltage=True):
+def standalone(limits_file, corner_name, netlist, folder, pdk_root, temp=None, low_voltage=True, kit="sky130"):
     """The setting of a run outside signoff: one corner of the limits file, the built netlist."""
     with open(limits_file, "rb") as handle:
         limits = tomllib.load(handle)
     corners = {entry["name"]: entry for entry in limits.get("corner", [])}
     if corner_name not in corners:
         raise BenchError(f"{limits_file} has no corner {corner_name}")
-    return at_corner(corners[corner_name], netlist, folder, pdk_root, temp, low_voltage)
+    return at_corner(corners[corner_name], netlist, folder, pdk_root, temp, low_voltage, kit)
 
 
 def at_corner(corner, netlist, folder, pdk_root, temp=None, low_voltage=True, kit="sky130"):

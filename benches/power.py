@@ -380,7 +380,7 @@ class Runner:
         for tmax in TMAX_S:
             self.count += 1
             folder = self.setting.folder / f"{self.count:02d}_{mode}_{v_rec:.3f}"
-            ngspice_run.prepare(folder)
+            ngspice_run.prepare(folder, ngspice_run.spiceinit_for(self.instance.kit))
             for name in ("header.spice", "cells.spice"):
                 (folder / name).unlink(missing_ok=True)
                 (folder / name).symlink_to(self.setting.folder / name)
@@ -456,7 +456,7 @@ class Runner:
 
 
 def prepare(instance, setting, rectifier=True):
-    ngspice_run.prepare(setting.folder)
+    ngspice_run.prepare(setting.folder, ngspice_run.spiceinit_for(instance.kit))
     diodes = ngspice_run.copy_netlist(setting.netlist, setting.folder / "cells.spice")
     ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", instance.name)
     if rectifier:
@@ -545,9 +545,11 @@ def run_unloaded(instance, setting, report=print):
     return figures
 
 
-def standalone_netlist(cell, folder, extracted=REPO / "build" / "extracted"):
-    """The block and bf_fbr in one file, as signoff hands them to the bench."""
-    paths = [Path(extracted) / f"{cell}.spice", Path(extracted) / f"{RECTIFIER}.spice"]
+def standalone_netlist(cell, folder, kit="sky130", extracted=REPO / "build" / "extracted"):
+    """The block and bf_fbr in one file, as signoff hands them to the bench. SG13G2 extractions
+    lie in a folder of their own."""
+    extracted = Path(extracted) / ("" if kit == "sky130" else kit)
+    paths = [extracted / f"{cell}.spice", extracted / f"{RECTIFIER}.spice"]
     for path in paths:
         if not path.is_file():
             raise BenchError(f"netlist {path} is missing")
@@ -572,9 +574,9 @@ def main(argv=None):
         setting = ngspice_run.from_signoff()
         if setting is None:
             out = arguments.out or REPO / "build" / "benches" / f"{name}_{arguments.cell}_{arguments.corner}"
-            netlist = standalone_netlist(arguments.cell, out.parent / f"{out.name}_netlist")
+            netlist = standalone_netlist(arguments.cell, out.parent / f"{out.name}_netlist", instance.kit)
             setting = ngspice_run.standalone(arguments.limits, arguments.corner, netlist, out,
-                                             ngspice_run.pdk_root(), arguments.temp)
+                                             ngspice_run.pdk_root(), arguments.temp, kit=instance.kit)
         (run_unloaded if arguments.unloaded else run)(instance, setting)
     except BenchError as error:
         print(f"{name}: error: {error}", file=sys.stderr)
