@@ -34,8 +34,8 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 |---|---|---|
 | R21 | signoff's SG13G2 extraction counts minimum-space fingers about 1.9 times high. | Not yet. The kit file keeps the extracted finger capacitance and states the field value beside it. The sweep's SG13G2 half runs on netlists with the extracted value and says so in its output (docs/sweep.md). `make check-fingers` comes with the SG13G2 instance. |
 | R22 | Both isolated rectifier devices of the SG13G2 kit are ones that Magic does not extract. | Yes. The study "SG13G2 rectifier diodes" (docs/studies/sg13g2_rectifier.md, rerun by pytest tests/test_sg13g2_rectifier_study.py) settled the path on a test cell first: a dantenna in a p-well isolated by nBuLay and an NWell ring, both tied to the anode, extracts as a dantenna with the right nets, but Magic sizes it by the whole p-well (174.24 um2 against the drawn 100 um2). bf_fbr is signed off on the project's own extraction (cells/sg13g2/own_extraction.py, pytest tests/test_own_extraction.py), which checks each drawn diode against the schematic and gives PEX the drawn size, and signoff/pending carries the LVS size as a 'tool:' row. The isolation rule runs on the SG13G2 cell, and the fault fbr_well_on_vrec, which ties the isolation to VREC, is caught in `signoff run signoff/bigflip_sg13g2_n4.toml`. |
-| R23 | A configuration whose locked rows are all stretch cannot be closed with pending rows. | Not yet. Comes with the SG13G2 and N = 8 instances. |
-| R24 | The CPU budget had no room for the N = 8 configuration or the finger check. | Not yet. Comes with those configurations. |
+| R23 | A configuration whose locked rows are all stretch cannot be closed with pending rows. | In part. bigflip_sg13g2_n4 keeps the project's unloaded rows as binding rows with SG13G2's V_REC,max of 2.0 V, and both hold at every corner under signoff (docs/bigflip_sg13g2_n4.md); its stretch rows that are not measured stand as comment lines in signoff/pending. The N = 8 instance comes later. |
+| R24 | The CPU budget had no room for the N = 8 configuration or the finger check. | In part. make signoff shares the cores by the 25 CPU-minutes of the SG13G2 line, and that configuration took 8.3 CPU-minutes with all its benches. The finger check and the N = 8 configuration are not built yet. |
 | R25 | The finger check could not catch a wrong correction. | Not yet. Comes with `make check-fingers`. |
 | R26 | Judged on forward drop alone, the Schottky would win and lose the harvest. | Yes. The study "SG13G2 rectifier diodes" holds each candidate's reverse current at 2.49 V and 85 C against the 168.8 nA the block delivers: the chosen isolated dantenna leaks 0.84 nA (0.5 %), the smallest Schottky 100.7 nA (60 %). |
 | R27 | A row with mismatch samples is held on its samples alone. | In part. The stacked bank's configuration holds v_unit at every corner in a row of its own, v_unit_corners, and signoff/pending says why in a 'tool:' comment line. bigflip_sky130_n4's eta_f row is not covered yet. |
