@@ -181,7 +181,7 @@ def teng_setting(kit, n, netlist, folder):
     source = teng.load_source(CASES / f"{TRIBOELECTRIC_CASES[(kit, n)]}.toml")
     setting = ngspice_run.at_corner(corner(kit), netlist, folder, ngspice_run.pdk_root(), kit=kit)
     teng.charge_kept(source, setting.folder / "source_check")
-    ports, _ = teng.prepare(instance, setting)
+    ports, _ = power.prepare(instance, setting, rectifier=False)
     return instance, source, setting, ports
 
 

@@ -282,19 +282,6 @@ def point_figures(columns, source, stages, v_rec, periods):
 
 # runs
 
-def prepare(instance, setting):
-    """The netlist copy and header in the run folder, beside the start-up file of its kit; returns
-    the block's ports and the count of rectifier diodes given rs_int = 0."""
-    setting.folder.mkdir(parents=True, exist_ok=True)
-    if not (setting.folder / ".spiceinit").is_file():
-        raise BenchError(f"{setting.folder} has no .spiceinit for its kit")
-    diodes = ngspice_run.copy_netlist(setting.netlist, setting.folder / "cells.spice")
-    ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", instance.name)
-    if setting.header.resolve() != (setting.folder / "header.spice").resolve():
-        shutil.copyfile(setting.header, setting.folder / "header.spice")
-    return ports, diodes
-
-
 def simulate(instance, source, setting, ports, v_rec, start, periods):
     """One run, tried with each phase edge of EDGES_S until ngspice gets through."""
     failures = []
@@ -427,7 +414,7 @@ def half_period_charge(source, folder, model=SOURCE_MODEL):
 
 def run(instance, source, setting, v_recs, jobs=1, report=print):
     charge_kept(source, setting.folder / "source_check")
-    ports, diodes = prepare(instance, setting)
+    ports, diodes = power.prepare(instance, setting, rectifier=False)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         points = list(pool.map(lambda v: run_point(instance, source, setting, ports, v), v_recs))
     report(f"teng bench: {instance.name} on {source.name} at {setting.corner}, rs_int set to 0 on {diodes} "

@@ -111,6 +111,13 @@ densities. The block flips a little better than that at tt because the extracted
 about 8.2 pF of wiring capacitance each on top of the MiM (docs/layout.md), which the sizer
 does not count. Every row is met at every corner.
 
+Since then the sizer takes the model card's width bias at each capacitor corner (0.055, 0.15 and
+0.245 um, docs/bigflip_sky130_stack.md, section Sizing), so it predicts 0.6535 and 0.6793 at the
+low and high densities. `make test` on the tree that made that change read eta_err 0.0040, 0.0014,
+0.0058 and 0.0040 at tt, ss_hot, ff_cold and sf_cold. Its t_seq, e_drv, leak, p_ratio, headroom
+and unloaded figures read as in the table to the digits shown, and the configuration still ends
+SIGNOFF PASS.
+
 The 20 mismatch samples of the eta_f row, at tt, give eta_f from 0.671283 to 0.671298. The
 flip efficiency is a ratio of capacitances and the switches settle fully in each slot, so
 device mismatch moves it by a few parts per million. Each sample's run took 22.8 to 28.1 s of
