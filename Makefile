@@ -27,7 +27,7 @@ SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
-.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation check-isolation-sg13g2 rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack clean \
+.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation check-isolation-sg13g2 rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack check-fingers budget clean \
 	$(SKY130_INSTANCES) bigflip_sky130_stack bigflip_sg13g2_n4
 
 all: bigflip_sky130_n4 bigflip_sky130_stack sg13g2
@@ -170,7 +170,7 @@ teng: $(EXTRACTED)/bigflip_sky130_n4.spice build/bigflip_sky130_n4/sizing.json
 
 # tests and sign-off
 test:
-	@for target in cargo-test rules pytest signoff check-power-model check-stack; do \
+	@for target in cargo-test rules pytest signoff check-power-model check-stack check-fingers budget; do \
 	  start=$$SECONDS; \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "make test: $$target took $$((SECONDS - start)) s"; \
@@ -187,6 +187,11 @@ pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/
 # The stacked bank's rows on its extracted netlist less Magic's met4-over-met3 term inside each MiM
 check-stack: $(EXTRACTED)/bigflip_sky130_stack.spice build/bigflip_sky130_stack/sizing.json
 	python3 benches/stack_check.py
+
+# The SG13G2 rows with the flying capacitors' fingers at their field value
+check-fingers: $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice $(EXTRACTED)/sg13g2/bf_fbr.spice \
+	build/bigflip_sg13g2_n4/sizing.json
+	python3 benches/finger_check.py --jobs $(CORES)
 
 # The model's bias-flip power against the power bench of the last sign-off run, at tt
 check-power-model: $(BIGFLIP)
@@ -212,6 +217,10 @@ signoff: all $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	exit $$status
+
+# ngspice CPU time per bench and corner of the last sign-off runs
+budget:
+	@for config in $(CONFIGS); do python3 benches/budget.py $$config || exit 1; done
 
 clean:
 	rm -rf build target

@@ -21,7 +21,11 @@ WARNING_PATTERN = re.compile(r"\bwarning\b", re.IGNORECASE)
 
 
 class NgspiceError(Exception):
-    pass
+    """A failed run, with the CPU seconds it took before it stopped."""
+
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def spiceinit_for(kit):
@@ -91,15 +95,16 @@ def run(deck):
         # side by side.
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
     # The first error line names the cause, such as a timestep failure that a runner retries.
     if code != 0:
-        raise NgspiceError(f"{deck}: ngspice exited with {code}" + (f": {errors[0]}" if errors else ""))
+        raise NgspiceError(f"{deck}: ngspice exited with {code}" + (f": {errors[0]}" if errors else ""), cpu)
     if errors:
-        raise NgspiceError(f"{deck}: ngspice reported: {errors[0]}")
+        raise NgspiceError(f"{deck}: ngspice reported: {errors[0]}", cpu)
     warnings = sorted({line.strip() for line in text.splitlines() if WARNING_PATTERN.search(line)})
-    return text, usage.ru_utime + usage.ru_stime, warnings
+    return text, cpu, warnings
 
 
 # block benches: corner, run folder, netlist copy and figures

@@ -15,6 +15,7 @@ import math
 import shutil
 import sys
 import tomllib
+from collections import namedtuple
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,24 +25,42 @@ import ngspice_run  # noqa: E402
 from ngspice_run import BenchError  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
+Attempt = namedtuple("Attempt", "tmax reltol edge")
 DECK = Path(__file__).resolve().parent / "power.sp"
 LIMITS_FILE = REPO / "signoff" / "bigflip_sky130_n4.limits.toml"
 RECTIFIER = "bf_fbr"
 
 # grids
 FBR_GRID_V = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
-FLIP_POINTS = 4
+# SG13G2's V_REC,max of 2.0 V would put a fourth point at 0.5 V, a quarter of the bound, which
+# locates nothing and costs a tenth of the configuration's CPU budget, so that kit takes three.
+FLIP_POINTS = {"sky130": 4, "sg13g2": 3}
 FLIP_STEP_V = 0.5
 
 # periods and steps
 PERIOD_COUNTS = (2, 4)
+# The SG13G2 block with every phase low has never settled in two periods: its plates float and
+# take the first periods to find their level. So that point starts at four.
+FIRST_PERIODS = {("sg13g2", "idle"): 4}
 CONVERGED = 0.01
 TSTEP_S = 10.0e-9
 # ngspice-45 charges the kit diode's sidewall above fcs * php (0.1 V forward) with the bottom
 # junction's coefficient, so the junction charge steps there. Newton cannot cross the step when
 # the time step happens to be small at that moment and the run stops with "timestep too small".
-# A point that stops so is run again with the next maximum step of this list.
-TMAX_S = (20.0e-6, 15.0e-6, 25.0e-6)
+# A point that stops so is run again with the next try of its kit's list.
+# On SG13G2 the failures are more frequent and move with the step sequence: one deck stopped
+# where the same deck with another maximum step, tolerance or integration method ran through. So
+# each try there changes the maximum step as well. The block's flips also stop at 1 ns phase
+# edges, as in the triboelectric bench, and the dantenna bridge at 85 C stopped at every maximum
+# step with ngspice's default reltol of 1e-3, so that kit starts at 5 ns and ends on a reltol of
+# 1e-4. A point without phases skips a try that differs from an earlier one only in its edge.
+TIGHT_RELTOL = 1.0e-4
+ATTEMPTS = {
+    "sky130": (Attempt(20.0e-6, None, flip.EDGE_S), Attempt(15.0e-6, None, flip.EDGE_S),
+               Attempt(25.0e-6, None, flip.EDGE_S)),
+    "sg13g2": (Attempt(20.0e-6, None, 5.0e-9), Attempt(15.0e-6, None, 10.0e-9), Attempt(25.0e-6, None, 20.0e-9),
+               Attempt(20.0e-6, TIGHT_RELTOL, 10.0e-9), Attempt(15.0e-6, TIGHT_RELTOL, 20.0e-9)),
+}
 
 # operating timing of the flips
 SLOT_S = flip.SLOT_S
@@ -91,7 +110,7 @@ class Point:
     v_d: float
     highest: tuple
     periods: int
-    tmax: float
+    attempt: Attempt
     source_charge: float
     etas: list
 
@@ -142,8 +161,24 @@ def load_instance(cell, build=REPO / "build"):
     return instance
 
 
-def flip_grid(v_rec_max):
-    return [round(v_rec_max - FLIP_STEP_V * k, 6) for k in range(FLIP_POINTS - 1, -1, -1)]
+def fbr_grid(instance, temp):
+    """The baseline's grid points under the bridge's open-circuit voltage Voc - 2 V_D.
+
+    A point above it only drains the transducer's start charge and never settles. V_D is the
+    start voltages' estimate at the corner's temperature, which holds at the source's peak
+    current and is high near open circuit. So the bound comes out low, and the points we drop
+    lie well above the maximum, which sits near half of it.
+    """
+    open_circuit = instance.voc - 2.0 * drop_guess(instance, temp)
+    grid = [v_rec for v_rec in FBR_GRID_V if v_rec < open_circuit]
+    if len(grid) < 3:
+        raise BenchError(f"the bridge's open-circuit voltage at {temp:g} C, about {open_circuit:.3f} V, "
+                         "leaves fewer than three baseline points")
+    return grid
+
+
+def flip_grid(v_rec_max, points=FLIP_POINTS["sky130"]):
+    return [round(v_rec_max - FLIP_STEP_V * k, 6) for k in range(points - 1, -1, -1)]
 
 
 def drop_guess(instance, temp):
@@ -186,7 +221,7 @@ def probe(net):
     return f"v({name})" if name in ("vp", "vn", "vrec") else f"v(xdut.{name})"
 
 
-def setup_text(instance, mode, v_rec, v_d, periods, tmax, ports, setting):
+def setup_text(instance, mode, v_rec, v_d, periods, attempt, ports, setting):
     """The cell under test, its sources and start voltages, and the run, for one point."""
     period = instance.period
     stop = periods * period
@@ -211,7 +246,7 @@ def setup_text(instance, mode, v_rec, v_d, periods, tmax, ports, setting):
             if set(phases) != set(phase_ports):
                 raise BenchError(f"the schedule drives {sorted(phases)}, the block has {phase_ports}")
             for name in phase_ports:
-                wave = flip.pwl(phases[name], setting.vdd_lv, stop)
+                wave = flip.pwl(phases[name], setting.vdd_lv, stop, attempt.edge)
                 if mode == "flip":
                     lines.append(f"V{name} {name} 0 {wave}")
                 else:
@@ -237,7 +272,9 @@ def setup_text(instance, mode, v_rec, v_d, periods, tmax, ports, setting):
         saves.append("i(vrec)")
     lines.append(".save " + " ".join(saves))
     lines.append(".ic " + " ".join(ics))
-    lines.append(f".tran {TSTEP_S:g} {stop:.9g} 0 {tmax:g}")
+    if attempt.reltol is not None:
+        lines.append(f".option reltol={attempt.reltol:g}")
+    lines.append(f".tran {TSTEP_S:g} {stop:.9g} 0 {attempt.tmax:g}")
     return "\n".join(lines) + "\n", saves
 
 
@@ -364,6 +401,28 @@ def headroom(vdd_hv, points):
 
 # runs
 
+def attempt_text(attempt, phases=True):
+    text = f"TMAX {attempt.tmax * 1e6:g} us"
+    if phases:
+        text += f", {attempt.edge * 1e9:g} ns edges"
+    return text + ("" if attempt.reltol is None else f", reltol {attempt.reltol:g}")
+
+
+def attempt_record(attempt):
+    return {"tmax_s": attempt.tmax, "reltol": attempt.reltol, "edge_s": attempt.edge}
+
+
+def tries(mode, attempts):
+    """The kit's tries for one mode; where no phase moves, the edge does not count."""
+    seen, kept = set(), []
+    for attempt in attempts:
+        key = attempt if mode in ("flip", "unloaded") else (attempt.tmax, attempt.reltol)
+        if key not in seen:
+            seen.add(key)
+            kept.append(attempt)
+    return kept
+
+
 class Runner:
     """Runs points of one corner in numbered folders under the bench's run folder."""
 
@@ -374,25 +433,26 @@ class Runner:
         self.count = 0
         self.cpu = 0.0
 
-    def simulate(self, mode, v_rec, v_d, periods):
-        """One run, tried with each maximum step of TMAX_S until ngspice gets through."""
+    def simulate(self, mode, v_rec, v_d, periods, attempts=None):
+        """One run, tried with each of the kit's attempts until ngspice gets through."""
         failures = []
-        for tmax in TMAX_S:
+        for attempt in tries(mode, attempts or ATTEMPTS[self.instance.kit]):
             self.count += 1
             folder = self.setting.folder / f"{self.count:02d}_{mode}_{v_rec:.3f}"
             ngspice_run.prepare(folder, ngspice_run.spiceinit_for(self.instance.kit))
             for name in ("header.spice", "cells.spice"):
                 (folder / name).unlink(missing_ok=True)
-                (folder / name).symlink_to(self.setting.folder / name)
-            text, saves = setup_text(self.instance, mode, v_rec, v_d, periods, tmax, self.ports, self.setting)
+                (folder / name).symlink_to((self.setting.folder / name).resolve())
+            text, saves = setup_text(self.instance, mode, v_rec, v_d, periods, attempt, self.ports, self.setting)
             (folder / "power_setup.spice").write_text(text)
             shutil.copyfile(DECK, folder / "power.sp")
             try:
                 _, cpu, _ = ngspice_run.run(folder / "power.sp")
             except ngspice_run.NgspiceError as error:
+                self.cpu += error.cpu
                 if "timestep too small" not in str(error).lower():
                     raise BenchError(str(error)) from None
-                failures.append(f"TMAX {tmax * 1e6:g} us: {error}")
+                failures.append(f"{attempt_text(attempt)}: {error}")
                 continue
             self.cpu += cpu
             stop = periods * self.instance.period
@@ -401,21 +461,30 @@ class Runner:
                 raise BenchError(f"{folder}: the run ends at {columns[0][-1]:.9g} s, not {stop:.9g} s")
             # wrdata prints nine digits, so the last time point may read a hair short of the stop
             columns[0][-1] = stop
-            return dict(zip(["time"] + saves, columns)), tmax
-        raise BenchError(f"{mode} at V_REC {v_rec:g} V stopped at every maximum step: " + "; ".join(failures))
+            return dict(zip(["time"] + saves, columns)), attempt
+        raise BenchError(f"{mode} at V_REC {v_rec:g} V stopped at every attempt: " + "; ".join(failures))
 
     def point(self, mode, v_rec, v_d):
         """One converged grid point."""
-        for periods in PERIOD_COUNTS:
-            data, tmax = self.simulate(mode, v_rec, v_d, periods)
+        first = FIRST_PERIODS.get((self.instance.kit, mode), PERIOD_COUNTS[0])
+        for periods in [count for count in PERIOD_COUNTS if count >= first]:
+            data, attempt = self.simulate(mode, v_rec, v_d, periods)
             time, period = data["time"], self.instance.period
             powers = [v_rec * mean for mean in period_means(time, data["i(vrec)"], period, periods)]
             if converged(powers):
                 break
         else:
-            listed = ", ".join(f"{power * 1e9:.3f}" for power in powers)
-            raise BenchError(f"{mode} at V_REC {v_rec:g} V has not converged to {CONVERGED:.0%} "
-                             f"in {periods} periods: {listed} nW")
+            # At the default reltol the SG13G2 block's charge per half period scatters by about
+            # 3 % at -40 C with every phase low, so an unsettled point gets one run at the tight
+            # tolerance before we give up on it.
+            if attempt.reltol is None:
+                data, attempt = self.simulate(mode, v_rec, v_d, periods, [attempt._replace(reltol=TIGHT_RELTOL)])
+                time = data["time"]
+                powers = [v_rec * mean for mean in period_means(time, data["i(vrec)"], period, periods)]
+            if not converged(powers):
+                listed = ", ".join(f"{power * 1e9:.3f}" for power in powers)
+                raise BenchError(f"{mode} at V_REC {v_rec:g} V has not converged to {CONVERGED:.0%} "
+                                 f"in {periods} periods: {listed} nW")
 
         last = ((periods - 1) * period, periods * period)
         drives = [0.0] * periods
@@ -437,12 +506,12 @@ class Runner:
                 etas = flip_efficiencies(time, v_pt, period, self.instance.stages, periods)
         start = last[0]
         charge = flip.integral(time, data["i(vsense)"], start, start + period / 2)
-        return Point(mode, v_rec, powers, drives, v_d, highest, periods, tmax, charge, etas)
+        return Point(mode, v_rec, powers, drives, v_d, highest, periods, attempt, charge, etas)
 
     def unloaded(self, v_d):
         rise = 2.0 * self.instance.c_p * self.instance.voc / STORAGE_F
         start = self.instance.v_rec_max - rise
-        data, tmax = self.simulate("unloaded", start, v_d, UNLOADED_PERIODS)
+        data, attempt = self.simulate("unloaded", start, v_d, UNLOADED_PERIODS)
         time = data["time"]
         signals = {net: data[probe(net)] for net in self.instance.signal_nets}
         highest = highest_net(time, signals)
@@ -452,7 +521,7 @@ class Runner:
         if not held:
             raise BenchError("the phase source never held the phases low, so the run does not show the bound")
         return {"start": start, "rise": rise, "vrec_max": max(data["v(vrec)"]), "highest": highest,
-                "held_from": held[0], "tmax": tmax}
+                "held_from": held[0], "attempt": attempt}
 
 
 def prepare(instance, setting, rectifier=True):
@@ -468,13 +537,21 @@ def prepare(instance, setting, rectifier=True):
     return ports, diodes
 
 
+def bias_flip(runner, v_d):
+    """The bias-flip grid, each point started from the drop `v_d`, and its maximum of net power."""
+    instance = runner.instance
+    grid = flip_grid(instance.v_rec_max, FLIP_POINTS[instance.kit])
+    flips = [runner.point("flip", v_rec, v_d) for v_rec in grid]
+    return flips, flip_maximum(flips, instance.v_rec_max)
+
+
 def run(instance, setting, report=print):
     ports, diodes = prepare(instance, setting)
     runner = Runner(instance, setting, ports)
     guess = drop_guess(instance, setting.temp)
 
     # baseline: bf_fbr alone
-    fbr = [runner.point("fbr", v_rec, guess) for v_rec in FBR_GRID_V]
+    fbr = [runner.point("fbr", v_rec, guess) for v_rec in fbr_grid(instance, setting.temp)]
     vrec_fbr, p_fbr = fbr_maximum(fbr)
     best_fbr = max(fbr, key=lambda point: point.p_rec)
 
@@ -482,9 +559,7 @@ def run(instance, setting, report=print):
     idle = runner.point("idle", best_fbr.v_rec, best_fbr.v_d)
 
     # bias-flip grid
-    grid = flip_grid(instance.v_rec_max)
-    flips = [runner.point("flip", v_rec, best_fbr.v_d) for v_rec in grid]
-    vrec_flip, p_flip, bound_limited = flip_maximum(flips, instance.v_rec_max)
+    flips, (vrec_flip, p_flip, bound_limited) = bias_flip(runner, best_fbr.v_d)
     v_headroom, highest = headroom(setting.vdd_hv, flips + [idle])
 
     figures = {"p_fbr_uw": p_fbr * 1e6, "p_idle_uw": idle.p_rec * 1e6, "p_flip_uw": p_flip * 1e6,
@@ -493,15 +568,17 @@ def run(instance, setting, report=print):
 
     report(f"power bench: {instance.name} at {setting.corner}, {setting.temp:g} C, rs_int set to 0 on "
            f"{diodes} rectifier diode instances")
-    report("baseline, bf_fbr alone: V_REC (V), P_REC (nW), V_D (V), periods, TMAX (us)")
+    report("baseline, bf_fbr alone: V_REC (V), P_REC (nW), V_D (V), periods, try")
     for point in fbr:
-        report(f"  {point.v_rec:.3f} {point.p_rec * 1e9:10.4f} {point.v_d:.4f} {point.periods} {point.tmax * 1e6:g}")
+        report(f"  {point.v_rec:.3f} {point.p_rec * 1e9:10.4f} {point.v_d:.4f} {point.periods} "
+               f"{attempt_text(point.attempt, phases=False)}")
     report(f"block with every phase low at {idle.v_rec:.3f} V: {idle.p_rec * 1e9:.4f} nW into VREC, "
            f"{idle.p_drive * 1e9:.4f} nW from the supplies, {idle.periods} periods")
-    report("bias flip: V_REC (V), P_REC (nW), drivers (nW), net (nW), V_D (V), eta_p, eta_n, periods, TMAX (us)")
+    report("bias flip: V_REC (V), P_REC (nW), drivers (nW), net (nW), V_D (V), eta_p, eta_n, periods, try")
     for point in flips:
         report(f"  {point.v_rec:.3f} {point.p_rec * 1e9:10.4f} {point.p_drive * 1e9:8.4f} {point.p_net * 1e9:10.4f} "
-               f"{point.v_d:.4f} {point.etas[0]:.4f} {point.etas[1]:.4f} {point.periods} {point.tmax * 1e6:g}")
+               f"{point.v_d:.4f} {point.etas[0]:.4f} {point.etas[1]:.4f} {point.periods} "
+               f"{attempt_text(point.attempt)}")
     if bound_limited:
         report(f"bias-flip maximum: bound-limited at V_REC,max = {vrec_flip:g} V")
     report(f"highest signal net: {highest[0]} at {highest[1]:.4f} V, {highest[2] * 1e3:.4f} ms")
@@ -516,12 +593,13 @@ def run(instance, setting, report=print):
         "v_rec_max": instance.v_rec_max,
         "fbr": [{"vrec_v": point.v_rec, "p_rec_uw": point.p_rec * 1e6, "v_d": point.v_d,
                  "source_charge_pc": point.source_charge * 1e12,
-                 "periods": point.periods, "tmax_s": point.tmax} for point in fbr],
+                 "periods": point.periods, **attempt_record(point.attempt)} for point in fbr],
         "idle": {"vrec_v": idle.v_rec, "p_rec_uw": idle.p_rec * 1e6, "p_drv_uw": idle.p_drive * 1e6,
-                 "periods": idle.periods, "tmax_s": idle.tmax},
+                 "periods": idle.periods, **attempt_record(idle.attempt)},
         "flip": [{"vrec_v": point.v_rec, "p_rec_uw": point.p_rec * 1e6, "p_drv_uw": point.p_drive * 1e6,
                   "p_net_uw": point.p_net * 1e6, "v_d": point.v_d, "eta_p": point.etas[1],
-                  "eta_n": point.etas[0], "periods": point.periods, "tmax_s": point.tmax} for point in flips],
+                  "eta_n": point.etas[0], "periods": point.periods,
+                  **attempt_record(point.attempt)} for point in flips],
         "figures": dict(figures, flip_bound_limited=int(bound_limited)),
     }
     (setting.folder / "power.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -27,7 +27,8 @@ def headroom_limit():
 
 
 def point(v_rec, p_rec, p_drive=0.0, highest=("VP", 0.0, 0.0)):
-    return power.Point("flip", v_rec, [p_rec, p_rec], [p_drive, p_drive], 0.4, highest, 2, 20e-6, 0.0, [])
+    return power.Point("flip", v_rec, [p_rec, p_rec], [p_drive, p_drive], 0.4, highest, 2,
+                       power.ATTEMPTS["sky130"][0], 0.0, [])
 
 
 def parabola(v_rec, top=0.6, peak=40e-9):
@@ -41,9 +42,60 @@ def test_the_baseline_grid_has_four_points_below_one_volt():
     assert list(power.FBR_GRID_V) == sorted(power.FBR_GRID_V)
 
 
+def rectifier_instance(drop_typ):
+    return power.Instance("bigflip_test_n4", "nokit", 4, [0.8, 0.6, 0.4, 0.2], 2.0, drop_typ,
+                          180e-12, 150.0, 2.0, ["VP", "VN"])
+
+
+def test_the_baseline_grid_stops_under_the_open_circuit_voltage():
+    # SG13G2's typical drop of 0.62 V is 0.754 V at -40 C, so the bridge opens near 0.49 V
+    assert power.fbr_grid(rectifier_instance(0.62), -40.0) == [0.1, 0.2, 0.3, 0.4]
+    assert power.fbr_grid(rectifier_instance(0.62), 27.0) == [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]
+    assert power.fbr_grid(rectifier_instance(0.47), 27.0) == list(power.FBR_GRID_V)
+
+
+def test_a_baseline_grid_of_two_points_is_refused():
+    with pytest.raises(BenchError, match="fewer than three"):
+        power.fbr_grid(rectifier_instance(0.85), -40.0)
+
+
+def test_only_the_sg13g2_idle_point_skips_two_periods():
+    assert power.FIRST_PERIODS == {("sg13g2", "idle"): 4} and 4 in power.PERIOD_COUNTS
+
+
+def test_sg13g2_tightens_reltol_only_after_the_default_tries():
+    tolerances = [attempt.reltol for attempt in power.ATTEMPTS["sg13g2"]]
+    assert tolerances == sorted(tolerances, key=lambda reltol: reltol is not None)
+    assert tolerances[0] is None and tolerances[-1] == power.TIGHT_RELTOL
+    assert all(attempt.reltol is None for attempt in power.ATTEMPTS["sky130"])
+
+
+def test_a_point_without_phases_skips_a_try_that_differs_only_in_edge():
+    attempts = [power.Attempt(20e-6, None, 5e-9), power.Attempt(20e-6, None, 10e-9), power.Attempt(15e-6, None, 10e-9)]
+    assert power.tries("flip", attempts) == attempts
+    assert power.tries("fbr", attempts) == [attempts[0], attempts[2]]
+    assert power.tries("idle", power.ATTEMPTS["sky130"]) == list(power.ATTEMPTS["sky130"])
+
+
+def test_the_setup_carries_the_attempts_edge_and_reltol():
+    instance = power.load_instance(CELL)
+    setting = ngspice_run.Setting(Path("run"), Path("run/header.spice"), Path("cells.spice"), "tt", 1.8, 1.8, 27.0,
+                                  "typ")
+    ports = ["VP", "VN", "VREC", "VSS", "VDD_HV", "VDD_LV"] + [f"PHI_{s}{k}" for s in "PN" for k in range(1, 5)] + \
+        ["PHI_0P", "PHI_0N"]
+    slow = power.Attempt(20e-6, 1e-4, 20e-9)
+    text, _ = power.setup_text(instance, "flip", 2.0, 0.4, 2, slow, ports, setting)
+    assert ".option reltol=0.0001" in text and ".tran 1e-08 " in text and text.rstrip().endswith("2e-05")
+    # the second slot's phase rises at 2 us over the edge
+    assert "2e-06 0 2.02e-06 1.8" in text
+    text, _ = power.setup_text(instance, "flip", 2.0, 0.4, 2, power.ATTEMPTS["sky130"][0], ports, setting)
+    assert "reltol" not in text and "2e-06 0 2.001e-06 1.8" in text
+
+
 def test_the_bias_flip_grid_ends_at_vrec_max():
     grid = power.flip_grid(3.5)
     assert len(grid) >= 4 and grid[-1] == 3.5 and grid == sorted(grid)
+    assert power.flip_grid(2.0, power.FLIP_POINTS["sg13g2"]) == [1.0, 1.5, 2.0]
 
 
 # phase sources
@@ -297,3 +349,29 @@ def test_the_kit_diode_charge_steps_at_a_tenth_of_a_volt(tmp_path):
     ordinary = max(abs(step) for t, step in steps if 0.4e-3 < t < 0.49e-3 or 0.51e-3 < t < 0.6e-3)
     jump = max(step for t, step in steps if 0.49e-3 < t < 0.51e-3)
     assert jump > 10 * ordinary and jump > 0.1e-15
+
+
+# the simulator hazard behind the bench's last attempt
+
+SG13G2_CELL = "bigflip_sg13g2_n4"
+SG13G2_LIMITS = REPO / "signoff" / f"{SG13G2_CELL}.limits.toml"
+
+
+@pytest.fixture
+def sg13g2_hot_runner(tmp_path):
+    instance = power.load_instance(SG13G2_CELL)
+    netlist = power.standalone_netlist(SG13G2_CELL, tmp_path / "netlist", "sg13g2")
+    setting = ngspice_run.standalone(SG13G2_LIMITS, "ss_hot", netlist, tmp_path / "run", ngspice_run.pdk_root(),
+                                     kit="sg13g2")
+    ports, _ = power.prepare(instance, setting)
+    return instance, setting, power.Runner(instance, setting, ports)
+
+
+def test_the_sg13g2_bridge_at_85_c_needs_the_tighter_reltol(sg13g2_hot_runner):
+    instance, setting, runner = sg13g2_hot_runner
+    guess = power.drop_guess(instance, setting.temp)
+    default = [power.Attempt(tmax, None, 5e-9) for tmax in (20e-6, 15e-6, 25e-6)]
+    with pytest.raises(BenchError, match="stopped at every attempt"):
+        runner.simulate("fbr", 0.5, guess, 4, default)
+    _, attempt = runner.simulate("fbr", 0.5, guess, 4, [power.Attempt(20e-6, power.TIGHT_RELTOL, 5e-9)])
+    assert attempt.reltol == power.TIGHT_RELTOL

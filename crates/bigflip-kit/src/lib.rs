@@ -124,6 +124,9 @@ pub struct Fingers {
     pub width_um: f64,
     pub space_um: f64,
     pub capacitance_pf: f64,
+    /// The same fingers' capacitance from a field solution of the kit's stack, where the kit
+    /// file gives it. The sizer predicts eta_F with it beside the extracted value.
+    pub field_capacitance_pf: Option<f64>,
 }
 
 /// The optional keys of the unit's fingers: all or none.
@@ -266,6 +269,13 @@ impl Kit {
         let side = self.unit.mim_side_um + self.edge_bias_um(corner)?;
         let fingers = self.unit.fingers.as_ref().map_or(0.0, |f| f.capacitance_pf);
         self.density_ff_um2(corner).map(|d| d * side * side * 1e-3 + fingers)
+    }
+
+    /// The same at the fingers' field value, where the kit file gives one.
+    pub fn unit_field_capacitance_pf(&self, corner: &str) -> Option<f64> {
+        let fingers = self.unit.fingers.as_ref()?;
+        let field = fingers.field_capacitance_pf?;
+        self.unit_capacitance_pf(corner).map(|c| c - fingers.capacitance_pf + field)
     }
 }
 
@@ -418,6 +428,11 @@ pub fn parse(text: &str, path: &Path, name: &str) -> Result<Kit, KitError> {
                 width_um: reader.positive("unit", "finger_width_um")?,
                 space_um: reader.positive("unit", "finger_space_um")?,
                 capacitance_pf: reader.positive("unit", "finger_capacitance_pf")?,
+                field_capacitance_pf: if reader.has("unit", "finger_field_capacitance_pf") {
+                    Some(reader.positive("unit", "finger_field_capacitance_pf")?)
+                } else {
+                    None
+                },
             })
         } else {
             None

@@ -294,6 +294,20 @@ fn fingers_are_optional() {
 }
 
 #[test]
+fn finger_field_value_is_optional() {
+    let without = parse_edit("pitch_y_um = 51.5\n", SKY130_FINGERS).unwrap();
+    assert!(without.unit_field_capacitance_pf("typ").is_none());
+    let field = format!("{SKY130_FINGERS}finger_field_capacitance_pf = 0.5\n");
+    let with = parse_edit("pitch_y_um = 51.5\n", &field).unwrap();
+    assert!((with.unit_field_capacitance_pf("typ").unwrap() - 5.530).abs() < 0.001);
+    assert!((with.unit_capacitance_pf("typ").unwrap() - 6.030).abs() < 0.001);
+    let zero = field.replace("finger_field_capacitance_pf = 0.5", "finger_field_capacitance_pf = 0.0");
+    expect_error(parse_edit("pitch_y_um = 51.5\n", &zero), "unit.finger_field_capacitance_pf");
+    let alone = parse_edit("pitch_y_um = 51.5\n", "pitch_y_um = 51.5\nfinger_field_capacitance_pf = 0.5\n");
+    assert!(alone.is_err());
+}
+
+#[test]
 fn fingers_all_or_none() {
     let error = expect_error(
         parse_edit("pitch_y_um = 51.5\n", "pitch_y_um = 51.5\nfinger_width_um = 0.14\n"),

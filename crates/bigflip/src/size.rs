@@ -24,6 +24,8 @@ pub struct Sizing {
     pub worst_plate_v: f64,
     pub rating_v: f64,
     pub realised: [(&'static str, f64); 3],
+    /// The same at the fingers' field value, where the kit gives one.
+    pub realised_field: Option<[(&'static str, f64); 3]>,
     pub switch_cells: u32,
     pub diode_drop_v: f64,
     pub vrec_max_v: f64,
@@ -37,6 +39,9 @@ pub enum Predictions {
     Piezo {
         eta_f: f64,
         eta_f_by_corner: Vec<(&'static str, f64)>,
+        eta_f_field_by_corner: Option<Vec<(&'static str, f64)>>,
+        /// Steady state at the typical Ck of the fingers' field value.
+        fractions_field: Option<Vec<f64>>,
         fbr: Result<Maximum, ModelError>,
         bias_flip: Result<Maximum, ModelError>,
         fractions: Vec<f64>,
@@ -68,6 +73,9 @@ pub fn size(kit: &Kit, case: &Case, stages: u32, flying_capacitance: Option<f64>
     let midpoint = kit.unit.stack_midpoint_substrate_pf * PF;
     let stack = model::stack(ck, worst_plate_v, kit.capacitor.rating_v, unit("typ"), midpoint).map_err(model_error)?;
     let realised = CORNERS.map(|c| (c, stack.capacitance_with(unit(c))));
+    let realised_field = kit.unit_field_capacitance_pf("typ").map(|_| {
+        CORNERS.map(|c| (c, stack.capacitance_with(kit.unit_field_capacitance_pf(c).expect("corner") * PF)))
+    });
     let bank_area_um2 =
         model::bank_area(stages, &stack, kit.unit.pitch_x_um, kit.unit.pitch_y_um).map_err(model_error)?;
 
@@ -82,9 +90,25 @@ pub fn size(kit: &Kit, case: &Case, stages: u32, flying_capacitance: Option<f64>
             for &(corner, c) in &realised {
                 eta_f_by_corner.push((corner, model::flip_efficiency(stages, c, cp).map_err(model_error)?));
             }
+            let eta_f_field_by_corner = match &realised_field {
+                Some(field) => {
+                    let mut values = Vec::new();
+                    for &(corner, c) in field {
+                        values.push((corner, model::flip_efficiency(stages, c, cp).map_err(model_error)?));
+                    }
+                    Some(values)
+                }
+                None => None,
+            };
+            let fractions_field = match &realised_field {
+                Some([_, (_, typ), _]) => Some(model::steady_state_fractions(stages, *typ, cp).map_err(model_error)?),
+                None => None,
+            };
             let predictions = Predictions::Piezo {
                 eta_f,
                 eta_f_by_corner,
+                eta_f_field_by_corner,
+                fractions_field,
                 fbr: model::fbr_maximum(source, v_d, PASSIVE_DROPS, v_rec_max),
                 bias_flip: model::bias_flip_maximum(source, eta_f, v_d, ACTIVE_LOW_SIDE_DROPS, v_rec_max),
                 fractions: model::steady_state_fractions(stages, ck, cp).map_err(model_error)?,
@@ -116,6 +140,7 @@ pub fn size(kit: &Kit, case: &Case, stages: u32, flying_capacitance: Option<f64>
         worst_plate_v,
         rating_v: kit.capacitor.rating_v,
         realised,
+        realised_field,
         switch_cells: if bank_alone { 0 } else { 2 * stages + 2 },
         diode_drop_v: v_d,
         vrec_max_v: v_rec_max,
@@ -182,19 +207,41 @@ impl Sizing {
                 "realised_capacitance_pf",
                 by_corner(&self.realised.iter().map(|&(c, v)| (c, v / PF)).collect::<Vec<_>>(), 3),
             ),
+        ];
+        if let Some(field) = &self.realised_field {
+            rows.push((
+                "realised_field_capacitance_pf",
+                by_corner(&field.iter().map(|&(c, v)| (c, v / PF)).collect::<Vec<_>>(), 3),
+            ));
+        }
+        rows.extend([
             ("switch_cells", self.switch_cells.to_string()),
             ("diode_drop_v", format!("{:.4}", self.diode_drop_v)),
             ("vrec_max_v", format!("{:.4}", self.vrec_max_v)),
             ("source_current_na", format!("{:.4}", self.source_current * 1e9)),
             ("half_period_charge_pc", format!("{:.4}", self.half_period_charge / PF)),
-        ];
+        ]);
         match &self.predictions {
-            Predictions::Piezo { eta_f, eta_f_by_corner, fbr, bias_flip, fractions } => {
+            Predictions::Piezo {
+                eta_f,
+                eta_f_by_corner,
+                eta_f_field_by_corner,
+                fractions_field,
+                fbr,
+                bias_flip,
+                fractions,
+            } => {
                 rows.push(("eta_f", format!("{eta_f:.6}")));
                 rows.push(("eta_f_by_corner", by_corner(eta_f_by_corner, 6)));
+                if let Some(field) = eta_f_field_by_corner {
+                    rows.push(("eta_f_field_by_corner", by_corner(field, 6)));
+                }
                 rows.push(("fbr_maximum", maximum_json(fbr)));
                 rows.push(("bias_flip_maximum", maximum_json(bias_flip)));
                 rows.push(("steady_state_fractions", list(fractions, 6)));
+                if let Some(field) = fractions_field {
+                    rows.push(("steady_state_fractions_field", list(field, 6)));
+                }
                 if let Ok(m) = bias_flip {
                     let before = m.v_rec + ACTIVE_LOW_SIDE_DROPS as f64 * self.diode_drop_v;
                     rows.push(("steady_state_v", list(&fractions.iter().map(|f| f * before).collect::<Vec<_>>(), 4)));
@@ -248,9 +295,19 @@ impl Sizing {
             ),
             ("switch cells".into(), self.switch_cells.to_string()),
         ];
+        if let Some([(_, low), (_, typ), (_, high)]) = self.realised_field {
+            rows.push((
+                "Ck at the fingers' field value".into(),
+                format!("{:.1} pF ({:.1} to {:.1} pF)", typ / PF, low / PF, high / PF),
+            ));
+        }
         match &self.predictions {
-            Predictions::Piezo { eta_f, fbr, bias_flip, fractions, .. } => {
+            Predictions::Piezo { eta_f, eta_f_field_by_corner, fbr, bias_flip, fractions, .. } => {
                 rows.push(("eta_F".into(), format!("{eta_f:.3}")));
+                if let Some(field) = eta_f_field_by_corner {
+                    let typ = field.iter().find(|(c, _)| *c == "typ").map_or(f64::NAN, |(_, v)| *v);
+                    rows.push(("eta_F at the fingers' field value".into(), format!("{typ:.3}")));
+                }
                 rows.push(("FBR maximum".into(), maximum_text(fbr)));
                 rows.push(("bias-flip maximum".into(), maximum_text(bias_flip)));
                 rows.push(("steady state / |V_PT|".into(), list(fractions, 3)));

@@ -72,6 +72,26 @@ fn piezo_case_at_four_stages() {
     ] {
         assert!(json.contains(row), "{row} not in {json}");
     }
+    assert!(!json.contains("field"), "{json}");
+}
+
+#[test]
+fn finger_field_value_beside_the_extracted_one() {
+    let folder = scratch("field");
+    let output = size(&folder, &["--kit", "sg13g2", "--case", &case("piezo_180p.toml"), "--stages", "4"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let json = fs::read_to_string(folder.join("build/bigflip_sg13g2_n4/sizing.json")).unwrap();
+    // 16 units of 1.355 pF of MIM and 5.76 pF of fingers make 113.8 pF, and
+    // 4 x 113.84 / (180 + 5 x 113.84) = 0.6078
+    for row in [
+        "\"units_per_capacitor\": 16,",
+        "\"realised_field_capacitance_pf\": {\"low\": 111.677, \"typ\": 113.836, \"high\": 115.996},",
+        "\"eta_f_by_corner\": {\"low\": 0.672157, \"typ\": 0.673371, \"high\": 0.674562},",
+        "\"eta_f_field_by_corner\": {\"low\": 0.604979, \"typ\": 0.607790, \"high\": 0.610521},",
+        "\"steady_state_fractions_field\": [0.607790, 0.455843, 0.303895, 0.151948],",
+    ] {
+        assert!(json.contains(row), "{row} not in {json}");
+    }
 }
 
 #[test]

@@ -26,11 +26,13 @@ stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in 
 | `make bigflip_sky130_stack` | the stacked bank: four 180 pF capacitors of two MiM units in series, sized from tests/cases/stack_9v.toml, tiled alone |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
 | `make sg13g2` | the SG13G2 leaf cells (`make leaves-sg13g2`), the test cells of the capacitor and rectifier studies, and bigflip_sg13g2_n4 tiled whole |
-| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check and the stacked bank's own check |
+| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check, the stacked bank's and the SG13G2 fingers' own checks, and prints each bench's CPU time per corner |
 | `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and the isolation ties of both kits' rectifier cells (`make check-isolation`, `make check-isolation-sg13g2`) |
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
 | `make sim BENCH=flip CORNER=tt` | runs one block bench (flip, leak or power) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
 | `make check-stack` | runs the stack bench on the extracted stacked bank less Magic's met4-over-met3 term inside each MiM, at every corner |
+| `make check-fingers` | runs the flip bench and the power bench's bias-flip grid on the extracted bigflip_sg13g2_n4 with its flying capacitors' fingers at their field value, at every corner, after sign-off |
+| `make budget` | prints the ngspice CPU time of each bench and corner in the last sign-off run of every configuration |
 | `make sweep` | runs the sweep alone: the tool's eta_F and triboelectric power maximum against ngspice at N = 1, 2, 4 and 8, on SKY130 from the leaf schematics and on SG13G2 (eta_F alone) from its extracted leaf cells |
 | `make teng` | runs the triboelectric bench on the extracted bigflip_sky130_n4 at tt, outside CI |
 

@@ -1,55 +1,134 @@
 # bigflip_sg13g2_n4 on its extracted netlist
 
-bigflip_sg13g2_n4 is the SG13G2 instance: N = 4 flying capacitors of 16 bf_mim_unit each (191.4 pF
-at signoff's finger capacitance), ten switch cells and the rectifier, 578.4 by 632.33 um
-(docs/layout.md). Every locked row of its specification is stretch in this release, so the
-project's own unloaded rows bind it, with SG13G2's V_REC,max of 2.0 V. This note gives the
-figures of the same flip, leak, power and unloaded benches as on SKY130, run by signoff on the
-project's own extraction of the instance (its rectifier's isolated diodes at their drawn size,
-docs/cells_sg13g2.md).
+bigflip_sg13g2_n4 is the SG13G2 instance: N = 4 flying capacitors of 16 bf_mim_unit each, ten
+switch cells and the rectifier, 578.4 by 632.33 um (docs/layout.md). Each unit is a 30 um cmim
+over fingers of its two plates, and the fingers carry most of the capacitance. signoff's
+extraction reads them at 10.61 pF a unit, which gives Ck = 191.4 pF, while a field solution of
+the kit's stack gives 5.76 pF and Ck = 113.8 pF (study SG13G2 flying capacitors). So every
+figure below comes twice: as signoff measures it, and at the fingers' field value from `make
+check-fingers`, which is what we expect in silicon.
+
+Every locked row of the specification is stretch in this release. The project's own unloaded
+rows bind the configuration, with SG13G2's V_REC,max of 2.0 V. signoff runs the same flip, leak,
+power and unloaded benches as on SKY130, on the project's own extraction of the instance, which
+gives the rectifier's isolated diodes their drawn size (docs/cells_sg13g2.md).
 
 ## Figures per corner
 
 `signoff run signoff/bigflip_sg13g2_n4.toml -j 4` on 2026-12-21, on the tree that added the
-benches to this configuration. All figures are at signoff's finger capacitance, which the design
-review's finding R21 reads about 1.9 times above a field solution, so eta_f and p_ratio read high
-(below).
+field-value check, with the machine otherwise idle. It ends SIGNOFF OPEN, with only the two LVS
+rows of signoff/pending open.
 
-| row | limit | tt | ss_hot | ff_cold | sf_cold |
+| row | limit | tt | ss_hot | ff_cold | sf_cold | worst margin |
+|---|---|---|---|---|---|---|
+| eta_f (stretch) | at least 0.58 | 0.6748 | 0.6817 | 0.6734 | 0.6745 | 0.093 at ff_cold |
+| eta_err (stretch) | at most 0.05 | 0.0014 | 0.0071 | 0.0012 | 0.0011 | 0.043 at ss_hot |
+| t_seq (stretch) | at most 20 us | 3.25 us | 4.02 us | 2.75 us | 2.87 us | 16.0 us at ss_hot |
+| leak at 85 C (stretch) | at most 2 % | 0.0154 % | 0.0016 % | 0.0873 % | 0.0041 % | 1.91 % at ff_cold |
+| e_drv (stretch) | at most 200 pJ | 22.5 pJ | 18.5 pJ | 27.9 pJ | 35.3 pJ | 165 pJ at sf_cold |
+| p_ratio (stretch) | at least 3 | 14.69 | 8.96 | 31.49 | 31.70 | 5.96 at ss_hot |
+| headroom (stretch) | at least 0.2 V | 0.685 V | 0.508 V | 0.848 V | 0.848 V | 0.308 V at ss_hot |
+| unloaded_headroom | at least 0.2 V | 0.687 V | 0.503 V | 0.853 V | 0.853 V | 0.303 V at ss_hot |
+| unloaded_vrec | at most 2.0 V | 1.9986 V | 1.9986 V | 1.9985 V | 1.9985 V | 1.4 mV at ss_hot |
+| area (stretch) | at most 600,000 um2 | 365,740 um2 | | | | 234,260 um2 |
+
+Every row holds at every corner. The bias-flip maximum is bound-limited at V_REC,max = 2.0 V at
+every corner, between 324 and 339 nW of net power. The baseline is poor on this kit: the
+dantenna bridge drops 0.59 V at tt and 0.73 V at -40 C, so bf_fbr alone gives 22.7 nW at tt and
+10.3 nW at -40 C, and p_ratio is large at the cold corners for that reason.
+
+## At the fingers' field value
+
+`make check-fingers` (benches/finger_check.py) copies the extracted netlist and takes the
+fingers' excess, 16 times (10.61 - 5.76) pF = 77.6 pF, off the capacitor between each plate and
+VSS. It confirms from the copy that each plate fell by that amount within 1 %, then runs the flip
+bench and the power bench's bias-flip grid on the copy at every corner. Both start the plates at
+the steady state of the field value's Ck. The baseline, bf_fbr alone, is not in the copy's
+changes, so the check takes it from the sign-off run. Its tests (tests/test_finger_check.py)
+lower a copy 10 % too far and 10 % short, and both fail the confirmation, as does a netlist
+without the plate capacitors.
+
+The run right after the sign-off run above gave these figures. eta_err is measured against the
+sizer's prediction at the field value, eta_F = N Ck / (Cp + (N + 1) Ck) with Ck from 111.7 to
+116.0 pF over the capacitor corners.
+
+| figure | row | tt | ss_hot | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| eta_f (stretch) | at least 0.58 | 0.6748 | 0.6817 | 0.6734 | 0.6745 |
-| eta_err (stretch) | at most 0.05 | 0.0014 | 0.0071 | 0.0012 | 0.0011 |
-| t_seq (stretch) | at most 20 us | 3.25 us | 4.02 us | 2.75 us | 2.87 us |
-| leak at 85 C (stretch) | at most 2 % | 0.0154 % | 0.0016 % | 0.0873 % | 0.0041 % |
-| e_drv (stretch) | at most 200 pJ | 22.5 pJ | 18.5 pJ | 27.9 pJ | 35.3 pJ |
-| unloaded_headroom | at least 0.2 V | 0.687 V | 0.503 V | 0.853 V | 0.853 V |
-| unloaded_vrec | at most 2.0 V | 1.9986 V | 1.9986 V | 1.9985 V | 1.9985 V |
-| area (stretch) | at most 600,000 um2 | 365,740 um2 | | | |
+| eta_f | at least 0.58 | 0.6122 | 0.6204 | 0.6093 | 0.6119 |
+| predicted eta_F | | 0.6078 | 0.6105 | 0.6050 | 0.6078 |
+| eta_err | at most 0.05 | 0.0045 | 0.0099 | 0.0043 | 0.0042 |
+| p_ratio | at least 3 | 13.92 | 8.53 | 29.65 | 29.91 |
 
-The binding rows hold at every corner, the closest being the unloaded headroom at ss_hot, 0.503 V
-against 0.2 V. p_ratio and headroom are not measured by signoff, since the power bench ran to the
-end at tt only (below).
+At the field value eta_f falls by about 0.06 at every corner, and the row still holds with 0.029
+to spare at ff_cold. p_ratio falls by 5 to 6 %. eta_err stays under 0.01, so the model follows
+the capacitance that the fingers actually give.
 
-## The power bench
+## The power bench on this kit
 
-A run of the power bench alone at tt (`python3 benches/power.py --cell bigflip_sg13g2_n4 --limits
-signoff/bigflip_sg13g2_n4.limits.toml --corner tt`, 118 s of CPU) gave p_fbr_uw = 0.0227 at
-0.458 V, p_flip_uw = 0.335 bound-limited at V_REC,max, p_ratio = 14.76 and v_headroom = 0.684 V,
-with the block's own flips at eta 0.676 to 0.682 and a drop of 0.608 V. signoff's run at tt gave
-the same bench to the end.
+The bench is the one of docs/bigflip_sky130_n4.md, with three differences that follow the kit.
 
-At the other three corners the baseline's grid of 0.1 to 0.9 V, set for SKY130, does not suit
-this kit. At -40 C the SG13G2 diode drops about 0.75 V, so the bridge's open-circuit voltage lies
-near 0.5 V, and the point at 0.7 V decays from 2.44 to 0.28 nW over four periods without meeting
-the 1 % rule. At ss_hot the point at 0.5 V stopped at all three maximum steps. The grid needs a
-form that follows the kit's drops before p_ratio and headroom can be measured there.
+- **Baseline grid.** It keeps the points of 0.1 to 0.9 V that lie under the bridge's open-circuit
+  voltage, Voc - 2 V_D, with V_D the start estimate at the corner's temperature. At -40 C that
+  leaves 0.1 to 0.4 V. A point above open circuit only drains the transducer's start charge and
+  never settles, as the point at 0.7 V did in an earlier run (2.44 to 0.28 nW over four periods).
+- **Retries.** A run that stops with "timestep too small" is tried again with another maximum
+  step, slower phase edges (5, 10, then 20 ns) and last a reltol of 1e-4. The dantenna bridge
+  at 85 C stopped at every maximum step at the default reltol, and the same deck ran through
+  with a slightly different step. At ss_hot the sign-off run needed a later try at seven of
+  the nine baseline points, the tight reltol at one of them, and a second try at one bias-flip
+  point.
+- **Fewer points.** The bias-flip grid is 1.0, 1.5 and 2.0 V. With every phase low the block
+  starts at four periods, since it never settled in two, and at -40 C its charge per half period
+  scattered by about 3 % at the default reltol, so an unsettled point gets one run at 1e-4.
 
-## Not done yet
+## Hand comparisons
 
-- `make check-fingers`, which reruns the flip and power benches with the fingers' excess taken off
-  each plate, is not built, so no figure here is given at the field value.
-- The hand comparisons of the SKY130 note (driver energy, leak, source charge, baseline) are not
-  made on SG13G2.
-- Each bench's time per corner is in signoff's logs only: the flip bench took 50 to 60 s of CPU,
-  the power bench about 105 s at tt, and the leak bench under 3 s. The whole configuration took
-  2 min 50 s of wall time and 8.3 CPU-minutes on four cores.
+Each is a pytest case in tests/test_block_benches_sg13g2.py, which runs the bench and the switch
+characterisation afresh at tt. The figures are from its run on 2026-12-21.
+
+| figure | bench | second estimate | ratio | how the estimate is made |
+|---|---|---|---|---|
+| e_drv_pj at tt | 22.54 pJ | 25.40 pJ | 0.89 | nine on-off cycles of one switch cell, each 1.537 pJ of gate charge (141.10 fF of switched gate capacitance times 3.3 V squared), 1.247 pJ of crowbar current from the cell's energy run and 0.039 pJ from VDD_LV |
+| loss_pct, tt at 85 C | 0.01537 % | 0.01512 % | 1.02 | the extracted switch cell's off current into A with 2.49 V across (24.64 pA) less that with 2.49 V on both pins (2.61 pA), times 3.333 ms, over 195.13 pF times 2.49 V |
+| eta_err inputs | | | | sizing.json equals a fresh `bigflip size --kit sg13g2` run, and its eta_F at each capacitor corner equals N Ck / (Cp + (N + 1) Ck) with that corner's realised Ck to 1e-5 |
+| source charge per half period | 719.98 pC | 720.00 pC | 1.000 | 2 Cp Voc, at all seven baseline points |
+| p_fbr_uw at tt | 22.70 nW | 18.08 nW | 1.26 | f Cp (Voc - 2 V_D)^2 with V_D = 0.5909 V, the charge-weighted drop of the same run at its best point, 0.5 V |
+
+The source charge is held to 1 % and the other bands are 0.75 to 1.33, as on SKY130. The plate
+capacitance of the leak estimate needs care on this kit. The sizer's 191.44 pF already counts
+the fingers, and the extraction carries the same fingers as wiring from the plate to VSS, so
+the estimate takes the sizer's figure less the fingers (169.76 pF) and adds the plate's
+extracted wiring (173.45 pF). Counting the fingers twice would give a ratio of 1.90. The leak
+run of the switch cell holds A at 2.49 V here, V_REC,max plus the hot drop, as the leak bench
+does. The baseline reads 26 % above its formula, as on SKY130 (25 %), for the same reason: the
+kit diode conducts before V_REC + 2 V_D.
+
+## Time per bench and corner
+
+ngspice CPU seconds from the two runs above, as `make budget` and `make check-fingers` print
+them.
+
+| bench | tt | ss_hot | ff_cold | sf_cold |
+|---|---|---|---|---|
+| flip | 49.8 | 53.8 | 51.8 | 63.0 |
+| leak | 2.4 | 2.9 | 2.8 | 2.7 |
+| power | 91.6 | 113.7 | 95.9 | 123.5 |
+| unloaded | 20.7 | 20.2 | 18.7 | 23.4 |
+| check-fingers flip | 54.4 | 49.8 | 51.8 | 51.2 |
+| check-fingers bias-flip grid | 71.5 | 66.8 | 62.8 | 88.3 |
+
+The sign-off run took 1013 s of CPU in all, 737 s of it in the benches and most of the rest in
+DRC. `make check-fingers` took 498 s. Together that is 1511 s, 25.2 CPU-minutes, 11 s over the
+25 CPU-minutes of the SG13G2 line in the architecture's budget. That run still made the idle
+point's two-period try at every corner, which the bench has since dropped. CPU seconds on this
+machine move by up to 40 % with load (the flip bench took 40 to 46 s of CPU in a run beside
+few others and 50 to 63 s here), so CI's run is the one to read.
+
+## Weak points
+
+- LVS of bf_fbr and of the instance stays open as 'tool:' rows: Magic sizes the isolated diodes
+  by their p-wells. PEX uses the project's own extraction.
+- The field value is a field solution, not a measurement. bf_finger_test is the structure that
+  would settle it.
+- At ss_hot the baseline and one bias-flip point need retries. The figures of a retried point
+  agree with their neighbours, but the cause inside ngspice is not traced.

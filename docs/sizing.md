@@ -54,6 +54,12 @@ extracted bf_fbr diodes at 27 C. That is the drop at the piezo source's current.
 triboelectric source peaks at 11 nA, where the drop is lower, so each bench passes the drop of
 its own diode to the model for its comparison.
 
+Where the kit's unit has metal fingers with a field value beside their extracted capacitance
+(SG13G2), sizing.json also gives the realised Ck, eta_F at each capacitor corner and the steady
+state at the field value, under names ending in `field`. The sizer counts the units at the
+extracted value, which is what signoff simulates, and the field value gives the datasheet's
+prediction and the starting state of `make check-fingers`.
+
 ## Triboelectric cases
 
 Each case's Voc puts the maximum above the validity bound and below V_REC,max, with room for the
