@@ -181,7 +181,7 @@ cargo-test:
 
 pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/bigflip_sky130_n4.spice \
 	$(EXTRACTED)/bigflip_sky130_stack.spice $(EXTRACTED)/bf_mim_unit.spice $(EXTRACTED)/sg13g2/bf_mim_unit.spice \
-	$(EXTRACTED)/sg13g2/bf_switch.spice $(EXTRACTED)/sg13g2/bf_fbr.spice
+	$(EXTRACTED)/sg13g2/bf_switch.spice $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice
 	SWEEP_JOBS=$(CORES) $(PYTEST) -q tests
 
 # The stacked bank's rows on its extracted netlist less Magic's met4-over-met3 term inside each MiM
