@@ -334,6 +334,20 @@ def test_sky130_deck_header_is_kept(tmp_path):
     assert "cm_stop=3.5 " in text and "pass_nmos_width=5 " in text
 
 
+def test_sky130_level_shifter_runs_at_every_corner(tmp_path):
+    chip = characterise.KITS["sky130"]
+    kit, runs = characterise.load_setup(chip.kit_file, chip.limits_file, chip.shift_deck)
+    shift = [run for run in runs if run.deck == "shift.sp"]
+    assert [run.name for run in shift] == ["shift_tt", "shift_ss_hot", "shift_ff_cold",
+                                           "shift_sf_cold"]
+    corner = shift[-1].corner
+    assert (corner.process, corner.vdd_hv, corner.vdd_lv, corner.temp) == ("sf", 5.5, 1.62, -40.0)
+    text = characterise.deck_text(shift[-1], tmp_path / "cell.spice", "/pdk", kit)
+    switch = kit["switch"]
+    assert (f"shift_nmos_width={switch['shift_nmos_width_um']:g} "
+            f"shift_nmos_length={switch['length_um']:g}") in text
+
+
 def test_sg13g2_switched_nodes_name_psp_devices():
     netlist = (CASES / "sg13g2_cell.spice")
     ports, devices = characterise.check_netlist(netlist, SG13G2)
@@ -455,6 +469,20 @@ def test_sg13g2_extracted_ron_and_level_shifter(tmp_path):
     assert max(shift[name] for name in characterise.SHIFT_DELAYS) <= characterise.DELAY_LIMIT
     low, high = characterise.SHIFT_BAND
     assert low <= summary["shift_hand"]["ratio"] <= high
+
+
+# SKY130 level shifter at sf_cold on the extracted netlist, where the pull-downs are weakest
+# against the pull-ups
+
+def test_sky130_extracted_level_shifter_at_sf_cold(tmp_path):
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run make all, then signoff extract"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    lines = []
+    summary = characterise.characterise(EXTRACTED, tmp_path, only=["shift_sf_cold"], jobs=1,
+                                        report=lines.append)
+    run = summary["runs"]["shift_sf_cold"]
+    assert max(run["shift"][name] for name in characterise.SHIFT_DELAYS) <= characterise.DELAY_LIMIT
+    assert run["shift_margin"] > 1.0
 
 
 # SG13G2 leakage against the lone pass fingers

@@ -72,6 +72,7 @@ PSP_PMOS_CARD = ["lp_tox", "lp_epsrox", "lp_cgov", "lp_cgovd"]
 LONE_FIGURES = ["i_nmos_finger", "i_pmos_finger"]
 SHIFT_DELAYS = ["delay_gn_rise", "delay_gp_fall", "delay_gn_fall", "delay_gp_rise"]
 SHIFT_STAGES = ["delay_qb_fall", "delay_q_rise", "delay_q_fall", "delay_qb_rise", "i_shift_pmos"]
+SHIFT_CONTEST = ["i_shift_nmos"]
 SHIFT_LEVELS = ["gn_closed", "gp_closed", "q_closed", "qb_closed",
                 "gn_open", "gp_open", "q_open", "qb_open"]
 
@@ -98,6 +99,7 @@ class Kit:
     ron_to_drop: str
     shift_deck: str
     cold_split: bool
+    shift_contest: bool
 
     def models(self, pdk_root, corner):
         if self.name == "sky130":
@@ -126,8 +128,8 @@ KITS = {
     "sky130": Kit(name="sky130", kit_file=KIT_FILE, limits_file=LIMITS_FILE, out=DEFAULT_OUT,
                   ron_deck="ron.sp", leak_deck="leak.sp", device_letter="m",
                   drain_current="id", nmos_mark="nfet", pmos_mark="pfet",
-                  leak_drop="diode_drop_hot_v", below="", ron_to_drop="", shift_deck="",
-                  cold_split=False),
+                  leak_drop="diode_drop_hot_v", below="", ron_to_drop="", shift_deck="shift.sp",
+                  cold_split=False, shift_contest=True),
     "sg13g2": Kit(name="sg13g2", kit_file=REPO / "kits" / "sg13g2.toml",
                   limits_file=REPO / "signoff" / "bigflip_sg13g2_n4.limits.toml",
                   out=DEFAULT_OUT / "sg13g2", ron_deck="ron_sg13g2.sp",
@@ -135,7 +137,7 @@ KITS = {
                   nmos_mark="nmos", pmos_mark="pmos", leak_drop="diode_drop_cold_v",
                   below="diode_drop_hot_v",
                   ron_to_drop="diode_drop_cold_v", shift_deck="shift_sg13g2.sp",
-                  cold_split=True),
+                  cold_split=True, shift_contest=False),
 }
 
 
@@ -334,7 +336,9 @@ def deck_text(run, netlist, pdk_root, kit, meters=(), cm_stop=None, chip=KITS["s
     elif run.deck == chip.shift_deck:
         params.update(v_pass=limits["vrec_max_v"] / 2,
                       shift_pmos_width=switch["shift_pmos_width_um"] * scale,
-                      shift_pmos_length=switch["shift_pmos_length_um"] * scale)
+                      shift_pmos_length=switch["shift_pmos_length_um"] * scale,
+                      shift_nmos_width=switch["shift_nmos_width_um"] * scale,
+                      shift_nmos_length=switch["length_um"] * scale)
     else:
         v_high, v_below = leak_bias(limits, chip)
         params.update(v_high=v_high, v_below=v_below)
@@ -911,8 +915,10 @@ def summarise(results, kit, nodes, report, chip=KITS["sky130"], netlist_text="")
     for name, result in results.items():
         if result.run.deck != chip.shift_deck:
             continue
-        values = require(result.figures, result.garbled,
-                         SHIFT_DELAYS + SHIFT_LEVELS + SHIFT_STAGES, name)
+        names = SHIFT_DELAYS + SHIFT_LEVELS + SHIFT_STAGES
+        if chip.shift_contest:
+            names = names + SHIFT_CONTEST
+        values = require(result.figures, result.garbled, names, name)
         shift[name] = values
         summary["runs"][name]["shift"] = values
         failures += shift_problems(values, result.run.corner.vdd_hv, name)
@@ -934,7 +940,21 @@ def summarise(results, kit, nodes, report, chip=KITS["sky130"], netlist_text="")
         report(f"largest delay = {worst * 1e9:.2f} ns in {worst_run}, limit "
                f"{DELAY_LIMIT * 1e9:g} ns")
 
-    if "shift_tt" in shift and "ron_tt" in results:
+    # A pull-down must overpower the pull-up it fights before the latch can turn over, so the
+    # ratio of their currents at half VDD_HV is the shifter's margin.
+    if shift and chip.shift_contest:
+        report("\nPull-down with its gate at VDD_LV against the pull-up fully on, each alone with "
+               "its drain at half VDD_HV")
+        for name, values in shift.items():
+            ratio = values["i_shift_nmos"] / values["i_shift_pmos"]
+            summary["runs"][name]["shift_margin"] = ratio
+            report(f"{name:>15}: pull-down {values['i_shift_nmos'] * 1e6:.1f} uA, pull-up "
+                   f"{values['i_shift_pmos'] * 1e6:.1f} uA, ratio {ratio:.2f}")
+
+    # The estimate takes the pull-up as fully on from the start. Behind the small QB of the
+    # SKY130 cell its turn-on is no longer negligible (docs/switch_sky130.md), so the comparison
+    # is made on SG13G2 alone.
+    if "shift_tt" in shift and "ron_tt" in results and chip.name == "sg13g2":
         ron = results["ron_tt"]
         terms = {"nmos": gate_terms(require_card(ron.cards, "nmos", PSP_NMOS_CARD, "ron_tt"), chip,
                                     switch["pass_nmos_width_um"] * 1e-6),

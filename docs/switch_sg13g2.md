@@ -64,8 +64,8 @@ PMOS in the middle and at the top.
 The level shifter's worst case is sf_cold. Its pull-downs see only 1.08 V of gate drive from
 VDD_LV and have to overpower fast PMOS pull-ups on 3.6 V. The pull-downs are 4 um wide against
 0.5 um by 1 um pull-ups, the proportions of the SKY130 cell. The drivers and the input inverter
-are also the SKY130 sizes. All delays come out under 5 ns against the 0.2 us gap, so nothing
-needs to be wider, and gate energy and off-leakage stay small.
+have the sizes that the SKY130 cell was first drawn with. All delays come out under 5 ns against
+the 0.2 us gap, so nothing needs to be wider, and gate energy and off-leakage stay small.
 
 ## How the figures were made
 
@@ -312,9 +312,10 @@ nearly cancel. The count overstates the pass gates. With A and B at 1.0 V the pa
 forms only over the upper half of the GN swing, and the pass PMOS, with its source at 1.0 V and
 its well on VDD_HV, is barely inverted at all, yet the count books its 77.5 fF in full. Against
 that, it leaves out the 31 fF of extracted wiring on GN, GP, Q and QB and the drain junctions of
-the drivers and the level shifter. On SKY130 the same count came out at 1.30, with a smaller
-PMOS share of C_gate (44 % against 55 % here). The total is 1.6 times the hand figure because of
-the crowbar current, which no capacitance count contains.
+the drivers and the level shifter. On SKY130, with the drivers it was first drawn with, the
+same count came out at 1.30, with a smaller PMOS share of C_gate (44 % against 55 % here). The
+total is 1.6 times the hand figure because of the crowbar current, which no capacitance count
+contains.
 
 ### Leakage against the lone pass fingers
 

@@ -1,8 +1,9 @@
 # The bf_switch cell on SKY130
 
 This note characterises the switch cell from ngspice runs on its extracted netlist: on-resistance,
-gate-drive energy and off-state leakage, each with a hand check. The block uses 2N + 2 of these
-cells, and two of them touch the top plate of each flying capacitor (SP_k and SN_k).
+gate-drive energy, off-state leakage and the level shifter, and it records the trial that sized
+the gate drivers. The block uses 2N + 2 of these cells, and two of them touch the top plate of
+each flying capacitor (SP_k and SN_k).
 
 ## The cell
 
@@ -30,40 +31,48 @@ file, section switch, and the drawing and the schematic both read them from ther
 | input inverter | nfet, pfet | 1, 2 | 0.5 | VDD_LV |
 | level-shifter pull-downs, gates PHI and PHIB | nfet | 4 each | 0.5 | VSS |
 | level-shifter cross-coupled pull-ups | pfet | 0.5 each | 1.0 | VDD_HV |
-| GN and GP drivers | nfet, pfet | 2, 4 each | 0.5 | VDD_HV |
+| GN and GP drivers | nfet, pfet | 0.42 each | 0.5 | VDD_HV |
 
 ## How the figures were made
 
-Every figure below comes from one command, run from the repository root on 2026-12-20 after
-`make all` and `signoff extract signoff/bigflip_sky130_n4.toml bf_switch`:
+Every figure of the cell below comes from one command, run from the repository root on
+2026-12-21 after `make all` and `signoff extract signoff/bigflip_sky130_n4.toml bf_switch`, with
+the drivers at 0.42 um:
 
 ```
-python3 benches/switch/characterise.py build/extracted/bf_switch.spice
+python3 benches/switch/characterise.py build/extracted/bf_switch.spice --jobs 3
 ```
 
 The runner copies a deck from benches/switch/ into build/switch_char/RUN/ for each run, adds the
 model line for the corner, the netlist and the parameters, and runs ngspice in batch mode with
 one thread. The corners come from the locked limits of bigflip_sky130_n4 and V_REC,max and the
-hot diode drop from the kit file. None of the twelve runs printed a warning or an error.
+hot diode drop from the kit file. None of the sixteen runs printed a warning or an error. The
+section Driver sizes names the runs of its trial separately.
 
 | run | deck | corner | process | VDD_HV | VDD_LV | temperature | CPU |
 |---|---|---|---|---|---|---|---|
-| ron_tt | ron.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 6.2 s |
-| ron_ss_hot | ron.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 5.9 s |
-| ron_ff_cold | ron.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 6.7 s |
-| ron_sf_cold | ron.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 7.0 s |
-| energy_tt | energy.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 9.1 s |
-| energy_ss_hot | energy.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 9.9 s |
-| energy_ff_cold | energy.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 8.9 s |
-| energy_sf_cold | energy.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 10.3 s |
-| leak_tt_hot | leak.sp | tt at 85 C | tt | 5.0 V | 1.8 V | 85 C | 7.0 s |
-| leak_ss_hot | leak.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 5.8 s |
-| leak_ff_hot | leak.sp | ff at 85 C | ff | 5.5 V | 1.98 V | 85 C | 5.9 s |
-| leak_sf_hot | leak.sp | sf at 85 C | sf | 5.5 V | 1.62 V | 85 C | 7.0 s |
+| ron_tt | ron.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 9.0 s |
+| ron_ss_hot | ron.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 8.5 s |
+| ron_ff_cold | ron.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 10.6 s |
+| ron_sf_cold | ron.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 8.0 s |
+| energy_tt | energy.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 12.3 s |
+| energy_ss_hot | energy.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 14.5 s |
+| energy_ff_cold | energy.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 12.4 s |
+| energy_sf_cold | energy.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 13.2 s |
+| leak_tt_hot | leak.sp | tt at 85 C | tt | 5.0 V | 1.8 V | 85 C | 10.2 s |
+| leak_ss_hot | leak.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 8.9 s |
+| leak_ff_hot | leak.sp | ff at 85 C | ff | 5.5 V | 1.98 V | 85 C | 9.6 s |
+| leak_sf_hot | leak.sp | sf at 85 C | sf | 5.5 V | 1.62 V | 85 C | 8.6 s |
+| shift_tt | shift.sp | tt | tt | 5.0 V | 1.8 V | 27 C | 11.1 s |
+| shift_ss_hot | shift.sp | ss_hot | ss | 4.5 V | 1.62 V | 85 C | 12.1 s |
+| shift_ff_cold | shift.sp | ff_cold | ff | 5.5 V | 1.98 V | -40 C | 10.6 s |
+| shift_sf_cold | shift.sp | sf_cold | sf | 5.5 V | 1.62 V | -40 C | 12.6 s |
 
-Most of each run's time goes into loading the models. The whole set takes about 90 s of CPU and
-about 20 s of wall time with four runs side by side. The extracted wiring capacitance is the same at
-every corner.
+Most of each run's time goes into loading the models. The whole set takes about 170 s of CPU,
+three runs side by side. The extracted wiring capacitance is the same at every corner.
+
+The R_on and leakage figures below came out the same to the last digit as in the run of
+2026-12-20 on the cell with 2 and 4 um drivers, since the drivers sit outside both paths.
 
 ## On-resistance
 
@@ -72,8 +81,9 @@ above B. In the same run a lone finger of each pass device, with its gate and bu
 closed cell, is swept alongside and scaled by its finger count to show which device carries the
 current.
 
-Runs ron_tt and ron_ss_hot, deck benches/switch/ron.sp, corners tt and ss_hot, 2026-12-20,
-`python3 benches/switch/characterise.py build/extracted/bf_switch.spice`. Resistances in ohm.
+Runs ron_tt and ron_ss_hot, deck benches/switch/ron.sp, corners tt and ss_hot, 2026-12-21,
+`python3 benches/switch/characterise.py build/extracted/bf_switch.spice --jobs 3`. Resistances in
+ohm.
 
 | V_B (V) | tt switch | tt NMOS alone | tt PMOS alone | ss_hot switch | ss_hot NMOS alone | ss_hot PMOS alone |
 |---|---|---|---|---|---|---|
@@ -102,8 +112,7 @@ Runs ron_tt and ron_ss_hot, deck benches/switch/ron.sp, corners tt and ss_hot, 2
 
 The runs ron_ff_cold and ron_sf_cold use the same deck, and their full tables are in the
 runner's output. At every corner the runner also requires GN within 10 mV of VDD_HV and GP
-within 10 mV of VSS with PHI high, so the level shifter flips at all four, sf_cold included,
-which the limits name as its worst case.
+within 10 mV of VSS with PHI high. The section Level shifter covers its switching.
 
 Up to about 1.25 V the NMOS alone carries the current. At ss_hot the NMOS alone reaches 1 kohm
 near 2.75 V and is off at 3.5 V, where the PMOS carries all of it, so the largest R_on lies
@@ -126,40 +135,153 @@ the extracted netlist) and splits the VDD_HV charge into the part that charges t
 the crowbar part that flows through a pull-up and pull-down that are on together.
 
 Runs energy_tt, energy_ss_hot, energy_ff_cold and energy_sf_cold, deck
-benches/switch/energy.sp, the four corners of the limits, 2026-12-20,
-`python3 benches/switch/characterise.py build/extracted/bf_switch.spice`.
+benches/switch/energy.sp, the four corners of the limits, 2026-12-21,
+`python3 benches/switch/characterise.py build/extracted/bf_switch.spice --jobs 3`.
 
 | figure | tt | ss_hot | ff_cold | sf_cold |
 |---|---|---|---|---|
-| VDD_HV, PHI rising | 3.357 pJ | 2.463 pJ | 4.790 pJ | 4.489 pJ |
-| VDD_HV, PHI falling | 3.232 pJ | 2.458 pJ | 4.360 pJ | 4.762 pJ |
+| VDD_HV, PHI rising | 1.557 pJ | 1.228 pJ | 1.963 pJ | 1.922 pJ |
+| VDD_HV, PHI falling | 1.410 pJ | 1.162 pJ | 1.688 pJ | 1.802 pJ |
 | VDD_LV, PHI rising | -3.6 fJ | -1.9 fJ | -5.7 fJ | -1.0 fJ |
 | VDD_LV, PHI falling | 66.0 fJ | 53.3 fJ | 80.2 fJ | 54.5 fJ |
-| VDD_HV quiescent current, PHI low and high | 65.4 pA, 65.4 pA | 185.3 pA, 185.3 pA | 73.2 pA, 73.1 pA | 68.9 pA, 68.9 pA |
+| VDD_HV quiescent current, PHI low and high | 63.4 pA, 63.4 pA | 158.9 pA, 158.9 pA | 59.7 pA, 59.6 pA | 58.5 pA, 58.5 pA |
 | VDD_LV quiescent current, PHI low and high | 4.4 pA, 1.8 pA | 21.7 pA, 1.8 pA | 2.0 pA, 2.0 pA | 1.8 pA, 1.6 pA |
 
 The split of the VDD_HV charge is given at tt and ss_hot, where the metered drain currents
-account for the supply charge to within 7 %. At the cold corners they account for only 81 and
-87 %, which we have not traced, so the runner gives those corners' supply energy alone.
+account for the supply charge to within 2 %. On the cell with 2 and 4 um drivers they accounted
+for only 81 and 87 % at the cold corners, which we have not traced, so the runner gives those
+corners' supply energy alone.
 
 | figure | tt | ss_hot |
 |---|---|---|
-| VDD_HV per cycle, charging the switched nodes | 2.730 pJ | 2.336 pJ |
-| VDD_HV per cycle, crowbar | 3.431 pJ | 2.594 pJ |
-| metered charge over supply charge | 0.935 | 1.002 |
+| VDD_HV per cycle, charging the switched nodes | 2.167 pJ | 1.758 pJ |
+| VDD_HV per cycle, crowbar | 0.826 pJ | 0.659 pJ |
+| metered charge over supply charge | 1.008 | 1.012 |
 
-More than half of the VDD_HV energy is crowbar current. The level shifter's pull-ups are only
-0.5 um wide and 1 um long, so Q and QB move slowly, and the GN and GP drivers conduct from rail
-to rail while their inputs pass mid-supply. The VDD_LV energy on the rising edge is negative
-because the rising PHI couples charge back into VDD_LV. Quiescent current adds under 2 fJ over
-a 2 us phase slot.
+The same runs print the charge of every metered device, and we split both parts by node. Per
+cycle at tt, in pJ:
+
+| node | charging | crowbar |
+|---|---|---|
+| GN | 0.549 | 0.068 |
+| GP | 0.609 | 0.056 |
+| Q | 0.477 | 0.386 |
+| QB | 0.531 | 0.316 |
+
+Crowbar current is now 28 % of the VDD_HV energy, and most of it flows in the level shifter.
+There a pull-up stays on until the opposite output has risen far enough to turn it off, and that
+output is charged by an equal pull-up, so the crowbar charge on Q and QB follows their
+capacitance more than the pull-ups' size. The drivers of minimum width conduct only about
+0.12 pJ from rail to rail. The VDD_LV energy on the rising edge is negative because the rising
+PHI couples charge back into VDD_LV. Quiescent current adds under 2 fJ over a 2 us phase slot.
 
 At N = 4 one flip closes and opens eight phase switches and toggles each ground switch once,
-about nine full cycles, or about 59 pJ at tt, 44 pJ at ss_hot, 82 pJ at ff_cold and 83 pJ at
-sf_cold. This is arithmetic on the figures above, not a run of the flip bench, which measures
-61.5, 46.3, 84.7 and 86.4 pJ on the extracted instance (docs/bigflip_sky130_n4.md). It is under the
-e_drv limit of 200 pJ per flip at every corner, but at tt more than twice the 25 pJ of the first
-estimate in the architecture's section Leaf cells.
+about nine full cycles, or about 27 pJ at tt, 22 pJ at ss_hot, 34 pJ at ff_cold and 34 pJ at
+sf_cold. This is arithmetic on the figures above. The flip bench measures 28.3, 23.1, 34.9 and
+35.2 pJ on the extracted instance (section Driver sizes), under the e_drv limit of 200 pJ at
+every corner and near the 25 pJ of the first estimate in the architecture's section Leaf cells.
+
+## Level shifter
+
+A and B are held at 1.75 V, and PHI rises at 50 ns and falls at 300 ns with 1 ns edges. The
+runner measures the delay from PHI crossing half VDD_LV to GN and GP crossing half VDD_HV, and
+reads every output of the level shifter and the drivers 240 ns after each edge. It fails a run
+whose output misses its rail by more than 10 mV or whose delay exceeds 20 ns, a tenth of the
+0.2 us gap between phases. Beside the cell, one pull-down with its gate at VDD_LV and one
+pull-up fully on, each alone with its drain held at half VDD_HV, give the currents of the
+contest that the latch has to win.
+
+Runs shift_tt, shift_ss_hot, shift_ff_cold and shift_sf_cold, deck benches/switch/shift.sp, the
+four corners of the limits, 2026-12-21,
+`python3 benches/switch/characterise.py build/extracted/bf_switch.spice --jobs 3`.
+
+| run | GN rise | GP fall | GN fall | GP rise | pull-down | pull-up | ratio |
+|---|---|---|---|---|---|---|---|
+| shift_tt | 0.78 ns | 1.39 ns | 1.98 ns | 1.41 ns | 438.4 uA | 82.0 uA | 5.35 |
+| shift_ss_hot | 1.01 ns | 1.88 ns | 2.74 ns | 1.95 ns | 270.1 uA | 53.5 uA | 5.05 |
+| shift_ff_cold | 0.62 ns | 1.03 ns | 1.46 ns | 1.06 ns | 662.9 uA | 127.4 uA | 5.21 |
+| shift_sf_cold | 0.78 ns | 1.21 ns | 2.34 ns | 1.93 ns | 449.1 uA | 111.8 uA | 4.02 |
+
+Every output reaches its rail within 0.002 mV at all four corners. The worst case of the limits
+is sf_cold, with weak pull-downs driven from 1.62 V against fast pull-ups on 5.5 V. There a
+pull-down still sinks four times what the pull-up it fights can source, and the slowest output,
+GN falling, crosses mid-supply 2.34 ns after PHI. The largest delay of all, 2.74 ns at ss_hot,
+uses 1.4 % of the gap.
+
+## Driver sizes
+
+The drivers were first drawn at 2 um (NMOS) and 4 um (PMOS). Each flip of the N = 8 instance
+has 17 phase slots against 9 at N = 4, so at those sizes its driver energy reached 163.1 pJ at
+sf_cold against the e_drv row's 200 pJ. The GN and GP drivers conducted most of the crowbar
+current, 1.265 and 1.271 pJ per cycle in set A's run energy_tt below, because their inputs Q
+and QB move slowly through the level shifter's narrow pull-ups. Their loads are only the pass gates, which swing in a few
+nanoseconds against slots of a few hundred, so we tried drivers of the kit's minimum width, and
+two level shifters with smaller pull-downs, whose drains load Q and QB. The pass devices stayed
+as they are.
+
+| set | input inverter, NMOS and PMOS | shifter pull-downs | shifter pull-ups, W by L | drivers, NMOS and PMOS |
+|---|---|---|---|---|
+| A (first drawn) | 1, 2 um | 4 um | 0.5 by 1.0 um | 2, 4 um |
+| B (chosen) | 1, 2 um | 4 um | 0.5 by 1.0 um | 0.42, 0.42 um |
+| C | 1, 2 um | 2 um | 0.5 by 1.0 um | 0.42, 0.42 um |
+| D | 1, 2 um | 2 um | 0.42 by 1.5 um | 0.42, 0.42 um |
+
+For each set we wrote its sizes into kits/sky130.toml, ran `make bigflip_sky130_n4
+build/extracted/bf_switch.spice build/extracted/bigflip_sky130_n4.spice`, and ran the benches on
+copies of the two extracted netlists, on 2026-12-21: `python3 benches/switch/characterise.py
+bf_switch.spice --jobs 3` and `python3 benches/flip.py --cell bigflip_sky130_n4 --corner CORNER
+--netlist bigflip_sky130_n4.spice` at each corner of signoff/bigflip_sky130_n4.limits.toml. Set B's
+copies equal the netlists of the section How the figures were made byte for byte, and its cell
+figures are the ones given above.
+
+| figure | A | B | C | D |
+|---|---|---|---|---|
+| VDD_HV per cycle at tt | 6.589 pJ | 2.967 pJ | 2.998 pJ | 2.951 pJ |
+| of which crowbar | 3.431 pJ | 0.826 pJ | 0.900 pJ | 0.835 pJ |
+| VDD_LV per cycle at tt | 62.4 fJ | 62.4 fJ | 48.1 fJ | 49.1 fJ |
+| VDD_HV per cycle at sf_cold | 9.251 pJ | 3.724 pJ | 3.904 pJ | 3.691 pJ |
+| largest R_on at ss_hot | 494.0 ohm | 494.0 ohm | 494.0 ohm | 494.0 ohm |
+| slowest shifter output at sf_cold | 2.46 ns | 2.34 ns | 2.45 ns | 2.62 ns |
+| pull-down over pull-up at sf_cold | 4.02 | 4.02 | 2.00 | 3.21 |
+| e_drv, tt | 61.5 pJ | 28.3 pJ | 28.7 pJ | 28.1 pJ |
+| e_drv, ss_hot | 46.3 pJ | 23.1 pJ | 23.4 pJ | 22.8 pJ |
+| e_drv, ff_cold | 84.7 pJ | 34.9 pJ | 34.6 pJ | 34.1 pJ |
+| e_drv, sf_cold | 86.4 pJ | 35.2 pJ | 36.5 pJ | 35.0 pJ |
+| t_seq, ss_hot | 4.03 us | 4.09 us | 4.10 us | 4.03 us |
+| eta_f, ss_hot | 0.6808 | 0.6808 | 0.6808 | 0.6808 |
+
+Drivers of minimum width cut the driver energy per flip by 50 to 59 %, and t_seq moves by at
+most 0.05 us. The level shifter's sizes then move it by under 4 % either way. Halving the
+pull-downs (C) halves the margin at sf_cold, and its crowbar rises from 0.826 to 0.900 pJ per
+cycle at tt. Narrowing the pull-ups as well (D) saves at most 0.8 pJ per flip and takes the
+margin from 4.02 to 3.21. We kept the level shifter as it was and took set B. The input
+inverter draws about 2 % of the cycle's energy from VDD_LV, so we left it too.
+
+Set B's flip bench at N = 4, runs of 2026-12-21 as above:
+
+| corner | eta_f | t_seq | e_drv |
+|---|---|---|---|
+| tt | 0.6713 | 3.38 us | 28.3 pJ |
+| ss_hot | 0.6808 | 4.09 us | 23.1 pJ |
+| ff_cold | 0.6592 | 2.93 us | 34.9 pJ |
+| sf_cold | 0.6714 | 2.99 us | 35.2 pJ |
+
+We also built the N = 8 instance with set B (`make bigflip_sky130_n8`, then `signoff extract
+signoff/bigflip_sky130_n8.toml bigflip_sky130_n8`) and ran its flip bench on 2026-12-21 on a copy
+of the extracted netlist with `python3 benches/flip.py --cell bigflip_sky130_n8 --corner CORNER
+--limits signoff/bigflip_sky130_n8.limits.toml --netlist bigflip_sky130_n8.spice`. Set A was
+extracted and run the same way for comparison.
+
+| set and corner | eta_f | t_seq | e_drv |
+|---|---|---|---|
+| B, tt | 0.8029 | 6.26 us | 53.2 pJ |
+| B, ss_hot | 0.8087 | 7.61 us | 43.5 pJ |
+| B, sf_cold | 0.8030 | 5.57 us | 66.3 pJ |
+| A, sf_cold | 0.8030 | 5.56 us | 163.1 pJ |
+
+At N = 8 set B needs 7.61 us for the whole sequence at ss_hot, 2.6 times inside the t_seq row of
+20 us, and at most 66.3 pJ per flip, a third of the e_drv row. Set A's run at ss_hot stopped in
+ngspice with a time step too small near the level shifter of switch SN3 and gave no figure.
 
 ## Off-state leakage
 
@@ -169,8 +291,8 @@ charged top plate. B is at VSS, at 0.45 V below VSS (the condition of design-rev
 or also at 3.85 V. Currents are into the pin, so a positive current into A drains the capacitor.
 
 Runs leak_tt_hot, leak_ss_hot, leak_ff_hot and leak_sf_hot, deck benches/switch/leak.sp, each
-corner of the limits at the leak row's 85 C with its own supplies, 2026-12-20,
-`python3 benches/switch/characterise.py build/extracted/bf_switch.spice`.
+corner of the limits at the leak row's 85 C with its own supplies, 2026-12-21,
+`python3 benches/switch/characterise.py build/extracted/bf_switch.spice --jobs 3`.
 
 | run | B at VSS: into A | into B | B at -0.45 V: into A | into B | B at 3.85 V: into A | into B |
 |---|---|---|---|---|---|---|
@@ -260,28 +382,37 @@ are driven from PHI and PHIB in the LV domain and are left out.
 |---|---|
 | pass NMOS | 20.39 fF |
 | pass PMOS | 37.15 fF |
-| driver NMOS | 8.16 fF |
-| driver PMOS | 14.86 fF |
+| driver NMOS | 1.71 fF |
+| driver PMOS | 1.56 fF |
 | level-shifter PMOS | 3.33 fF |
-| C_gate | 83.89 fF |
-| C_gate VDD_HV² | 2.097 pJ |
-| simulated VDD_HV energy, rise plus fall | 6.589 pJ, ratio 3.14 |
-| simulated part that charges the switched nodes | 2.730 pJ, ratio 1.30, band 0.8 to 1.55 |
+| C_gate | 64.15 fF |
+| C_gate VDD_HV² | 1.604 pJ |
+| simulated VDD_HV energy, rise plus fall | 2.968 pJ, ratio 1.85 |
+| simulated part that charges the switched nodes | 2.167 pJ, ratio 1.35, band 0.8 to 1.55 |
 
-The total is three times the hand figure because of the crowbar current described above, which
-no capacitance estimate contains. The node-charging part is 1.30 times the hand figure. The hand
+These are the figures of run energy_tt, with ron_tt for the cards. The total is 1.85 times the
+hand figure because of the crowbar current described above, which no capacitance estimate
+contains. The node-charging part is 1.35 times the hand figure (1.30 with the first drivers). The hand
 count leaves out about 30 fF of extracted wiring on GN, GP, Q and QB and the drain junctions of
 the drivers and the level shifter, and it overstates the pass gates, whose channels held at
 1.75 V are inverted over only part of the gate swing.
 
 ## What was not measured
 
-- Switching time and settling of the cell alone (the flip bench measures t_seq on the
-  instance), and the charge that opening the switch injects into a flying capacitor.
+- Settling of the cell alone (the flip bench measures t_seq on the instance), and the charge
+  that opening the switch injects into a flying capacitor.
+- The lowest VDD_LV at which the level shifter still flips. Its margin is given as the ratio of
+  the pull-down and pull-up currents instead.
+- A hand estimate of the level shifter's slowest stage, as the SG13G2 note makes. In the trial
+  run of set B at tt that stage, Q falling to QB rising, took 1.72 times C_QB (VDD_HV / 2) over
+  the pull-up's current, outside the band of 0.8 to 1.55 that SG13G2 meets, against 1.42 with
+  set A. QB then carries only 14 fF, and the estimate leaves out the time the pull-up takes to
+  turn on, so the runner makes this comparison on SG13G2 alone.
+- The N = 8 instance at ff_cold, and set A's N = 8 instance at ss_hot (the run that stopped).
 - The split of the supply charge at ff_cold and sf_cold.
 - Leakage at temperatures other than 85 C, and the energy with A and B at any voltage but 1.75 V.
 - Mismatch, R_on at large currents, and the schematic netlist (only the extracted one was run).
 - Wiring resistance, which the extraction does not produce.
 - The hand comparisons at corners other than tt.
 - The crowbar split is good to a few percent only: at tt the metered drain currents account for
-  93.5 % of the VDD_HV charge, at ss_hot for 100.2 %.
+  100.8 % of the VDD_HV charge, at ss_hot for 101.2 %.
