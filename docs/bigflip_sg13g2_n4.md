@@ -105,24 +105,26 @@ kit diode conducts before V_REC + 2 V_D.
 
 ## Time per bench and corner
 
-ngspice CPU seconds from the two runs above, as `make budget` and `make check-fingers` print
-them.
+ngspice CPU seconds from CI's run of `.ci/run` on a clean clone at the commit that made the
+pytest target build the instance's own extraction, as `make budget` and `make check-fingers`
+print them. CI ran the configuration beside the other three and the finger check with eight
+workers on the eight cores.
 
 | bench | tt | ss_hot | ff_cold | sf_cold |
 |---|---|---|---|---|
-| flip | 49.8 | 53.8 | 51.8 | 63.0 |
-| leak | 2.4 | 2.9 | 2.8 | 2.7 |
-| power | 91.6 | 113.7 | 95.9 | 123.5 |
-| unloaded | 20.7 | 20.2 | 18.7 | 23.4 |
-| check-fingers flip | 54.4 | 49.8 | 51.8 | 51.2 |
-| check-fingers bias-flip grid | 71.5 | 66.8 | 62.8 | 88.3 |
+| flip | 53.4 | 52.9 | 55.6 | 62.0 |
+| leak | 3.4 | 3.3 | 2.6 | 3.4 |
+| power | 88.5 | 103.2 | 93.7 | 125.2 |
+| unloaded | 20.5 | 18.0 | 18.1 | 29.3 |
+| check-fingers flip | 58.3 | 56.6 | 56.9 | 67.4 |
+| check-fingers bias-flip grid | 81.8 | 80.0 | 71.9 | 92.1 |
 
-The sign-off run took 1013 s of CPU in all, 737 s of it in the benches and most of the rest in
-DRC. `make check-fingers` took 498 s. Together that is 1511 s, 25.2 CPU-minutes, 11 s over the
-25 CPU-minutes of the SG13G2 line in the architecture's budget. That run still made the idle
-point's two-period try at every corner, which the bench has since dropped. CPU seconds on this
-machine move by up to 40 % with load (the flip bench took 40 to 46 s of CPU in a run beside
-few others and 50 to 63 s here), so CI's run is the one to read.
+The configuration's benches took 733 s and the finger check 565 s, 21.6 CPU-minutes of ngspice.
+CI does not measure the CPU time of DRC, LVS, extraction and the faults. In a local run of the
+configuration alone they took 276 s, which would bring the two to about 26 CPU-minutes, one over
+the 25 of the SG13G2 line in the architecture's budget. So the line is not met yet, and
+signoff/pending says so. CPU seconds on this machine move by up to 40 % with load (the flip
+bench took 40 to 46 s of CPU in a run beside few others and 50 to 63 s in CI).
 
 ## Weak points
 
