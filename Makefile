@@ -21,7 +21,7 @@ SKY130_CELLS := build/cells/sky130
 SG13G2_LEAVES := bf_mim_unit bf_switch bf_mim_stack2 bf_fbr
 SG13G2_CELLS := build/cells/sg13g2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-CONFIGS := bigflip_sky130_n4 bigflip_sg13g2_n4 bigflip_sky130_stack
+CONFIGS := bigflip_sky130_n4 bigflip_sky130_n8 bigflip_sg13g2_n4 bigflip_sky130_stack
 PIEZO_CASE := tests/cases/piezo_180p.toml
 SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
@@ -30,7 +30,7 @@ leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=
 .PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation check-isolation-sg13g2 rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack check-fingers budget clean \
 	$(SKY130_INSTANCES) bigflip_sky130_stack bigflip_sg13g2_n4
 
-all: bigflip_sky130_n4 bigflip_sky130_stack sg13g2
+all: bigflip_sky130_n4 bigflip_sky130_n8 bigflip_sky130_stack sg13g2
 
 tool: $(BIGFLIP)
 
@@ -132,6 +132,9 @@ $(EXTRACTED)/%.spice: $(SKY130_CELLS)/%.gds $(SKY130_CELLS)/%.spice
 $(EXTRACTED)/bigflip_sky130_n4.spice: build/gds/bigflip_sky130_n4.gds build/bigflip_sky130_n4/bigflip_sky130_n4.spice
 	$(SIGNOFF) extract signoff/bigflip_sky130_n4.toml bigflip_sky130_n4
 
+$(EXTRACTED)/bigflip_sky130_n8.spice: build/gds/bigflip_sky130_n8.gds build/bigflip_sky130_n8/bigflip_sky130_n8.spice
+	$(SIGNOFF) extract signoff/bigflip_sky130_n8.toml bigflip_sky130_n8
+
 $(EXTRACTED)/bigflip_sky130_stack.spice: build/gds/bigflip_sky130_stack.gds build/bigflip_sky130_stack/bigflip_sky130_stack.spice
 	$(SIGNOFF) extract signoff/bigflip_sky130_stack.toml bigflip_sky130_stack
 
@@ -195,11 +198,12 @@ check-fingers: $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice $(EXTRACTED)/sg13g2/b
 
 # The model's bias-flip power against the power bench of the last sign-off run, at tt
 check-power-model: $(BIGFLIP)
-	python3 benches/power_model.py
+	python3 benches/power_model.py --config bigflip_sky130_n4
+	python3 benches/power_model.py --config bigflip_sky130_n8
 
 # Configurations run side by side. Each gets a share of the cores in proportion to its
 # CPU-minutes in the architecture's budget, rounded, and at least one.
-CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sg13g2_n4:25 bigflip_sky130_stack:10
+CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sky130_n8:25 bigflip_sg13g2_n4:25 bigflip_sky130_stack:10
 # bigflip_sg13g2_n4 is signed off on the project's own extractions of bf_fbr and the instance.
 signoff: all $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice
 	@total=0; for entry in $(CONFIG_MINUTES); do total=$$((total + $${entry#*:})); done; \

@@ -20,9 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ngspice_run import BenchError, number, read_figures  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
-SPEC_RUNS = REPO / "build" / "signoff" / "bigflip_sky130_n4" / "spec"
-POWER_REPORT = SPEC_RUNS / "power" / "tt" / "power.json"
-FLIP_LOG = SPEC_RUNS / "flip" / "tt" / "command.log"
+SIGNOFF_RUNS = REPO / "build" / "signoff"
 CASE_FILE = REPO / "tests" / "cases" / "piezo_180p.toml"
 BIGFLIP = REPO / "target" / "release" / "bigflip"
 
@@ -226,15 +224,17 @@ def check(bench, eta, model, report=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Power bench against the tool's power model at tt.")
-    parser.add_argument("--power", type=Path, default=POWER_REPORT, help="power.json of the tt power bench")
-    parser.add_argument("--flip", type=Path, default=FLIP_LOG, help="log of the tt flip bench")
+    parser.add_argument("--config", default="bigflip_sky130_n4", help="configuration whose sign-off run is read")
+    parser.add_argument("--power", type=Path, help="power.json of the tt power bench")
+    parser.add_argument("--flip", type=Path, help="log of the tt flip bench")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--case", type=Path, default=CASE_FILE, help="transducer case of the power bench")
     parser.add_argument("--bigflip", type=Path, default=BIGFLIP, help="the tool")
     arguments = parser.parse_args(argv)
+    runs = SIGNOFF_RUNS / arguments.config / "spec"
     try:
-        eta = read_eta(arguments.flip)
-        bench = read_report(arguments.power)
+        eta = read_eta(arguments.flip or runs / "flip" / CORNER / "command.log")
+        bench = read_report(arguments.power or runs / "power" / CORNER / "power.json")
         passed = check(bench, eta, partial(tool_model, arguments.bigflip, arguments.kit, arguments.case))
     except BenchError as error:
         print(f"power model check: error: {error}", file=sys.stderr)

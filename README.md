@@ -63,9 +63,10 @@ what signoff runs on the extracted instance at every corner. Each prints its fig
 `name = value` and exits non-zero when a run fails or a figure cannot be made. `make sim
 BENCH=power CORNER=ss_hot` runs one of them alone. After sign-off, `make test` runs
 `make check-power-model`, which compares the power bench's bias-flip points at tt with `bigflip
-power` fed with the flip bench's eta_f. `python3 benches/crossings.py` runs the benches once at
-the corner crossings of benches/crossings.toml, outside CI. docs/bigflip_sky130_n4.md gives all
-their figures.
+power` fed with the flip bench's eta_f, at N = 4 and N = 8. `python3 benches/crossings.py` runs
+the benches once at the corner crossings of benches/crossings.toml, outside CI.
+docs/bigflip_sky130_n4.md, docs/bigflip_sky130_n8.md and docs/bigflip_sg13g2_n4.md give their
+figures for the three instances.
 
 The triboelectric bench (benches/teng.py with teng.sp and the charge-defined source
 teng_source.sp) drives an instance from a triboelectric case and prints the harvested power and
@@ -97,7 +98,7 @@ The tiler writes GDS and LEF with the gds21 and lef21 crates from crates.io.
 | cells/sky130/ | Magic Tcl generators of the SKY130 leaf cells |
 | cells/sg13g2/ | KLayout Python generators of the SG13G2 leaf cells, which place the kit's SG13_dev PCells, and the capacitor study's test cell |
 | cells/merge.py | merges an instance's top cell with its leaf cells (KLayout) |
-| views/ | hand-over views, checked against the rebuilt ones by signoff: the LEFs of bigflip_sky130_n4, bigflip_sky130_stack and bigflip_sg13g2_n4 |
+| views/ | hand-over views, checked against the rebuilt ones by signoff: the LEFs of bigflip_sky130_n4, bigflip_sky130_n8, bigflip_sky130_stack and bigflip_sg13g2_n4 |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
 | benches/ | ngspice decks and their runners: the flip, leak, power and triboelectric benches of an instance, the sweep, the power model check, the corner crossings, switch and rectifier characterisation, and their shared helpers |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |

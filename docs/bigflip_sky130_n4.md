@@ -77,46 +77,46 @@ project's own configuration hold them: vrec_max at most 3.5 V and v_headroom at 
 
 ## Figures per corner
 
-Run: `signoff run signoff/bigflip_sky130_n4.toml -j 6` on 2026-12-21, on the tree of the
-commit that adds the power bench, which ended with SIGNOFF PASS after 733 s of wall time and
-29.2 minutes of CPU for the whole configuration, faults and samples included, while other work
-shared the machine. The budget of this configuration is 40 CPU-minutes. Margins are against the
-limits in the locked specification and, for the two unloaded rows, in signoff/bigflip_sky130_n4.toml.
+Run: `signoff run signoff/bigflip_sky130_n4.toml -j 5` on 2026-12-21, on the tree with the
+minimum-width gate drivers (docs/switch_sky130.md), beside the N = 8 run. It ended with SIGNOFF
+PASS after 496 s of wall time and 1301 s of CPU, 21.7 CPU-minutes for the whole configuration,
+faults and samples included. The budget of this configuration is 40 CPU-minutes. Margins are
+against the limits in the locked specification and, for the two unloaded rows, in
+signoff/bigflip_sky130_n4.toml.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | limit | worst margin |
 |---|---|---|---|---|---|---|
-| eta_p | 0.6713 | 0.6808 | 0.6594 | 0.6713 | | |
+| eta_p | 0.6713 | 0.6808 | 0.6594 | 0.6714 | | |
 | eta_n | 0.6714 | 0.6812 | 0.6592 | 0.6715 | | |
-| eta_f | 0.6713 | 0.6808 | 0.6592 | 0.6713 | at least 0.58 | 0.079 at ff_cold |
-| eta_err | 0.0040 | 0.0018 | 0.0053 | 0.0040 | at most 0.05 | 0.045 at ff_cold |
-| t_seq_us | 3.38 | 4.03 | 2.94 | 3.00 | at most 20 us | 16.0 us at ss_hot |
-| e_drv_pj | 61.5 | 46.3 | 84.7 | 86.4 | at most 200 pJ | 114 pJ at sf_cold |
+| eta_f | 0.6713 | 0.6808 | 0.6592 | 0.6714 | at least 0.58 | 0.079 at ff_cold |
+| eta_err | 0.0040 | 0.0014 | 0.0058 | 0.0040 | at most 0.05 | 0.044 at ff_cold |
+| t_seq_us | 3.38 | 4.09 | 2.93 | 2.99 | at most 20 us | 15.9 us at ss_hot |
+| e_drv_pj | 28.3 | 23.1 | 34.9 | 35.2 | at most 200 pJ | 165 pJ at sf_cold |
 | loss_pct at 85 C | 0.183 | 0.072 | 0.487 | 0.985 | at most 2 % | 1.01 % at sf |
 | p_fbr_uw | 0.0401 | 0.0614 | 0.0222 | 0.0222 | | |
 | vrec_fbr (V) | 0.609 | 0.754 | 0.453 | 0.453 | | |
 | p_idle_uw | 0.0282 | 0.0587 | 0.0175 | 0.0177 | | |
-| p_flip_uw | 0.492 | 0.506 | 0.463 | 0.472 | | |
+| p_flip_uw | 0.502 | 0.514 | 0.478 | 0.487 | | |
 | vrec_flip (V) | 3.5, bound-limited | 3.5, bound-limited | 3.5, bound-limited | 3.5, bound-limited | | |
-| p_ratio | 12.25 | 8.24 | 20.82 | 21.22 | at least 3 | 5.24 at ss_hot |
+| p_ratio | 12.50 | 8.37 | 21.53 | 21.94 | at least 3 | 5.37 at ss_hot |
 | v_headroom (V) | 1.023 | 0.654 | 1.383 | 1.383 | at least 0.2 V | 0.454 V at ss_hot |
 | unloaded vrec_max (V) | 3.4978 | 3.4979 | 3.4976 | 3.4977 | at most 3.5 V | 2.1 mV at ss_hot |
 | unloaded v_headroom (V) | 1.028 | 0.653 | 1.389 | 1.389 | at least 0.2 V | 0.453 V at ss_hot |
-| flip bench CPU | 25.0 s | 21.3 s | 24.1 s | 25.9 s | | |
-| leak bench CPU | 2.7 s | 2.0 s | 2.0 s | 1.6 s | | |
-| power bench CPU | 64.9 s | 56.5 s | 63.3 s | 66.7 s | | |
-| unloaded run CPU | 8.4 s | 9.5 s | 9.0 s | 9.8 s | | |
+| flip bench CPU | 21.1 s | 20.5 s | 21.0 s | 19.5 s | | |
+| leak bench CPU | 2.3 s | 2.2 s | 2.2 s | 2.2 s | | |
+| power bench CPU | 53.3 s | 47.7 s | 51.6 s | 47.8 s | | |
+| unloaded run CPU | 8.4 s | 9.5 s | 8.7 s | 8.6 s | | |
 
-The sizer predicts eta_F = 0.6673, 0.6789 and 0.6539 at the typical, high and low MiM
-densities. The block flips a little better than that at tt because the extracted plates carry
-about 8.2 pF of wiring capacitance each on top of the MiM (docs/layout.md), which the sizer
-does not count. Every row is met at every corner.
+The sizer predicts eta_F = 0.6673, 0.6793 and 0.6535 at the typical, high and low MiM
+densities, with the model card's width bias at each (0.055, 0.15 and 0.245 um,
+docs/bigflip_sky130_stack.md, section Sizing). The block flips a little better than that
+because the extracted plates carry about 8.2 pF of wiring capacitance each on top of the MiM
+(docs/layout.md), which the sizer does not count. Every row is met at every corner.
 
-Since then the sizer takes the model card's width bias at each capacitor corner (0.055, 0.15 and
-0.245 um, docs/bigflip_sky130_stack.md, section Sizing), so it predicts 0.6535 and 0.6793 at the
-low and high densities. `make test` on the tree that made that change read eta_err 0.0040, 0.0014,
-0.0058 and 0.0040 at tt, ss_hot, ff_cold and sf_cold. Its t_seq, e_drv, leak, p_ratio, headroom
-and unloaded figures read as in the table to the digits shown, and the configuration still ends
-SIGNOFF PASS.
+The gate drivers at the kit's minimum width halve the driver energy against the first drivers
+of 2 and 4 um, which drew 61.5, 46.3, 84.7 and 86.4 pJ per flip in the first signed-off run, and
+raise p_flip by 1.6 to 3.2 %. t_seq at ss_hot moves from 4.03 to 4.09 us. The flip efficiencies, the
+leak and the baseline read as before to the digits shown.
 
 The 20 mismatch samples of the eta_f row, at tt, give eta_f from 0.671283 to 0.671298. The
 flip efficiency is a ratio of capacitances and the switches settle fully in each slot, so
@@ -129,7 +129,7 @@ and every bias-flip point agreed to 1 % within two periods. No run stopped on th
 charge step, so no point needed a second maximum step. The highest signal net is the high
 terminal during conduction at V_REC,max, one diode drop above VREC (3.977 V at tt, 3.846 V at
 ss_hot, 4.117 V at -40 C). The block with every phase low delivers 70 % of the baseline at tt,
-about 80 % at -40 C and 96 % at ss_hot, and draws 7.7 to 33.8 nW from its supplies meanwhile. In the
+about 80 % at -40 C and 96 % at ss_hot, and draws 7.6 to 33.1 nW from its supplies meanwhile. In the
 unloaded run the block flips at the first crossing and the phase source holds every phase low
 from the second on, so V_REC ends 2 to 2.4 mV under V_REC,max.
 
@@ -239,8 +239,9 @@ kept working at all four.
 
 ## Record runs
 
-These runs were made once, outside signoff, with the runner's own functions at tt, to show how
-far the bench's choices move its figures. Each changed one thing against the signed-off bench.
+These runs were made once, outside signoff, with the runner's own functions at tt and the first
+gate drivers (2 and 4 um), to show how far the bench's choices move its figures. Each changed
+one thing against the signed-off bench.
 
 | run | eta_f | t_seq_us | e_drv_pj | CPU |
 |---|---|---|---|---|
@@ -263,13 +264,13 @@ bigflip_sky130_n4`, extracts it and runs the one row the fault must fail.
 
 | fault | patch | row | faulty figure | clean figure |
 |---|---|---|---|---|
-| switch_width_tenth | both pass-device widths in kits/sky130.toml divided by ten | t_seq | 26.9 us at ss_hot | 4.03 us |
-| phases_swapped | SP_k on PHI_Nk and SN_k on PHI_Pk in the netlister | eta_f | -0.00004 at tt and in all 20 samples | 0.6713 |
-| flip_stage_term | (N + 1) written as N in the flip-efficiency function | eta_err | 0.137 at ss_hot | 0.0018 |
+| switch_width_tenth | both pass-device widths in kits/sky130.toml divided by ten | t_seq | 26.9 us at ss_hot | 4.09 us |
+| phases_swapped | SP_k on PHI_Nk and SN_k on PHI_Pk in the netlister | eta_f | -0.00003 at tt and in all 20 samples | 0.6713 |
+| flip_stage_term | (N + 1) written as N in the flip-efficiency function | eta_err | 0.138 at ss_hot | 0.0014 |
 
 ## Weak points
 
-- The switches have more margin than the architecture's sizing rule asks for: t_seq is 4.03 us
+- The switches have more margin than the architecture's sizing rule asks for: t_seq is 4.09 us
   at ss_hot against 20 us, where the rule asks for about a factor of two. The tenfold narrower
   switch of the fault still meets t_seq at three corners and misses it by 34 % at ss_hot. We
   tried a pass gate of half the width (one NMOS finger and two PMOS fingers of 5 um): t_seq at

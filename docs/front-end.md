@@ -33,9 +33,9 @@ phase input low from the first crossing at which V_REC plus one half period's ri
 V_REC,max. The next section says why.
 
 The phase inputs are active high and come from outside the block in this release. They need
-fast edges. The flip bench drives them with 1 ns edges, and with 10 ns edges the same run at tt
-draws 99.0 pJ per flip instead of 61.5 pJ, because each input inverter and level shifter then
-conducts from rail to rail for longer (docs/bigflip_sky130_n4.md).
+fast edges. The flip bench drives them with 1 ns edges. With the first gate drivers, 10 ns edges
+made the same run at tt draw 99.0 pJ per flip instead of 61.5 pJ, because each input inverter
+and level shifter then conducts from rail to rail for longer (docs/bigflip_sky130_n4.md).
 
 ## Keeping V_REC below V_REC,max
 
