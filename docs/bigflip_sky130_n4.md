@@ -118,10 +118,18 @@ of 2 and 4 um, which drew 61.5, 46.3, 84.7 and 86.4 pJ per flip in the first sig
 raise p_flip by 1.6 to 3.2 %. t_seq at ss_hot moves from 4.03 to 4.09 us. The flip efficiencies, the
 leak and the baseline read as before to the digits shown.
 
-The 20 mismatch samples of the eta_f row, at tt, give eta_f from 0.671283 to 0.671298. The
+Two rows hold eta_f. The locked row eta_f carries 20 mismatch samples, and signoff judges a row
+with samples on its samples alone, at tt, so that row holds eta_f over mismatch. The project's
+row eta_f_corners in signoff/bigflip_sky130_n4.toml holds the same figure to the same 0.58 at
+tt, ss_hot, ff_cold and sf_cold, without samples, and the eta_f line of the table above is
+what it reads. A change that pulled eta_f under 0.58 at one corner alone now fails the run.
+
+The 20 mismatch samples, at tt, gave eta_f from 0.671288 to 0.671302 in a run of the spec group
+alone (`signoff run signoff/bigflip_sky130_n4.toml --only spec -j 2`) on the tree that added
+eta_f_corners, which read 0.671295, 0.680759, 0.659241 and 0.671353 at the four corners. The
 flip efficiency is a ratio of capacitances and the switches settle fully in each slot, so
-device mismatch moves it by a few parts per million. Each sample's run took 22.8 to 28.1 s of
-CPU while other runs shared the machine.
+device mismatch moves it by a few parts per million. Each sample's run took 13.6 to 23.5 s of CPU
+while CI shared the machine.
 
 The power bench made 23 ngspice runs at each corner. Eight or nine of the nine baseline points
 needed the second try with four periods, the block with every phase low took one or two runs,

@@ -38,7 +38,7 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | R24 | The CPU budget had no room for the N = 8 configuration or the finger check. | In part. make signoff shares the cores by the CPU-minutes of each line, and `make budget` prints every bench's CPU time per corner after sign-off. bigflip_sky130_n8 took 18.0 CPU-minutes in all against its 25 (docs/bigflip_sky130_n8.md). In CI the SG13G2 configuration's benches took 733 s and `make check-fingers` 565 s of ngspice CPU; with DRC, LVS, extraction and the faults, which CI does not time, that is about 26 CPU-minutes against the line's 25, and signoff/pending says so (docs/bigflip_sg13g2_n4.md). |
 | R25 | The finger check could not catch a wrong correction. | Yes. tests/test_finger_check.py lowers a copy 10 % too far and 10 % short, and each fails the confirmation; a netlist without the plate capacitors, a plate capacitor smaller than the excess and a missing sign-off baseline fail too. |
 | R26 | Judged on forward drop alone, the Schottky would win and lose the harvest. | Yes. The study "SG13G2 rectifier diodes" holds each candidate's reverse current at 2.49 V and 85 C against the 168.8 nA the block delivers: the chosen isolated dantenna leaks 0.84 nA (0.5 %), the smallest Schottky 100.7 nA (60 %). |
-| R27 | A row with mismatch samples is held on its samples alone. | In part. The stacked bank's configuration holds v_unit at every corner in a row of its own, v_unit_corners, and signoff/pending says why in a 'tool:' comment line. bigflip_sky130_n4's eta_f row is not covered yet. |
+| R27 | A row with mismatch samples is held on its samples alone. | Yes. Each configuration whose locked row carries samples holds the same figure to the same limit at every corner in a row of its own: eta_f_corners in signoff/bigflip_sky130_n4.toml and v_unit_corners in signoff/bigflip_sky130_stack.toml. signoff/pending says why in a 'tool:' comment line, and docs/bigflip_sky130_n4.md says which row holds eta_f at the corners and which over mismatch. |
 
 ## Cases of the second review
 
