@@ -16,7 +16,6 @@ import dataclasses
 import json
 import math
 import os
-import re
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -35,8 +34,6 @@ LIMITS_FILE = REPO / "signoff" / f"{CELL}.limits.toml"
 BASELINE = REPO / "build" / "signoff" / CELL / "spec" / "power"
 CONFIRMED = 0.01
 ROWS = {"flip.eta_f": "min", "flip.eta_err": "max", "power.p_ratio": "min"}
-
-CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -86,18 +83,6 @@ def subckt_lines(lines, name):
     return range(start + 1, end)
 
 
-def plate_capacitance(lines, indices, plate):
-    """The sum of the capacitors between one plate and VSS, and the index of the largest."""
-    found = []
-    for index in indices:
-        match = CAPACITOR.match(lines[index])
-        if match and {match.group(2).upper(), match.group(3).upper()} == {plate.upper(), "VSS"}:
-            found.append((ngspice_run.number(match.group(4), f"capacitor {match.group(1)}"), index))
-    if not found:
-        return 0.0, None
-    return sum(value for value, _ in found), max(found)[1]
-
-
 def plates(bank):
     return [f"plate{k}" for k in range(1, bank.stages + 1)]
 
@@ -109,10 +94,10 @@ def lowered(source, destination, bank, cell=CELL):
     lines = Path(source).read_text().splitlines()
     indices = subckt_lines(lines, cell)
     for plate in plates(bank):
-        _, index = plate_capacitance(lines, indices, plate)
+        _, index = ngspice_run.pair_capacitance(lines, (plate, "VSS"), indices)
         if index is None:
             raise BenchError(f"{source} has no capacitor between {plate} and VSS")
-        match = CAPACITOR.match(lines[index])
+        match = ngspice_run.CAPACITOR_LINE.match(lines[index])
         value = ngspice_run.number(match.group(4), match.group(1))
         if value <= bank.excess:
             raise BenchError(f"{source}: {match.group(1)} between {plate} and VSS holds {value * 1e12:.4f} pF, "
@@ -127,8 +112,8 @@ def confirm(original, copy, bank, cell=CELL, tolerance=CONFIRMED):
     before = Path(original).read_text().splitlines()
     after = Path(copy).read_text().splitlines()
     for plate in plates(bank):
-        old, found_old = plate_capacitance(before, subckt_lines(before, cell), plate)
-        new, found_new = plate_capacitance(after, subckt_lines(after, cell), plate)
+        old, found_old = ngspice_run.pair_capacitance(before, (plate, "VSS"), subckt_lines(before, cell))
+        new, found_new = ngspice_run.pair_capacitance(after, (plate, "VSS"), subckt_lines(after, cell))
         if found_old is None or found_new is None:
             raise BenchError(f"no capacitor between {plate} and VSS to confirm")
         drop = old - new

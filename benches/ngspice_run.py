@@ -148,6 +148,23 @@ def number(text, what):
     return value
 
 
+CAPACITOR_LINE = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def pair_capacitance(lines, pair, indices=None):
+    """The sum of the capacitors between two nets, and the index of the largest, None if there is
+    none. `indices` limits the search to some of the lines, such as one subcircuit's."""
+    wanted = {net.upper() for net in pair}
+    found = []
+    for index in range(len(lines)) if indices is None else indices:
+        match = CAPACITOR_LINE.match(lines[index])
+        if match and {match.group(2).upper(), match.group(3).upper()} == wanted:
+            found.append((number(match.group(4), f"capacitor {match.group(1)}"), index))
+    if not found:
+        return 0.0, None
+    return sum(value for value, _ in found), max(found)[1]
+
+
 def from_signoff(environment=None, low_voltage=True):
     """The setting that signoff's command bench hands over, or None outside signoff.
 

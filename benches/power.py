@@ -33,7 +33,8 @@ RECTIFIER = "bf_fbr"
 # grids
 FBR_GRID_V = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 # SG13G2's V_REC,max of 2.0 V would put a fourth point at 0.5 V, a quarter of the bound, which
-# locates nothing and costs a tenth of the configuration's CPU budget, so that kit takes three.
+# locates nothing and costs about 90 s of CPU in the configuration and as much again in the
+# finger check, so that kit takes three.
 FLIP_POINTS = {"sky130": 4, "sg13g2": 3}
 FLIP_STEP_V = 0.5
 
@@ -53,7 +54,7 @@ TSTEP_S = 10.0e-9
 # each try there changes the maximum step as well. The block's flips also stop at 1 ns phase
 # edges, as in the triboelectric bench, and the dantenna bridge at 85 C stopped at every maximum
 # step with ngspice's default reltol of 1e-3, so that kit starts at 5 ns and ends on a reltol of
-# 1e-4. A point without phases skips a try that differs from an earlier one only in its edge.
+# 1e-4.
 TIGHT_RELTOL = 1.0e-4
 ATTEMPTS = {
     "sky130": (Attempt(20.0e-6, None, flip.EDGE_S), Attempt(15.0e-6, None, flip.EDGE_S),
@@ -412,17 +413,6 @@ def attempt_record(attempt):
     return {"tmax_s": attempt.tmax, "reltol": attempt.reltol, "edge_s": attempt.edge}
 
 
-def tries(mode, attempts):
-    """The kit's tries for one mode; where no phase moves, the edge does not count."""
-    seen, kept = set(), []
-    for attempt in attempts:
-        key = attempt if mode in ("flip", "unloaded") else (attempt.tmax, attempt.reltol)
-        if key not in seen:
-            seen.add(key)
-            kept.append(attempt)
-    return kept
-
-
 class Runner:
     """Runs points of one corner in numbered folders under the bench's run folder."""
 
@@ -436,7 +426,7 @@ class Runner:
     def simulate(self, mode, v_rec, v_d, periods, attempts=None):
         """One run, tried with each of the kit's attempts until ngspice gets through."""
         failures = []
-        for attempt in tries(mode, attempts or ATTEMPTS[self.instance.kit]):
+        for attempt in attempts or ATTEMPTS[self.instance.kit]:
             self.count += 1
             folder = self.setting.folder / f"{self.count:02d}_{mode}_{v_rec:.3f}"
             ngspice_run.prepare(folder, ngspice_run.spiceinit_for(self.instance.kit))

@@ -26,8 +26,6 @@ CELL = "bigflip_sky130_stack"
 MAGIC_TECH = "sky130A/libs.tech/magic/sky130A.tech"
 CONFIRMED = 0.01
 
-CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-
 
 def overlap_coefficient(pdk_root):
     """Magic's nominal met4-over-met3 capacitance, in F per um2."""
@@ -50,28 +48,16 @@ def pairs(bank):
            [(f"MID{k}", "VSS") for k in range(1, bank.stacks + 1)]
 
 
-def pair_capacitance(lines, pair):
-    """The sum of the capacitors between the two nets, and the line of the largest."""
-    found = []
-    for index, line in enumerate(lines):
-        match = CAPACITOR.match(line)
-        if match and {match.group(2).upper(), match.group(3).upper()} == set(pair):
-            found.append((ngspice_run.number(match.group(4), f"capacitor {match.group(1)}"), index))
-    if not found:
-        return 0.0, None
-    return sum(value for value, _ in found), max(found)[1]
-
-
 def without_term(source, destination, bank, term):
     """Copies the netlist with `term` taken off the largest capacitor of each pair."""
     if not Path(source).is_file():
         raise BenchError(f"netlist {source} is missing")
     lines = Path(source).read_text().splitlines()
     for pair in pairs(bank):
-        total, index = pair_capacitance(lines, pair)
+        total, index = ngspice_run.pair_capacitance(lines, pair)
         if index is None:
             raise BenchError(f"{source} has no capacitor between {pair[0]} and {pair[1]}")
-        match = CAPACITOR.match(lines[index])
+        match = ngspice_run.CAPACITOR_LINE.match(lines[index])
         value = ngspice_run.number(match.group(4), match.group(1))
         if value <= term:
             raise BenchError(f"{source}: {match.group(1)} between {pair[0]} and {pair[1]} holds "
@@ -86,7 +72,8 @@ def confirm(original, copy, bank, term, tolerance=CONFIRMED):
     after = Path(copy).read_text().splitlines()
     drops = {}
     for pair in pairs(bank):
-        (old, found_old), (new, found_new) = pair_capacitance(before, pair), pair_capacitance(after, pair)
+        old, found_old = ngspice_run.pair_capacitance(before, pair)
+        new, found_new = ngspice_run.pair_capacitance(after, pair)
         if found_old is None or found_new is None:
             raise BenchError(f"no capacitor between {pair[0]} and {pair[1]} to confirm")
         drop = old - new

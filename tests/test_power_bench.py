@@ -70,13 +70,6 @@ def test_sg13g2_tightens_reltol_only_after_the_default_tries():
     assert all(attempt.reltol is None for attempt in power.ATTEMPTS["sky130"])
 
 
-def test_a_point_without_phases_skips_a_try_that_differs_only_in_edge():
-    attempts = [power.Attempt(20e-6, None, 5e-9), power.Attempt(20e-6, None, 10e-9), power.Attempt(15e-6, None, 10e-9)]
-    assert power.tries("flip", attempts) == attempts
-    assert power.tries("fbr", attempts) == [attempts[0], attempts[2]]
-    assert power.tries("idle", power.ATTEMPTS["sky130"]) == list(power.ATTEMPTS["sky130"])
-
-
 def test_the_setup_carries_the_attempts_edge_and_reltol():
     instance = power.load_instance(CELL)
     setting = ngspice_run.Setting(Path("run"), Path("run/header.spice"), Path("cells.spice"), "tt", 1.8, 1.8, 27.0,

@@ -260,8 +260,14 @@ fn lengths_in_the_kit_unit() {
 
 #[test]
 fn unknown_length_unit_and_diode_parameters() {
-    expect_error(parse_edit("netlist_length_unit = \"um\"", "netlist_length_unit = \"nm\""), "devices.netlist_length_unit");
-    expect_error(parse_edit("diode_parameters = \"area\"", "diode_parameters = \"perimeter\""), "devices.diode_parameters");
+    expect_error(
+        parse_edit("netlist_length_unit = \"um\"", "netlist_length_unit = \"nm\""),
+        "devices.netlist_length_unit",
+    );
+    expect_error(
+        parse_edit("diode_parameters = \"area\"", "diode_parameters = \"perimeter\""),
+        "devices.diode_parameters",
+    );
     expect_error(parse_edit("netlist_length_unit = \"um\"\n", ""), "devices.netlist_length_unit");
 }
 

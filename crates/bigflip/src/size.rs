@@ -73,9 +73,9 @@ pub fn size(kit: &Kit, case: &Case, stages: u32, flying_capacitance: Option<f64>
     let midpoint = kit.unit.stack_midpoint_substrate_pf * PF;
     let stack = model::stack(ck, worst_plate_v, kit.capacitor.rating_v, unit("typ"), midpoint).map_err(model_error)?;
     let realised = CORNERS.map(|c| (c, stack.capacitance_with(unit(c))));
-    let realised_field = kit.unit_field_capacitance_pf("typ").map(|_| {
-        CORNERS.map(|c| (c, stack.capacitance_with(kit.unit_field_capacitance_pf(c).expect("corner") * PF)))
-    });
+    let realised_field = kit
+        .unit_field_capacitance_pf("typ")
+        .map(|_| CORNERS.map(|c| (c, stack.capacitance_with(kit.unit_field_capacitance_pf(c).expect("corner") * PF))));
     let bank_area_um2 =
         model::bank_area(stages, &stack, kit.unit.pitch_x_um, kit.unit.pitch_y_um).map_err(model_error)?;
 
@@ -86,20 +86,14 @@ pub fn size(kit: &Kit, case: &Case, stages: u32, flying_capacitance: Option<f64>
         Transducer::Piezo(source) => {
             let cp = source.capacitance;
             let eta_f = model::flip_efficiency(stages, ck, cp).map_err(model_error)?;
-            let mut eta_f_by_corner = Vec::new();
-            for &(corner, c) in &realised {
-                eta_f_by_corner.push((corner, model::flip_efficiency(stages, c, cp).map_err(model_error)?));
-            }
-            let eta_f_field_by_corner = match &realised_field {
-                Some(field) => {
-                    let mut values = Vec::new();
-                    for &(corner, c) in field {
-                        values.push((corner, model::flip_efficiency(stages, c, cp).map_err(model_error)?));
-                    }
-                    Some(values)
-                }
-                None => None,
+            let by_corner = |capacitances: &[(&'static str, f64)]| -> Result<Vec<(&'static str, f64)>, String> {
+                capacitances
+                    .iter()
+                    .map(|&(corner, c)| Ok((corner, model::flip_efficiency(stages, c, cp).map_err(model_error)?)))
+                    .collect()
             };
+            let eta_f_by_corner = by_corner(&realised)?;
+            let eta_f_field_by_corner = realised_field.as_ref().map(|field| by_corner(field)).transpose()?;
             let fractions_field = match &realised_field {
                 Some([_, (_, typ), _]) => Some(model::steady_state_fractions(stages, *typ, cp).map_err(model_error)?),
                 None => None,

@@ -180,7 +180,11 @@ fn sg13g2_refusals_are_one_line() {
     for (name, text, key) in [
         ("sg13g2-garbled", sg13g2().replace("[switch]", "[switch"), "TOML"),
         ("sg13g2-missing", sg13g2().replace("n_implant = \"none\"\n", ""), "ties.n_implant"),
-        ("sg13g2-unit", sg13g2().replace("netlist_length_unit = \"m\"", "netlist_length_unit = \"mm\""), "devices.netlist_length_unit"),
+        (
+            "sg13g2-unit",
+            sg13g2().replace("netlist_length_unit = \"m\"", "netlist_length_unit = \"mm\""),
+            "devices.netlist_length_unit",
+        ),
     ] {
         let folder = with_sg13g2(name, &text);
         let output = run(&folder, "sg13g2");

@@ -32,6 +32,9 @@ rows of signoff/pending open.
 | unloaded_vrec | at most 2.0 V | 1.9986 V | 1.9986 V | 1.9985 V | 1.9985 V | 1.4 mV at ss_hot |
 | area (stretch) | at most 600,000 um2 | 365,740 um2 | | | | 234,260 um2 |
 
+CI's run of `.ci/run` on a clean clone at 9d8997e gave the same figures in its sign-off report,
+to every digit.
+
 Every row holds at every corner. The bias-flip maximum is bound-limited at V_REC,max = 2.0 V at
 every corner, between 324 and 339 nW of net power. The baseline is poor on this kit: the
 dantenna bridge drops 0.59 V at tt and 0.73 V at -40 C, so bf_fbr alone gives 22.7 nW at tt and

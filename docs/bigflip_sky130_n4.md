@@ -43,7 +43,9 @@ this bench at every corner's process and supplies with the temperature set to 85
 **Power bench.** benches/power.py with benches/power.sp drives the cell under test from the
 piezo case piezo_180p (a 339.3 nA sine at 150 Hz beside Cp = 180 pF) and holds VREC with an
 ideal source whose current it integrates over whole periods. The baseline is the extracted
-bf_fbr alone, at nine values of V_REC from 0.1 to 0.9 V. Its maximum is the vertex of a parabola
+bf_fbr alone, at the values of V_REC from 0.1 to 0.9 V in 0.1 V steps that lie under the bridge's
+open-circuit voltage Voc - 2 V_D, with V_D estimated at the corner's temperature: all nine at tt
+and 85 C, seven at -40 C. Its maximum is the vertex of a parabola
 through the best point and its two neighbours, and a best point at either end of the grid stops
 the bench as undecided. The block with every phase low is run once, at the baseline's best grid
 point, and printed as p_idle_uw beside it. The bias-flip grid has four points, 2.0 to 3.5 V,
@@ -53,7 +55,8 @@ power from VDD_HV and VDD_LV, and p_ratio is the best P_flip over the baseline's
 bias-flip maximum at V_REC,max is bound-limited and reported so. The flying capacitors and the
 terminals start at the voltages the model predicts, with the diode drop the baseline measured at
 the same corner. Each point runs two periods, and if they differ by more than 1 % it runs again
-from the start with four, whose last two must agree, or the bench fails. v_headroom is VDD_HV
+from the start with four, whose last two must agree. A point that still differs gets one more run
+of four periods at a reltol of 1e-4 before the bench fails. v_headroom is VDD_HV
 less the highest voltage, over every block run of the bench, of the nets in
 build/bigflip_sky130_n4/signal_nets.txt, which the netlister writes: VP, VN, VREC and the four
 top plates.
@@ -118,6 +121,9 @@ of 2 and 4 um, which drew 61.5, 46.3, 84.7 and 86.4 pJ per flip in the first sig
 raise p_flip by 1.6 to 3.2 %. t_seq at ss_hot moves from 4.03 to 4.09 us. The flip efficiencies, the
 leak and the baseline read as before to the digits shown.
 
+CI's run of `.ci/run` on a clean clone at 9d8997e gave the same figures in its sign-off report,
+to every digit.
+
 Two rows hold eta_f. The locked row eta_f carries 20 mismatch samples, and signoff judges a row
 with samples on its samples alone, at tt, so that row holds eta_f over mismatch. The project's
 row eta_f_corners in signoff/bigflip_sky130_n4.toml holds the same figure to the same 0.58 at
@@ -131,8 +137,9 @@ flip efficiency is a ratio of capacitances and the switches settle fully in each
 device mismatch moves it by a few parts per million. Each sample's run took 13.6 to 23.5 s of CPU
 while CI shared the machine.
 
-The power bench made 23 ngspice runs at each corner. Eight or nine of the nine baseline points
-needed the second try with four periods, the block with every phase low took one or two runs,
+The power bench made 23 ngspice runs at tt and ss_hot and 19 at each cold corner. Eight of the
+nine baseline points at tt, all nine at ss_hot and six of the seven at -40 C needed the second
+try with four periods, the block with every phase low took one or two runs,
 and every bias-flip point agreed to 1 % within two periods. No run stopped on the diode's
 charge step, so no point needed a second maximum step. The highest signal net is the high
 terminal during conduction at V_REC,max, one diode drop above VREC (3.977 V at tt, 3.846 V at

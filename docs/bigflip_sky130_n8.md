@@ -32,6 +32,9 @@ line in the architecture's budget.
 | unloaded_vrec | at most 3.5 V | 3.4987 V | 3.4988 V | 3.4986 V | 3.4987 V | 1.2 mV at ss_hot |
 | area (stretch) | at most 900,000 um2 | 863,479 um2 | | | | 36,521 um2 |
 
+CI's run of `.ci/run` on a clean clone at 9d8997e gave the same figures in its sign-off report,
+to every digit.
+
 Every row is met at every corner, the stretch row eta_F >= 0.72 with 0.075 to spare at ff_cold.
 The bias-flip maximum is bound-limited at V_REC,max at every corner, 569 to 595 nW of net power
 (590 nW at tt). The area keeps its margin of 4 %. The leak is the same as at N = 4 to three
