@@ -123,10 +123,12 @@ workers on the eight cores.
 | check-fingers bias-flip grid | 81.8 | 80.0 | 71.9 | 92.1 |
 
 The configuration's benches took 733 s and the finger check 565 s, 21.6 CPU-minutes of ngspice.
-CI does not measure the CPU time of DRC, LVS, extraction and the faults. In a local run of the
-configuration alone they took 276 s, which would bring the two to about 26 CPU-minutes, one over
-the 25 of the SG13G2 line in the architecture's budget. So the line is not met yet, and
-signoff/pending says so. CPU seconds on this machine move by up to 40 % with load (the flip
+Three later CI runs gave 686 and 557 s (at 1e3842d), 743 and 579 s (at 9d8997e) and 649 and 426 s
+(at 68dafed), so the two took 17.9 to 22.0 CPU-minutes of ngspice over the four runs. CI does not
+measure the CPU time of DRC, LVS, extraction and the faults. In a local run of the configuration
+alone they took 276 s, which brings the two to about 22.5 to 26.6 CPU-minutes, over the 25 of the
+SG13G2 line in the architecture's budget in three of the four runs. So the line is not met yet,
+and signoff/pending says so. CPU seconds on this machine move by up to 40 % with load (the flip
 bench took 40 to 46 s of CPU in a run beside few others and 50 to 63 s in CI).
 
 ## Weak points

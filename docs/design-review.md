@@ -35,7 +35,7 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | R21 | signoff's SG13G2 extraction counts minimum-space fingers about 1.9 times high. | Yes. The kit file keeps the extracted finger capacitance (10.61 pF a unit), which the sizer and signoff's eta_err use, and the field value beside it (5.76 pF), with which the sizer also predicts eta_F. `make check-fingers` (benches/finger_check.py) takes the excess off each plate of the extracted instance, confirms it from the copy within 1 %, and holds eta_f, p_ratio and eta_err against the field-value prediction at every corner: eta_f 0.609 to 0.620 against 0.673 to 0.682 in signoff's run (docs/bigflip_sg13g2_n4.md). signoff/pending says so in a 'tool:' line. The sweep's SG13G2 half still runs at the extracted value and says so (docs/sweep.md). |
 | R22 | Both isolated rectifier devices of the SG13G2 kit are ones that Magic does not extract. | Yes. The study "SG13G2 rectifier diodes" (docs/studies/sg13g2_rectifier.md, rerun by pytest tests/test_sg13g2_rectifier_study.py) settled the path on a test cell first: a dantenna in a p-well isolated by nBuLay and an NWell ring, both tied to the anode, extracts as a dantenna with the right nets, but Magic sizes it by the whole p-well (174.24 um2 against the drawn 100 um2). bf_fbr is signed off on the project's own extraction (cells/sg13g2/own_extraction.py, pytest tests/test_own_extraction.py), which checks each drawn diode against the schematic and gives PEX the drawn size, and signoff/pending carries the LVS size as a 'tool:' row. The isolation rule runs on the SG13G2 cell, and the fault fbr_well_on_vrec, which ties the isolation to VREC, is caught in `signoff run signoff/bigflip_sg13g2_n4.toml`. |
 | R23 | A configuration whose locked rows are all stretch cannot be closed with pending rows. | Yes. bigflip_sky130_n8 and bigflip_sg13g2_n4, whose locked rows are all stretch, keep the project's unloaded rows as binding rows with their kit's V_REC,max (3.5 and 2.0 V). Every row of both, stretch or binding, is measured after extraction at all four corners and holds (docs/bigflip_sky130_n8.md, docs/bigflip_sg13g2_n4.md), and bigflip_sky130_n8 ends SIGNOFF PASS with no pending row. |
-| R24 | The CPU budget had no room for the N = 8 configuration or the finger check. | In part. make signoff shares the cores by the CPU-minutes of each line, and `make budget` prints every bench's CPU time per corner after sign-off. bigflip_sky130_n8 took 18.0 CPU-minutes in all against its 25 (docs/bigflip_sky130_n8.md). In CI the SG13G2 configuration's benches took 733 s and `make check-fingers` 565 s of ngspice CPU; with DRC, LVS, extraction and the faults, which CI does not time, that is about 26 CPU-minutes against the line's 25, and signoff/pending says so (docs/bigflip_sg13g2_n4.md). |
+| R24 | The CPU budget had no room for the N = 8 configuration or the finger check. | In part. make signoff shares the cores by the CPU-minutes of each line, and `make budget` prints every bench's CPU time per corner after sign-off. bigflip_sky130_n8 took 18.0 CPU-minutes in all against its 25 (docs/bigflip_sky130_n8.md). In four CI runs the SG13G2 configuration's benches and `make check-fingers` took 17.9 to 22.0 CPU-minutes of ngspice; with DRC, LVS, extraction and the faults, which CI does not time, that is about 22.5 to 26.6 CPU-minutes against the line's 25, over it in three of the four, and signoff/pending says so (docs/bigflip_sg13g2_n4.md). |
 | R25 | The finger check could not catch a wrong correction. | Yes. tests/test_finger_check.py lowers a copy 10 % too far and 10 % short, and each fails the confirmation; a netlist without the plate capacitors, a plate capacitor smaller than the excess and a missing sign-off baseline fail too. |
 | R26 | Judged on forward drop alone, the Schottky would win and lose the harvest. | Yes. The study "SG13G2 rectifier diodes" holds each candidate's reverse current at 2.49 V and 85 C against the 168.8 nA the block delivers: the chosen isolated dantenna leaks 0.84 nA (0.5 %), the smallest Schottky 100.7 nA (60 %). |
 | R27 | A row with mismatch samples is held on its samples alone. | Yes. Each configuration whose locked row carries samples holds the same figure to the same limit at every corner in a row of its own: eta_f_corners in signoff/bigflip_sky130_n4.toml and v_unit_corners in signoff/bigflip_sky130_stack.toml. signoff/pending says why in a 'tool:' comment line, and docs/bigflip_sky130_n4.md says which row holds eta_f at the corners and which over mismatch. |
