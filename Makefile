@@ -27,7 +27,7 @@ SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
-.PHONY: all tool sizing sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation check-isolation-sg13g2 rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack check-fingers budget clean \
+.PHONY: all tool sizing symbols sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation check-isolation-sg13g2 rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack check-fingers budget clean \
 	$(SKY130_INSTANCES) bigflip_sky130_stack bigflip_sg13g2_n4
 
 all: bigflip_sky130_n4 bigflip_sky130_n8 bigflip_sky130_stack sg13g2
@@ -81,16 +81,19 @@ $(SG13G2_CELLS)/bf_fbr.gds $(SG13G2_CELLS)/bf_isolation_test.gds: cells/sg13g2/d
 
 leaves-sg13g2: $(leaf_files_sg13g2) $(SG13G2_CELLS)/bf_finger_test.gds $(SG13G2_CELLS)/bf_isolation_test.gds
 
-# one instance: sizing, netlist, top cell and LEF, merged GDS
+# one instance: sizing, netlist, symbol, top cell and LEF, merged GDS
 # $(1) instance, $(2) kit, $(3) stages, $(4) case file
 define instance
-$(1): build/$(1)/sizing.json build/$(1)/$(1).spice build/$(1)/signal_nets.txt build/$(1)/$(1).lef build/gds/$(1).gds
+$(1): build/$(1)/sizing.json build/$(1)/$(1).spice build/$(1)/signal_nets.txt build/$(1)/$(1).sym build/$(1)/$(1).lef build/gds/$(1).gds
 
 build/$(1)/sizing.json: kits/$(2).toml $(4) $(BIGFLIP)
 	$(BIGFLIP) size --kit $(2) --case $(4) --stages $(3)
 
 build/$(1)/$(1).spice build/$(1)/signal_nets.txt &: kits/$(2).toml $(4) $(BIGFLIP)
 	$(BIGFLIP) netlist --kit $(2) --case $(4) --stages $(3)
+
+build/$(1)/$(1).sym: kits/$(2).toml $(4) $(BIGFLIP)
+	$(BIGFLIP) symbol --kit $(2) --case $(4) --stages $(3)
 
 build/$(1)/$(1)_top.gds build/$(1)/$(1).lef &: kits/$(2).toml $(4) $(BIGFLIP) $(leaf_files_$(2))
 	$(BIGFLIP) tile --kit $(2) --case $(4) --stages $(3)
@@ -102,6 +105,9 @@ $(foreach n,1 2 4 8,$(eval $(call instance,bigflip_sky130_n$(n),sky130,$(n),$(PI
 $(eval $(call instance,bigflip_sky130_stack,sky130,4,tests/cases/stack_9v.toml))
 
 $(eval $(call instance,bigflip_sg13g2_n4,sg13g2,4,$(PIEZO_CASE)))
+
+# xschem symbols of the hand-over instances
+symbols: $(foreach config,$(CONFIGS),build/$(config)/$(config).sym)
 
 # the SG13G2 instance, and the study cells drawn with its leaves
 sg13g2: bigflip_sg13g2_n4 leaves-sg13g2

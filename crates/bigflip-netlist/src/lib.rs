@@ -5,6 +5,8 @@
 
 use std::fmt::Write;
 
+mod symbol;
+
 /// A leaf cell's name and its ports in subcircuit order.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct LeafCell {

@@ -147,3 +147,76 @@ fn stacked_capacitors_only_as_a_bank_of_two_in_series() {
     let single = circuit(&Plan { units_in_series: 1, ..bank() }).unwrap_err();
     assert!(single.contains("1 units in series"), "{single}");
 }
+
+/// The pin records of a symbol in file order: name, dir and the middle of the pin box.
+fn symbol_pins(text: &str) -> Vec<(String, String, (f64, f64))> {
+    let mut pins = Vec::new();
+    for line in text.lines().filter(|l| l.starts_with("B 5 ")) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let corner = |i: usize| fields[i].parse::<f64>().unwrap();
+        let middle = ((corner(2) + corner(4)) / 2.0, (corner(3) + corner(5)) / 2.0);
+        let attribute = |key: &str| {
+            let found = fields.iter().find_map(|f| f.trim_start_matches('{').strip_prefix(key));
+            found.unwrap().trim_end_matches('}').to_string()
+        };
+        pins.push((attribute("name="), attribute("dir="), middle));
+    }
+    pins
+}
+
+#[test]
+fn symbol_pins_follow_the_port_list() {
+    for circuit in [circuit(&plan(1)).unwrap(), circuit(&plan(8)).unwrap(), circuit(&bank()).unwrap()] {
+        let pins = symbol_pins(&circuit.symbol("written by a test"));
+        let names: Vec<&str> = pins.iter().map(|(name, _, _)| name.as_str()).collect();
+        let ports: Vec<&str> = circuit.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, ports, "{}", circuit.name);
+        for ((name, dir, _), port) in pins.iter().zip(&circuit.ports) {
+            let expected = if port.direction == Direction::Input { "in" } else { "inout" };
+            assert_eq!(dir, expected, "{}: {name}", circuit.name);
+        }
+    }
+}
+
+#[test]
+fn symbol_puts_each_kind_of_pin_on_its_side() {
+    let pins = symbol_pins(&circuit(&plan(4)).unwrap().symbol("written by a test"));
+    let at = |name: &str| pins.iter().find(|(n, _, _)| n == name).unwrap().2;
+    let (vp, phi) = (at("VP"), at("PHI_P1"));
+    assert!(vp.0 < phi.0);
+    for name in ["VN", "VREC"] {
+        assert_eq!(at(name).0, vp.0, "{name}");
+    }
+    for pin in pins.iter().filter(|(n, _, _)| n.starts_with("PHI_")) {
+        assert_eq!(pin.2 .0, phi.0, "{}", pin.0);
+    }
+    let lowest_side = pins.iter().filter(|(n, _, _)| n.starts_with("PHI_")).map(|p| p.2 .1).fold(f64::MIN, f64::max);
+    for supply in ["VDD_HV", "VDD_LV"] {
+        assert!(at(supply).1 < vp.1 && at(supply).1 < phi.1, "{supply}");
+        assert!(at(supply).0 > vp.0 && at(supply).0 < phi.0, "{supply}");
+    }
+    assert!(at("VSS").1 > lowest_side);
+
+    let mut places: Vec<String> = pins.iter().map(|p| format!("{:?}", p.2)).collect();
+    places.sort();
+    places.dedup();
+    assert_eq!(places.len(), pins.len(), "two pins share a place");
+}
+
+#[test]
+fn symbol_is_written_as_xschem_writes_a_subcircuit_symbol() {
+    let text = circuit(&plan(1)).unwrap().symbol("bigflip_sky130_n1\nwritten by a test");
+    assert!(text.starts_with(
+        "v {xschem version=3.4.7 file_version=1.2\n* bigflip_sky130_n1\n* written by a test\n}\nG {}\n\
+         K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n\
+         spice_sym_def=\"* bigflip_sky130_n1: subcircuit from its extracted netlist or a corner card of its model\"\n}\n\
+         V {}\nS {}\nE {}\n"
+    ));
+    let kinds: Vec<char> = text.lines().skip(13).map(|l| l.chars().next().unwrap()).collect();
+    let mut grouped = kinds.clone();
+    grouped.dedup();
+    assert_eq!(grouped, ['L', 'B', 'T'], "records out of xschem's order");
+    assert!(text.contains("T {VDD_HV} "));
+    assert!(text.contains("T {@symname} ") && text.contains("T {@name} "));
+    assert_eq!(text, circuit(&plan(1)).unwrap().symbol("bigflip_sky130_n1\nwritten by a test"));
+}

@@ -11,6 +11,7 @@ use std::process::ExitCode;
 const USAGE: &str = "usage: bigflip params --kit KIT [--kits DIR] [--out DIR]\n       \
 bigflip size --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR]\n       \
 bigflip netlist --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR]\n       \
+bigflip symbol --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR]\n       \
 bigflip tile --kit KIT --case FILE --stages N [--ck PF] [--kits DIR] [--out DIR] [--leaves DIR]\n       \
 bigflip power --kit KIT --case PIEZO --eta ETA --diode-drop VD --vrec V [--kits DIR]\n       \
 bigflip power --kit KIT --case TRIBOELECTRIC --stages N --diode-drop VD --vrec V [--ck PF] [--kits DIR]";
@@ -151,6 +152,13 @@ fn netlist(options: &Options) -> Result<(), String> {
     output::write_atomic(&folder.join("signal_nets.txt"), &signal_nets)
 }
 
+fn symbol(options: &Options) -> Result<(), String> {
+    let (_, circuit) = circuit(options)?;
+    let header = format!("{}: written by bigflip symbol from the kit file and the case; do not edit.", circuit.name);
+    let folder = out_folder(options).join(&circuit.name);
+    output::write_atomic(&folder.join(format!("{}.sym", circuit.name)), &circuit.symbol(&header))
+}
+
 fn tile(options: &Options) -> Result<(), String> {
     let start = std::time::Instant::now();
     let (kit, circuit) = circuit(options)?;
@@ -265,6 +273,8 @@ fn main() -> ExitCode {
             .and_then(|o| size(&o)),
         Some("netlist") => parse_options(&args[1..], &["--kit", "--kits", "--out", "--case", "--stages", "--ck"])
             .and_then(|o| netlist(&o)),
+        Some("symbol") => parse_options(&args[1..], &["--kit", "--kits", "--out", "--case", "--stages", "--ck"])
+            .and_then(|o| symbol(&o)),
         Some("tile") => {
             parse_options(&args[1..], &["--kit", "--kits", "--out", "--case", "--stages", "--ck", "--leaves"])
                 .and_then(|o| tile(&o))

@@ -21,9 +21,11 @@ stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in 
 
 | command | does |
 |---|---|
-| `make` | builds bigflip_sky130_n4 into build/: the tool, the leaf cells, the sizing report, the netlist, the LEF and the merged GDS, and the SG13G2 part below |
+| `make` | builds bigflip_sky130_n4 into build/: the tool, the leaf cells, the sizing report, the netlist, the xschem symbol, the LEF and the merged GDS, and the SG13G2 part below |
 | `make bigflip_sky130_nN` | the same for one SKY130 instance, N = 1, 2, 4 or 8 |
 | `make bigflip_sky130_stack` | the stacked bank: four 180 pF capacitors of two MiM units in series, sized from tests/cases/stack_9v.toml, tiled alone |
+| `make symbols` | the xschem symbols of the four hand-over instances, bigflip_sky130_n4, bigflip_sky130_n8, bigflip_sg13g2_n4 and bigflip_sky130_stack |
+| `bigflip symbol` | takes the options of `bigflip netlist` and writes build/INST/INST.sym, the instance's xschem symbol, whose pins follow the .subckt line |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
 | `make sg13g2` | the SG13G2 leaf cells (`make leaves-sg13g2`), the test cells of the capacitor and rectifier studies, and bigflip_sg13g2_n4 tiled whole |
 | `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check, the stacked bank's and the SG13G2 fingers' own checks, and prints each bench's CPU time per corner |
@@ -98,9 +100,9 @@ The tiler writes GDS and LEF with the gds21 and lef21 crates from crates.io.
 | cells/sky130/ | Magic Tcl generators of the SKY130 leaf cells |
 | cells/sg13g2/ | KLayout Python generators of the SG13G2 leaf cells, which place the kit's SG13_dev PCells, and the capacitor study's test cell |
 | cells/merge.py | merges an instance's top cell with its leaf cells (KLayout) |
-| views/ | hand-over views, checked against the rebuilt ones by signoff: the LEFs of bigflip_sky130_n4, bigflip_sky130_n8, bigflip_sky130_stack and bigflip_sg13g2_n4 |
+| views/ | hand-over views, a folder views/INST/ for each of bigflip_sky130_n4, bigflip_sky130_n8, bigflip_sky130_stack and bigflip_sg13g2_n4, holding its LEF and xschem symbol, which signoff checks against the rebuilt ones |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
-| benches/ | ngspice decks and their runners: the flip, leak, power and triboelectric benches of an instance, the sweep, the power model check, the corner crossings, switch and rectifier characterisation, and their shared helpers |
+| benches/ | ngspice decks and their runners: the flip, leak, power and triboelectric benches of an instance, the sweep, the power model check, the corner crossings, switch and rectifier characterisation, and their shared helpers, besides symbol_check.py, which holds each xschem symbol to the instance's .subckt line |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |
 | tests/ | pytest suites, the ideal-switch flip deck, transducer and rule cases, planted faults, known misses |
 | docs/ | design review table, studies, cell notes, the sizing model, the instance layout and the instance's figures |

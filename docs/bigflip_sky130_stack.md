@@ -64,7 +64,7 @@ the cells by net. Two builds are byte-identical (cargo test
 bank, ended SIGNOFF OPEN with spec open for c_err alone; its c_err figures below come from a
 second run of the spec check after the sizer began to count the midpoint's load. DRC is clean in Magic's and KLayout's
 decks, LVS matches with pins and device sizes, the extraction and the LEF pass, the LEF equals
-views/bigflip_sky130_stack.lef, and the faults check catches stack_midpoint_shorted in LVS.
+views/bigflip_sky130_stack/bigflip_sky130_stack.lef, and the faults check catches stack_midpoint_shorted in LVS.
 
 The stack bench (benches/stack.py and stack.sp) runs once per corner and per sample. AC runs at 10
 and 100 kHz drive one top at a time with the other tops held and give each capacitor as

@@ -68,8 +68,8 @@ All pins are labelled in the top cell, on the metal of the wire they end.
 
 The LEF declares these pins and obstructs the whole outline on every layer of the kit file's
 lef_obstructed: li1 and met1 to met5 on SKY130, Metal1 to Metal5 and TopMetal1 on SG13G2. The
-committed copy of the SKY130 LEF, views/bigflip_sky130_n4.lef, is compared with the rebuilt one by
-signoff.
+committed copy of the SKY130 LEF, views/bigflip_sky130_n4/bigflip_sky130_n4.lef, is compared with the
+rebuilt one by signoff.
 
 ## bigflip_sky130_n4
 
