@@ -10,6 +10,7 @@ endif
 PYTHON_EXE ?= python3
 PYTEST ?= build/venv/bin/python -m pytest
 SIGNOFF ?= signoff
+OPENVAF ?= openvaf
 CORES ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 BIGFLIP := target/release/bigflip
@@ -27,7 +28,8 @@ SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
 leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
-.PHONY: all tool sizing symbols sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation check-isolation-sg13g2 rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack check-fingers budget clean \
+.PHONY: all tool sizing symbols sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation check-isolation-sg13g2 rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack check-fingers \
+	views check-model budget clean \
 	$(SKY130_INSTANCES) bigflip_sky130_stack bigflip_sg13g2_n4
 
 all: bigflip_sky130_n4 bigflip_sky130_n8 bigflip_sky130_stack sg13g2
@@ -109,6 +111,12 @@ $(eval $(call instance,bigflip_sg13g2_n4,sg13g2,4,$(PIEZO_CASE)))
 # xschem symbols of the hand-over instances
 symbols: $(foreach config,$(CONFIGS),build/$(config)/$(config).sym)
 
+# Verilog-A models of the measured instances: cards.py characterises both kits' extracted switch
+# and rectifier cells and writes every instance's model and corner cards in one run.
+MODEL_INSTANCES := bigflip_sky130_n4 bigflip_sky130_n8 bigflip_sg13g2_n4
+MODEL_VIEWS := $(foreach cell,$(MODEL_INSTANCES),build/$(cell)/$(cell).va build/$(cell)/$(cell).cards)
+MODEL_OSDI := $(foreach cell,$(MODEL_INSTANCES),build/$(cell)/$(cell).osdi)
+
 # the SG13G2 instance, and the study cells drawn with its leaves
 sg13g2: bigflip_sg13g2_n4 leaves-sg13g2
 
@@ -158,6 +166,19 @@ $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice: build/gds/bigflip_sg13g2_n4.gds bui
 $(EXTRACTED)/sg13g2/%.spice: $(SG13G2_CELLS)/%.gds $(SG13G2_CELLS)/%.spice
 	$(SIGNOFF) extract signoff/bigflip_sg13g2_n4.toml $* --to $(EXTRACTED)/sg13g2 --out build/signoff-extract/sg13g2
 
+$(MODEL_VIEWS) &: benches/model/cards.py benches/model/card.sp benches/ngspice_run.py kits/sky130.toml kits/sg13g2.toml \
+	$(foreach cell,$(MODEL_INSTANCES),signoff/$(cell).limits.toml build/$(cell)/sizing.json) \
+	$(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/sg13g2/bf_switch.spice $(EXTRACTED)/sg13g2/bf_fbr.spice \
+	$(EXTRACTED)/bigflip_sky130_n4.spice $(EXTRACTED)/bigflip_sky130_n8.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice
+	$(PYTHON_EXE) benches/model/cards.py --jobs $(CORES)
+
+build/%.osdi: build/%.va
+	$(OPENVAF) $< -o $@
+
+# the models, their symbols, and one power-bench period on each model against its extracted netlist
+views: $(MODEL_OSDI) symbols $(foreach cell,$(MODEL_INSTANCES),build/$(cell)/signal_nets.txt)
+	$(PYTHON_EXE) benches/model/speed.py
+
 characterise: $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/sg13g2/bf_switch.spice
 	python3 benches/switch/characterise.py $(EXTRACTED)/bf_switch.spice
 	python3 benches/switch/characterise.py --kit sg13g2 $(EXTRACTED)/sg13g2/bf_switch.spice
@@ -179,7 +200,7 @@ teng: $(EXTRACTED)/bigflip_sky130_n4.spice build/bigflip_sky130_n4/sizing.json
 
 # tests and sign-off
 test:
-	@for target in cargo-test rules pytest signoff check-power-model check-stack check-fingers budget; do \
+	@for target in cargo-test rules pytest signoff check-power-model check-stack check-fingers check-model views budget; do \
 	  start=$$SECONDS; \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "make test: $$target took $$((SECONDS - start)) s"; \
@@ -191,7 +212,7 @@ cargo-test:
 pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/bigflip_sky130_n4.spice \
 	$(EXTRACTED)/bigflip_sky130_stack.spice $(EXTRACTED)/bf_mim_unit.spice $(EXTRACTED)/sg13g2/bf_mim_unit.spice \
 	$(EXTRACTED)/sg13g2/bf_switch.spice $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice
-	SWEEP_JOBS=$(CORES) $(PYTEST) -q tests
+	SWEEP_JOBS=$(CORES) $(PYTEST) -q tests --ignore=tests/views
 
 # The stacked bank's rows on its extracted netlist less Magic's met4-over-met3 term inside each MiM
 check-stack: $(EXTRACTED)/bigflip_sky130_stack.spice build/bigflip_sky130_stack/sizing.json
@@ -202,6 +223,10 @@ check-fingers: $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice $(EXTRACTED)/sg13g2/b
 	build/bigflip_sg13g2_n4/sizing.json
 	python3 benches/finger_check.py --jobs $(CORES)
 
+# The Verilog-A models against the sign-off runs and the finger check, at every corner
+check-model: $(MODEL_OSDI)
+	$(PYTEST) -q --tb=short tests/views
+
 # The model's bias-flip power against the power bench of the last sign-off run, at tt
 check-power-model: $(BIGFLIP)
 	python3 benches/power_model.py --config bigflip_sky130_n4
@@ -211,7 +236,7 @@ check-power-model: $(BIGFLIP)
 # CPU-minutes in the architecture's budget, rounded, and at least one.
 CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sky130_n8:25 bigflip_sg13g2_n4:25 bigflip_sky130_stack:10
 # bigflip_sg13g2_n4 is signed off on the project's own extractions of bf_fbr and the instance.
-signoff: all $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice
+signoff: all $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice $(MODEL_VIEWS)
 	@total=0; for entry in $(CONFIG_MINUTES); do total=$$((total + $${entry#*:})); done; \
 	status=0; \
 	for config in $(CONFIGS); do \

@@ -4,11 +4,12 @@
 signoff's extraction reads the minimum-space fingers under each unit about 1.8 times above a
 field solution of the kit's stack (study SG13G2 flying capacitors). We copy the extracted
 netlist with each plate's capacitance to VSS lowered by the fingers' excess, confirm from the
-copy that each plate fell by it within 1 %, and run the flip and power benches on the copy at
-every corner of the limits. eta_f and p_ratio are held to their rows there, and eta_err to its
+copy that each plate fell by it within 1 %, and run the flip, leak and power benches on the copy
+at every corner of the limits. eta_f and p_ratio are held to their rows there, and eta_err to its
 row against the sizer's prediction at the field value. The power bench's baseline is bf_fbr
-alone, which the copy does not change, so we run only its bias-flip grid on the copy and take
-the baseline from the sign-off run.
+alone, which the copy does not change, so we take it from the sign-off run and run the block with
+every phase low and the bias-flip grid on the copy. Each corner's power.json has the shape of the
+power bench's own, so the Verilog-A model is compared with these runs as with a sign-off run.
 """
 
 import argparse
@@ -17,12 +18,14 @@ import json
 import math
 import os
 import sys
+import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flip  # noqa: E402
+import leak  # noqa: E402
 import ngspice_run  # noqa: E402
 import power  # noqa: E402
 from ngspice_run import BenchError  # noqa: E402
@@ -32,8 +35,13 @@ CELL = "bigflip_sg13g2_n4"
 KIT = "sg13g2"
 LIMITS_FILE = REPO / "signoff" / f"{CELL}.limits.toml"
 BASELINE = REPO / "build" / "signoff" / CELL / "spec" / "power"
+OUT = REPO / "build" / "benches" / "check_fingers"
+REPORT = "report.txt"
 CONFIRMED = 0.01
 ROWS = {"flip.eta_f": "min", "flip.eta_err": "max", "power.p_ratio": "min"}
+LEAK_ROW = "leak"
+# longest first, so that the pool ends together
+BENCHES = ("power", "flip", "leak_below", "leak")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -137,6 +145,16 @@ def limits(path):
     return specification["corner"], rows
 
 
+def leak_temperature(path):
+    """The one temperature at which the leak row holds, from its `at`."""
+    with open(path, "rb") as handle:
+        specification = tomllib.load(handle)
+    temps = [row.get("at", {}).get("temp") for row in specification.get("spec", []) if row.get("name") == LEAK_ROW]
+    if len(temps) != 1 or not isinstance(temps[0], list) or len(temps[0]) != 1:
+        raise BenchError(f"{path}: expected one row {LEAK_ROW} with one temperature in its at, found {temps}")
+    return ngspice_run.number(temps[0][0], f"{path}: the {LEAK_ROW} row's temperature")
+
+
 def misses(corner, figures, rows):
     """The rows that one corner's figures miss."""
     found = []
@@ -148,37 +166,78 @@ def misses(corner, figures, rows):
     return found
 
 
+@dataclasses.dataclass(frozen=True)
+class Baseline:
+    """The sign-off run's baseline at one corner: its maximum, the V_REC and drop of its best
+    point, and the power record it came from."""
+    p_fbr: float
+    v_rec: float
+    v_d: float
+    record: dict
+
+
 def sign_off_baseline(path):
-    """The baseline's maximum and the drop at its best point, from the sign-off run at one corner."""
+    """The baseline of the sign-off run at one corner, from its power.json."""
     if not Path(path).is_file():
         raise BenchError(f"{path} is missing; run make signoff first")
     try:
         record = json.loads(Path(path).read_text())
         p_fbr = float(record["figures"]["p_fbr_uw"]) * 1e-6
         best = max(record["fbr"], key=lambda point: float(point["p_rec_uw"]))
-        v_d = float(best["v_d"])
+        v_rec, v_d = float(best["vrec_v"]), float(best["v_d"])
     except (AttributeError, KeyError, TypeError, ValueError, json.JSONDecodeError) as error:
         raise BenchError(f"{path}: {error!r}") from None
-    if not p_fbr > 0.0 or not 0.0 < v_d < 1.5 or not math.isfinite(p_fbr):
-        raise BenchError(f"{path}: baseline {p_fbr * 1e9:g} nW with a drop of {v_d:g} V")
-    return p_fbr, v_d
+    if not p_fbr > 0.0 or not 0.0 < v_d < 1.5 or not math.isfinite(p_fbr) or not v_rec > 0.0:
+        raise BenchError(f"{path}: baseline {p_fbr * 1e9:g} nW with a drop of {v_d:g} V at {v_rec:g} V")
+    return Baseline(p_fbr, v_rec, v_d, record)
 
 
-def bias_flip(instance, setting, baseline, report):
-    """The power bench's bias-flip grid on the copy, against the sign-off run's baseline."""
-    p_fbr, v_d = baseline
+def point_record(point):
+    return {"vrec_v": point.v_rec, "p_rec_uw": point.p_rec * 1e6, "p_drv_uw": point.p_drive * 1e6,
+            "periods": point.periods, **power.attempt_record(point.attempt)}
+
+
+def power_record(instance, setting, baseline, idle, flips, figures):
+    """The copy's power record at one corner, in the shape of the power bench's, with the
+    sign-off run's baseline."""
+    return {
+        "cell": instance.name, "corner": setting.corner, "vdd_hv": setting.vdd_hv,
+        "v_rec_max": instance.v_rec_max,
+        "fbr": baseline.record["fbr"],
+        "idle": point_record(idle),
+        "flip": [{**point_record(point), "p_net_uw": point.p_net * 1e6, "v_d": point.v_d,
+                  "eta_p": point.etas[1], "eta_n": point.etas[0]} for point in flips],
+        "figures": figures,
+    }
+
+
+def block_power(instance, setting, baseline, report):
+    """The power bench on the copy: the block with every phase low at the V_REC of the sign-off
+    baseline's best point, and the bias-flip grid, both from that point's drop."""
     ports, _ = power.prepare(instance, setting)
     runner = power.Runner(instance, setting, ports)
-    flips, (vrec_flip, p_flip, bound_limited) = power.bias_flip(runner, v_d)
-    report(f"bias flip on the copy at {setting.corner}: V_REC (V), net (nW), eta_p, eta_n, periods")
+    idle = runner.point("idle", baseline.v_rec, baseline.v_d)
+    flips, (vrec_flip, p_flip, bound_limited) = power.bias_flip(runner, baseline.v_d)
+    v_headroom, _ = power.headroom(setting.vdd_hv, flips + [idle])
+    report(f"power bench on the copy at {setting.corner}, {setting.temp:g} C")
+    report(f"block with every phase low at {idle.v_rec:.3f} V: {idle.p_rec * 1e9:.4f} nW into VREC, "
+           f"{idle.p_drive * 1e9:.4f} nW from the supplies, {idle.periods} periods")
+    report("bias flip: V_REC (V), net (nW), eta_p, eta_n, periods")
     for point in flips:
         report(f"  {point.v_rec:.3f} {point.p_net * 1e9:10.4f} {point.etas[1]:.4f} {point.etas[0]:.4f} {point.periods}")
     report(f"maximum {p_flip * 1e9:.4f} nW at {vrec_flip:g} V{', bound-limited' if bound_limited else ''}, "
-           f"baseline {p_fbr * 1e9:.4f} nW from the sign-off run")
-    figures = {"p_flip_uw": p_flip * 1e6, "p_ratio": p_flip / p_fbr}
+           f"baseline {baseline.p_fbr * 1e9:.4f} nW from the sign-off run")
+    figures = {"p_idle_uw": idle.p_rec * 1e6, "p_idle_drv_uw": idle.p_drive * 1e6, "p_flip_uw": p_flip * 1e6,
+               "p_ratio": p_flip / baseline.p_fbr}
     for name, value in figures.items():
         report(f"{name} = {value:.6g}")
     report(f"cpu_s = {runner.cpu:.1f}")
+    record = power_record(instance, setting, baseline, idle, flips, {
+        **figures, "p_fbr_uw": baseline.p_fbr * 1e6, "vrec_fbr": baseline.record["figures"].get("vrec_fbr"),
+        "vrec_flip": vrec_flip, "v_headroom": v_headroom, "flip_bound_limited": int(bound_limited)})
+    part = setting.folder / "power.json.part"
+    part.write_text(json.dumps(record, indent=1) + "\n")
+    part.replace(setting.folder / "power.json")
     return figures
 
 
@@ -188,29 +247,42 @@ def cpu_seconds(lines):
 
 
 def run_bench(job):
-    """One bench at one corner on the copy; returns its figures and CPU seconds. Both benches start
-    the plates at the steady state of the field value's Ck, which is not Cp."""
-    bench, corner, copy, folder, field, baseline = job
+    """One bench at one corner on the copy; returns its figures and CPU seconds. The flip and power
+    benches start the plates at the steady state of the field value's Ck, which is not Cp."""
+    bench, corner, copy, folder, field, baseline, leak_temp = job
     lines = []
-    setting = ngspice_run.at_corner(corner, copy, folder, ngspice_run.pdk_root(), kit=KIT)
+    for stale in (REPORT, "power.json"):
+        (Path(folder) / stale).unlink(missing_ok=True)
+    temp = leak_temp if bench == "leak" else None
+    setting = ngspice_run.at_corner(corner, copy, folder, ngspice_run.pdk_root(), temp, kit=KIT)
     if bench == "flip":
         instance = dataclasses.replace(flip.load_instance(CELL), **field)
         figures = flip.run(instance, setting, report=lines.append)
-    else:
+    elif bench == "power":
         instance = dataclasses.replace(power.load_instance(CELL), fractions=field["fractions"])
-        figures = bias_flip(instance, setting, baseline, lines.append)
-    (Path(folder) / "report.txt").write_text("\n".join(lines) + "\n")
+        figures = block_power(instance, setting, baseline, lines.append)
+    else:
+        changes = leak.run(CELL, setting, "held" if bench == "leak" else "below", report=lines.append)
+        figures = {"loss_pct": abs(leak.worst(changes)[1])}
+    (Path(folder) / REPORT).write_text("\n".join(lines) + "\n")
     return bench, corner["name"], setting.capacitor, figures, cpu_seconds(lines)
+
+
+def folder_name(bench, corner):
+    return f"{bench}_{corner}"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SG13G2 rows with the flying capacitors' fingers at their field value.")
-    parser.add_argument("--out", type=Path, default=REPO / "build" / "benches" / "check_fingers")
+    parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--limits", type=Path, default=LIMITS_FILE)
     parser.add_argument("--baseline", type=Path, default=BASELINE, help="the sign-off run's power bench folder")
     parser.add_argument("--jobs", type=int, default=1)
     arguments = parser.parse_args(argv)
     out = arguments.out.resolve()
+    summary = out / "report.json"
+    summary.unlink(missing_ok=True)
+    start = time.monotonic()
     try:
         bank, field = load_bank(REPO / "build" / CELL / "sizing.json", REPO / "kits" / f"{KIT}.toml")
         combined = power.standalone_netlist(CELL, out / "netlist", KIT)
@@ -222,34 +294,42 @@ def main(argv=None):
               f"confirmed within {CONFIRMED:.0%}")
 
         corners, rows = limits(arguments.limits)
+        leak_temp = leak_temperature(arguments.limits)
         baselines = {corner["name"]: sign_off_baseline(arguments.baseline / corner["name"] / "power.json")
                      for corner in corners}
-        # longest first, so that the pool ends together
-        jobs = [(bench, corner, copy, out / f"{bench}_{corner['name']}", field, baselines[corner["name"]])
-                for bench in ("power", "flip") for corner in corners]
+        jobs = [(bench, corner, copy, out / folder_name(bench, corner["name"]), field, baselines[corner["name"]],
+                 leak_temp) for bench in BENCHES for corner in corners]
         with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             results = list(pool.map(run_bench, jobs))
     except BenchError as error:
         print(f"check-fingers: error: {error}", file=sys.stderr)
         return 1
 
-    figures, capacitors = {}, {}
+    figures, capacitors, cpu_s = {}, {}, {}
     print("check-fingers: CPU seconds of ngspice per bench and corner")
     for bench, corner, capacitor, values, cpu in results:
         figures.setdefault(corner, {}).update({f"{bench}.{name}": value for name, value in values.items()})
         capacitors[corner] = capacitor
-        print(f"  {bench:6s} {corner:8s} {cpu:7.1f}")
-    print(f"  total {sum(result[-1] for result in results):.1f}")
+        cpu_s.setdefault(bench, {})[corner] = cpu
+        print(f"  {bench:10s} {corner:8s} {cpu:7.1f}")
+    total = sum(result[-1] for result in results)
+    print(f"  total {total:.1f}, {time.monotonic() - start:.0f} s of wall time")
     failures = []
     for corner in corners:
         name = corner["name"]
         values = figures[name]
         predicted = field["eta_by_corner"][capacitors[name]]
         print(f"check-fingers: {name}: eta_f = {values['flip.eta_f']:.4f} against {predicted:.4f} "
-              f"predicted, eta_err = {values['flip.eta_err']:.4f}, p_ratio = {values['power.p_ratio']:.3f}")
+              f"predicted, eta_err = {values['flip.eta_err']:.4f}, p_ratio = {values['power.p_ratio']:.3f}, "
+              f"leak {values['leak.loss_pct']:.4g} % at {leak_temp:g} C, "
+              f"{values['leak_below.loss_pct']:.4g} % with the low terminal below VSS")
         failures += misses(name, values, rows)
     for failure in failures:
         print(f"check-fingers: {failure}", file=sys.stderr)
+    summary.write_text(json.dumps({
+        "cell": CELL, "verdict": "FAIL" if failures else "PASS", "misses": failures,
+        "leak_temp": leak_temp, "figures": figures, "cpu_s": cpu_s, "total_cpu_s": total,
+    }, indent=1) + "\n")
     return 1 if failures else 0
 
 

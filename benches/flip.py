@@ -297,7 +297,7 @@ def figures(columns, timeline, setting, instance):
 
 
 def run(instance, setting, report=print, rs_int=0.0):
-    ngspice_run.prepare(setting.folder, ngspice_run.spiceinit_for(instance.kit))
+    ngspice_run.prepare(setting.folder, setting.startup(instance.kit))
     diodes = ngspice_run.copy_netlist(setting.netlist, setting.folder / "cells.spice", rs_int=rs_int)
     ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", instance.name)
     if setting.header.resolve() != (setting.folder / "header.spice").resolve():

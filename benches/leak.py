@@ -103,7 +103,7 @@ def worst(changes):
 
 def run(cell, setting, low_terminal="held", report=print):
     instance = load_instance(cell)
-    ngspice_run.prepare(setting.folder, ngspice_run.spiceinit_for(instance["kit"]))
+    ngspice_run.prepare(setting.folder, setting.startup(instance["kit"]))
     diodes = ngspice_run.copy_netlist(setting.netlist, setting.folder / "cells.spice")
     ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", cell)
     if setting.header.resolve() != (setting.folder / "header.spice").resolve():

@@ -136,6 +136,11 @@ class Setting:
     vdd_lv: float | None
     temp: float
     capacitor: str
+    spiceinit: str | None = None
+
+    def startup(self, kit):
+        """The start-up file of this setting's runs: its own, or the kit's."""
+        return self.spiceinit if self.spiceinit is not None else spiceinit_for(kit)
 
 
 def number(text, what):

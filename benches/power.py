@@ -429,7 +429,7 @@ class Runner:
         for attempt in attempts or ATTEMPTS[self.instance.kit]:
             self.count += 1
             folder = self.setting.folder / f"{self.count:02d}_{mode}_{v_rec:.3f}"
-            ngspice_run.prepare(folder, ngspice_run.spiceinit_for(self.instance.kit))
+            ngspice_run.prepare(folder, self.setting.startup(self.instance.kit))
             for name in ("header.spice", "cells.spice"):
                 (folder / name).unlink(missing_ok=True)
                 (folder / name).symlink_to((self.setting.folder / name).resolve())
@@ -515,7 +515,7 @@ class Runner:
 
 
 def prepare(instance, setting, rectifier=True):
-    ngspice_run.prepare(setting.folder, ngspice_run.spiceinit_for(instance.kit))
+    ngspice_run.prepare(setting.folder, setting.startup(instance.kit))
     diodes = ngspice_run.copy_netlist(setting.netlist, setting.folder / "cells.spice")
     ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", instance.name)
     if rectifier:
@@ -594,6 +594,38 @@ def run(instance, setting, report=print):
     }
     (setting.folder / "power.json").write_text(json.dumps(record, indent=1) + "\n")
     return figures
+
+
+def run_without_baseline(instance, setting, record, report=print):
+    """The block with every phase low and the bias-flip grid, for a netlist without bf_fbr such as the
+    Verilog-A model. The idle point sits at the V_REC of the baseline maximum in `record`, the
+    power.json of a run on the extracted block at the same corner, and starts from its drop."""
+    try:
+        idle_vrec = float(record["idle"]["vrec_v"])
+        v_d = float(max(record["fbr"], key=lambda point: float(point["p_rec_uw"]))["v_d"])
+    except (AttributeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the extracted block's power record: {error!r}") from None
+    ports, _ = prepare(instance, setting, rectifier=False)
+    runner = Runner(instance, setting, ports)
+    idle = runner.point("idle", idle_vrec, v_d)
+    flips, (vrec_flip, p_flip, bound_limited) = bias_flip(runner, v_d)
+    report(f"power bench without baseline: {instance.name} at {setting.corner}, {setting.temp:g} C")
+    report(f"block with every phase low at {idle.v_rec:.3f} V: {idle.p_rec * 1e9:.4f} nW into VREC, "
+           f"{idle.p_drive * 1e9:.4f} nW from the supplies, {idle.periods} periods")
+    report("bias flip: V_REC (V), P_REC (nW), drivers (nW), net (nW), eta_p, eta_n, periods")
+    for point in flips:
+        report(f"  {point.v_rec:.3f} {point.p_rec * 1e9:10.4f} {point.p_drive * 1e9:8.4f} {point.p_net * 1e9:10.4f} "
+               f"{point.etas[0]:.4f} {point.etas[1]:.4f} {point.periods}")
+    figures = {"p_idle_uw": idle.p_rec * 1e6, "p_idle_drv_uw": idle.p_drive * 1e6, "p_flip_uw": p_flip * 1e6,
+               "vrec_flip": vrec_flip}
+    for name, value in figures.items():
+        report(f"{name} = {value:.6g}")
+    report(f"cpu_s = {runner.cpu:.1f}")
+    return {"figures": figures,
+            "idle": {"vrec_v": idle.v_rec, "p_rec_uw": idle.p_rec * 1e6, "p_drv_uw": idle.p_drive * 1e6},
+            "flip": [{"vrec_v": point.v_rec, "p_rec_uw": point.p_rec * 1e6, "p_drv_uw": point.p_drive * 1e6,
+                      "p_net_uw": point.p_net * 1e6} for point in flips],
+            "cpu_s": runner.cpu}
 
 
 def run_unloaded(instance, setting, report=print):

@@ -128,6 +128,15 @@ def test_a_sizing_without_the_field_prediction_fails(tmp_path):
         finger_check.load_bank(tmp_path / "none.json", kit)
 
 
+def test_the_leak_runs_at_the_temperature_of_its_row(tmp_path):
+    assert finger_check.leak_temperature(finger_check.LIMITS_FILE) == 85.0
+    path = tmp_path / "limits.toml"
+    for at in ("", "at = {temp = [85, 125]}", "at = {vdd = 1.0}"):
+        path.write_text(f'[[spec]]\nname = "leak"\nfigure = "leak.loss_pct"\nmax = 2\n{at}\n')
+        with pytest.raises(BenchError, match="one temperature"):
+            finger_check.leak_temperature(path)
+
+
 def test_the_limits_hold_all_three_rows():
     corners, rows = finger_check.limits(finger_check.LIMITS_FILE)
     assert [corner["name"] for corner in corners] == ["tt", "ss_hot", "ff_cold", "sf_cold"]
@@ -175,12 +184,13 @@ def baseline_record(path, **changes):
     return path
 
 
-def test_the_baseline_drop_is_that_of_the_best_point(tmp_path):
-    p_fbr, v_d = finger_check.sign_off_baseline(baseline_record(tmp_path / "power.json"))
-    assert p_fbr == pytest.approx(22.7e-9) and v_d == 0.5909
+def test_the_baseline_drop_and_v_rec_are_those_of_the_best_point(tmp_path):
+    baseline = finger_check.sign_off_baseline(baseline_record(tmp_path / "power.json"))
+    assert baseline.p_fbr == pytest.approx(22.7e-9) and (baseline.v_rec, baseline.v_d) == (0.5, 0.5909)
     reordered = {"fbr": [{"vrec_v": 0.5, "p_rec_uw": 0.0225, "v_d": 0.5909},
                          {"vrec_v": 0.4, "p_rec_uw": 0.0223, "v_d": 0.5945}]}
-    assert finger_check.sign_off_baseline(baseline_record(tmp_path / "power.json", **reordered))[1] == 0.5909
+    baseline = finger_check.sign_off_baseline(baseline_record(tmp_path / "power.json", **reordered))
+    assert (baseline.v_rec, baseline.v_d) == (0.5, 0.5909)
 
 
 def test_a_missing_or_garbled_baseline_fails(tmp_path):

@@ -28,12 +28,14 @@ stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in 
 | `bigflip symbol` | takes the options of `bigflip netlist` and writes build/INST/INST.sym, the instance's xschem symbol, whose pins follow the .subckt line |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
 | `make sg13g2` | the SG13G2 leaf cells (`make leaves-sg13g2`), the test cells of the capacitor and rectifier studies, and bigflip_sg13g2_n4 tiled whole |
-| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check, the stacked bank's and the SG13G2 fingers' own checks, and prints each bench's CPU time per corner |
+| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check, the stacked bank's and the SG13G2 fingers' own checks, the Verilog-A models' check, and prints each bench's CPU time per corner |
 | `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and the isolation ties of both kits' rectifier cells (`make check-isolation`, `make check-isolation-sg13g2`) |
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
 | `make sim BENCH=flip CORNER=tt` | runs one block bench (flip, leak or power) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
 | `make check-stack` | runs the stack bench on the extracted stacked bank less Magic's met4-over-met3 term inside each MiM, at every corner |
-| `make check-fingers` | runs the flip bench and the power bench's bias-flip grid on the extracted bigflip_sg13g2_n4 with its flying capacitors' fingers at their field value, at every corner, after sign-off |
+| `make check-fingers` | runs the flip and leak benches and the power bench's idle point and bias-flip grid on the extracted bigflip_sg13g2_n4 with its flying capacitors' fingers at their field value, at every corner, after sign-off |
+| `make views` | builds the Verilog-A models of bigflip_sky130_n4, bigflip_sky130_n8 and bigflip_sg13g2_n4 with their corner cards and the symbols, and times one power-bench period on each model against its extracted netlist |
+| `make check-model` | runs the benches on each Verilog-A model at every corner and holds its figures to the extracted block's, after sign-off and `make check-fingers` |
 | `make budget` | prints the ngspice CPU time of each bench and corner in the last sign-off run of every configuration |
 | `make sweep` | runs the sweep alone: the tool's eta_F and triboelectric power maximum against ngspice at N = 1, 2, 4 and 8, on SKY130 from the leaf schematics and on SG13G2 (eta_F alone) from its extracted leaf cells |
 | `make teng` | runs the triboelectric bench on the extracted bigflip_sky130_n4 at tt, outside CI |
@@ -70,6 +72,16 @@ the benches once at the corner crossings of benches/crossings.toml, outside CI.
 docs/bigflip_sky130_n4.md, docs/bigflip_sky130_n8.md and docs/bigflip_sg13g2_n4.md give their
 figures for the three instances.
 
+The three measured instances also have a behavioural view. views/INST/INST.va is a Verilog-A
+model of the block, and views/INST/INST.cards holds one ngspice `.lib` section per corner card,
+each defining `.subckt INST` around the compiled model. benches/model/cards.py fits the cards to
+the extracted switch and rectifier cells and the instance's extracted capacitances, and
+benches/model/run.py runs the flip, leak and power benches on the model at one corner in about a
+second of CPU. `make check-model` (benches/model/compare.py, run by pytest tests/views) holds
+each figure to the extracted block at every corner: to the sign-off run on SKY130, and to `make
+check-fingers` on SG13G2, since that model carries the fingers at their field value. Its table and
+tolerances are in build/model_check/comparison.json.
+
 The triboelectric bench (benches/teng.py with teng.sp and the charge-defined source
 teng_source.sp) drives an instance from a triboelectric case and prints the harvested power and
 both flip efficiencies at each V_REC of a grid. The sweep (benches/sweep.py, run by pytest
@@ -100,11 +112,11 @@ The tiler writes GDS and LEF with the gds21 and lef21 crates from crates.io.
 | cells/sky130/ | Magic Tcl generators of the SKY130 leaf cells |
 | cells/sg13g2/ | KLayout Python generators of the SG13G2 leaf cells, which place the kit's SG13_dev PCells, and the capacitor study's test cell |
 | cells/merge.py | merges an instance's top cell with its leaf cells (KLayout) |
-| views/ | hand-over views, a folder views/INST/ for each of bigflip_sky130_n4, bigflip_sky130_n8, bigflip_sky130_stack and bigflip_sg13g2_n4, holding its LEF and xschem symbol, which signoff checks against the rebuilt ones |
+| views/ | hand-over views, a folder views/INST/ for each of bigflip_sky130_n4, bigflip_sky130_n8, bigflip_sky130_stack and bigflip_sg13g2_n4, holding its LEF and xschem symbol and, but for the stacked bank, its Verilog-A model and corner cards, each of which signoff checks against the rebuilt one |
 | rules/ | the substrate-tie and deep n-well rules (KLayout Python) |
 | benches/ | ngspice decks and their runners: the flip, leak, power and triboelectric benches of an instance, the sweep, the power model check, the corner crossings, switch and rectifier characterisation, and their shared helpers, besides symbol_check.py, which holds each xschem symbol to the instance's .subckt line |
 | signoff/ | sign-off configurations, copies of the locked limits, pending rows |
-| tests/ | pytest suites, the ideal-switch flip deck, transducer and rule cases, planted faults, known misses |
+| tests/ | pytest suites, the ideal-switch flip deck, transducer and rule cases, planted faults, known misses, and in tests/views/ the suite that `make check-model` runs after sign-off |
 | docs/ | design review table, studies, cell notes, the sizing model, the instance layout and the instance's figures |
 
 The locked specification is copied into signoff/ from the shared lock when it changes, with

@@ -51,6 +51,15 @@ changes, so the check takes it from the sign-off run. Its tests (tests/test_fing
 lower a copy 10 % too far and 10 % short, and both fail the confirmation, as does a netlist
 without the plate capacitors.
 
+The Verilog-A model of this instance carries the fingers at their field value, so the check also
+gives the figures that `make check-model` holds the model to. On the same copy it runs the leak
+bench at the leak row's 85 C and, with the low terminal one diode drop below VSS, at each corner's
+own temperature, and the power bench's point with every phase low at the V_REC of the sign-off
+baseline's best point. It writes each corner's power.json in the power bench's shape, with the
+baseline from the sign-off run. These runs add about 80 s of CPU. In a local run with four
+workers the check took 450 s of ngspice CPU in all, against 365 s for the flip bench and the
+bias-flip grid alone in the run before it.
+
 The run right after the sign-off run above gave these figures. eta_err is measured against the
 sizer's prediction at the field value, eta_F = N Ck / (Cp + (N + 1) Ck) with Ck from 111.7 to
 116.0 pF over the capacitor corners.
