@@ -140,6 +140,14 @@ SG13G2 line in the architecture's budget in three of the four runs. So the line 
 and signoff/pending says so. CPU seconds on this machine move by up to 40 % with load (the flip
 bench took 40 to 46 s of CPU in a run beside few others and 50 to 63 s in CI).
 
+## Verilog-A model
+
+views/bigflip_sg13g2_n4/ holds a Verilog-A model of this instance and its corner cards (docs/views.md).
+`make check-model` runs the flip, leak and power benches on it at every corner and holds each
+figure to the block's from `make check-fingers`, since the model carries the fingers at their field value. One period of the power bench's bias-flip point at V_REC,max
+at tt takes 0.076 s of CPU on the model against 9.37 s on the extracted netlist, a ratio of 123, in the
+run of `.ci/run` on a clean clone of afa4c1d (docs/views.md).
+
 ## Weak points
 
 - LVS of bf_fbr and of the instance stays open as 'tool:' rows: Magic sizes the isolated diodes

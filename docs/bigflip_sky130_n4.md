@@ -283,6 +283,14 @@ bigflip_sky130_n4`, extracts it and runs the one row the fault must fail.
 | phases_swapped | SP_k on PHI_Nk and SN_k on PHI_Pk in the netlister | eta_f | -0.00003 at tt and in all 20 samples | 0.6713 |
 | flip_stage_term | (N + 1) written as N in the flip-efficiency function | eta_err | 0.138 at ss_hot | 0.0014 |
 
+## Verilog-A model
+
+views/bigflip_sky130_n4/ holds a Verilog-A model of this instance and its corner cards (docs/views.md).
+`make check-model` runs the flip, leak and power benches on it at every corner and holds each
+figure to the block's from its sign-off run. One period of the power bench's bias-flip point at V_REC,max
+at tt takes 0.121 s of CPU on the model against 5.51 s on the extracted netlist, a ratio of 46, in the
+run of `.ci/run` on a clean clone of afa4c1d (docs/views.md).
+
 ## Weak points
 
 - The switches have more margin than the architecture's sizing rule asks for: t_seq is 4.09 us

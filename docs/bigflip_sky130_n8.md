@@ -98,6 +98,14 @@ N = 4. ngspice CPU seconds of the sign-off run, as `make budget` prints them:
 The benches took 965 s. DRC, LVS, extraction, the LEF and the two layout faults took the rest
 of the 1078 s.
 
+## Verilog-A model
+
+views/bigflip_sky130_n8/ holds a Verilog-A model of this instance and its corner cards (docs/views.md).
+`make check-model` runs the flip, leak and power benches on it at every corner and holds each
+figure to the block's from its sign-off run. One period of the power bench's bias-flip point at V_REC,max
+at tt takes 0.273 s of CPU on the model against 17.7 s on the extracted netlist, a ratio of 65, in the
+run of `.ci/run` on a clean clone of afa4c1d (docs/views.md).
+
 ## Weak points
 
 - The configuration runs the two layout faults of the leaf cells (switch ties and the rectifier's

@@ -39,6 +39,8 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | R25 | The finger check could not catch a wrong correction. | Yes. tests/test_finger_check.py lowers a copy 10 % too far and 10 % short, and each fails the confirmation; a netlist without the plate capacitors, a plate capacitor smaller than the excess and a missing sign-off baseline fail too. |
 | R26 | Judged on forward drop alone, the Schottky would win and lose the harvest. | Yes. The study "SG13G2 rectifier diodes" holds each candidate's reverse current at 2.49 V and 85 C against the 168.8 nA the block delivers: the chosen isolated dantenna leaks 0.84 nA (0.5 %), the smallest Schottky 100.7 nA (60 %). |
 | R27 | A row with mismatch samples is held on its samples alone. | Yes. Each configuration whose locked row carries samples holds the same figure to the same limit at every corner in a row of its own: eta_f_corners in signoff/bigflip_sky130_n4.toml and v_unit_corners in signoff/bigflip_sky130_stack.toml. signoff/pending says why in a 'tool:' comment line, and docs/bigflip_sky130_n4.md says which row holds eta_f at the corners and which over mismatch. |
+| R28 | A new locked file fails every sign-off run until it is copied. | Yes. The cut-off comparator's limits file was copied from the lock in a commit of its own before any other work, and `signoff lock` then read 0 of 5 locked files missing or changed. |
+| R29 | The model would not show the block with every phase low. | Yes. Each switch of the Verilog-A model has an open channel tabulated against its lower pin and its Vds, from the extracted switch cell swept with the lower pin from -0.6 V to VSS and Vds up to 4.5 V, besides each pin's junctions and the drain leakage VDD_HV feeds it; each supply carries its static current per phase state (docs/views.md). `make check-model` holds the block with every phase low (p_idle_uw and its supply draw) to 3 % and the leak with the low terminal one diode drop under VSS to 20 %, at every corner of the three instances. Three SG13G2 supply-draw cases miss, because the block's own figure scatters from period to period by more than 3 %, and stand in tests/known_misses.md. The bf_fbr baseline is not compared, and `make check-fingers` gained the leak bench, held and below VSS, and the all-phases-low point on its field-value copy. |
 
 ## Cases of the second review
 
