@@ -28,7 +28,7 @@ stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in 
 | `bigflip symbol` | takes the options of `bigflip netlist` and writes build/INST/INST.sym, the instance's xschem symbol, whose pins follow the .subckt line |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
 | `make sg13g2` | the SG13G2 leaf cells (`make leaves-sg13g2`), the test cells of the capacitor and rectifier studies, and bigflip_sg13g2_n4 tiled whole |
-| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check, the stacked bank's and the SG13G2 fingers' own checks, the Verilog-A models' check, and prints each bench's CPU time per corner |
+| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check, the stacked bank's and the SG13G2 fingers' own checks, the Verilog-A models' check, `make views`, and prints each bench's CPU time per corner |
 | `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and the isolation ties of both kits' rectifier cells (`make check-isolation`, `make check-isolation-sg13g2`) |
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
 | `make sim BENCH=flip CORNER=tt` | runs one block bench (flip, leak or power) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
@@ -80,7 +80,8 @@ benches/model/run.py runs the flip, leak and power benches on the model at one c
 second of CPU. `make check-model` (benches/model/compare.py, run by pytest tests/views) holds
 each figure to the extracted block at every corner: to the sign-off run on SKY130, and to `make
 check-fingers` on SG13G2, since that model carries the fingers at their field value. Its table and
-tolerances are in build/model_check/comparison.json.
+tolerances are in build/model_check/comparison.json. docs/views.md describes the views, how to use
+the model, and its figures.
 
 The triboelectric bench (benches/teng.py with teng.sp and the charge-defined source
 teng_source.sp) drives an instance from a triboelectric case and prints the harvested power and
