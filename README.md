@@ -9,13 +9,35 @@ bank, its switch array with level-shifted drivers, and a passive full-bridge rec
 
 The tool is a Rust workspace. From transducer data and a kit file it sizes the bank, writes the
 leaf parameters and schematics, and writes the SPICE netlist, top-cell GDS and LEF of an
-instance, tiled from hand-drawn leaf cells. The first signed-off instance is
-`bigflip_sky130_n4`: SKY130, N = 4, Ck = Cp = 180 pF. The IHP SG13G2 side has its kit file, its
-capacitor and rectifier studies, all its leaf cells (docs/cells_sg13g2.md) and the N = 4 instance
-tiled, DRC clean and extracted; its benches do not run yet, and every SG13G2 row is stretch in this
-release. The
-stacked bank `bigflip_sky130_stack` builds each capacitor from two MiM units in series
-(docs/bigflip_sky130_stack.md).
+instance, tiled from hand-drawn leaf cells.
+
+## Quick start
+
+With the tools below installed and `PDK_ROOT` pointing at the kits:
+
+```
+make          # the tool, the leaf cells of both kits and every instance, into build/
+make test     # cargo test, the layout rules, pytest with the sweep, sign-off and the own checks
+```
+
+`bash .ci/run` does the same from a clean clone, installing what it needs first, and prints the
+open rows of signoff/pending, the known misses and the time of each step.
+
+## What a chip team takes
+
+Each instance has a folder views/INST/ with its LEF, its xschem symbol, its Verilog-A model with
+the model's corner cards, and its datasheet, which gives every figure of the sign-off run and
+names that run. docs/views.md says how to use the model.
+
+## State of each configuration
+
+| configuration | state |
+|---|---|
+| bigflip_sky130_n4 | SKY130, N = 4, Ck = Cp = 180 pF. Signed off: `signoff run` ends SIGNOFF PASS, every binding row met at every corner on the extracted netlist. |
+| bigflip_sky130_n8 | SKY130, N = 8. Signed off, with the project's own unloaded rows binding and every locked row stretch and met. |
+| bigflip_sg13g2_n4 | IHP SG13G2, N = 4. Tiled, DRC clean and measured by every bench at every corner; SIGNOFF OPEN, since LVS of the rectifier's isolated diodes and the extraction of the flying capacitors' fingers stand as 'tool:' rows in signoff/pending with the project's own checks in their place. Every locked row is stretch in this release. |
+| bigflip_sky130_stack | The stacked bank of four 180 pF capacitors, two MiM units in series each (docs/bigflip_sky130_stack.md). SIGNOFF OPEN on one 'tool:' row, c_err, which `make check-stack` holds on the extracted netlist less Magic's term inside each MiM. |
+| bigflip_cutoff_sky130 | The cut-off comparator of the next release's control. Its limits are locked; the cell is not built yet. |
 
 ## Commands
 
