@@ -8,7 +8,8 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds sky130A and ihp-sg13g2)
 endif
 PYTHON_EXE ?= python3
-PYTEST ?= build/venv/bin/python -m pytest
+VENV_PYTHON ?= build/venv/bin/python
+PYTEST ?= $(VENV_PYTHON) -m pytest
 SIGNOFF ?= signoff
 OPENVAF ?= openvaf
 CORES ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -29,7 +30,7 @@ leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=
 leaf_files_sg13g2 := $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.gds) $(SG13G2_LEAVES:%=$(SG13G2_CELLS)/%.spice)
 
 .PHONY: all tool sizing symbols sg13g2 leaves-sky130 leaves-sg13g2 check-ties check-isolation check-isolation-sg13g2 rules characterise sim sweep teng test cargo-test pytest signoff check-power-model check-stack check-fingers \
-	views check-model budget clean \
+	views check-model datasheets check-datasheets budget clean \
 	$(SKY130_INSTANCES) bigflip_sky130_stack bigflip_sg13g2_n4
 
 all: bigflip_sky130_n4 bigflip_sky130_n8 bigflip_sky130_stack sg13g2
@@ -200,7 +201,7 @@ teng: $(EXTRACTED)/bigflip_sky130_n4.spice build/bigflip_sky130_n4/sizing.json
 
 # tests and sign-off
 test:
-	@for target in cargo-test rules pytest signoff check-power-model check-stack check-fingers check-model views budget; do \
+	@for target in cargo-test rules pytest signoff check-power-model check-stack check-fingers check-model views check-datasheets budget; do \
 	  start=$$SECONDS; \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "make test: $$target took $$((SECONDS - start)) s"; \
@@ -212,7 +213,7 @@ cargo-test:
 pytest: all $(EXTRACTED)/bf_switch.spice $(EXTRACTED)/bf_fbr.spice $(EXTRACTED)/bigflip_sky130_n4.spice \
 	$(EXTRACTED)/bigflip_sky130_stack.spice $(EXTRACTED)/bf_mim_unit.spice $(EXTRACTED)/sg13g2/bf_mim_unit.spice \
 	$(EXTRACTED)/sg13g2/bf_switch.spice $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice
-	SWEEP_JOBS=$(CORES) $(PYTEST) -q tests --ignore=tests/views
+	SWEEP_JOBS=$(CORES) $(PYTEST) -q tests --ignore=tests/views --ignore=tests/datasheets
 
 # The stacked bank's rows on its extracted netlist less Magic's met4-over-met3 term inside each MiM
 check-stack: $(EXTRACTED)/bigflip_sky130_stack.spice build/bigflip_sky130_stack/sizing.json
@@ -252,6 +253,15 @@ signoff: all $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	exit $$status
+
+# The datasheet of each hand-over instance and its plots, from the sign-off runs, the own checks, the
+# model check, make views and the sweep that make test leaves in build/
+datasheets: $(BIGFLIP)
+	$(VENV_PYTHON) views/datasheet.py
+
+# The committed datasheets and plots against the ones the build gives, after every run they read
+check-datasheets: $(BIGFLIP)
+	$(PYTEST) -q tests/datasheets
 
 # ngspice CPU time per bench and corner of the last sign-off runs
 budget:

@@ -6,6 +6,7 @@ efficiency the flip bench measured and at the diode drop the power bench saw at 
 compare the gross power into V_REC with it. The check passes when every point lies within
 LIMIT_PCT of the model and the bench's best V_REC is where the model puts its maximum, on the
 V_REC,max bound or off it alike. Anything missing or garbled stops the check with an error.
+Each run writes its points and verdict to build/benches/power_model/CONFIG.json for the datasheet.
 """
 
 import argparse
@@ -23,6 +24,7 @@ REPO = Path(__file__).resolve().parents[1]
 SIGNOFF_RUNS = REPO / "build" / "signoff"
 CASE_FILE = REPO / "tests" / "cases" / "piezo_180p.toml"
 BIGFLIP = REPO / "target" / "release" / "bigflip"
+OUT = REPO / "build" / "benches" / "power_model"
 
 # acceptance
 CORNER = "tt"
@@ -196,30 +198,56 @@ def bound_text(bound_limited):
     return "on the bound" if bound_limited else "off the bound"
 
 
-def check(bench, eta, model, report=print):
-    """Compares every flip point and the maximum; True when the check passes."""
+def compare(bench, eta, model):
+    """Every flip point against the model and the maximum's place; the check's whole record."""
     best = best_point(bench.points, bench.best_vrec)
-    deviations = []
+    points = []
     maximum = None
     for point in bench.points:
         figures = model(eta, point.v_d, point.vrec)
-        change = deviation(point.bench_nw, figures.power_nw)
-        deviations.append((point.vrec, change))
+        points.append({"vrec_v": point.vrec, "v_d": point.v_d, "bench_nw": point.bench_nw,
+                       "model_nw": figures.power_nw, "deviation": deviation(point.bench_nw, figures.power_nw)})
         if point is best:
             maximum = figures
-        report(f"V_REC {point.vrec:.3f} V: bench {point.bench_nw:.3f} nW, "
-               f"model {figures.power_nw:.3f} nW, deviation {change * 100:+.2f} %")
 
     agrees = maximum_agrees(bench, maximum)
-    report(f"maximum: bench at {bench.best_vrec:.3f} V {bound_text(bench.bound_limited)}, "
-           f"model at {maximum.maximum_vrec:.3f} V {bound_text(maximum.bound_limited)}, "
-           f"{'in agreement' if agrees else 'in disagreement'}")
+    vrec, change = worst([(point["vrec_v"], point["deviation"]) for point in points])
+    return {
+        "corner": CORNER, "eta_f": eta, "limit_pct": LIMIT_PCT, "points": points,
+        "maximum": {"bench_vrec_v": bench.best_vrec, "bench_bound_limited": bench.bound_limited,
+                    "model_vrec_v": maximum.maximum_vrec, "model_bound_limited": maximum.bound_limited,
+                    "agrees": agrees},
+        "worst": {"vrec_v": vrec, "deviation": change},
+        "passed": agrees and within_limit(change),
+    }
 
-    vrec, change = worst(deviations)
-    passed = agrees and within_limit(change)
-    report(f"power model check: worst deviation {change * 100:+.2f} % at V_REC {vrec:.3f} V, "
-           f"limit {LIMIT_PCT:g} %: {'passed' if passed else 'failed'}")
-    return passed
+
+def print_result(result, report=print):
+    for point in result["points"]:
+        report(f"V_REC {point['vrec_v']:.3f} V: bench {point['bench_nw']:.3f} nW, "
+               f"model {point['model_nw']:.3f} nW, deviation {point['deviation'] * 100:+.2f} %")
+    maximum = result["maximum"]
+    report(f"maximum: bench at {maximum['bench_vrec_v']:.3f} V {bound_text(maximum['bench_bound_limited'])}, "
+           f"model at {maximum['model_vrec_v']:.3f} V {bound_text(maximum['model_bound_limited'])}, "
+           f"{'in agreement' if maximum['agrees'] else 'in disagreement'}")
+    worst_point = result["worst"]
+    report(f"power model check: worst deviation {worst_point['deviation'] * 100:+.2f} % at V_REC "
+           f"{worst_point['vrec_v']:.3f} V, limit {LIMIT_PCT:g} %: {'passed' if result['passed'] else 'failed'}")
+
+
+def check(bench, eta, model, report=print):
+    """Compares every flip point and the maximum; True when the check passes."""
+    result = compare(bench, eta, model)
+    print_result(result, report)
+    return result["passed"]
+
+
+def write_result(path, config, kit, result):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(path.name + ".part")
+    part.write_text(json.dumps({"config": config, "kit": kit, **result}, indent=1) + "\n")
+    part.replace(path)
 
 
 def main(argv=None):
@@ -230,16 +258,21 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--case", type=Path, default=CASE_FILE, help="transducer case of the power bench")
     parser.add_argument("--bigflip", type=Path, default=BIGFLIP, help="the tool")
+    parser.add_argument("--out", type=Path, help=f"the check's record (default {OUT.relative_to(REPO)}/CONFIG.json)")
     arguments = parser.parse_args(argv)
     runs = SIGNOFF_RUNS / arguments.config / "spec"
+    out = arguments.out or OUT / f"{arguments.config}.json"
+    out.unlink(missing_ok=True)
     try:
         eta = read_eta(arguments.flip or runs / "flip" / CORNER / "command.log")
         bench = read_report(arguments.power or runs / "power" / CORNER / "power.json")
-        passed = check(bench, eta, partial(tool_model, arguments.bigflip, arguments.kit, arguments.case))
+        result = compare(bench, eta, partial(tool_model, arguments.bigflip, arguments.kit, arguments.case))
     except BenchError as error:
         print(f"power model check: error: {error}", file=sys.stderr)
         return 1
-    return 0 if passed else 1
+    print_result(result)
+    write_result(out, arguments.config, arguments.kit, result)
+    return 0 if result["passed"] else 1
 
 
 if __name__ == "__main__":

@@ -6,10 +6,12 @@ between the two on the top plate's net (study "SKY130 MiM unit: device capacitan
 met4-over-met3 term"). In the bank that puts about 15 pF between TOP and MID and between MID and
 VSS of every stack that silicon does not have. We copy the extracted netlist with the term taken
 off each of those capacitors, confirm from the copy that each pair fell by it within 1 %, and run
-the stack bench on the copy at every corner of the limits, holding both rows there.
+the stack bench on the copy at every corner of the limits, holding both rows there. The figures
+and the verdict go to report.json beside the copy, for the datasheet.
 """
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -94,12 +96,23 @@ def limits(path):
     return specification["corner"], rows
 
 
+def write_summary(path, term, rows, figures, failures):
+    part = Path(path).with_name(Path(path).name + ".part")
+    part.write_text(json.dumps({
+        "cell": CELL, "verdict": "FAIL" if failures else "PASS", "misses": failures,
+        "term_pf": term * 1e12, "limits": rows, "figures": figures,
+    }, indent=1) + "\n")
+    part.replace(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The stacked bank's rows without Magic's MiM overlap term.")
     parser.add_argument("--netlist", type=Path, default=REPO / "build" / "extracted" / f"{CELL}.spice")
     parser.add_argument("--limits", type=Path, default=stack.LIMITS_FILE)
     parser.add_argument("--out", type=Path, default=REPO / "build" / "benches" / "check_stack")
     arguments = parser.parse_args(argv)
+    summary = arguments.out / "report.json"
+    summary.unlink(missing_ok=True)
     try:
         pdk_root = ngspice_run.pdk_root()
         bank = stack.load_bank(REPO / "build" / CELL / "sizing.json", CELL)
@@ -116,13 +129,15 @@ def main(argv=None):
 
         corners, rows = limits(arguments.limits)
         failures = []
+        figures = {}
         for corner in corners:
             setting = ngspice_run.at_corner(corner, copy, arguments.out / corner["name"], pdk_root,
                                             low_voltage=False)
             result = stack.run(bank, setting, report=lambda line: None)
             print(f"check-stack: {corner['name']}: c_err_pct = {result.c_err_pct:.4f}, "
                   f"v_unit_max = {result.v_unit_max:.4f}")
-            for figure, value in (("stack.c_err_pct", result.c_err_pct), ("stack.v_unit_max", result.v_unit_max)):
+            figures[corner["name"]] = {"stack.c_err_pct": result.c_err_pct, "stack.v_unit_max": result.v_unit_max}
+            for figure, value in figures[corner["name"]].items():
                 if not value <= rows[figure]:
                     failures.append(f"{corner['name']}: {figure} {value:.4f} over {rows[figure]:g}")
     except BenchError as error:
@@ -130,6 +145,7 @@ def main(argv=None):
         return 1
     for failure in failures:
         print(f"check-stack: {failure}", file=sys.stderr)
+    write_summary(summary, term, rows, figures, failures)
     return 1 if failures else 0
 
 

@@ -4,10 +4,12 @@
 For each N we write the tool's netlist from the leaf schematics, run the flip bench's sequence
 on the piezo case for eta_F, and run the triboelectric bench at five points around the model's
 power maximum. All runs of all stage counts go to one pool of workers, one ngspice thread each.
-The comparisons below decide; anything missing or garbled fails them.
+The comparisons below decide; anything missing or garbled fails them. The figures of every stage
+count go to results.json in the output folder, which the datasheet's plot reads.
 """
 
 import argparse
+import json
 import math
 import os
 import shutil
@@ -57,6 +59,8 @@ TRIBOELECTRIC = {"sky130": True, "sg13g2": False}
 # the project's own, since Magic misreads its upper diodes' size.
 EXTRACTED_LEAVES = {"sky130": (), "sg13g2": ("bf_mim_unit", "bf_switch", "bf_fbr")}
 EXTRACTED = REPO / "build" / "extracted"
+
+RESULTS = "results.json"
 
 ETA_TOLERANCE = 0.05
 MAXIMUM_TOLERANCE = 0.10
@@ -189,6 +193,7 @@ def sweep(kits=KITS, stages=STAGES, jobs=1, out=REPO / "build" / "sweep", report
     """Every run of the kits, side by side in one pool; returns a Stage for each kit and stage
     count."""
     out = Path(out).resolve()
+    (out / RESULTS).unlink(missing_ok=True)
     results = {(kit, n): Stage(kit, n) for kit in kits for n in stages}
     netlists, settings = {}, {}
     for kit in kits:
@@ -253,7 +258,32 @@ def sweep(kits=KITS, stages=STAGES, jobs=1, out=REPO / "build" / "sweep", report
         cpu = sum(stage.cpu_piezo + stage.cpu_teng for stage in results.values() if stage.kit == kit)
         report(f"sweep {kit}: {cpu:.0f} s of ngspice CPU")
     report(f"sweep: {time.monotonic() - started:.0f} s of wall time on {jobs} workers")
+    write_results(results, out / RESULTS)
     return results
+
+
+def stage_record(stage):
+    maximum = None
+    if stage.maximum:
+        maximum = {side: {"vrec_v": stage.maximum[side][0], "power_nw": stage.maximum[side][1] * 1e9}
+                   for side in ("simulated", "model")}
+        maximum["v_d"] = stage.maximum["v_d"]
+    points = [{"vrec_v": point.v_rec, "power_nw": point.p_sshi * 1e9, "eta_p": point.eta_p, "eta_n": point.eta_n,
+               "v_d": point.v_d, "periods": point.periods} for point in stage.points]
+    return {"kit": stage.kit, "stages": stage.stages, "eta": stage.eta, "points": points, "maximum": maximum,
+            "errors": stage.errors, "cpu_s": {"piezo": stage.cpu_piezo, "triboelectric": stage.cpu_teng}}
+
+
+def write_results(results, path):
+    """Every stage's figures and the sweep's failures, for the datasheet's plot."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(path.name + ".part")
+    part.write_text(json.dumps({
+        "corner": CORNER,
+        "stages": [stage_record(stage) for _, stage in sorted(results.items())],
+        "failures": judge(results),
+    }, indent=1) + "\n")
+    part.replace(path)
 
 
 def report_stage(stage, report=print):

@@ -321,7 +321,8 @@ def test_a_missing_tool_fails(tmp_path):
 # command line
 
 def main_arguments(tmp_path, report=REPORT, tool=None):
-    arguments = ["--power", str(write(tmp_path, report)), "--flip", str(CASES / "flip_output.txt")]
+    arguments = ["--power", str(write(tmp_path, report)), "--flip", str(CASES / "flip_output.txt"),
+                 "--out", str(tmp_path / "record.json")]
     return arguments + (["--bigflip", str(tool)] if tool else [])
 
 
@@ -346,10 +347,32 @@ def test_a_tool_error_ends_the_command_with_one_error_line(tmp_path, capsys):
 
 
 def test_a_missing_report_ends_the_command_with_one_error_line(tmp_path, capsys):
-    arguments = ["--power", str(tmp_path / "power.json"), "--flip", str(CASES / "flip_output.txt")]
+    arguments = ["--power", str(tmp_path / "power.json"), "--flip", str(CASES / "flip_output.txt"),
+                 "--out", str(tmp_path / "record.json")]
     assert power_model.main(arguments) == 1
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1 and error[0].startswith("power model check: error: power report")
+
+
+# the record for the datasheet
+
+@pytest.mark.parametrize("scale, verdict", [({}, True), ({2.5: 0.85}, False)])
+def test_the_command_writes_its_record_pass_or_fail(tmp_path, monkeypatch, capsys, scale, verdict):
+    monkeypatch.setattr(power_model, "tool_model", formula_tool)
+    power_model.main(main_arguments(tmp_path, matched(ETA, scale)))
+    record = json.loads((tmp_path / "record.json").read_text())
+    assert (record["passed"], record["corner"], record["eta_f"]) == (verdict, "tt", ETA)
+    assert [point["vrec_v"] for point in record["points"]] == [row["vrec_v"] for row in REPORT["flip"]]
+    assert record["worst"]["deviation"] == pytest.approx(scale.get(2.5, 1.0) - 1.0, abs=1e-9)
+
+
+def test_a_check_that_cannot_run_leaves_no_record(tmp_path, capsys):
+    stale = tmp_path / "record.json"
+    stale.write_text("{}")
+    arguments = ["--power", str(tmp_path / "power.json"), "--flip", str(CASES / "flip_output.txt"),
+                 "--out", str(stale)]
+    assert power_model.main(arguments) == 1
+    assert not stale.exists()
 
 
 # the real tool

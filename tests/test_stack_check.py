@@ -1,5 +1,6 @@
 """The own check of the stacked bank: the copy without Magic's MiM overlap term, and its proof."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -89,3 +90,21 @@ def test_the_overlap_is_read_from_the_kit_and_a_missing_section_fails(tmp_path):
         stack_check.overlap_coefficient(root)
     with pytest.raises(BenchError, match="missing"):
         stack_check.overlap_coefficient(tmp_path / "nokit")
+
+
+# the report for the datasheet
+
+def test_the_report_holds_the_verdict_and_every_corner(tmp_path):
+    figures = {"tt": {"stack.c_err_pct": 0.41, "stack.v_unit_max": 4.52}}
+    stack_check.write_summary(tmp_path / "report.json", TERM, {"stack.c_err_pct": 5}, figures, [])
+    report = json.loads((tmp_path / "report.json").read_text())
+    assert (report["verdict"], report["figures"], report["term_pf"]) == ("PASS", figures, pytest.approx(15.1254))
+    stack_check.write_summary(tmp_path / "report.json", TERM, {}, figures, ["tt: stack.c_err_pct 5.2 over 5"])
+    assert json.loads((tmp_path / "report.json").read_text())["verdict"] == "FAIL"
+
+
+def test_a_check_that_cannot_run_leaves_no_report(tmp_path):
+    stale = tmp_path / "report.json"
+    stale.write_text("{}")
+    assert stack_check.main(["--netlist", str(tmp_path / "absent.spice"), "--out", str(tmp_path)]) == 1
+    assert not stale.exists()

@@ -1,5 +1,6 @@
 """The sweep's comparisons on made-up figures: tolerances, the maximum of a grid, bad input."""
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -150,3 +151,19 @@ def test_every_kit_and_stage_count_has_a_triboelectric_case():
         for stages in sweep.STAGES:
             case = sweep.CASES / f"{sweep.TRIBOELECTRIC_CASES[(kit, stages)]}.toml"
             assert teng.load_source(case).ratio == 7.7
+
+
+# the results for the datasheet
+
+def test_the_results_hold_every_stage_and_the_failures(tmp_path):
+    maximum = {"simulated": (1.4569, 3.9498e-9), "model": (1.4393, 3.7102e-9), "v_d": 0.3872}
+    results = {("sky130", 4): sweep.Stage("sky130", 4, eta={"eta_f": 0.667, "predicted": 0.6673}, maximum=maximum,
+                                          cpu_piezo=6.3),
+               ("sg13g2", 4): sweep.Stage("sg13g2", 4, errors=["piezo: timestep too small"])}
+    sweep.write_results(results, tmp_path / sweep.RESULTS)
+    written = json.loads((tmp_path / sweep.RESULTS).read_text())
+    stages = {(stage["kit"], stage["stages"]): stage for stage in written["stages"]}
+    assert stages[("sky130", 4)]["eta"] == {"eta_f": 0.667, "predicted": 0.6673}
+    assert stages[("sky130", 4)]["maximum"]["simulated"] == {"vrec_v": 1.4569, "power_nw": pytest.approx(3.9498)}
+    assert stages[("sg13g2", 4)]["eta"] is None
+    assert written["failures"] == ["sg13g2 N = 4: piezo: timestep too small"]

@@ -50,13 +50,15 @@ names that run. docs/views.md says how to use the model.
 | `bigflip symbol` | takes the options of `bigflip netlist` and writes build/INST/INST.sym, the instance's xschem symbol, whose pins follow the .subckt line |
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
 | `make sg13g2` | the SG13G2 leaf cells (`make leaves-sg13g2`), the test cells of the capacitor and rectifier studies, and bigflip_sg13g2_n4 tiled whole |
-| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check, the stacked bank's and the SG13G2 fingers' own checks, the Verilog-A models' check, `make views`, and prints each bench's CPU time per corner |
+| `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check, the stacked bank's and the SG13G2 fingers' own checks, the Verilog-A models' check, `make views`, the datasheets' staleness test, and prints each bench's CPU time per corner |
 | `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and the isolation ties of both kits' rectifier cells (`make check-isolation`, `make check-isolation-sg13g2`) |
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
 | `make sim BENCH=flip CORNER=tt` | runs one block bench (flip, leak or power) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
 | `make check-stack` | runs the stack bench on the extracted stacked bank less Magic's met4-over-met3 term inside each MiM, at every corner |
 | `make check-fingers` | runs the flip and leak benches and the power bench's idle point and bias-flip grid on the extracted bigflip_sg13g2_n4 with its flying capacitors' fingers at their field value, at every corner, after sign-off |
 | `make views` | builds the Verilog-A models of bigflip_sky130_n4, bigflip_sky130_n8 and bigflip_sg13g2_n4 with their corner cards and the symbols, and times one power-bench period on each model against its extracted netlist |
+| `make datasheets` | writes views/INST/datasheet.md and its power plot for the three measured instances, the stacked bank's datasheet, and views/sweep_eta.svg, from the runs that `make test` leaves in build/ (views/datasheet.py) |
+| `make check-datasheets` | regenerates the datasheets and plots from build/ and fails when a committed one differs outside its CPU block or misses a row of the sign-off report |
 | `make check-model` | runs the benches on each Verilog-A model at every corner and holds its figures to the extracted block's, after sign-off and `make check-fingers` |
 | `make budget` | prints the ngspice CPU time of each bench and corner in the last sign-off run of every configuration |
 | `make sweep` | runs the sweep alone: the tool's eta_F and triboelectric power maximum against ngspice at N = 1, 2, 4 and 8, on SKY130 from the leaf schematics and on SG13G2 (eta_F alone) from its extracted leaf cells |

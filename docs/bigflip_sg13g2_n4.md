@@ -15,25 +15,11 @@ gives the rectifier's isolated diodes their drawn size (docs/cells_sg13g2.md).
 
 ## Figures per corner
 
-`signoff run signoff/bigflip_sg13g2_n4.toml -j 4` on 2026-12-21, on the tree that added the
-field-value check, with the machine otherwise idle. It ends SIGNOFF OPEN, with only the two LVS
-rows of signoff/pending open.
-
-| row | limit | tt | ss_hot | ff_cold | sf_cold | worst margin |
-|---|---|---|---|---|---|---|
-| eta_f (stretch) | at least 0.58 | 0.6748 | 0.6817 | 0.6734 | 0.6745 | 0.093 at ff_cold |
-| eta_err (stretch) | at most 0.05 | 0.0014 | 0.0071 | 0.0012 | 0.0011 | 0.043 at ss_hot |
-| t_seq (stretch) | at most 20 us | 3.25 us | 4.02 us | 2.75 us | 2.87 us | 16.0 us at ss_hot |
-| leak at 85 C (stretch) | at most 2 % | 0.0154 % | 0.0016 % | 0.0873 % | 0.0041 % | 1.91 % at ff_cold |
-| e_drv (stretch) | at most 200 pJ | 22.5 pJ | 18.5 pJ | 27.9 pJ | 35.3 pJ | 165 pJ at sf_cold |
-| p_ratio (stretch) | at least 3 | 14.69 | 8.96 | 31.49 | 31.70 | 5.96 at ss_hot |
-| headroom (stretch) | at least 0.2 V | 0.685 V | 0.508 V | 0.848 V | 0.848 V | 0.308 V at ss_hot |
-| unloaded_headroom | at least 0.2 V | 0.687 V | 0.503 V | 0.853 V | 0.853 V | 0.303 V at ss_hot |
-| unloaded_vrec | at most 2.0 V | 1.9986 V | 1.9986 V | 1.9985 V | 1.9985 V | 1.4 mV at ss_hot |
-| area (stretch) | at most 600,000 um2 | 365,740 um2 | | | | 234,260 um2 |
-
-CI's run of `.ci/run` on a clean clone at 9d8997e gave the same figures in its sign-off report,
-to every digit.
+views/bigflip_sg13g2_n4/datasheet.md gives every row at every corner with its limit and margin,
+generated from CI's sign-off run and, at the fingers' field value, from `make check-fingers` of the
+same run, and this note does not repeat them. The run `signoff run signoff/bigflip_sg13g2_n4.toml
+-j 4` on 2026-12-21, on the tree that added the field-value check, with the machine otherwise
+idle, ended SIGNOFF OPEN, with only the two LVS rows of signoff/pending open.
 
 Every row holds at every corner. The bias-flip maximum is bound-limited at V_REC,max = 2.0 V at
 every corner, between 324 and 339 nW of net power. The baseline is poor on this kit: the
@@ -60,20 +46,12 @@ baseline from the sign-off run. These runs add about 80 s of CPU. In a local run
 workers the check took 450 s of ngspice CPU in all, against 365 s for the flip bench and the
 bias-flip grid alone in the run before it.
 
-The run right after the sign-off run above gave these figures. eta_err is measured against the
-sizer's prediction at the field value, eta_F = N Ck / (Cp + (N + 1) Ck) with Ck from 111.7 to
-116.0 pF over the capacitor corners.
-
-| figure | row | tt | ss_hot | ff_cold | sf_cold |
-|---|---|---|---|---|---|
-| eta_f | at least 0.58 | 0.6122 | 0.6204 | 0.6093 | 0.6119 |
-| predicted eta_F | | 0.6078 | 0.6105 | 0.6050 | 0.6078 |
-| eta_err | at most 0.05 | 0.0045 | 0.0099 | 0.0043 | 0.0042 |
-| p_ratio | at least 3 | 13.92 | 8.53 | 29.65 | 29.91 |
-
-At the field value eta_f falls by about 0.06 at every corner, and the row still holds with 0.029
-to spare at ff_cold. p_ratio falls by 5 to 6 %. eta_err stays under 0.01, so the model follows
-the capacitance that the fingers actually give.
+In the run right after that sign-off run, eta_err was measured against the sizer's prediction at
+the field value, eta_F = N Ck / (Cp + (N + 1) Ck) with Ck from 111.7 to 116.0 pF over the
+capacitor corners, 0.6050 to 0.6105. At the field value eta_f fell by about 0.06 at every corner
+and the row still held, p_ratio fell by 5 to 6 %, and eta_err stayed under 0.01, so the model
+follows the capacitance that the fingers actually give. The datasheet gives each corner's figures
+beside signoff's.
 
 ## The power bench on this kit
 

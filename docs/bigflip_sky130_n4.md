@@ -80,35 +80,21 @@ project's own configuration hold them: vrec_max at most 3.5 V and v_headroom at 
 
 ## Figures per corner
 
-Run: `signoff run signoff/bigflip_sky130_n4.toml -j 5` on 2026-12-21, on the tree with the
-minimum-width gate drivers (docs/switch_sky130.md), beside the N = 8 run. It ended with SIGNOFF
-PASS after 496 s of wall time and 1301 s of CPU, 21.7 CPU-minutes for the whole configuration,
-faults and samples included. The budget of this configuration is 40 CPU-minutes. Margins are
-against the limits in the locked specification and, for the two unloaded rows, in
-signoff/bigflip_sky130_n4.toml.
+views/bigflip_sky130_n4/datasheet.md gives every row at every corner with its limit and margin,
+generated from CI's sign-off run, and this note does not repeat them. The benches print more
+than the rows read. These are the other figures of the run `signoff run
+signoff/bigflip_sky130_n4.toml -j 5` on 2026-12-21, on the tree with the minimum-width gate
+drivers (docs/switch_sky130.md), which ended SIGNOFF PASS after 1301 s of CPU.
 
-| figure | tt | ss_hot | ff_cold | sf_cold | limit | worst margin |
-|---|---|---|---|---|---|---|
-| eta_p | 0.6713 | 0.6808 | 0.6594 | 0.6714 | | |
-| eta_n | 0.6714 | 0.6812 | 0.6592 | 0.6715 | | |
-| eta_f | 0.6713 | 0.6808 | 0.6592 | 0.6714 | at least 0.58 | 0.079 at ff_cold |
-| eta_err | 0.0040 | 0.0014 | 0.0058 | 0.0040 | at most 0.05 | 0.044 at ff_cold |
-| t_seq_us | 3.38 | 4.09 | 2.93 | 2.99 | at most 20 us | 15.9 us at ss_hot |
-| e_drv_pj | 28.3 | 23.1 | 34.9 | 35.2 | at most 200 pJ | 165 pJ at sf_cold |
-| loss_pct at 85 C | 0.183 | 0.072 | 0.487 | 0.985 | at most 2 % | 1.01 % at sf |
-| p_fbr_uw | 0.0401 | 0.0614 | 0.0222 | 0.0222 | | |
-| vrec_fbr (V) | 0.609 | 0.754 | 0.453 | 0.453 | | |
-| p_idle_uw | 0.0282 | 0.0587 | 0.0175 | 0.0177 | | |
-| p_flip_uw | 0.502 | 0.514 | 0.478 | 0.487 | | |
-| vrec_flip (V) | 3.5, bound-limited | 3.5, bound-limited | 3.5, bound-limited | 3.5, bound-limited | | |
-| p_ratio | 12.50 | 8.37 | 21.53 | 21.94 | at least 3 | 5.37 at ss_hot |
-| v_headroom (V) | 1.023 | 0.654 | 1.383 | 1.383 | at least 0.2 V | 0.454 V at ss_hot |
-| unloaded vrec_max (V) | 3.4978 | 3.4979 | 3.4976 | 3.4977 | at most 3.5 V | 2.1 mV at ss_hot |
-| unloaded v_headroom (V) | 1.028 | 0.653 | 1.389 | 1.389 | at least 0.2 V | 0.453 V at ss_hot |
-| flip bench CPU | 21.1 s | 20.5 s | 21.0 s | 19.5 s | | |
-| leak bench CPU | 2.3 s | 2.2 s | 2.2 s | 2.2 s | | |
-| power bench CPU | 53.3 s | 47.7 s | 51.6 s | 47.8 s | | |
-| unloaded run CPU | 8.4 s | 9.5 s | 8.7 s | 8.6 s | | |
+| figure | tt | ss_hot | ff_cold | sf_cold |
+|---|---|---|---|---|
+| eta_p | 0.6713 | 0.6808 | 0.6594 | 0.6714 |
+| eta_n | 0.6714 | 0.6812 | 0.6592 | 0.6715 |
+| p_fbr_uw | 0.0401 | 0.0614 | 0.0222 | 0.0222 |
+| vrec_fbr (V) | 0.609 | 0.754 | 0.453 | 0.453 |
+| p_idle_uw | 0.0282 | 0.0587 | 0.0175 | 0.0177 |
+| p_flip_uw | 0.502 | 0.514 | 0.478 | 0.487 |
+| vrec_flip (V) | 3.5, bound-limited | 3.5, bound-limited | 3.5, bound-limited | 3.5, bound-limited |
 
 The sizer predicts eta_F = 0.6673, 0.6793 and 0.6535 at the typical, high and low MiM
 densities, with the model card's width bias at each (0.055, 0.15 and 0.245 um,
@@ -118,22 +104,18 @@ because the extracted plates carry about 8.2 pF of wiring capacitance each on to
 
 The gate drivers at the kit's minimum width halve the driver energy against the first drivers
 of 2 and 4 um, which drew 61.5, 46.3, 84.7 and 86.4 pJ per flip in the first signed-off run, and
-raise p_flip by 1.6 to 3.2 %. t_seq at ss_hot moves from 4.03 to 4.09 us. The flip efficiencies, the
+raise p_flip by 1.6 to 3.2 %. t_seq at ss_hot rises by 1.5 %. The flip efficiencies, the
 leak and the baseline read as before to the digits shown.
-
-CI's run of `.ci/run` on a clean clone at 9d8997e gave the same figures in its sign-off report,
-to every digit.
 
 Two rows hold eta_f. The locked row eta_f carries 20 mismatch samples, and signoff judges a row
 with samples on its samples alone, at tt, so that row holds eta_f over mismatch. The project's
 row eta_f_corners in signoff/bigflip_sky130_n4.toml holds the same figure to the same 0.58 at
-tt, ss_hot, ff_cold and sf_cold, without samples, and the eta_f line of the table above is
-what it reads. A change that pulled eta_f under 0.58 at one corner alone now fails the run.
+tt, ss_hot, ff_cold and sf_cold, without samples, and the datasheet gives both. A change that
+pulled eta_f under 0.58 at one corner alone now fails the run.
 
 The 20 mismatch samples, at tt, gave eta_f from 0.671288 to 0.671302 in a run of the spec group
 alone (`signoff run signoff/bigflip_sky130_n4.toml --only spec -j 2`) on the tree that added
-eta_f_corners, which read 0.671295, 0.680759, 0.659241 and 0.671353 at the four corners. The
-flip efficiency is a ratio of capacitances and the switches settle fully in each slot, so
+eta_f_corners. The flip efficiency is a ratio of capacitances and the switches settle fully in each slot, so
 device mismatch moves it by a few parts per million. Each sample's run took 13.6 to 23.5 s of CPU
 while CI shared the machine.
 
@@ -277,11 +259,13 @@ nanoseconds at most (docs/front-end.md).
 signoff plants each fault in a copy of the project, rebuilds the instance with `make
 bigflip_sky130_n4`, extracts it and runs the one row the fault must fail.
 
-| fault | patch | row | faulty figure | clean figure |
-|---|---|---|---|---|
-| switch_width_tenth | both pass-device widths in kits/sky130.toml divided by ten | t_seq | 26.9 us at ss_hot | 4.09 us |
-| phases_swapped | SP_k on PHI_Nk and SN_k on PHI_Pk in the netlister | eta_f | -0.00003 at tt and in all 20 samples | 0.6713 |
-| flip_stage_term | (N + 1) written as N in the flip-efficiency function | eta_err | 0.138 at ss_hot | 0.0014 |
+The clean figures are in the datasheet.
+
+| fault | patch | row | faulty figure |
+|---|---|---|---|
+| switch_width_tenth | both pass-device widths in kits/sky130.toml divided by ten | t_seq | 26.9 us at ss_hot |
+| phases_swapped | SP_k on PHI_Nk and SN_k on PHI_Pk in the netlister | eta_f | -0.00003 at tt and in all 20 samples |
+| flip_stage_term | (N + 1) written as N in the flip-efficiency function | eta_err | 0.138 at ss_hot |
 
 ## Verilog-A model
 
@@ -293,8 +277,8 @@ run of `.ci/run` on a clean clone of afa4c1d (docs/views.md).
 
 ## Weak points
 
-- The switches have more margin than the architecture's sizing rule asks for: t_seq is 4.09 us
-  at ss_hot against 20 us, where the rule asks for about a factor of two. The tenfold narrower
+- The switches have more margin than the architecture's sizing rule asks for: t_seq at ss_hot
+  is about a fifth of its 20 us, where the rule asks for about a factor of two. The tenfold narrower
   switch of the fault still meets t_seq at three corners and misses it by 34 % at ss_hot. We
   tried a pass gate of half the width (one NMOS finger and two PMOS fingers of 5 um): t_seq at
   ss_hot, then read on the switched terminal, rose only from 3.5 to 5.1 us, and with its width

@@ -14,55 +14,36 @@ every zero crossing with 17 slots of 2 us.
 
 ## Figures per corner
 
-`signoff run signoff/bigflip_sky130_n8.toml -j 3` on 2026-12-21, on the tree with the
-minimum-width gate drivers (docs/switch_sky130.md), beside the N = 4 run with `-j 5`. It ended
-SIGNOFF PASS after 405 s of wall time and 1078 s of CPU, 18.0 CPU-minutes against the 25 of its
-line in the architecture's budget.
+views/bigflip_sky130_n8/datasheet.md gives every row at every corner with its limit and margin,
+generated from CI's sign-off run, and this note does not repeat them. The run `signoff run
+signoff/bigflip_sky130_n8.toml -j 3` on 2026-12-21, on the tree with the minimum-width gate drivers
+(docs/switch_sky130.md), beside the N = 4 run with `-j 5`, ended SIGNOFF PASS after 405 s of wall
+time and 1078 s of CPU, 18.0 CPU-minutes against the 25 of its line in the architecture's budget.
 
-| row | limit | tt | ss_hot | ff_cold | sf_cold | worst margin |
-|---|---|---|---|---|---|---|
-| eta_f (stretch) | at least 0.72 | 0.8029 | 0.8087 | 0.7952 | 0.8030 | 0.075 at ff_cold |
-| eta_err (stretch) | at most 0.05 | 0.0025 | 0.0004 | 0.0048 | 0.0025 | 0.045 at ff_cold |
-| t_seq (stretch) | at most 20 us | 6.26 us | 7.61 us | 5.44 us | 5.57 us | 12.4 us at ss_hot |
-| leak at 85 C (stretch) | at most 2 % | 0.183 % | 0.072 % | 0.487 % | 0.985 % | 1.01 % at sf_cold |
-| e_drv (stretch) | at most 200 pJ | 53.2 pJ | 43.5 pJ | 65.7 pJ | 66.3 pJ | 134 pJ at sf_cold |
-| p_ratio (stretch) | at least 3 | 14.70 | 9.68 | 25.62 | 25.91 | 6.68 at ss_hot |
-| headroom (stretch) | at least 0.2 V | 1.023 V | 0.654 V | 1.383 V | 1.383 V | 0.454 V at ss_hot |
-| unloaded_headroom | at least 0.2 V | 1.028 V | 0.653 V | 1.388 V | 1.388 V | 0.453 V at ss_hot |
-| unloaded_vrec | at most 3.5 V | 3.4987 V | 3.4988 V | 3.4986 V | 3.4987 V | 1.2 mV at ss_hot |
-| area (stretch) | at most 900,000 um2 | 863,479 um2 | | | | 36,521 um2 |
-
-CI's run of `.ci/run` on a clean clone at 9d8997e gave the same figures in its sign-off report,
-to every digit.
-
-Every row is met at every corner, the stretch row eta_F >= 0.72 with 0.075 to spare at ff_cold.
-The bias-flip maximum is bound-limited at V_REC,max at every corner, 569 to 595 nW of net power
-(590 nW at tt). The area keeps its margin of 4 %. The leak is the same as at N = 4 to three
+Every row is met at every corner, the stretch row eta_F >= 0.72 included. The bias-flip maximum is bound-limited at V_REC,max at every corner, 569 to 595 nW of net power
+(590 nW at tt). The leak is the same as at N = 4 to three
 digits, because each plate meets the same two open switches whatever N is.
 
 ## N = 4 beside N = 8
 
-Both columns come from the two sign-off runs of 2026-12-21 on the same tree, with the
-minimum-width drivers. Where a row has four corners the worst is given with its corner.
+Both instances' figures are in their datasheets. Taken from the two sign-off runs of 2026-12-21
+on the same tree, with the minimum-width drivers, N = 8 against N = 4 reads:
 
-| figure | N = 4 | N = 8 |
-|---|---|---|
-| eta_f, worst | 0.6592 at ff_cold | 0.7952 at ff_cold |
-| t_seq, worst | 4.09 us at ss_hot | 7.61 us at ss_hot |
-| e_drv, worst | 35.2 pJ at sf_cold | 66.3 pJ at sf_cold |
-| e_drv at tt | 28.3 pJ | 53.2 pJ |
-| leak at 85 C, worst | 0.985 % at sf_cold | 0.985 % at sf_cold |
-| p_ratio, worst | 8.37 at ss_hot | 9.68 at ss_hot |
-| p_ratio at tt | 12.50 | 14.70 |
-| p_flip at tt | 0.502 uW | 0.590 uW |
-| area | 439,807 um2 | 863,479 um2 |
+| figure | N = 8 against N = 4 |
+|---|---|
+| eta_f, worst corner | 0.136 higher |
+| t_seq, worst corner | 1.86 times |
+| e_drv, worst corner and at tt | 1.88 times |
+| leak at 85 C | the same to three digits |
+| p_ratio, worst corner | 1.16 times |
+| net bias-flip power at tt | 1.18 times |
+| area | 1.96 times |
 
 t_seq and e_drv grow with the 17 slots against 9, a little under twice. With the first gate
 drivers (2 and 4 um) the N = 4 instance drew 46 to 86 pJ per flip, and the N = 8 one 163 pJ at
 sf_cold in the driver study, 82 % of the row. The drivers at the kit's minimum width bring that
-to 66 pJ, and t_seq at ss_hot moves only from 4.03 to 4.09 us at N = 4, so the switches keep the
-factor of about two over the t_seq row at N = 8 that the architecture asks for (7.61 us against
-20 us).
+to a third of the row, and t_seq at ss_hot rises by only 1.5 % at N = 4, so the switches keep the
+factor of about two over the t_seq row at N = 8 that the architecture asks for.
 
 Eight stages give 18 % more net power at tt than four. The model put the bias-flip power at
 V_REC,max near 0.61 uW at N = 8 against 0.51 uW at N = 4, and the bench gives 0.612 and 0.514 uW
@@ -72,15 +53,15 @@ into VREC before the drivers, or 0.590 and 0.502 uW net.
 
 `make check-power-model` runs benches/power_model.py on both SKY130 configurations. At N = 8 it
 feeds `bigflip power` with the flip bench's eta_f at tt (0.802932) and the drop each bias-flip
-point measured. On the sign-off run above the bench reads 0.69 to 0.74 % above the model, and
-both put the maximum at V_REC,max, bound-limited.
+point measured. On the sign-off run above the bench reads a little above the model at every point,
+and both put the maximum at V_REC,max, bound-limited; the datasheet gives the worst deviation.
 
-| V_REC | bench | model | deviation |
-|---|---|---|---|
-| 2.0 V | 382.3 nW | 379.5 nW | +0.74 % |
-| 2.5 V | 464.4 nW | 461.0 nW | +0.72 % |
-| 3.0 V | 541.1 nW | 537.3 nW | +0.71 % |
-| 3.5 V | 612.4 nW | 608.2 nW | +0.69 % |
+| V_REC | bench | model |
+|---|---|---|
+| 2.0 V | 382.3 nW | 379.5 nW |
+| 2.5 V | 464.4 nW | 461.0 nW |
+| 3.0 V | 541.1 nW | 537.3 nW |
+| 3.5 V | 612.4 nW | 608.2 nW |
 
 ## Time per bench and corner
 

@@ -73,15 +73,10 @@ every top to 9.0 V and the bias source to 4.5 V together from a 0 V operating po
 bias resistor of 5.5 Mohm, whose time constant with a stack is about 1000 times the 1 us run. The
 largest voltage on either unit of any stack over the whole run is v_unit_max.
 
-| row | limit | tt | ss_hot | ff_cold | samples at tt |
-|---|---|---|---|---|---|
-| c_err, as signoff extracts | at most 5 % | 4.571 % | 4.086 % | 5.152 % | |
-| c_err, less the term (`make check-stack`) | at most 5 % | 0.413 % | 0.369 % | 0.465 % | |
-| v_unit | at most 5.0 V | | | | 4.5178 to 4.5179 V |
-| v_unit_corners (the project's row) | at most 5.0 V | 4.5179 V | 4.5161 V | 4.5201 V | |
-
-v_unit keeps 0.48 V of margin. The locked v_unit row carries samples, and signoff judges such a
-row on its samples alone, so v_unit_corners holds the same figure at every corner.
+views/bigflip_sky130_stack/datasheet.md gives both rows at every corner with their margins, c_err
+as signoff extracts it and as `make check-stack` reads it less the term below, generated from
+CI's sign-off run. The locked v_unit row carries samples, and signoff judges such a row on its
+samples alone, so v_unit_corners holds the same figure at every corner.
 
 ## The extraction term
 

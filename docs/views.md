@@ -1,7 +1,8 @@
 # Hand-over views
 
 A chip team takes one folder per instance, views/INST/. Every file in it is generated and
-committed with its generator, and signoff's rebuilt check holds each one to the file CI builds.
+committed with its generator. signoff's rebuilt check holds the LEF, the symbol and the model to the
+files CI builds, and `make check-datasheets` holds the datasheet and its plot to CI's run.
 
 | file | what it is | written by |
 |---|---|---|
@@ -9,9 +10,51 @@ committed with its generator, and signoff's rebuilt check holds each one to the 
 | INST.sym | the xschem symbol | `bigflip symbol` |
 | INST.va | the Verilog-A model of the block | benches/model/cards.py |
 | INST.cards | the model's corner cards, one ngspice `.lib` section per card | benches/model/cards.py |
+| datasheet.md | the datasheet, from the sign-off run and the project's own checks | views/datasheet.py |
+| power.svg | net bias-flip power against V_REC at every corner, with the baseline and the model | views/datasheet.py |
 
-bigflip_sky130_n4, bigflip_sky130_n8 and bigflip_sg13g2_n4 have all four. The stacked bank has the
-LEF and the symbol alone. The datasheet joins these views in a later release.
+bigflip_sky130_n4, bigflip_sky130_n8 and bigflip_sg13g2_n4 have all six, and views/sweep_eta.svg,
+eta_F against N from the sweep on both kits, stands beside their folders. The stacked bank has the
+LEF, the symbol and a shorter datasheet.
+
+## The datasheet
+
+`make datasheets` runs views/datasheet.py, which reads what `make test` leaves in build/ and
+writes every datasheet and plot. It needs all of its inputs, so it comes after the runs below, and an
+input that is missing, garbled or at odds with another stops it before anything is written.
+
+| input | written by |
+|---|---|
+| build/signoff/INST/report.json and spec/values.csv, and per corner spec/power/CORNER/power.json and spec/flip/CORNER/command.log | `make signoff` |
+| build/INST/sizing.json and build/INST/INST.spice | the instance's build |
+| build/benches/power_model/INST.json, for bigflip_sky130_n4 and bigflip_sky130_n8 | `make check-power-model` |
+| build/benches/check_stack/report.json | `make check-stack` |
+| build/benches/check_fingers/report.json and power_CORNER/power.json | `make check-fingers` |
+| build/model_check/comparison.json | `make check-model` |
+| build/model_check/speed/speed.json | `make views` |
+| build/sweep/results.json | the sweep, in `make pytest` or `make sweep` |
+| signoff/INST.limits.toml, signoff/INST.toml, signoff/pending, kits/KIT.toml, views/INST/INST.lef, tests/known_misses.md | the repository |
+| target/release/bigflip | `make tool`, for the model's power curve |
+
+The datasheet checks its inputs against each other: every row of the limits and the project's own
+rows must stand in report.json and values.csv and no other, each row must have a value at every
+locked corner, signoff's worst figure must be the one we find, and the LEF's pins must come in the
+.subckt line's order. Figures print with a fixed number of significant digits per kind of figure
+(DIGITS in the generator), and each margin to the decimals of its value, so a datasheet changes only
+when a figure moves beyond its printed digits. On SG13G2 the plot and the stand-in figures come from
+`make check-fingers`, at the fingers' field value.
+
+`make check-datasheets` (tests/datasheets, after `make views` in `make test`) writes everything again
+into a temporary folder. It fails when a committed datasheet differs outside its CPU block, when that
+block is missing, when a row of report.json or values.csv has no figures in the datasheet, or when a
+plot differs by a byte. CPU times move with the machine's load, so each datasheet keeps them between
+`<!-- cpu -->` and `<!-- /cpu -->`, which the test checks for presence alone. A committed datasheet
+cannot hold its own commit's hash, so it names its run by signoff's verdict and the input hashes of
+report.json, and CI's log gives the commit and the date. The plots are matplotlib SVG with their text
+left as text, a fixed svg.hashsalt and no date, so one build gives one file byte for byte.
+
+To write or check the views from another checkout's build, such as a copy of CI's, we pass
+`--root` to the generator or set `DATASHEET_ROOT` for the test.
 
 ## The symbol
 

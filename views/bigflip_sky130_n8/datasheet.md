@@ -1,0 +1,189 @@
+<!-- bigflip_sky130_n8: written by views/datasheet.py from its sign-off run and the build; do not edit. -->
+
+# bigflip_sky130_n8
+
+bigflip_sky130_n8 is the front end of a vibration harvester on SKY130: a synchronized bias-flip rectifier with N = 8 flying capacitors of 180 pF, each of 36 sky130_fd_pr__cap_mim_m3_1 units 50 um on a side, 18 switch cells with level-shifted drivers, and a passive full-bridge rectifier. At each zero crossing of the transducer current the bank takes charge off the transducer one capacitor at a time, the transducer is emptied to ground, and the capacitors give the charge back in reverse order, so the transducer's voltage changes sign without spending the source's own charge. The bottom plate of every flying capacitor is tied to VSS. The bank is sized for the piezoelectric case piezo_180p: Cp = 180 pF, 150 Hz and Voc = 2 V.
+
+The outline is 858.5 um by 1005.8 um, 0.8635 mm2, with its pins on met3 and met4 (views/bigflip_sky130_n8/bigflip_sky130_n8.lef).
+
+## Ports
+
+The ports stand in the order of the .subckt line and the symbol's pins.
+
+| Port | Direction | Domain | Layer | Function |
+|---|---|---|---|---|
+| VP | inout | analog | met4 | transducer terminal |
+| VN | inout | analog | met4 | transducer terminal |
+| VREC | inout | analog | met3 | rectified output, to the storage capacitor |
+| VSS | supply | — | met4 | ground and substrate, and every capacitor's bottom plate |
+| VDD_HV | supply | HV | met4 | switch drivers and the pass devices' wells |
+| VDD_LV | supply | LV | met4 | level-shifter inputs |
+| PHI_P1 .. PHI_P8 | input | LV | met3 | closes SP_k, top plate k to VP |
+| PHI_N1 .. PHI_N8 | input | LV | met3 | closes SN_k, top plate k to VN |
+| PHI_0P | input | LV | met3 | closes S0P, VP to VSS |
+| PHI_0N | input | LV | met3 | closes S0N, VN to VSS |
+
+### Driving the phases
+
+The phase inputs are active high and swing from VSS to VDD_LV. Nothing inside the block makes them. When VP is high, a flip closes PHI_P1 to PHI_P8 in turn with PHI_0N held, then both ground switches for one slot, then PHI_N8 down to PHI_N1 with PHI_0P held, and PHI_0P stays high until the next zero crossing. The mirror flip exchanges P and N. That is 17 slots of 2 us, each with a gap of 0.2 us in which every PHI_Pk and PHI_Nk is low.
+
+The block has no limiter. Whoever drives the phases decides at each zero crossing, before a flip starts, and holds every phase low from the first crossing at which V_REC plus one half period's rise would pass V_REC,max, 3.5 V. Waiting until V_REC reaches V_REC,max is too late, since the half period under way still delivers its charge. VREC needs a storage capacitor of at least 100 nF, on which one half period of piezo_180p raises V_REC by at most 7.2 mV. The rows unloaded_vrec and unloaded_headroom check the duty in a run with that capacitor unloaded and a phase source that keeps it, where V_REC peaks at 3.499 V and the highest signal net stays 0.653 V under VDD_HV at the worst corner.
+
+## Operating conditions on SKY130
+
+| Quantity | Min | Typ | Max |
+|---|---|---|---|
+| VDD_HV | 4.5 V | 5 V | 5.5 V |
+| VDD_LV | 1.62 V | 1.8 V | 1.98 V |
+| V_REC | 0 V | — | 3.5 V |
+| temperature | -40 C | 27 C | 85 C |
+
+V_REC,max is VDD_HV,min less the rectifier's drop at the coldest corner, 0.8 V, and 0.2 V of margin, so the high terminal, one diode drop above V_REC, stays under VDD_HV. Every node of the block must stay between VSS and VDD_HV, since the PMOS wells sit on VDD_HV.
+
+| Part | Device | Notes |
+|---|---|---|
+| switches | sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 | L at least 0.5 um |
+| flying capacitors | sky130_fd_pr__cap_mim_m3_1 | 1.78, 2.00 and 2.23 fF/um2 at the low, typical and high capacitor corners, 5 V across the plates (kits/sky130.toml gives the rating's source) |
+| rectifier diodes | sky130_fd_pr__diode_pw2nd_05v5 | drop 0.47 V typical, 0.8 V at the cold bound |
+
+### Locked corners
+
+signoff/bigflip_sky130_n8.limits.toml locks these corners, and every figure below is given at each.
+
+| Corner | Process | VDD_HV | VDD_LV | Temperature | Parasitics |
+|---|---|---|---|---|---|
+| tt | tt | 5 V | 1.8 V | 27 C | — |
+| ss_hot | ss | 4.5 V | 1.62 V | 85 C | res high, cap high |
+| ff_cold | ff | 5.5 V | 1.98 V | -40 C | res low, cap low |
+| sf_cold | sf | 5.5 V | 1.62 V | -40 C | — |
+
+Row leak runs at 85 C at every corner.
+
+## Specification
+
+The table gives every locked row of signoff/bigflip_sky130_n8.limits.toml as signoff measured it on the extracted netlist at every locked corner. The worst entry is the one nearest its limit, and the margin is its distance from the limit, negative where the row is missed. A stretch row gates nothing. The area row stands under Area below.
+
+| Row | Figure | Limit | Kind | tt | ss_hot | ff_cold | sf_cold | Worst | Margin | signoff |
+|---|---|---|---|---|---|---|---|---|---|---|
+| eta_f | `flip.eta_f` | at least 0.72 | stretch | 0.8029 | 0.8087 | 0.7952 | 0.8030 | ff_cold | 0.0752 | met |
+| eta_err | `flip.eta_err` | at most 0.05 | stretch | 0.0025 | 0.00039 | 0.0048 | 0.0025 | ff_cold | 0.0452 | met |
+| t_seq | `flip.t_seq_us` | at most 20 us | stretch | 6.26 | 7.61 | 5.44 | 5.57 | ss_hot | 12.39 | met |
+| leak | `leak.loss_pct` at 85 C | at most 2 % | stretch | 0.183 | 0.0723 | 0.487 | 0.985 | sf_cold | 1.015 | met |
+| e_drv | `flip.e_drv_pj` | at most 200 pJ | stretch | 53.2 | 43.5 | 65.7 | 66.3 | sf_cold | 133.7 | met |
+| p_ratio | `power.p_ratio` | at least 3 | stretch | 14.7 | 9.68 | 25.6 | 25.9 | ss_hot | 6.68 | met |
+| headroom | `power.v_headroom` | at least 0.2 V | stretch | 1.02 | 0.654 | 1.38 | 1.38 | ss_hot | 0.454 | met |
+
+## The project's own rows
+
+signoff/bigflip_sky130_n8.toml adds these rows to the locked ones, and signoff judges them the same way.
+
+| Row | Figure | Limit | Kind | tt | ss_hot | ff_cold | sf_cold | Worst | Margin | signoff |
+|---|---|---|---|---|---|---|---|---|---|---|
+| unloaded_headroom | `unloaded.v_headroom` | at least 0.2 V | binding | 1.03 | 0.653 | 1.39 | 1.39 | ss_hot | 0.453 | pass |
+| unloaded_vrec | `unloaded.vrec_max` | at most 3.5 V | binding | 3.499 | 3.499 | 3.499 | 3.499 | ss_hot | 0.001 | pass |
+| leak_below | `leak_below.loss_pct` | none | stretch | 36.5 | 73.8 | 5.80 | 16.8 | — | — | measured |
+
+### What the rows hold
+
+| Row | What it holds |
+|---|---|
+| eta_f | flip efficiency, worse of the two flip directions, steady state |
+| eta_err | \|eta_F predicted - eta_F simulated\| |
+| t_seq | full flip sequence, 2N + 1 settled phases with their gaps |
+| leak | charge lost by a flying capacitor over a half period at 85 C |
+| e_drv | driver energy per flip, both supplies |
+| p_ratio | net extracted power over the full-bridge baseline, each at its best V_REC |
+| headroom | VDD_HV minus the highest block node voltage in operation |
+| area | bank area, whole instance |
+| unloaded_headroom | VDD_HV minus the highest signal net, 100 nF unloaded on VREC |
+| unloaded_vrec | highest V_REC, 100 nF unloaded on VREC |
+| leak_below | charge lost by a flying capacitor over a half period, low terminal one diode drop under VSS |
+
+## Where the project's own checks stand in
+
+No 'tool:' line of signoff/pending applies to this instance.
+
+## Area
+
+| Row | Figure | Limit | Kind | Value | Margin | signoff |
+|---|---|---|---|---|---|---|
+| area | `bigflip_sky130_n8.area_um2` | at most 900000 um2 | stretch | 863479 | 36521 | met |
+
+The capacitors alone take 793512 um2 by the sizer's count (build/bigflip_sky130_n8/sizing.json), 91.9 % of the outline's 863479 um2.
+
+## Power
+
+![Net bias-flip power against V_REC at every corner](power.svg)
+
+The plot shows the power bench's net bias-flip power at each point of its grid, the bf_fbr baseline alone, and the tool's power model at each corner, all from the sign-off run. The model is fed as the power model check feeds it, with the flip bench's eta_f at that corner and the drop the power bench saw. It gives the power into VREC before the drivers' share is taken off, so it lies above the net points by about that share.
+
+At tt, `make check-power-model` finds the power into VREC at every bias-flip point within +0.74 % of the model (limit 10 %, worst at 2 V). The bench puts its maximum at 3.5 V on the V_REC,max bound, the model at 3.5 V, and the check passes.
+
+## Flip efficiency over N
+
+![eta_F against N on both kits](../sweep_eta.svg)
+
+The sweep writes the tool's netlists at N = 1, 2, 4 and 8 and runs the flip bench on them at tt, from the leaf schematics on SKY130 and with signoff's extraction of the leaf cells on SG13G2. At N = 8 on SKY130 ngspice gives eta_F = 0.8003 against the tool's 0.8005.
+
+## Verilog-A model
+
+views/bigflip_sky130_n8/bigflip_sky130_n8.va with its corner cards stands in for the block in a chip-level run (docs/views.md says how to load it). `make check-model` runs the flip, leak and power benches on the model at every locked corner and holds each figure to the block's, here from the sign-off run. The worst error over the corners is model against block, and a known miss is listed with its reason in tests/known_misses.md.
+
+| Figure | Name | Tolerance | Worst error | At | Verdict |
+|---|---|---|---|---|---|
+| flip efficiency | `flip.eta_f` | 0.01 | +0.000097 | ff_cold | pass |
+| flip sequence time | `flip.t_seq_us` | 15 % | +0.92 % | ss_hot | pass |
+| driver energy per flip | `flip.e_drv_pj` | 10 % | -2.3 % | ss_hot | pass |
+| leak, held at 85 C | `leak.loss_pct` | 20 % | +0.57 % | ss_hot | pass |
+| leak, low terminal one diode drop under VSS | `leak_below.loss_pct` | 20 % | +0.11 % | ff_cold | pass |
+| power into VREC, every phase low | `power.p_idle_uw` | 3 % | -0.75 % | sf_cold | pass |
+| supply draw, every phase low | `power.p_idle_drv_uw` | 3 % | +0.11 % | tt | pass |
+| net power, every bias-flip point | `power.p_net_uw` | 3 % | +0.11 % | ff_cold, 3.5 V | pass |
+
+The comparison reads the cards in views/bigflip_sky130_n8/bigflip_sky130_n8.cards.
+
+## CPU time
+
+<!-- cpu -->
+
+CPU times move with the machine's load, so they stand in this block, which the staleness test checks for presence alone. Each is ngspice's CPU time in the same CI run as the figures above.
+
+| Run | CPU |
+|---|---|
+| one power-bench period at 3.5 V and tt, on the model | 0.273 s |
+| the same period on the extracted netlist | 17.7 s |
+| extracted over model | 64.8 |
+| the model's benches at every corner | 12.7 s |
+| signoff's benches of this configuration | 1060 s |
+
+<!-- /cpu -->
+
+## The run behind these figures
+
+Every figure here comes from one CI run of `make test` on a clean clone. signoff 1.6c judged bigflip_sky130_n8 SIGNOFF PASS, and the sweep, make check-power-model, make check-model and make views of that run gave the rest. A committed file cannot hold its own commit's hash, so CI's log gives the commit and the date of that run. report.json names the run by these inputs and their SHA-256:
+
+| Input | SHA-256 |
+|---|---|
+| `build/bigflip_sky130_n8/../cells/sky130/bf_fbr.spice` | `a671e02f905b1260d293fcce202327eb63afd8524158b3061f4c4aabc5c412ef` |
+| `build/bigflip_sky130_n8/../cells/sky130/bf_mim_unit.spice` | `0ba32a52d20c2185f062b9a6402edf7af63aaef83ba14d2e9b9b0623afc74a45` |
+| `build/bigflip_sky130_n8/../cells/sky130/bf_switch.spice` | `a5b75fd418dd04251ebe684184dbfa899da94b1bad703dc85dce865d9e561260` |
+| `build/bigflip_sky130_n8/bigflip_sky130_n8.cards` | `c9768cf0d8ca462261b6b7f79d519410789a36397a67585be63a569140423f9f` |
+| `build/bigflip_sky130_n8/bigflip_sky130_n8.lef` | `ed7680a06c840e52989dfb7f9669508b82da6c36df2d00b64ee584b8b527b5c6` |
+| `build/bigflip_sky130_n8/bigflip_sky130_n8.spice` | `58f1223351bff0c129fa1ba7884ae93ba450d2cdad4bd88b7f71dfdf071f6aaa` |
+| `build/bigflip_sky130_n8/bigflip_sky130_n8.sym` | `343a9ead156db3635743bdce20f611b6081fadfc98141ada32937bff488ed592` |
+| `build/bigflip_sky130_n8/bigflip_sky130_n8.va` | `e07f30872e5a13d17b877b23f5530a74ac6b56ed02dca90d0cccf0f38489ebe2` |
+| `build/cells/sky130/bf_fbr.gds` | `8d8437d08743ff1dceae242797322d1b78597ae57149fdb1ee223adcf414d3ee` |
+| `build/cells/sky130/bf_fbr.spice` | `a671e02f905b1260d293fcce202327eb63afd8524158b3061f4c4aabc5c412ef` |
+| `build/cells/sky130/bf_mim_stack2.gds` | `b8cacb9f3ff91ce03956cb6c18edcedbcd3cd8dd430b844c2e239775eb0c92dd` |
+| `build/cells/sky130/bf_mim_stack2.spice` | `5853fb528629523073be515451441a5dc4b404c90607cf4877436d487ba0d9ed` |
+| `build/cells/sky130/bf_mim_unit.gds` | `a343bc4d9dc6dfbd52612cc4760de47710332a8e753eac054a3b8174a22ff0d6` |
+| `build/cells/sky130/bf_mim_unit.spice` | `0ba32a52d20c2185f062b9a6402edf7af63aaef83ba14d2e9b9b0623afc74a45` |
+| `build/cells/sky130/bf_switch.gds` | `4246ed96105524ad3af9698a645e814bfda1d0f92eaa95e2a2b73d8965b0b5a3` |
+| `build/cells/sky130/bf_switch.spice` | `a5b75fd418dd04251ebe684184dbfa899da94b1bad703dc85dce865d9e561260` |
+| `build/gds/bigflip_sky130_n8.gds` | `74e5349e751672248ac569faa49726dab0cd7e8e23dc5801517a42826cb7622e` |
+| `tests/faults/fbr_well_on_vrec.patch` | `b2022b46c222aacd1368ec211c0c4efabe7133ae80f61597a50e02d4a30c0b60` |
+| `tests/faults/switch_ties_dropped.patch` | `ea19f8c1042cdff5062a905055296902e4fc2c2707cac4cb9faae26357426204` |
+| `views/bigflip_sky130_n8/bigflip_sky130_n8.cards` | `c9768cf0d8ca462261b6b7f79d519410789a36397a67585be63a569140423f9f` |
+| `views/bigflip_sky130_n8/bigflip_sky130_n8.lef` | `ed7680a06c840e52989dfb7f9669508b82da6c36df2d00b64ee584b8b527b5c6` |
+| `views/bigflip_sky130_n8/bigflip_sky130_n8.sym` | `343a9ead156db3635743bdce20f611b6081fadfc98141ada32937bff488ed592` |
+| `views/bigflip_sky130_n8/bigflip_sky130_n8.va` | `e07f30872e5a13d17b877b23f5530a74ac6b56ed02dca90d0cccf0f38489ebe2` |
