@@ -55,12 +55,14 @@ sizing: build/bigflip_sky130_n4/sizing.json
 $(SKY130_CELLS)/bf_mim_unit.gds $(SKY130_CELLS)/bf_mim_stack2.gds: cells/sky130/mim.tcl
 
 # Magic exits 0 after a Tcl error in a script, so the GDS is removed first and its presence
-# is the verdict.
-$(SKY130_CELLS)/%.gds: cells/sky130/%.tcl build/params/sky130.tcl
+# is the verdict. Magic also stamps the file with the time it was written, which cells/gds_dates.py
+# fixes, so that one drawing gives one file and the sign-off report's input hashes repeat.
+$(SKY130_CELLS)/%.gds: cells/sky130/%.tcl build/params/sky130.tcl cells/gds_dates.py
 	rm -f $@
 	cd $(SKY130_CELLS) && BF_PARAMS=$(CURDIR)/build/params/sky130.tcl \
 	  $(MAGIC) $(CURDIR)/$< </dev/null >$*.magic.log 2>&1 || true
 	test -s $@ || { tail -n 20 $(SKY130_CELLS)/$*.magic.log; echo "make: $@ was not written"; exit 1; }
+	$(PYTHON_EXE) cells/gds_dates.py $@
 
 leaves-sky130: $(leaf_files_sky130)
 

@@ -35,6 +35,8 @@ EDGE_S = 1.0e-9
 FLIPS = 6
 TSTEP_S = 10.0e-9
 TMAX_S = 250.0e-9
+# three times the 11191 points of bigflip_sky130_n8's model at sf_cold (make check-model)
+ACCEPTED_POINTS = 33573
 
 # acceptance
 CONVERGED = 0.002
@@ -310,7 +312,7 @@ def run(instance, setting, report=print, rs_int=0.0):
     (setting.folder / "flip.dat").unlink(missing_ok=True)
 
     try:
-        _, cpu, _ = ngspice_run.run(deck)
+        _, cpu, _ = ngspice_run.run(deck, ACCEPTED_POINTS)
     except ngspice_run.NgspiceError as error:
         raise BenchError(str(error)) from None
     columns = ngspice_run.read_columns(setting.folder / "flip.dat", COLUMNS)

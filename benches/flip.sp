@@ -23,6 +23,7 @@ Sconduct_n vn v0 conduct_n 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13
 
 .control
+stop after $accepted_points
 set wr_singlescale
 set wr_vecnames
 set numdgt=9

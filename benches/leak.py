@@ -24,6 +24,8 @@ DECK = Path(__file__).resolve().parent / "leak.sp"
 LIMITS_FILE = REPO / "signoff" / "bigflip_sky130_n4.limits.toml"
 STATES = {"a": ("vp", "vn", "phi_0n"), "b": ("vn", "vp", "phi_0p")}
 POINTS = 100
+# three times the 112 points of bigflip_sg13g2_n4 below VSS at ff_cold (make check-fingers)
+ACCEPTED_POINTS = 336
 
 
 def load_instance(cell, build=REPO / "build"):
@@ -113,7 +115,7 @@ def run(cell, setting, low_terminal="held", report=print):
     shutil.copyfile(DECK, deck)
     (setting.folder / "leak.dat").unlink(missing_ok=True)
     try:
-        _, cpu, _ = ngspice_run.run(deck)
+        _, cpu, _ = ngspice_run.run(deck, ACCEPTED_POINTS)
     except ngspice_run.NgspiceError as error:
         raise BenchError(str(error)) from None
     nodes = plate_nodes(instance["stages"])

@@ -13,6 +13,7 @@ Vhv vdd_hv 0 {vdd}
 Vlv vdd_lv 0 {vdd_lv}
 
 .control
+stop after $accepted_points
 set wr_singlescale
 set wr_vecnames
 set numdgt=9

@@ -19,13 +19,20 @@ ERROR_PATTERN = re.compile(
     r"\berror\b|failed!|timestep too small|singular matrix|aborted|no such vector", re.IGNORECASE)
 WARNING_PATTERN = re.compile(r"\bwarning\b", re.IGNORECASE)
 
+# run bound
+BOUND_LINE = "stop after $accepted_points"
+BOUND_MET = re.compile(r"condition met:\s*stop\s+after", re.IGNORECASE)
+
 
 class NgspiceError(Exception):
-    """A failed run, with the CPU seconds it took before it stopped."""
+    """A failed run, with the CPU seconds it took before it stopped. `retry` marks a failed try,
+    a run whose time step collapsed or that reached its bound, which a runner may try again with
+    other settings."""
 
-    def __init__(self, message, cpu=0.0):
+    def __init__(self, message, cpu=0.0, retry=False):
         super().__init__(message)
         self.cpu = cpu
+        self.retry = retry
 
 
 def spiceinit_for(kit):
@@ -76,19 +83,35 @@ def sg13g2_models(pdk_root, process, res="typ", cap="typ"):
     return [f".lib {folder / name} {section}" for name, section in sections]
 
 
-def run(deck):
+def run(deck, points=None):
     """Runs the deck where it lies; returns its log text, CPU seconds and warning lines.
 
-    ngspice exits 0 after a failed command in a control section, so the log is searched for
+    `points` bounds every analysis of the run to that many accepted time points (or sweep
+    points): the deck's control section holds BOUND_LINE before its first analysis and we pass
+    the count on the command line. ngspice pauses an analysis that meets the bound, says so on
+    its log, and goes on with the control section, so we read the log for it. A run that meets
+    its bound fails as a try. Without `points` the run has no bound, and every bench passes one.
+    ngspice also exits 0 after a failed command in a control section, so the log is searched for
     error lines as well as the exit status.
     """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise NgspiceError("ngspice is not on PATH")
+    command = [ngspice, "-b", deck.name]
+    if points is not None:
+        if not isinstance(points, int) or isinstance(points, bool) or points < 2:
+            raise NgspiceError(f"{deck}: the bound of accepted time points is {points!r}, not a count")
+        try:
+            deck_text = deck.read_text()
+        except OSError as error:
+            raise NgspiceError(f"{deck}: {error}") from None
+        if BOUND_LINE not in deck_text.lower():
+            raise NgspiceError(f"{deck} has no line '{BOUND_LINE}', so the bound would not hold")
+        command[1:1] = ["-D", f"accepted_points={points}"]
     log_path = deck.with_suffix(".log")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
-        process = subprocess.Popen([ngspice, "-b", deck.name], cwd=deck.parent, stdout=log,
+        process = subprocess.Popen(command, cwd=deck.parent, stdout=log,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                    env=environment)
         # wait4 gives this child's own CPU time, which getrusage cannot separate when runs go
@@ -97,12 +120,16 @@ def run(deck):
     code = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
+    if points is not None and BOUND_MET.search(text):
+        raise NgspiceError(f"{deck}: the run reached its bound of {points} accepted time points", cpu, retry=True)
     errors = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
+    retry = bool(errors) and "timestep too small" in errors[0].lower()
     # The first error line names the cause, such as a timestep failure that a runner retries.
     if code != 0:
-        raise NgspiceError(f"{deck}: ngspice exited with {code}" + (f": {errors[0]}" if errors else ""), cpu)
+        raise NgspiceError(f"{deck}: ngspice exited with {code}" + (f": {errors[0]}" if errors else ""), cpu,
+                           retry)
     if errors:
-        raise NgspiceError(f"{deck}: ngspice reported: {errors[0]}", cpu)
+        raise NgspiceError(f"{deck}: ngspice reported: {errors[0]}", cpu, retry)
     warnings = sorted({line.strip() for line in text.splitlines() if WARNING_PATTERN.search(line)})
     return text, cpu, warnings
 

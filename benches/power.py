@@ -48,7 +48,11 @@ TSTEP_S = 10.0e-9
 # ngspice-45 charges the kit diode's sidewall above fcs * php (0.1 V forward) with the bottom
 # junction's coefficient, so the junction charge steps there. Newton cannot cross the step when
 # the time step happens to be small at that moment and the run stops with "timestep too small".
-# A point that stops so is run again with the next try of its kit's list.
+# A point that stops so, or that reaches its bound of accepted time points, is run again with the
+# next try of its kit's list. The triboelectric bench runs its points with the same lists.
+# On SKY130 the next tries slow the phase edges to 2 and then 5 ns, which got the triboelectric
+# bench's stopped points through with powers within 0.1 % of each other, and only then move the
+# maximum step. No SKY130 point of the power bench has needed a second try so far.
 # On SG13G2 the failures are more frequent and move with the step sequence: one deck stopped
 # where the same deck with another maximum step, tolerance or integration method ran through. So
 # each try there changes the maximum step as well. The block's flips also stop at 1 ns phase
@@ -57,11 +61,13 @@ TSTEP_S = 10.0e-9
 # 1e-4.
 TIGHT_RELTOL = 1.0e-4
 ATTEMPTS = {
-    "sky130": (Attempt(20.0e-6, None, flip.EDGE_S), Attempt(15.0e-6, None, flip.EDGE_S),
-               Attempt(25.0e-6, None, flip.EDGE_S)),
+    "sky130": (Attempt(20.0e-6, None, flip.EDGE_S), Attempt(20.0e-6, None, 2.0e-9), Attempt(20.0e-6, None, 5.0e-9),
+               Attempt(15.0e-6, None, flip.EDGE_S), Attempt(25.0e-6, None, flip.EDGE_S)),
     "sg13g2": (Attempt(20.0e-6, None, 5.0e-9), Attempt(15.0e-6, None, 10.0e-9), Attempt(25.0e-6, None, 20.0e-9),
                Attempt(20.0e-6, TIGHT_RELTOL, 10.0e-9), Attempt(15.0e-6, TIGHT_RELTOL, 20.0e-9)),
 }
+# three times the 2412 per period of bigflip_sky130_n8's model, 3.5 V at sf_cold (make check-model)
+ACCEPTED_POINTS_PER_PERIOD = 7236
 
 # operating timing of the flips
 SLOT_S = flip.SLOT_S
@@ -413,6 +419,24 @@ def attempt_record(attempt):
     return {"tmax_s": attempt.tmax, "reltol": attempt.reltol, "edge_s": attempt.edge}
 
 
+def first_through(attempts, attempt_run, what, failed):
+    """The result of attempt_run for the first try that ngspice gets through, and that try.
+
+    A run whose time step collapsed or that reached its bound of accepted time points is a failed
+    try: it goes into `failed` with its error and the next try follows. Any other error, or a
+    failed last try, fails the point.
+    """
+    for attempt in attempts:
+        try:
+            return attempt_run(attempt), attempt
+        except ngspice_run.NgspiceError as error:
+            failed.append((attempt, error))
+            if not error.retry:
+                raise BenchError(str(error)) from None
+    raise BenchError(f"{what} stopped at every attempt: "
+                     + "; ".join(f"{attempt_text(attempt)}: {error}" for attempt, error in failed))
+
+
 class Runner:
     """Runs points of one corner in numbered folders under the bench's run folder."""
 
@@ -422,11 +446,12 @@ class Runner:
         self.ports = ports
         self.count = 0
         self.cpu = 0.0
+        self.failures = []
 
     def simulate(self, mode, v_rec, v_d, periods, attempts=None):
         """One run, tried with each of the kit's attempts until ngspice gets through."""
-        failures = []
-        for attempt in attempts or ATTEMPTS[self.instance.kit]:
+
+        def attempt_run(attempt):
             self.count += 1
             folder = self.setting.folder / f"{self.count:02d}_{mode}_{v_rec:.3f}"
             ngspice_run.prepare(folder, self.setting.startup(self.instance.kit))
@@ -436,14 +461,7 @@ class Runner:
             text, saves = setup_text(self.instance, mode, v_rec, v_d, periods, attempt, self.ports, self.setting)
             (folder / "power_setup.spice").write_text(text)
             shutil.copyfile(DECK, folder / "power.sp")
-            try:
-                _, cpu, _ = ngspice_run.run(folder / "power.sp")
-            except ngspice_run.NgspiceError as error:
-                self.cpu += error.cpu
-                if "timestep too small" not in str(error).lower():
-                    raise BenchError(str(error)) from None
-                failures.append(f"{attempt_text(attempt)}: {error}")
-                continue
+            _, cpu, _ = ngspice_run.run(folder / "power.sp", ACCEPTED_POINTS_PER_PERIOD * periods)
             self.cpu += cpu
             stop = periods * self.instance.period
             columns = ngspice_run.read_columns(folder / "power.dat", [column(save) for save in saves])
@@ -451,8 +469,16 @@ class Runner:
                 raise BenchError(f"{folder}: the run ends at {columns[0][-1]:.9g} s, not {stop:.9g} s")
             # wrdata prints nine digits, so the last time point may read a hair short of the stop
             columns[0][-1] = stop
-            return dict(zip(["time"] + saves, columns)), attempt
-        raise BenchError(f"{mode} at V_REC {v_rec:g} V stopped at every attempt: " + "; ".join(failures))
+            return dict(zip(["time"] + saves, columns))
+
+        failed = []
+        try:
+            return first_through(attempts or ATTEMPTS[self.instance.kit], attempt_run,
+                                 f"{mode} at V_REC {v_rec:g} V", failed)
+        finally:
+            self.cpu += sum(error.cpu for _, error in failed)
+            self.failures += [f"{mode} at V_REC {v_rec:g} V, {attempt_text(attempt)}: {error}"
+                              for attempt, error in failed]
 
     def point(self, mode, v_rec, v_d):
         """One converged grid point."""
@@ -575,6 +601,8 @@ def run(instance, setting, report=print):
     report(f"source charge per half period at {best_fbr.v_rec:g} V: {best_fbr.source_charge * 1e12:.3f} pC")
     for name in FIGURES:
         report(f"{name} = {figures[name]:.6g}")
+    for line in runner.failures:
+        report(f"failed try: {line}")
     report(f"runs = {runner.count}")
     report(f"cpu_s = {runner.cpu:.1f}")
 
@@ -618,6 +646,8 @@ def run_without_baseline(instance, setting, record, report=print):
                f"{point.etas[0]:.4f} {point.etas[1]:.4f} {point.periods}")
     figures = {"p_idle_uw": idle.p_rec * 1e6, "p_idle_drv_uw": idle.p_drive * 1e6, "p_flip_uw": p_flip * 1e6,
                "vrec_flip": vrec_flip}
+    for line in runner.failures:
+        report(f"failed try: {line}")
     for name, value in figures.items():
         report(f"{name} = {value:.6g}")
     report(f"cpu_s = {runner.cpu:.1f}")

@@ -14,6 +14,7 @@ Vsense vsense vp 0
 Cp vp vn {c_p}
 
 .control
+stop after $accepted_points
 set wr_singlescale
 set wr_vecnames
 set numdgt=9

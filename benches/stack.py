@@ -35,6 +35,8 @@ EDGE_S = 10.0e-9
 STOP_S = 1.0e-6
 TSTEP_S = 1.0e-9
 TMAX_S = 5.0e-9
+# three times the 220 points of the step in bigflip_sky130_stack's sign-off runs
+ACCEPTED_POINTS = 660
 # We size the bias resistor so that its time constant with the stack's capacitance is this many
 # runs long, and the midpoint follows the capacitive divider alone while we read it.
 HOLD_RATIO = 1000.0
@@ -216,7 +218,7 @@ def run(bank, setting, report=print):
         (setting.folder / (f"stack_ac{k}.dat" if k else "stack_tran.dat")).unlink(missing_ok=True)
 
     try:
-        _, cpu, _ = ngspice_run.run(deck)
+        _, cpu, _ = ngspice_run.run(deck, ACCEPTED_POINTS)
     except ngspice_run.NgspiceError as error:
         raise BenchError(str(error)) from None
     tran, ac = read_runs(setting.folder, bank.stacks)

@@ -21,6 +21,7 @@ Rbias3 mid3 bias {r_bias}
 Rbias4 mid4 bias {r_bias}
 
 .control
+stop after $accepted_points
 set wr_singlescale
 set wr_vecnames
 set numdgt=9

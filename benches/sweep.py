@@ -2,13 +2,14 @@
 """The sweep: the tool's two predictions against ngspice over the stage counts, at schematic level.
 
 For each N we write the tool's netlist from the leaf schematics, run the flip bench's sequence
-on the piezo case for eta_F, and run the triboelectric bench at five points around the model's
+on the piezo case for eta_F, and run the triboelectric bench at three points around the model's
 power maximum. All runs of all stage counts go to one pool of workers, one ngspice thread each.
 The comparisons below decide; anything missing or garbled fails them. The figures of every stage
 count go to results.json in the output folder, which the datasheet's plot reads.
 """
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -49,15 +50,14 @@ TRIBOELECTRIC_CASES = {
     ("sg13g2", 4): "teng_b7_sg13g2_n4",
     ("sg13g2", 8): "teng_b7_sg13g2",
 }
-# SG13G2's triboelectric runs do not fit the sweep: at N = 4 they need about ten periods to settle
-# to 0.2 %, each run takes minutes where SKY130 takes seconds, and one run in five held its time
-# step near 1e-10 s for good at the end of a return slot (docs/sweep.md). On that kit the sweep
-# holds eta_F alone for now.
-TRIBOELECTRIC = {"sky130": True, "sg13g2": False}
 # The SG13G2 flying capacitor's metal fingers exist only in its extraction, so on that kit the
 # sweep's netlists take these leaf cells as extracted, in place of their schematics. bf_fbr's is
 # the project's own, since Magic misreads its upper diodes' size.
 EXTRACTED_LEAVES = {"sky130": (), "sg13g2": ("bf_mim_unit", "bf_switch", "bf_fbr")}
+# signoff's extraction counts those fingers 1.84 times above a field solution of the kit's stack
+# (design review R21), so the sweep lowers the unit's finger capacitor to the field value and
+# compares both figures with the sizer's predictions at that value.
+FIELD_VALUE_LEAF = {"sg13g2": "bf_mim_unit"}
 EXTRACTED = REPO / "build" / "extracted"
 
 RESULTS = "results.json"
@@ -131,12 +131,57 @@ def extracted_leaf(kit, cell):
     return path
 
 
+def finger_excess(kit):
+    """What signoff's extraction counts of one unit's fingers beyond their field value, in F."""
+    with open(REPO / "kits" / f"{kit}.toml", "rb") as handle:
+        unit = tomllib.load(handle)["unit"]
+    excess = (float(unit["finger_capacitance_pf"]) - float(unit["finger_field_capacitance_pf"])) * 1e-12
+    if not excess > 0.0:
+        raise BenchError(f"kits/{kit}.toml: the fingers' field value is not under the extracted one")
+    return excess
+
+
+def field_value_fingers(kit, leaf):
+    """Lowers the unit's largest capacitor between its plates by the fingers' excess, in place."""
+    lines = Path(leaf).read_text().splitlines()
+    total, index = ngspice_run.pair_capacitance(lines, ("TOP", "BOT"))
+    excess = finger_excess(kit)
+    if index is None or not total > excess:
+        raise BenchError(f"{leaf}: the plates hold {total * 1e12:.3f} pF of capacitors, not more than "
+                         f"the fingers' excess of {excess * 1e12:.3f} pF")
+    match = ngspice_run.CAPACITOR_LINE.match(lines[index])
+    value = ngspice_run.number(match.group(4), match.group(1))
+    if not value > excess:
+        raise BenchError(f"{leaf}: {match.group(1)} holds {value * 1e12:.3f} pF, not more than the excess")
+    lines[index] = f"{match.group(1)} {match.group(2)} {match.group(3)} {value - excess:.6g}"
+    Path(leaf).write_text("\n".join(lines) + "\n")
+    return value - excess
+
+
+def field_value(kit, sizing_path, piezo=True):
+    """The sizer's realised Ck at the fingers' field value and, for the piezo case, its flip
+    predictions there, or None on a kit without fingers."""
+    if kit not in FIELD_VALUE_LEAF:
+        return None
+    try:
+        sizing = json.loads(Path(sizing_path).read_text())
+        found = {"ck_pf": {key: float(value) for key, value in sizing["realised_field_capacitance_pf"].items()}}
+        if piezo:
+            found["eta_by_corner"] = {key: float(value) for key, value in sizing["eta_f_field_by_corner"].items()}
+            found["fractions"] = [float(value) for value in sizing["steady_state_fractions_field"]]
+        return found
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{sizing_path}: no field-value figures: {error!r}") from None
+
+
 def build(kit, stages, folder):
     """Leaf netlists, sizing reports and flattened netlists of every stage count."""
     folder = Path(folder)
     tool("params", "--kit", kit, "--out", str(folder))
     for cell in EXTRACTED_LEAVES[kit]:
         shutil.copyfile(extracted_leaf(kit, cell), folder / "cells" / kit / f"{cell}.spice")
+    if kit in FIELD_VALUE_LEAF:
+        field_value_fingers(kit, folder / "cells" / kit / f"{FIELD_VALUE_LEAF[kit]}.spice")
     netlists = {}
     for n in stages:
         cell = f"bigflip_{kit}_n{n}"
@@ -160,7 +205,11 @@ def corner(kit):
 
 def piezo_run(kit, n, netlist, folder):
     """The flip bench's sequence on the schematic, without its settling windows: eta_F only."""
-    instance = flip.load_instance(f"bigflip_{kit}_n{n}", Path(folder).parent.parent / "piezo")
+    sizings = Path(folder).parent.parent / "piezo"
+    instance = flip.load_instance(f"bigflip_{kit}_n{n}", sizings)
+    field = field_value(kit, sizings / instance.name / "sizing.json")
+    if field is not None:
+        instance = dataclasses.replace(instance, eta_by_corner=field["eta_by_corner"], fractions=field["fractions"])
     setting = ngspice_run.at_corner(corner(kit), netlist, folder, ngspice_run.pdk_root(), kit=kit)
     ngspice_run.copy_netlist(netlist, setting.folder / "cells.spice")
     ports = ngspice_run.subckt_ports(setting.folder / "cells.spice", instance.name)
@@ -169,7 +218,7 @@ def piezo_run(kit, n, netlist, folder):
         flip.setup_text(instance, ports, timeline, setting, flip.FLIP_VREC_V[kit]))
     shutil.copyfile(flip.DECK, setting.folder / "flip.sp")
     try:
-        _, cpu, _ = ngspice_run.run(setting.folder / "flip.sp")
+        _, cpu, _ = ngspice_run.run(setting.folder / "flip.sp", flip.ACCEPTED_POINTS)
     except ngspice_run.NgspiceError as error:
         raise BenchError(str(error)) from None
     time_, v_p, v_n = ngspice_run.read_columns(setting.folder / "flip.dat", ["v(vp)", "v(vn)"])
@@ -181,7 +230,11 @@ def piezo_run(kit, n, netlist, folder):
 
 
 def teng_setting(kit, n, netlist, folder):
-    instance = teng.load_instance(f"bigflip_{kit}_n{n}", Path(folder).parent.parent / "teng")
+    sizings = Path(folder).parent.parent / "teng"
+    instance = teng.load_instance(f"bigflip_{kit}_n{n}", sizings)
+    field = field_value(kit, sizings / instance.name / "sizing.json", piezo=False)
+    if field is not None:
+        instance = dataclasses.replace(instance, ck_pf=field["ck_pf"])
     source = teng.load_source(CASES / f"{TRIBOELECTRIC_CASES[(kit, n)]}.toml")
     setting = ngspice_run.at_corner(corner(kit), netlist, folder, ngspice_run.pdk_root(), kit=kit)
     teng.charge_kept(source, setting.folder / "source_check")
@@ -208,8 +261,6 @@ def sweep(kits=KITS, stages=STAGES, jobs=1, out=REPO / "build" / "sweep", report
             continue
         for n in stages:
             netlists[(kit, n)] = built[n]
-            if not TRIBOELECTRIC[kit]:
-                continue
             try:
                 settings[(kit, n)] = teng_setting(kit, n, built[n], folder / f"n{n}" / "teng")
             except BenchError as error:
@@ -250,11 +301,9 @@ def sweep(kits=KITS, stages=STAGES, jobs=1, out=REPO / "build" / "sweep", report
                 stage.errors.append(f"triboelectric maximum: {error}")
         report_stage(stage, report)
     for kit in kits:
-        if not TRIBOELECTRIC[kit]:
-            report(f"sweep {kit}: no triboelectric runs, since they do not fit the sweep on this kit yet")
         if EXTRACTED_LEAVES[kit]:
-            report(f"sweep {kit}: netlists hold signoff's extraction of {', '.join(EXTRACTED_LEAVES[kit])}; "
-                   "the comparison measures the model against those netlists")
+            report(f"sweep {kit}: netlists hold signoff's extraction of {', '.join(EXTRACTED_LEAVES[kit])}"
+                   + (f", with {FIELD_VALUE_LEAF[kit]}'s fingers at their field value" if kit in FIELD_VALUE_LEAF else ""))
         cpu = sum(stage.cpu_piezo + stage.cpu_teng for stage in results.values() if stage.kit == kit)
         report(f"sweep {kit}: {cpu:.0f} s of ngspice CPU")
     report(f"sweep: {time.monotonic() - started:.0f} s of wall time on {jobs} workers")
@@ -269,7 +318,9 @@ def stage_record(stage):
                    for side in ("simulated", "model")}
         maximum["v_d"] = stage.maximum["v_d"]
     points = [{"vrec_v": point.v_rec, "power_nw": point.p_sshi * 1e9, "eta_p": point.eta_p, "eta_n": point.eta_n,
-               "v_d": point.v_d, "periods": point.periods} for point in stage.points]
+               "v_d": point.v_d, "periods": point.periods, "period_powers_nw": [value * 1e9 for value in point.powers],
+               "ratio": point.ratio, "try": power.attempt_text(point.attempt), "failed_tries": point.failures,
+               "cpu_s": point.cpu} for point in stage.points]
     return {"kit": stage.kit, "stages": stage.stages, "eta": stage.eta, "points": points, "maximum": maximum,
             "errors": stage.errors, "cpu_s": {"piezo": stage.cpu_piezo, "triboelectric": stage.cpu_teng}}
 

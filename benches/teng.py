@@ -4,9 +4,11 @@ V_REC of a grid, driven by the charge-defined source of benches/teng_source.sp.
 
 Each V_REC is one ngspice run of benches/teng.sp that starts from the model's steady state at
 that V_REC and flips at every zero crossing of the source current. V_REC is an ideal source whose
-current we integrate over whole periods, and a point counts once its last two periods agree to
-0.2 %. Before any run the bench checks its own source: with the source off and nothing attached,
-a charged C_T must keep its charge over a period.
+current we integrate over whole periods. From that start each period's power moves by a fraction
+of the step before, so we fit P_n = L + A r^n through the last three periods and take the limit L
+as the point's power once the fit shows a converging approach close to its end. Before any run
+the bench checks its own source: with the source off and nothing attached, a charged C_T must
+keep its charge over a period.
 """
 
 import argparse
@@ -34,26 +36,38 @@ LIMITS_FILE = REPO / "signoff" / "bigflip_sky130_n4.limits.toml"
 BIGFLIP = REPO / "target" / "release" / "bigflip"
 
 # grid around the model's maximum
-GRID_FACTORS = (0.8, 0.9, 1.0, 1.1, 1.2)
+GRID_FACTORS = (0.85, 1.0, 1.15)
 
-# periods and steps
-PERIOD_COUNTS = (6, 10)
-CONVERGED = 0.002
+# periods and the limit fit
+# A point runs four periods and, if the fit is not accepted, five, and fails after five. Three
+# periods would give a fit, but at N = 4 on SKY130 its limit lies up to 0.35 % above the six-period
+# power, where four periods agree to 0.02 %. At six the N = 1 points have settled to a few parts in
+# 1e5 per period and ngspice's scatter puts their fitted ratio above the bound.
+PERIOD_STEPS = (4, 5)
+RATIO_LIMIT = 0.7
+LIMIT_TOLERANCE = 0.01
 TSTEP_S = 10.0e-9
-TMAX_S = 20.0e-6
-# When a flip pulls the held terminal about 0.1 V below VSS, the lower diode's junction charge
-# steps there in ngspice-45 (the power bench's note on TMAX) and a run can stop with "timestep
-# too small" at a phase edge. A smaller maximum step does not help, since the step is already
-# tiny at the edge, so such a run is tried again with slower phase edges. At three points that
-# stopped, 2, 5 and 10 ns edges gave powers within 0.1 % of each other. On SG13G2 a 1 ns edge at
-# the end of a return slot can hold the time step near 1e-10 s for good, without an error to
-# retry on, so that kit starts from 5 ns.
-EDGES_S = {"sky130": (flip.EDGE_S, 2.0e-9, 5.0e-9), "sg13g2": (5.0e-9, 10.0e-9, 20.0e-9)}
+
+# tries and bound
+# Each kit runs the power bench's list of tries (power.ATTEMPTS). On SG13G2 the step can shrink to
+# about 1e-15 s at the end of a return slot and crawl on without an error, so only the bound ends
+# such a try, and the tighter the bound the less CPU a crawl costs. A clean period took 708, 936,
+# 1386 and 2278 accepted points at N = 1, 2, 4 and 8 on SG13G2 and a few less on SKY130 (the sweep
+# of 2026-12-21), about 600 + 210 N, and the bound is twice 600 + 220 N.
+POINTS_BASE = 600
+POINTS_PER_STAGE = 220
+POINTS_MARGIN = 2
+
+
+def accepted_points_per_period(stages):
+    return POINTS_MARGIN * (POINTS_BASE + POINTS_PER_STAGE * stages)
 
 # source check
 CHARGE_KEPT = 0.001
 CHECK_VOLTAGE_V = 1.0
 CHECK_STEPS = 2000
+# three times the 2008 points of the check on teng_b7_sky130
+CHECK_ACCEPTED_POINTS = 6024
 
 MODEL_FIGURES = ["power_nw", "eta_p", "eta_n", "before_flip_n_v", "validity_bound_v",
                  "maximum_vrec_v", "maximum_power_nw", "bound_limited"]
@@ -105,17 +119,20 @@ class Instance:
 class Point:
     v_rec: float
     powers: list
+    limit: float
+    ratio: float
     v_d: float
     eta_p: float
     eta_n: float
     periods: int
-    edge: float
+    attempt: power.Attempt
     cpu: float
     start: dict
+    failures: list
 
     @property
     def p_sshi(self):
-        return self.powers[-1]
+        return self.limit
 
 
 def load_source(path):
@@ -227,7 +244,7 @@ def compare(instance, source, points, capacitor="typ", model=model_point):
 
 # the deck
 
-def setup_text(instance, source, ports, setting, v_rec, start, periods, edge=flip.EDGE_S):
+def setup_text(instance, source, ports, setting, v_rec, start, periods, attempt=power.ATTEMPTS["sky130"][0]):
     """The block, its sources and start voltages, and the run, for one V_REC."""
     stop = periods * source.period
     lines = [f"* {instance.name} on {source.name} at V_REC {v_rec:.4f} V, {periods} periods",
@@ -242,29 +259,61 @@ def setup_text(instance, source, ports, setting, v_rec, start, periods, edge=fli
     if set(phases) != set(phase_ports):
         raise BenchError(f"the schedule drives {sorted(phases)}, the block has {phase_ports}")
     for name in phase_ports:
-        lines.append(f"V{name} {name} 0 {flip.pwl(phases[name], setting.vdd_lv, stop, edge)}")
+        lines.append(f"V{name} {name} 0 {flip.pwl(phases[name], setting.vdd_lv, stop, attempt.edge)}")
 
     if len(start["plates"]) != instance.stages:
         raise BenchError(f"{len(start['plates'])} start voltages for {instance.stages} stages")
     ics = [f"v(vn)={start['before_flip_n_v']:.6g}", "v(vp)=0"]
     ics += [f"v(xdut.plate{k})={plate:.6g}" for k, plate in enumerate(start["plates"], 1)]
     lines.append(".ic " + " ".join(ics))
-    lines.append(f".tran {TSTEP_S:g} {stop:.9g} 0 {TMAX_S:g}")
+    if attempt.reltol is not None:
+        lines.append(f".option reltol={attempt.reltol:g}")
+    lines.append(f".tran {TSTEP_S:g} {stop:.9g} 0 {attempt.tmax:g}")
     return "\n".join(lines) + "\n"
 
 
 # waveform arithmetic
 
-def settled(powers, tolerance=CONVERGED):
-    """Whether the last two periods' powers agree to the tolerance."""
-    if len(powers) < 2:
-        raise BenchError("fewer than two periods to compare")
-    last, before = powers[-1], powers[-2]
-    if not (math.isfinite(last) and math.isfinite(before)):
-        raise BenchError("a period's power is not a number")
-    if last <= 0.0:
-        return False
-    return abs(last - before) <= tolerance * last
+def period_limit(powers):
+    """The limit L and ratio r of P_n = L + A r^n through the last three periods' powers, both
+    NaN when the first two of them are equal or r is 1."""
+    if not isinstance(powers, (list, tuple)):
+        raise BenchError(f"the period powers are {powers!r}, not a list")
+    if len(powers) < 3:
+        raise BenchError(f"{len(powers)} period powers, fewer than the three of a fit")
+    for value in powers:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"a period's power is {value!r}, not a number")
+    first, second, third = powers[-3:]
+    step, next_step = second - first, third - second
+    if step == 0.0 or next_step == step:
+        return math.nan, math.nan
+    ratio = next_step / step
+    return third + next_step * ratio / (1.0 - ratio), ratio
+
+
+def limit_accepted(powers):
+    """The fitted limit and ratio, and whether they count: the ratio strictly between 0 and
+    RATIO_LIMIT and the limit within LIMIT_TOLERANCE of a last period that carries power."""
+    limit, ratio = period_limit(powers)
+    last = powers[-1]
+    accepted = last > 0.0 and 0.0 < ratio < RATIO_LIMIT and abs(limit - last) <= LIMIT_TOLERANCE * last
+    return limit, ratio, accepted
+
+
+def settle(run_periods, what, steps=PERIOD_STEPS):
+    """Runs run_periods(count) for each count of `steps` until the fit through the powers it
+    returns first is accepted; returns the count, its limit and ratio, and the run's result.
+    A run past the last count fails."""
+    for periods in steps:
+        result = run_periods(periods)
+        limit, ratio, accepted = limit_accepted(result[0])
+        if accepted:
+            return periods, limit, ratio, result
+    listed = ", ".join(f"{value * 1e9:.4f}" for value in result[0])
+    raise BenchError(f"{what} has not settled in {periods} periods: {listed} nW, fitted ratio {ratio:.3g} "
+                     f"and limit {limit * 1e9:.4f} nW, where the ratio must lie between 0 and {RATIO_LIMIT} "
+                     f"and the limit within {LIMIT_TOLERANCE:.0%} of the last period")
 
 
 def point_figures(columns, source, stages, v_rec, periods):
@@ -282,11 +331,13 @@ def point_figures(columns, source, stages, v_rec, periods):
 
 # runs
 
-def simulate(instance, source, setting, ports, v_rec, start, periods):
-    """One run, tried with each phase edge of EDGES_S until ngspice gets through."""
-    failures = []
-    for edge in EDGES_S[instance.kit]:
-        folder = setting.folder / f"vrec_{v_rec:.4f}_{periods}p_{edge * 1e9:g}ns"
+def simulate(instance, source, setting, ports, v_rec, start, periods, failed):
+    """One run, tried with each of the kit's tries until ngspice gets through; the failed tries go
+    into `failed`. Returns the columns, the try and the run's CPU seconds."""
+    attempts = power.ATTEMPTS[instance.kit]
+
+    def attempt_run(attempt):
+        folder = setting.folder / f"vrec_{v_rec:.4f}_{periods}p_try{attempts.index(attempt) + 1}"
         ngspice_run.prepare(folder, (setting.folder / ".spiceinit").read_text())
         for name in ("header.spice", "cells.spice"):
             (folder / name).unlink(missing_ok=True)
@@ -294,43 +345,50 @@ def simulate(instance, source, setting, ports, v_rec, start, periods):
         shutil.copyfile(SOURCE_MODEL, folder / SOURCE_MODEL.name)
         shutil.copyfile(DECK, folder / DECK.name)
         (folder / "teng_setup.spice").write_text(
-            setup_text(instance, source, ports, setting, v_rec, start, periods, edge))
-        try:
-            _, cpu, _ = ngspice_run.run(folder / DECK.name)
-        except ngspice_run.NgspiceError as error:
-            if "timestep too small" not in str(error).lower():
-                raise BenchError(str(error)) from None
-            failures.append(f"{edge * 1e9:g} ns edges: {error}")
-            continue
+            setup_text(instance, source, ports, setting, v_rec, start, periods, attempt))
+        _, cpu, _ = ngspice_run.run(folder / DECK.name, accepted_points_per_period(instance.stages) * periods)
         columns = ngspice_run.read_columns(folder / "teng.dat", ["v(vp)", "v(vn)", "i(vrec)"])
         stop = periods * source.period
         if abs(columns[0][-1] - stop) > 1e-6 * stop:
             raise BenchError(f"{folder}: the run ends at {columns[0][-1]:.9g} s, not {stop:.9g} s")
         # wrdata prints nine digits, so the last time point may read a hair short of the stop
         columns[0][-1] = stop
-        return columns, edge, cpu
-    raise BenchError(f"V_REC {v_rec:g} V stopped at every phase edge: " + "; ".join(failures))
+        return columns, cpu
+
+    (columns, cpu), attempt = power.first_through(attempts, attempt_run, f"V_REC {v_rec:g} V over {periods} periods",
+                                                  failed)
+    return columns, attempt, cpu
 
 
 def run_point(instance, source, setting, ports, v_rec):
-    """One converged grid point, started from the model's steady state at the sizer's drop."""
+    """One settled grid point, started from the model's steady state at the sizer's drop."""
     start = model_point(instance, source, v_rec, instance.drop_typ, setting.capacitor)
-    cpu = 0.0
-    for periods in PERIOD_COUNTS:
-        columns, edge, used = simulate(instance, source, setting, ports, v_rec, start, periods)
-        cpu += used
+    spent = {"cpu": 0.0, "failed": []}
+
+    def run_periods(periods):
+        failed = []
+        try:
+            columns, attempt, cpu = simulate(instance, source, setting, ports, v_rec, start, periods, failed)
+        finally:
+            spent["cpu"] += sum(error.cpu for _, error in failed)
+            spent["failed"] += [f"{periods} periods, {power.attempt_text(tried)}: {error}" for tried, error in failed]
+        spent["cpu"] += cpu
         powers, v_d, eta_p, eta_n = point_figures(columns, source, instance.stages, v_rec, periods)
-        if settled(powers):
-            return Point(v_rec, powers, v_d, eta_p, eta_n, periods, edge, cpu, start)
-    listed = ", ".join(f"{p * 1e9:.4f}" for p in powers)
-    raise BenchError(f"V_REC {v_rec:g} V has not settled to {CONVERGED:.1%} in {periods} periods: {listed} nW")
+        return powers, v_d, eta_p, eta_n, attempt
+
+    periods, limit, ratio, (powers, v_d, eta_p, eta_n, attempt) = settle(run_periods, f"V_REC {v_rec:g} V")
+    return Point(v_rec, powers, limit, ratio, v_d, eta_p, eta_n, periods, attempt, spent["cpu"], start,
+                 spent["failed"])
 
 
 def report_points(points, report=print, figures=True):
-    report("V_REC (V), P (nW), eta_p, eta_n, V_D (V), periods, phase edge (ns), CPU (s)")
+    report("V_REC (V), P (nW), last period (nW), ratio, eta_p, eta_n, V_D (V), periods, CPU (s), try")
     for point in points:
-        report(f"  {point.v_rec:.4f} {point.p_sshi * 1e9:9.4f} {point.eta_p:.4f} {point.eta_n:.4f} "
-               f"{point.v_d:.4f} {point.periods:2d} {point.edge * 1e9:g} {point.cpu:.1f}")
+        report(f"  {point.v_rec:.4f} {point.p_sshi * 1e9:9.4f} {point.powers[-1] * 1e9:9.4f} {point.ratio:5.3f} "
+               f"{point.eta_p:.4f} {point.eta_n:.4f} {point.v_d:.4f} {point.periods:2d} {point.cpu:6.1f} "
+               f"{power.attempt_text(point.attempt)}")
+        for failure in point.failures:
+            report(f"    failed try at {point.v_rec:.4f} V, {failure}")
     if not figures:
         return
     for index, point in enumerate(points, 1):
@@ -359,6 +417,7 @@ Xsource vp 0 teng_source c_min={c_min:.9g} ratio={ratio:.9g} f_source={frequency
 .ic v(vp)={v0:g}
 .tran {step:.9g} {stop:.9g} 0 {step:.9g}
 .control
+stop after $accepted_points
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -380,7 +439,7 @@ def run_check_deck(source, folder, model, current, v0, extra, vectors, stop):
                                       frequency=source.frequency, current=current, v0=v0, extra=extra,
                                       step=stop / CHECK_STEPS, stop=stop, vectors=" ".join(vectors)))
     try:
-        ngspice_run.run(deck)
+        ngspice_run.run(deck, CHECK_ACCEPTED_POINTS)
     except ngspice_run.NgspiceError as error:
         raise BenchError(str(error)) from None
     columns = ngspice_run.read_columns(folder / "check.dat", vectors)

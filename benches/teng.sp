@@ -16,6 +16,7 @@ Xsource vp vn teng_source c_min={teng_c_min} ratio={teng_ratio} f_source={teng_f
 .save v(vp) v(vn) i(vrec)
 
 .control
+stop after $accepted_points
 set wr_singlescale
 set wr_vecnames
 set numdgt=9

@@ -103,6 +103,123 @@ def test_a_short_garbled_or_unordered_grid_fails(pairs):
         teng.grid_maximum(pairs)
 
 
+# the three-point grid
+
+THREE = [0.85, 1.0, 1.15]
+
+
+def test_three_points_place_the_vertex_of_a_parabola():
+    v_rec, value = teng.grid_maximum([(v, parabola(v)) for v in THREE])
+    assert v_rec == pytest.approx(1.05)
+    assert value == pytest.approx(10.0)
+
+
+def test_three_unequal_points_give_the_best_in_either_order():
+    v_up, p_up = teng.grid_maximum(list(zip(THREE, [2.0, 4.0, 3.0])))
+    v_down, p_down = teng.grid_maximum(list(zip(THREE, [3.0, 4.0, 2.0])))
+    assert 1.0 < v_up < 1.15 and 0.85 < v_down < 1.0
+    assert v_up - 1.0 == pytest.approx(1.0 - v_down)
+    assert p_up == pytest.approx(p_down)
+
+
+@pytest.mark.parametrize("values", [[4.0, 3.0, 2.0], [2.0, 3.0, 4.0]])
+def test_a_best_point_on_either_end_of_three_is_undecided(values):
+    with pytest.raises(BenchError, match="undecided"):
+        teng.grid_maximum(list(zip(THREE, values)))
+
+
+# the limit of the periods
+
+def geometric(limit, amplitude, ratio, count=3):
+    return [limit + amplitude * ratio ** n for n in range(1, count + 1)]
+
+
+@pytest.mark.parametrize("amplitude", [-0.004, 0.004])
+def test_a_ratio_just_under_the_bound_is_accepted(amplitude):
+    limit, ratio, accepted = teng.limit_accepted(geometric(1.0e-9, amplitude * 1e-9, 0.699))
+    assert accepted
+    assert ratio == pytest.approx(0.699)
+    assert limit == pytest.approx(1.0e-9)
+
+
+@pytest.mark.parametrize("amplitude", [-0.004, 0.004])
+def test_a_ratio_just_over_the_bound_is_refused(amplitude):
+    _, ratio, accepted = teng.limit_accepted(geometric(1.0e-9, amplitude * 1e-9, 0.701))
+    assert ratio == pytest.approx(0.701)
+    assert not accepted
+
+
+@pytest.mark.parametrize("powers", [[1.0, 1.002, 1.002], [1.0, 1.002, 1.001], [1.002, 1.0, 1.001]])
+def test_a_ratio_of_zero_or_below_is_refused(powers):
+    _, ratio, accepted = teng.limit_accepted(powers)
+    assert ratio <= 0.0
+    assert not accepted
+
+
+# At r = 0.5 the limit lies one last step beyond the last period.
+@pytest.mark.parametrize("last_step", [0.0099, -0.0099])
+def test_a_limit_just_within_one_percent_of_the_last_period_is_accepted(last_step):
+    powers = [1.0 - 3 * last_step, 1.0 - last_step, 1.0]
+    limit, ratio, accepted = teng.limit_accepted(powers)
+    assert ratio == pytest.approx(0.5)
+    assert limit == pytest.approx(1.0 + last_step)
+    assert accepted
+
+
+@pytest.mark.parametrize("last_step", [0.0101, -0.0101])
+def test_a_limit_just_past_one_percent_of_the_last_period_is_refused(last_step):
+    powers = [1.0 - 3 * last_step, 1.0 - last_step, 1.0]
+    limit, _, accepted = teng.limit_accepted(powers)
+    assert limit == pytest.approx(1.0 + last_step)
+    assert not accepted
+
+
+def test_the_fit_takes_the_last_three_periods():
+    powers = [5.0, 0.1] + geometric(2.0, -0.01, 0.5)
+    limit, ratio, accepted = teng.limit_accepted(powers)
+    assert (limit, ratio, accepted) == (pytest.approx(2.0), pytest.approx(0.5), True)
+
+
+def test_a_constant_series_or_one_without_power_is_refused():
+    assert not teng.limit_accepted([1.0, 1.0, 1.0])[2]
+    assert not teng.limit_accepted(geometric(-1.0, -0.01, 0.5))[2]
+
+
+@pytest.mark.parametrize("powers", [None, [], [1.0, 1.01], [1.0, math.nan, 1.0], [1.0, math.inf, 1.0],
+                                    [1.0, None, 1.0], [1.0, "1.01", 1.0], [1.0, True, 1.0]])
+def test_missing_or_garbled_period_powers_fail(powers):
+    with pytest.raises(BenchError):
+        teng.limit_accepted(powers)
+
+
+def test_a_point_settles_at_the_first_count_whose_fit_is_accepted():
+    asked = []
+
+    def run_periods(periods):
+        asked.append(periods)
+        ratio = 0.8 if periods == 4 else 0.4
+        return (geometric(1.0, -0.005, ratio, periods), "run of " + str(periods))
+
+    periods, limit, ratio, result = teng.settle(run_periods, "the point")
+    assert asked == [4, 5] and periods == 5
+    assert ratio == pytest.approx(0.4) and limit == pytest.approx(1.0)
+    assert result[1] == "run of 5"
+
+
+def test_a_point_that_never_settles_fails_at_the_fixed_count():
+    asked = []
+
+    def run_periods(periods):
+        asked.append(periods)
+        return (geometric(1.0e-9, -0.05e-9, 0.9, periods),)
+
+    with pytest.raises(BenchError, match="has not settled in 5 periods.*fitted ratio 0.9"):
+        teng.settle(run_periods, "the point")
+    assert asked == [4, 5]
+
+
+
+
 # the triboelectric comparison
 
 class FakePoint:

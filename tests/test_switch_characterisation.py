@@ -43,7 +43,7 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     monkeypatch.setenv("PATH", str(folder))
     deck = tmp_path / "run" / "deck.sp"
     deck.parent.mkdir()
-    deck.write_text("title\n.end\n")
+    deck.write_text("title\n.control\nstop after $accepted_points\n.endc\n.end\n")
     return deck
 
 
@@ -176,30 +176,30 @@ def test_missing_netlist_fails(tmp_path):
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(Error, match="ngspice is not on PATH"):
-        characterise.run_ngspice(tmp_path / "deck.sp")
+        characterise.run_ngspice(tmp_path / "deck.sp", 100)
 
 
 def test_ngspice_error_line_fails(tmp_path, monkeypatch):
     deck = fake_ngspice(tmp_path, monkeypatch, "echo 'Error: unknown subckt: xdut'\necho 'a = 1'\n")
     with pytest.raises(Error, match="unknown subckt"):
-        characterise.run_ngspice(deck)
+        characterise.run_ngspice(deck, 100)
 
 
 def test_failed_measure_fails(tmp_path, monkeypatch):
     deck = fake_ngspice(tmp_path, monkeypatch, "echo ' meas tran e_hv_rise integ p_hv failed!'\n")
     with pytest.raises(Error, match="failed!"):
-        characterise.run_ngspice(deck)
+        characterise.run_ngspice(deck, 100)
 
 
 def test_ngspice_exit_status_fails(tmp_path, monkeypatch):
     deck = fake_ngspice(tmp_path, monkeypatch, "echo 'a = 1'\nexit 3\n")
     with pytest.raises(Error, match="exited with 3"):
-        characterise.run_ngspice(deck)
+        characterise.run_ngspice(deck, 100)
 
 
 def test_clean_ngspice_output_is_read(tmp_path, monkeypatch):
     deck = fake_ngspice(tmp_path, monkeypatch, "echo 'Warning: deck is odd'\necho 'a = 1'\n")
-    text, cpu_s, warnings = characterise.run_ngspice(deck)
+    text, cpu_s, warnings = characterise.run_ngspice(deck, 100)
     assert characterise.parse_figures(text)[0] == {"a": 1.0}
     assert cpu_s >= 0 and warnings == ["Warning: deck is odd"]
 

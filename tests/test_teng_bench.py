@@ -8,6 +8,8 @@ import pytest
 
 PROJECT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT / "benches"))
+import power  # noqa: E402
+import sweep_periods_study as study  # noqa: E402
 import teng  # noqa: E402
 from ngspice_run import BenchError  # noqa: E402
 
@@ -71,21 +73,21 @@ def test_a_missing_or_garbled_case_is_refused(tmp_path):
         teng.load_source(flat)
 
 
-# convergence between periods
+# the old scheme's rule between periods, which the study of the period count replays
 
 def test_periods_settle_just_inside_the_tolerance_and_not_just_past_it():
-    assert teng.settled([1.0, 1.0019])
-    assert teng.settled([1.0019, 1.0])
-    assert not teng.settled([1.0, 1.0021])
-    assert not teng.settled([1.0021, 1.0])
+    assert study.settled([1.0, 1.0019])
+    assert study.settled([1.0019, 1.0])
+    assert not study.settled([1.0, 1.0021])
+    assert not study.settled([1.0021, 1.0])
 
 
 def test_a_period_without_power_or_a_lone_period_does_not_settle():
-    assert not teng.settled([0.0, 0.0])
+    assert not study.settled([0.0, 0.0])
     with pytest.raises(BenchError):
-        teng.settled([1.0])
+        study.settled([1.0])
     with pytest.raises(BenchError):
-        teng.settled([1.0, math.nan])
+        study.settled([1.0, math.nan])
 
 
 # the deck
@@ -110,6 +112,27 @@ def test_the_deck_starts_with_vn_high_and_the_plates_at_the_model():
     assert "Vphi_n1 phi_n1 0 pwl(0 1.8 1.8e-06 1.8" in text
     assert "Vphi_0p phi_0p 0 pwl(0 1.8 9.8e-06 1.8" in text
     assert "Vphi_p1 phi_p1 0 pwl(0 0 1.6e-05 0" in text
+
+
+def test_the_deck_carries_the_tries_maximum_step_edge_and_reltol():
+    instance = teng.Instance("bigflip_sg13g2_n4", "sg13g2", 4, 0.62, {"typ": 181.1})
+    source = teng.load_source(CASE)
+    ports = ("VP VN VREC VSS VDD_HV VDD_LV PHI_P1 PHI_P2 PHI_P3 PHI_P4 PHI_N1 PHI_N2 PHI_N3 PHI_N4 "
+             "PHI_0P PHI_0N").split()
+    text = teng.setup_text(instance, source, ports, Setting(), 1.4, START, 3, power.ATTEMPTS["sg13g2"][3])
+    assert ".option reltol=0.0001" in text
+    assert text.rstrip().endswith(f".tran 1e-08 {3 / 150:.9g} 0 2e-05")
+    assert "Vphi_n1 phi_n1 0 pwl(0 1.8 1.8e-06 1.8 1.81e-06 0" in text
+    text = teng.setup_text(instance, source, ports, Setting(), 1.4, START, 3, power.ATTEMPTS["sg13g2"][0])
+    assert "reltol" not in text and "1.8e-06 1.8 1.805e-06 0" in text
+
+
+def test_both_benches_take_one_list_of_tries():
+    # SKY130 keeps the triboelectric bench's 1, 2 and 5 ns edges at a 20 us step before it moves
+    # the step, and SG13G2 starts at 5 ns and ends on the tight reltol
+    sky130 = power.ATTEMPTS["sky130"]
+    assert [(attempt.tmax, attempt.edge) for attempt in sky130[:3]] == [(20e-6, 1e-9), (20e-6, 2e-9), (20e-6, 5e-9)]
+    assert power.ATTEMPTS["sg13g2"][0].edge == 5e-9 and power.ATTEMPTS["sg13g2"][-1].reltol == power.TIGHT_RELTOL
 
 
 def test_the_deck_refuses_start_voltages_for_another_stage_count():

@@ -26,6 +26,8 @@ DIODE_CARDS = "sky130A/libs.tech/combined/continuous/models_diodes.spice"
 PROCESSES = ("tt", "ss", "ff", "sf")
 TEMPERATURES = (-40, 27, 85)
 CURRENTS = ("100n", "200n", "300n", "400n", "500n")
+# three times the 701 points of each sweep in a clean run at tt
+ACCEPTED_POINTS = 2103
 DIODES = {
     "upper_p": ("VP", "VREC"),
     "upper_n": ("VN", "VREC"),
@@ -131,7 +133,7 @@ def read_figures(log):
 
 def run(folder):
     try:
-        text, _, _ = ngspice_run.run(folder / "diode_drop.sp")
+        text, _, _ = ngspice_run.run(folder / "diode_drop.sp", ACCEPTED_POINTS)
     except ngspice_run.NgspiceError as error:
         raise DropError(str(error)) from None
     return read_figures(text)

@@ -11,6 +11,7 @@ VP VP 0 0
 VN VN 0 0
 
 .control
+stop after $accepted_points
 set noaskquit
 save all UPPER_P UPPER_N LOWER_P LOWER_N
 foreach temperature -40 27 85

@@ -50,6 +50,7 @@ Vvp vp 0 0
 Vvrec vrec 0 {v_rec}
 
 .control
+stop after $accepted_points
 set wr_singlescale
 set wr_vecnames
 set numdgt=9

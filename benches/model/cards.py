@@ -51,6 +51,8 @@ EDGE_RISE_S = 0.5e-6
 EDGE_WIDTH_S = 1.0e-6
 EDGE_STOP_S = 2.5e-6
 EDGE_WINDOW_S = 0.25e-6
+# three times the 2544 points of the edge run on the SG13G2 card at tt (make views)
+ACCEPTED_POINTS = 7632
 
 # closed channel: conductance table over the common-mode voltage
 ON_STEP_V = 0.2
@@ -154,7 +156,7 @@ def characterise(kit, name, corner, temp, out, kit_data):
     for stale in folder.glob("*.dat"):
         stale.unlink()
     try:
-        text, cpu, _ = ngspice_run.run(deck)
+        text, cpu, _ = ngspice_run.run(deck, ACCEPTED_POINTS)
     except ngspice_run.NgspiceError as error:
         raise BenchError(str(error)) from None
     statics = ngspice_run.read_figures(text, ["i_hv_on", "i_lv_on", "i_hv_off", "i_lv_off"])

@@ -44,22 +44,19 @@ def one_period(instance, setting):
     v_d = power.drop_guess(instance, setting.temp)
     deck = setting.folder / "power.sp"
     deck.write_text(timed_deck())
-    failures = []
-    for attempt in power.ATTEMPTS[instance.kit]:
+
+    def attempt_run(attempt):
         text, _ = power.setup_text(instance, "flip", instance.v_rec_max, v_d, PERIODS, attempt, ports, setting)
         (setting.folder / "power_setup.spice").write_text(text)
-        try:
-            log, cpu, _ = ngspice_run.run(deck)
-        except ngspice_run.NgspiceError as error:
-            if "timestep too small" not in str(error).lower():
-                raise BenchError(str(error)) from None
-            failures.append(str(error))
-            continue
+        log, cpu, _ = ngspice_run.run(deck, power.ACCEPTED_POINTS_PER_PERIOD * PERIODS)
         found = ANALYSIS.findall(log)
         if len(found) != 1:
             raise BenchError(f"{deck}: expected one line of total analysis time, found {len(found)}")
-        return ngspice_run.number(found[0], "total analysis time"), cpu, attempt
-    raise BenchError(f"one period at {instance.v_rec_max:g} V stopped at every try: " + "; ".join(failures))
+        return ngspice_run.number(found[0], "total analysis time"), cpu
+
+    (analysis, cpu), attempt = power.first_through(power.ATTEMPTS[instance.kit], attempt_run,
+                                                   f"one period at {instance.v_rec_max:g} V", [])
+    return analysis, cpu, attempt
 
 
 def measure(cell, out=OUT, library=None, osdi=None):

@@ -53,6 +53,10 @@ GATE_TOLERANCE = 0.01
 # The level shifter's outputs must settle within a tenth of the 0.2 us non-overlap gap.
 DELAY_LIMIT = 20e-9
 
+# three times each deck's longest analysis at every corner of both kits' extracted bf_switch
+ACCEPTED_POINTS = {"ron.sp": 213, "ron_sg13g2.sp": 171, "energy.sp": 82554, "leak.sp": 3, "leak_sg13g2.sp": 3,
+                   "shift.sp": 33060, "shift_sg13g2.sp": 33060}
+
 FIGURE_PATTERN = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 NMOS_CARD = ["binunit", "epsrox", "toxe", "u0", "lu0", "wu0", "pu0", "ua", "lua", "wua", "pua",
@@ -376,10 +380,11 @@ def write_run(run, netlist, out, pdk_root, kit, meters=(), cm_stop=None, chip=KI
 
 # ngspice
 
-def run_ngspice(deck):
-    """Runs one deck in its own folder; returns its log text, CPU seconds and warnings."""
+def run_ngspice(deck, points):
+    """Runs one deck in its own folder, bounded to `points` per analysis; returns its log text,
+    CPU seconds and warnings."""
     try:
-        return ngspice_run.run(deck)
+        return ngspice_run.run(deck, points)
     except ngspice_run.NgspiceError as error:
         raise CharacterisationError(str(error)) from None
 
@@ -703,7 +708,7 @@ def characterise(netlist, out, only=None, jobs=4, cm_stop=None, report=print, ch
     decks = [write_run(run, netlist, out, pdk_root, kit,
                        meters if run.deck == "energy.sp" else (), cm_stop, chip) for run in runs]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        outputs = list(pool.map(run_ngspice, decks))
+        outputs = list(pool.map(run_ngspice, decks, [ACCEPTED_POINTS[run.deck] for run in runs]))
 
     results = {}
     for run, deck, (text, cpu_s, warnings) in zip(runs, decks, outputs):

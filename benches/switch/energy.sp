@@ -13,6 +13,7 @@ Vphi phi 0 pulse(0 {vdd_lv} 50n 1n 1n 250n 1u)
 .tran 0.1n 550n 0 0.02n
 
 .control
+stop after $accepted_points
 * $meter_devices (from the run header) lists the pull-up and pull-down of every node switched
 * between VDD_HV and VSS, so that the runner can split the supply charge into the part that
 * charges those nodes and the part that flows straight through. $meter_current names the

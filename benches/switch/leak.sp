@@ -15,6 +15,7 @@ Va_high a_high 0 {v_high}
 Vb_high b_high 0 {v_high}
 
 .control
+stop after $accepted_points
 op
 
 * currents into the pins

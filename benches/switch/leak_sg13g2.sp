@@ -21,6 +21,7 @@ Xpmos ap hv 0 hv sg13_hv_pmos w={pass_pmos_width} l={pass_length}
 Vap ap 0 {v_high}
 
 .control
+stop after $accepted_points
 op
 
 * currents into the pins

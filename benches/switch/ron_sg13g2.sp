@@ -22,6 +22,7 @@ Vpsense bp cm 0
 .dc Vcm 0 {cm_stop} {cm_step}
 
 .control
+stop after $accepted_points
 run
 
 * resistance per common-mode point

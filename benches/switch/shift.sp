@@ -19,6 +19,7 @@ Vpull_drain pull_drain 0 {vdd_hv / 2}
 .tran 0.05n 550n 0 0.05n
 
 .control
+stop after $accepted_points
 run
 
 * delay from PHI at half VDD_LV to each node at half its own supply

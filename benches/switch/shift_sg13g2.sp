@@ -16,6 +16,7 @@ Vshift_drain shift_drain 0 {vdd_hv / 2}
 .tran 0.05n 550n 0 0.05n
 
 .control
+stop after $accepted_points
 run
 
 * delay from PHI at half VDD_LV to each node at half its own supply

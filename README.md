@@ -61,7 +61,7 @@ names that run. docs/views.md says how to use the model.
 | `make check-datasheets` | regenerates the datasheets and plots from build/ and fails when a committed one differs outside its CPU block or misses a row of the sign-off report |
 | `make check-model` | runs the benches on each Verilog-A model at every corner and holds its figures to the extracted block's, after sign-off and `make check-fingers` |
 | `make budget` | prints the ngspice CPU time of each bench and corner in the last sign-off run of every configuration |
-| `make sweep` | runs the sweep alone: the tool's eta_F and triboelectric power maximum against ngspice at N = 1, 2, 4 and 8, on SKY130 from the leaf schematics and on SG13G2 (eta_F alone) from its extracted leaf cells |
+| `make sweep` | runs the sweep alone: the tool's eta_F and triboelectric power maximum against ngspice at N = 1, 2, 4 and 8, on SKY130 from the leaf schematics and on SG13G2 from its extracted leaf cells with the fingers at their field value |
 | `make teng` | runs the triboelectric bench on the extracted bigflip_sky130_n4 at tt, outside CI |
 
 `bigflip params --kit sky130` reads kits/sky130.toml and writes build/params/sky130.tcl and
@@ -111,8 +111,8 @@ The triboelectric bench (benches/teng.py with teng.sp and the charge-defined sou
 teng_source.sp) drives an instance from a triboelectric case and prints the harvested power and
 both flip efficiencies at each V_REC of a grid. The sweep (benches/sweep.py, run by pytest
 tests/test_sweep.py) writes the tool's netlists for N = 1, 2, 4 and 8 on both kits and compares,
-at tt, the flip bench's eta_F with the prediction and, on SKY130, the triboelectric bench's
-power maximum with the model's. `bigflip power` takes a triboelectric case with `--stages` in
+at tt, the flip bench's eta_F with the prediction and the triboelectric bench's power maximum
+with the model's. `bigflip power` takes a triboelectric case with `--stages` in
 place of `--eta` and prints the model's power, both efficiencies and the start voltages of the
 flying capacitors at one V_REC. docs/sweep.md gives the sweep's figures.
 

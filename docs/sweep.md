@@ -6,9 +6,9 @@ model takes both flip efficiencies from the settled cycle of charge sharing at e
 runs at N = 1, 2, 4 and 8 at tt on both kits: on SKY130 with the tool's netlists built from the
 leaf schematics, on SG13G2 with the extracted bf_mim_unit, bf_switch and bf_fbr in place of their
 schematics, since the flying capacitor's fingers exist only in the extraction (bf_fbr's is the
-project's own, docs/cells_sg13g2.md). On SG13G2 it
-compares eta_F alone for now. pytest runs it in CI (tests/test_sweep.py), and `make sweep` runs
-it alone.
+project's own, docs/cells_sg13g2.md). There the unit's finger capacitor is lowered to the field
+value of the kit's stack (design review R21), and the predictions are the sizer's at that value.
+pytest runs it in CI (tests/test_sweep.py), and `make sweep` runs it alone.
 
 ## What it runs
 
@@ -38,11 +38,12 @@ periods.
 | step | what the bench does |
 |---|---|
 | source check | with the source off and nothing attached, C_T charged to 1 V must keep C_T V within 0.1 % over a period, or the bench stops |
-| grid | five V_REC at 0.8, 0.9, 1.0, 1.1 and 1.2 times the model's V_REC of the maximum, at the sizer's drop and the realised Ck |
+| grid | three V_REC at 0.85, 1.0 and 1.15 times the model's V_REC of the maximum, at the sizer's drop and the realised Ck |
 | start | the model's settled cycle at that V_REC: top plates as after the flip at C_T,min, VN at the model's V_PT before the flip at C_T,max, VP at VSS |
-| run | flips at every zero crossing of the source current, from the one at C_T,max, at the operating timing; six periods, or ten if the last two of six differ by more than 0.2 % |
-| figures | the power of the last period, the charge-weighted drop of the conducting diode over it, and both flip efficiencies of its two flips |
-| maximum | the vertex of a parabola through the best point and its neighbours; a best point on either end of the grid fails |
+| run | flips at every zero crossing of the source current, from the one at C_T,max, at the operating timing; four periods, or five if the fit below is not accepted, and a failed point after five |
+| settled power | the limit L of P_n = L + A r^n fitted through the last three periods' powers, accepted only when 0 < r < 0.7 and L lies within 1 % of the last period |
+| figures | the settled power, the charge-weighted drop of the conducting diode over the last period, and both flip efficiencies of its two flips |
+| maximum | the vertex of the parabola through the three points; a best point on either end of the grid fails |
 | model | `bigflip power` at each grid V_REC, with the drop the bench measured at its best point, and the vertex of that curve |
 
 The two maxima must agree within 10 %, both in V_REC and in power. A point at or below the
@@ -54,6 +55,30 @@ the grid is therefore the tool's own maximum, which the bench prints beside it.
 The grid is placed with the sizer's drop of 0.47 V, while the bench's diodes drop 0.32 to 0.42 V
 at the few tens of nanoamperes the triboelectric source gives. The comparison uses the bench's
 drop, and the grid still brackets both maxima at every N, with the best point inside.
+
+Every ngspice run of the bench library is bounded by a count of accepted time points, set per deck
+from runs that did not stall, and reaching it fails the try like a "timestep too small" does. The
+triboelectric point runs the power bench's list of tries for its kit. On SKY130 that is 1, 2 and 5
+ns phase edges and then two other maximum steps; on SG13G2 5, 10 and 20 ns edges with maximum
+steps of 20, 15 and 25 us and then two tries at a reltol of 1e-4.
+
+## Fewer periods and points
+
+benches/sweep_periods_study.py ran the earlier scheme on SKY130 at every N, five V_REC from 0.8 to
+1.2 times the centre plus 0.85 and 1.15, six periods each, on 2026-12-21, and tests/cases/sweep/
+keeps every point's period powers. tests/test_sweep_periods.py holds the present scheme to them.
+
+| N | four-period limit against six periods | three-point vertex against five, V_REC | and power |
+|---|---|---|---|
+| 1 | within 0.003 % | 0.00 % | 0.00 % |
+| 2 | within 0.02 % | +0.02 % | +0.02 % |
+| 4 | within 0.02 % | +0.11 % | +0.30 % |
+| 8 | within 0.22 % | +0.31 % | +0.09 % |
+
+The fit over three periods would do at N = 1, 2 and 8, but at N = 4 its limit lies up to 0.35 %
+above the six-period power, since the approach there is not one geometric mode (the ratio fitted
+over periods 1 to 3 is 0.34, over 3 to 5 0.51). That case stays in tests/known_misses.md, and the
+bench starts at four periods.
 
 ## Cases
 
@@ -72,53 +97,52 @@ to lie above the validity bound and under V_REC,max.
 
 ## Figures
 
-From `make pytest` on 2026-12-21, on the tree that added the sweep, with eight workers.
+From `python3 benches/sweep.py --jobs 8` on 2026-12-21, on the tree that brought the fit, the
+three-point grid and SG13G2's triboelectric runs, with the machine otherwise idle. Errors are
+ngspice's against the model.
 
-| N | eta_F | predicted | error | ngspice maximum | model maximum | V_REC error | power error | V_D |
+| kit | N | eta_F | predicted | ngspice maximum | model maximum | V_REC error | power error | V_D |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.3308 | 0.3340 | 0.0032 | 1.876 V, 12.03 nW | 1.872 V, 11.78 nW | +0.2 % | +2.1 % | 0.418 V |
-| 2 | 0.4984 | 0.5007 | 0.0023 | 1.809 V, 8.73 nW | 1.810 V, 8.53 nW | -0.1 % | +2.3 % | 0.405 V |
-| 4 | 0.6670 | 0.6673 | 0.0003 | 1.458 V, 3.95 nW | 1.444 V, 3.73 nW | +1.0 % | +5.9 % | 0.379 V |
-| 8 | 0.8003 | 0.8005 | 0.0002 | 2.672 V, 8.52 nW | 2.709 V, 8.10 nW | -1.3 % | +5.3 % | 0.354 V |
+| SKY130 | 1 | 0.3307 | 0.3340 | 1.876 V, 12.03 nW | 1.872 V, 11.77 nW | +0.3 % | +2.2 % | 0.420 V |
+| SKY130 | 2 | 0.4984 | 0.5007 | 1.810 V, 8.72 nW | 1.809 V, 8.51 nW | +0.1 % | +2.5 % | 0.409 V |
+| SKY130 | 4 | 0.6670 | 0.6673 | 1.456 V, 3.95 nW | 1.439 V, 3.71 nW | +1.2 % | +6.5 % | 0.387 V |
+| SKY130 | 8 | 0.8003 | 0.8005 | 2.677 V, 8.52 nW | 2.700 V, 8.04 nW | -0.9 % | +5.9 % | 0.371 V |
+| SG13G2 | 1 | 0.2792 | 0.2792 | 1.226 V, 5.70 nW | 1.255 V, 5.73 nW | -2.3 % | -0.4 % | 0.563 V |
+| SG13G2 | 2 | 0.4389 | 0.4366 | 1.172 V, 4.24 nW | 1.209 V, 4.30 nW | -3.1 % | -1.5 % | 0.555 V |
+| SG13G2 | 4 | 0.6110 | 0.6078 | 1.002 V, 2.26 nW | 1.052 V, 2.35 nW | -4.8 % | -3.9 % | 0.540 V |
+| SG13G2 | 8 | 0.7585 | 0.7561 | none | | | | |
 
-ngspice finds 2 to 6 % more
-power than the model at every N, at nearly the same V_REC. We have not traced it. The bench's
-drop is weighted by charge, while the diode begins to conduct below it, as the power bench's
-baseline also shows (docs/bigflip_sky130_n4.md, hand comparisons), and the terminals' junction
-and wiring capacitance, which the model leaves out, shares in every flip.
+On SKY130 ngspice finds 2 to 7 % more power than the model at every N, at nearly the same V_REC.
+We have not traced it. The bench's drop is weighted by charge, while the diode begins to conduct
+below it, as the power bench's baseline also shows (docs/bigflip_sky130_n4.md, hand comparisons),
+and the terminals' junction and wiring capacitance, which the model leaves out, shares in every
+flip. On SG13G2 ngspice puts the maximum 2 to 5 % lower in V_REC and 0.4 to 4 % lower in power.
 
-### SG13G2
+At N = 8 on SG13G2 no point settles in five periods. From the model's cycle at the sizer's drop of
+0.62 V the start lies about 14 % above the settled power, and the powers approach it with a
+ratio near 0.58 a period, so after five periods the fit's limit still lies 1.3 to 1.7 % under
+the last one. A start at a drop of 0.53 V, about what the bench measures at these currents, put
+the first period within 0.3 % of the fifth in a scratch run, but from there the power creeps by
+0.1 % a period with a fitted ratio of 0.7 to 0.9, which the rule refuses too. That case stands in
+tests/known_misses.md.
 
-From `make pytest` on 2026-12-21, on the tree that added the kit to the sweep, with eight
-workers. The flying capacitors carry signoff's finger capacitance, which the design review's
-finding R21 reads about 1.9 times above a field solution, so the comparison measures the model
-against those netlists, and the sweep's output says so.
+## SG13G2's crawling step
 
-| N | eta_F | predicted | error |
-|---|---|---|---|
-| 1 | 0.3401 | 0.3401 | 0.0000 |
-| 2 | 0.5090 | 0.5076 | 0.0014 |
-| 4 | 0.6745 | 0.6734 | 0.0011 |
-| 8 | 0.8051 | 0.8048 | 0.0003 |
+Two runs showed what stopped the SG13G2 runs before. At N = 2 with the fingers at their field
+value, one point with 1 ns phase edges and another with 5 ns edges each reached the end of the
+first return slot of a flip (where PHI_P2 falls and SP2 opens) and then took accepted steps of
+4e-16 to 1e-10 s, 8e-16 s in the median: 3000 steps covered 0.37 ns. Over those steps SP2's gate
+GN falls smoothly from 2.51 to 0.12 V and its level shifter's QB rises, and the nodes that move
+besides are the PSP model's internal gate, source, drain and bulk nodes of SP2's two NMOS fingers;
+nothing oscillates. So the time step does not stop, it crawls, and the run only looks stalled.
+In a scratch copy of the kit's HV MOS parameters with the gate resistance (rshg, rgo) and the bulk
+and junction resistances (rbulko, rwello, rjunso, rjundo) set to zero the crawl stayed, so none
+of those is its cause. We have not traced it further.
 
-The triboelectric runs on SG13G2 are not in the sweep. We tried them at N = 4 outside CI, on
-2026-12-21, with the cases of each stage count that tests/cases now holds for the kit
-(teng_b7_sg13g2_n1, _n2, _n4 and teng_b7_sg13g2 for N = 8, each putting the maximum between 1.3
-and 1.5 V).
-
-- With the 1 ns phase edges of SKY130, the time step collapsed to about 1e-10 s at the end of a
-  return slot of the first or second flip, and the run made no progress in minutes, with
-  trapezoidal and with Gear integration, with KLU and without, and with a plain 231 pF capacitor
-  in place of the transducer. The charge-defined source is therefore not the cause.
-- With 5 ns edges four of the five grid points ran six periods, but none settled to 0.2 %: the
-  power still fell by 0.3 % in the sixth period, each period's fall about half the one before. The
-  fifth point held its time step near 1e-10 s for good in its fourth period.
-- Each six-period run took three to four minutes on the loaded machine, where SKY130 takes about
-  20 s, so the grid of four stage counts would need about an hour of CPU against the sweep's 20
-  CPU-minutes for both kits.
-
-The bench keeps the kit's own phase edges (5, 10 and 20 ns on SG13G2), but the SG13G2 power
-maximum is not compared, and we have not found the cause of the stall.
+The bound of accepted points now ends such a try, and the next try runs with other edges. In the
+run above one point at N = 2 crawled at 5 ns edges and ran at 10 ns, and another stopped with
+"timestep too small" at 5 ns and also ran at 10 ns. A crawl costs the CPU of the points up to the
+bound, about 270 s for that point.
 
 ## Hand comparisons
 
@@ -126,43 +150,45 @@ maximum is not compared, and we have not found the cause of the stall.
 |---|---|---|---|
 | source charge per half period, teng_b7_sky130 | 24.000 pC | 2 C_T,min Voc = 24 pC | `test_the_source_delivers_2_c_min_voc_per_half_period` |
 | charge kept by C_T over a period, source off | within 1e-12 | at most 0.1 %; a capacitor that follows time (i = C dv/dt) moves by 87 % and fails | `test_a_charged_transducer_keeps_its_charge_over_a_period`, `test_a_capacitor_that_follows_time_fails_the_source_check` |
-| power at N = 4, 1.398 V | 3.946 nW | equation 3 with the drop, fed with the bench's pair 0.2243 and 1.3140 and its drop 0.3785 V: 3.764 nW | `test_power_at_one_vrec_against_equation_3_by_hand` |
+| power on SKY130 at N = 4, 1.398 V | 3.943 nW | equation 3 with the drop, fed with the bench's pair 0.2246 and 1.3154 and its drop 0.3873 V: 3.740 nW | `test_power_at_one_vrec_against_equation_3_by_hand[sky130]` |
+| power on SG13G2 at N = 4, 1.012 V | 2.256 nW | equation 3 with the drop, fed with the bench's pair 0.2557 and 1.0640 and its drop 0.5404 V: 2.373 nW | `test_power_at_one_vrec_against_equation_3_by_hand[sg13g2]` |
 
 The last test holds equation 3 by hand within 10 % of the bench, and the tool's power at the same
-V_REC (3.729 nW, from its own settled cycle at the bench's drop) within 5 % of equation 3, so a
-factor of 2 or an exchanged pair fails either.
+V_REC, from its own settled cycle at the bench's drop, within 5 % of equation 3, so a factor of 2
+or an exchanged pair fails either. The figures are from the run above.
 
 ## Time
 
-One period was timed per stage count before the grid and the period count were fixed, at the
-grid's centre with four runs side by side: 0.55, 1.3, 3.7 and 12.5 s of CPU at N = 1, 2, 4 and 8.
-From a start at the model's steady state the power changes by 1.0 to 3.8 % in the first period
-and by a sixth to a half as much in each one after, so six periods reach the 0.2 % rule at every point
-of the run above. KLU and a save list of the three vectors read cut the N = 8 period by about a
-quarter, with the same power to 1e-7.
+ngspice CPU seconds of the run above, with eight workers.
 
-| N | ngspice CPU, piezo | ngspice CPU, triboelectric |
-|---|---|---|
-| 1 | 2.3 s | 19.4 s |
-| 2 | 4.2 s | 39.0 s |
-| 4 | 12.4 s | 104.5 s |
-| 8 | 51.6 s | 388.5 s |
+| kit | N | piezo | triboelectric |
+|---|---|---|---|
+| SKY130 | 1 | 1.9 | 7.0 |
+| SKY130 | 2 | 3.4 | 14.3 |
+| SKY130 | 4 | 10.3 | 34.9 |
+| SKY130 | 8 | 35.9 | 110.0 |
+| SG13G2 | 1 | 6.3 | 26.5 |
+| SG13G2 | 2 | 13.9 | 334.2, of which about 270 in one crawl |
+| SG13G2 | 4 | 41.1 | 149.5 |
+| SG13G2 | 8 | 160.7 | about 1190, three points that ran four and five periods and failed |
 
-That is 622 s, 10.4 CPU-minutes, of the sweep's 20 in the architecture's budget. The SG13G2 piezo
-runs took 4.4, 13.4, 29.7 and 143.6 s of CPU at N = 1, 2, 4 and 8, 3.2 CPU-minutes, since its PSP
-models cost several times as much per step. With eight workers the SKY130 sweep
-alone took 82 s of wall time.
+A clean period on SG13G2 costs about 40 s of CPU at N = 8 at the field value, 13 s at N = 4, 5 s at
+N = 2 and 2 s at N = 1. The sweep's own figures leave out the failed points, so the N = 8 figure
+is the run's whole CPU time, 2137 s by `time`, less the rest. SKY130 takes 218 s in all, against
+the 622 s of the earlier scheme of five points and six periods. Both kits together took about
+35.6 CPU-minutes, over the 27 of the sweep's line in the architecture's budget: the failed N = 8
+points take 20 of them and the crawl at N = 2 more than 4, and signoff/pending says so.
 
 ## Where it is weak
 
-- SG13G2 compares eta_F alone. Its triboelectric runs stall (above), its rectifier is the
-  schematic until bf_fbr is drawn on that kit, and signoff/pending says so in a comment line.
+- SG13G2 compares the power maximum at N = 1, 2 and 4, not at N = 8, and its failed points cost
+  most of the sweep's CPU.
+- The SG13G2 step crawl is not traced. The bound ends a crawling try, so a crawl costs CPU but no
+  longer holds a run up for good.
 - ngspice-45 steps the lower diode's junction charge at 0.1 V of forward bias, and a flip that
   pulls the held terminal about that far below VSS can stop a run with "timestep too small" at a
-  phase edge. The bench then runs the point again with 2 ns and then 5 ns phase edges (one point
-  at N = 2 needed 2 ns in the run above). At three points that had stopped, 2, 5 and 10 ns edges
-  gave powers within 0.1 % of each other. This works round the simulator and does not remove the
-  fault; a point that stops at all three edges fails the sweep.
-- The power gap of 2 to 6 % is not explained by a run.
+  phase edge. The tries work round the simulator and do not remove the fault; a point that fails
+  every try fails the sweep.
+- The power gap of 2 to 7 % on SKY130 is not explained by a run.
 - The triboelectric bench runs at tt only and on the schematic. Its one run on the extracted
   N = 4 block is in docs/bigflip_sky130_n4.md.
