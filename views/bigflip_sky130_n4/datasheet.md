@@ -163,11 +163,11 @@ CPU times move with the machine's load, so they stand in this block, which the s
 
 | Run | CPU |
 |---|---|
-| one power-bench period at 3.5 V and tt, on the model | 0.121 s |
-| the same period on the extracted netlist | 5.51 s |
-| extracted over model | 45.7 |
-| the model's benches at every corner | 5.92 s |
-| signoff's benches of this configuration | 668 s |
+| one power-bench period at 3.5 V and tt, on the model | 0.122 s |
+| the same period on the extracted netlist | 5.34 s |
+| extracted over model | 43.7 |
+| the model's benches at every corner | 5.87 s |
+| signoff's benches of this configuration | 744 s |
 
 <!-- /cpu -->
 
@@ -185,13 +185,13 @@ Every figure here comes from one CI run of `make test` on a clean clone. signoff
 | `build/bigflip_sky130_n4/bigflip_sky130_n4.spice` | `ec45d240dacd5b666e4c27e8cd69cb39a1b4a5c7107ebd3451cdf6279eada79d` |
 | `build/bigflip_sky130_n4/bigflip_sky130_n4.sym` | `9b724bd7df91260fe6c7faffbe621b18be2a4d0e53f8844864c74a7283d1a357` |
 | `build/bigflip_sky130_n4/bigflip_sky130_n4.va` | `c04eadf32145c12be60f749545544c611477dba3833dbc5cccdd82accb44d1f7` |
-| `build/cells/sky130/bf_fbr.gds` | `8d8437d08743ff1dceae242797322d1b78597ae57149fdb1ee223adcf414d3ee` |
+| `build/cells/sky130/bf_fbr.gds` | `c82a8453e242f5dfc4a2d8a2e51863fbc6ced2126def284681620d5fa6cdca76` |
 | `build/cells/sky130/bf_fbr.spice` | `a671e02f905b1260d293fcce202327eb63afd8524158b3061f4c4aabc5c412ef` |
-| `build/cells/sky130/bf_mim_stack2.gds` | `b8cacb9f3ff91ce03956cb6c18edcedbcd3cd8dd430b844c2e239775eb0c92dd` |
+| `build/cells/sky130/bf_mim_stack2.gds` | `e5485bba217ce642c8b86dab3814911a80db0adbb0293e4ab3cfa2b57a85884a` |
 | `build/cells/sky130/bf_mim_stack2.spice` | `5853fb528629523073be515451441a5dc4b404c90607cf4877436d487ba0d9ed` |
-| `build/cells/sky130/bf_mim_unit.gds` | `a343bc4d9dc6dfbd52612cc4760de47710332a8e753eac054a3b8174a22ff0d6` |
+| `build/cells/sky130/bf_mim_unit.gds` | `debe60b55308108b152c7d2061ee4a7e6a696985390ea91651f15a3343af6c89` |
 | `build/cells/sky130/bf_mim_unit.spice` | `0ba32a52d20c2185f062b9a6402edf7af63aaef83ba14d2e9b9b0623afc74a45` |
-| `build/cells/sky130/bf_switch.gds` | `4246ed96105524ad3af9698a645e814bfda1d0f92eaa95e2a2b73d8965b0b5a3` |
+| `build/cells/sky130/bf_switch.gds` | `6fe1cb4532566570c99ff38cef5fb04defe73fd1aa2c0551df48212b28523853` |
 | `build/cells/sky130/bf_switch.spice` | `a5b75fd418dd04251ebe684184dbfa899da94b1bad703dc85dce865d9e561260` |
 | `build/gds/bigflip_sky130_n4.gds` | `d833a00656d157398fe8c2c67d477027dfb1819a6367931d0d24ddbc6be83ef3` |
 | `tests/faults/fbr_well_on_vrec.patch` | `b2022b46c222aacd1368ec211c0c4efabe7133ae80f61597a50e02d4a30c0b60` |

@@ -150,11 +150,11 @@ CPU times move with the machine's load, so they stand in this block, which the s
 
 | Run | CPU |
 |---|---|
-| one power-bench period at 3.5 V and tt, on the model | 0.273 s |
-| the same period on the extracted netlist | 17.7 s |
-| extracted over model | 64.8 |
-| the model's benches at every corner | 12.7 s |
-| signoff's benches of this configuration | 1060 s |
+| one power-bench period at 3.5 V and tt, on the model | 0.239 s |
+| the same period on the extracted netlist | 14.4 s |
+| extracted over model | 60.3 |
+| the model's benches at every corner | 15.2 s |
+| signoff's benches of this configuration | 1150 s |
 
 <!-- /cpu -->
 
@@ -172,13 +172,13 @@ Every figure here comes from one CI run of `make test` on a clean clone. signoff
 | `build/bigflip_sky130_n8/bigflip_sky130_n8.spice` | `58f1223351bff0c129fa1ba7884ae93ba450d2cdad4bd88b7f71dfdf071f6aaa` |
 | `build/bigflip_sky130_n8/bigflip_sky130_n8.sym` | `343a9ead156db3635743bdce20f611b6081fadfc98141ada32937bff488ed592` |
 | `build/bigflip_sky130_n8/bigflip_sky130_n8.va` | `e07f30872e5a13d17b877b23f5530a74ac6b56ed02dca90d0cccf0f38489ebe2` |
-| `build/cells/sky130/bf_fbr.gds` | `8d8437d08743ff1dceae242797322d1b78597ae57149fdb1ee223adcf414d3ee` |
+| `build/cells/sky130/bf_fbr.gds` | `c82a8453e242f5dfc4a2d8a2e51863fbc6ced2126def284681620d5fa6cdca76` |
 | `build/cells/sky130/bf_fbr.spice` | `a671e02f905b1260d293fcce202327eb63afd8524158b3061f4c4aabc5c412ef` |
-| `build/cells/sky130/bf_mim_stack2.gds` | `b8cacb9f3ff91ce03956cb6c18edcedbcd3cd8dd430b844c2e239775eb0c92dd` |
+| `build/cells/sky130/bf_mim_stack2.gds` | `e5485bba217ce642c8b86dab3814911a80db0adbb0293e4ab3cfa2b57a85884a` |
 | `build/cells/sky130/bf_mim_stack2.spice` | `5853fb528629523073be515451441a5dc4b404c90607cf4877436d487ba0d9ed` |
-| `build/cells/sky130/bf_mim_unit.gds` | `a343bc4d9dc6dfbd52612cc4760de47710332a8e753eac054a3b8174a22ff0d6` |
+| `build/cells/sky130/bf_mim_unit.gds` | `debe60b55308108b152c7d2061ee4a7e6a696985390ea91651f15a3343af6c89` |
 | `build/cells/sky130/bf_mim_unit.spice` | `0ba32a52d20c2185f062b9a6402edf7af63aaef83ba14d2e9b9b0623afc74a45` |
-| `build/cells/sky130/bf_switch.gds` | `4246ed96105524ad3af9698a645e814bfda1d0f92eaa95e2a2b73d8965b0b5a3` |
+| `build/cells/sky130/bf_switch.gds` | `6fe1cb4532566570c99ff38cef5fb04defe73fd1aa2c0551df48212b28523853` |
 | `build/cells/sky130/bf_switch.spice` | `a5b75fd418dd04251ebe684184dbfa899da94b1bad703dc85dce865d9e561260` |
 | `build/gds/bigflip_sky130_n8.gds` | `74e5349e751672248ac569faa49726dab0cd7e8e23dc5801517a42826cb7622e` |
 | `tests/faults/fbr_well_on_vrec.patch` | `b2022b46c222aacd1368ec211c0c4efabe7133ae80f61597a50e02d4a30c0b60` |
