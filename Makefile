@@ -69,13 +69,15 @@ leaves-sky130: $(leaf_files_sky130)
 # KLayout leaf layouts: each script writes its cell to $(out), which make renames once it exists.
 # The kit's PCell library writes its modules to files of fixed names in the temporary folder and
 # deletes them once loaded, so KLayout runs side by side delete each other's files. Each cell
-# therefore gets a temporary folder of its own.
-$(SG13G2_CELLS)/%.gds: cells/sg13g2/%.py cells/sg13g2/pcells.py build/params/sg13g2.py
+# therefore gets a temporary folder of its own. KLayout stamps the time as Magic does, and without
+# its stamp it writes a date of all zeros that gds21 refuses, so cells/gds_dates.py fixes it here too.
+$(SG13G2_CELLS)/%.gds: cells/sg13g2/%.py cells/sg13g2/pcells.py build/params/sg13g2.py cells/gds_dates.py
 	mkdir -p $(SG13G2_CELLS) build/tmp/$*
 	rm -f $@ $@.part
 	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r $< -rd params=$(CURDIR)/build/params/sg13g2.py -rd out=$(CURDIR)/$@.part \
 	  >$(SG13G2_CELLS)/$*.klayout.log 2>&1 || { tail -n 20 $(SG13G2_CELLS)/$*.klayout.log; exit 1; }
 	test -s $@.part || { tail -n 20 $(SG13G2_CELLS)/$*.klayout.log; echo "make: $@ was not written"; exit 1; }
+	$(PYTHON_EXE) cells/gds_dates.py $@.part
 	mv $@.part $@
 
 # the metal-finger test cell of the SG13G2 capacitor study, and the unit's fingers
