@@ -71,7 +71,8 @@ def new_power(point, steps=teng.PERIOD_STEPS):
     if len(powers) < max(steps):
         raise BenchError(f"V_REC {point['vrec_v']:g} V has {len(powers)} periods, fewer than {max(steps)}")
     watts = [value * 1e-9 for value in powers]
-    periods, limit, _, _ = teng.settle(lambda count: (watts[:count],), f"V_REC {point['vrec_v']:g} V", steps)
+    periods, limit, _, _ = teng.settle(lambda count: watts, lambda run, count: (run[:count],),
+                                       f"V_REC {point['vrec_v']:g} V", steps)
     return limit * 1e9, periods
 
 

@@ -39,7 +39,9 @@ BIGFLIP = REPO / "target" / "release" / "bigflip"
 GRID_FACTORS = (0.85, 1.0, 1.15)
 
 # periods and the limit fit
-# A point runs four periods and, if the fit is not accepted, five, and fails after five. Three
+# A point runs five periods in one run and is judged at four, then at five, and fails when neither
+# fit is accepted. Its first four periods are the run of four, so a point that settles at four costs
+# one period more than before and one that needs five costs four fewer. Three
 # periods would give a fit, but at N = 4 on SKY130 its limit lies up to 0.35 % above the six-period
 # power, where four periods agree to 0.02 %. At six the N = 1 points have settled to a few parts in
 # 1e5 per period and ngspice's scatter puts their fitted ratio above the bound.
@@ -301,16 +303,18 @@ def limit_accepted(powers):
     return limit, ratio, accepted
 
 
-def settle(run_periods, what, steps=PERIOD_STEPS):
-    """Runs run_periods(count) for each count of `steps` until the fit through the powers it
-    returns first is accepted; returns the count, its limit and ratio, and the run's result.
-    A run past the last count fails."""
+def settle(run, figures, what, steps=PERIOD_STEPS):
+    """Runs run(periods) once for the last count of `steps` and judges figures(result, count), whose
+    first item is the period powers, at each count in turn until a fit is accepted; returns the
+    count, its limit and ratio, and its figures. The first periods of a longer run are the run of
+    fewer periods, so one run serves every count. A point past the last count fails."""
+    result = run(steps[-1])
     for periods in steps:
-        result = run_periods(periods)
-        limit, ratio, accepted = limit_accepted(result[0])
+        found = figures(result, periods)
+        limit, ratio, accepted = limit_accepted(found[0])
         if accepted:
-            return periods, limit, ratio, result
-    listed = ", ".join(f"{value * 1e9:.4f}" for value in result[0])
+            return periods, limit, ratio, found
+    listed = ", ".join(f"{value * 1e9:.4f}" for value in found[0])
     raise BenchError(f"{what} has not settled in {periods} periods: {listed} nW, fitted ratio {ratio:.3g} "
                      f"and limit {limit * 1e9:.4f} nW, where the ratio must lie between 0 and {RATIO_LIMIT} "
                      f"and the limit within {LIMIT_TOLERANCE:.0%} of the last period")
@@ -373,10 +377,13 @@ def run_point(instance, source, setting, ports, v_rec):
             spent["cpu"] += sum(error.cpu for _, error in failed)
             spent["failed"] += [f"{periods} periods, {power.attempt_text(tried)}: {error}" for tried, error in failed]
         spent["cpu"] += cpu
-        powers, v_d, eta_p, eta_n = point_figures(columns, source, instance.stages, v_rec, periods)
-        return powers, v_d, eta_p, eta_n, attempt
+        return columns, attempt
 
-    periods, limit, ratio, (powers, v_d, eta_p, eta_n, attempt) = settle(run_periods, f"V_REC {v_rec:g} V")
+    def figures(result, periods):
+        columns, attempt = result
+        return (*point_figures(columns, source, instance.stages, v_rec, periods), attempt)
+
+    periods, limit, ratio, (powers, v_d, eta_p, eta_n, attempt) = settle(run_periods, figures, f"V_REC {v_rec:g} V")
     return Point(v_rec, powers, limit, ratio, v_d, eta_p, eta_n, periods, attempt, spent["cpu"], start,
                  spent["failed"])
 

@@ -192,18 +192,29 @@ def test_missing_or_garbled_period_powers_fail(powers):
         teng.limit_accepted(powers)
 
 
-def test_a_point_settles_at_the_first_count_whose_fit_is_accepted():
+def test_a_point_runs_once_and_settles_at_the_first_count_whose_fit_is_accepted():
     asked = []
 
     def run_periods(periods):
         asked.append(periods)
-        ratio = 0.8 if periods == 4 else 0.4
-        return (geometric(1.0, -0.005, ratio, periods), "run of " + str(periods))
+        return "run of " + str(periods)
 
-    periods, limit, ratio, result = teng.settle(run_periods, "the point")
-    assert asked == [4, 5] and periods == 5
+    def figures(run, periods):
+        ratio = 0.8 if periods == 4 else 0.4
+        return (geometric(1.0, -0.005, ratio, periods), run)
+
+    periods, limit, ratio, result = teng.settle(run_periods, figures, "the point")
+    assert asked == [5] and periods == 5
     assert ratio == pytest.approx(0.4) and limit == pytest.approx(1.0)
     assert result[1] == "run of 5"
+
+
+def test_a_point_that_settles_at_four_periods_takes_the_fit_of_four():
+    def figures(run, periods):
+        return (geometric(1.0, -0.005, 0.4, periods),)
+
+    periods, limit, _, _ = teng.settle(lambda periods: None, figures, "the point")
+    assert periods == 4 and limit == pytest.approx(1.0)
 
 
 def test_a_point_that_never_settles_fails_at_the_fixed_count():
@@ -211,13 +222,14 @@ def test_a_point_that_never_settles_fails_at_the_fixed_count():
 
     def run_periods(periods):
         asked.append(periods)
+        return None
+
+    def figures(run, periods):
         return (geometric(1.0e-9, -0.05e-9, 0.9, periods),)
 
     with pytest.raises(BenchError, match="has not settled in 5 periods.*fitted ratio 0.9"):
-        teng.settle(run_periods, "the point")
-    assert asked == [4, 5]
-
-
+        teng.settle(run_periods, figures, "the point")
+    assert asked == [5]
 
 
 # the triboelectric comparison

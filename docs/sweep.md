@@ -40,8 +40,8 @@ periods.
 | source check | with the source off and nothing attached, C_T charged to 1 V must keep C_T V within 0.1 % over a period, or the bench stops |
 | grid | three V_REC at 0.85, 1.0 and 1.15 times the model's V_REC of the maximum, at the sizer's drop and the realised Ck |
 | start | the model's settled cycle at that V_REC: top plates as after the flip at C_T,min, VN at the model's V_PT before the flip at C_T,max, VP at VSS |
-| run | flips at every zero crossing of the source current, from the one at C_T,max, at the operating timing; four periods, or five if the fit below is not accepted, and a failed point after five |
-| settled power | the limit L of P_n = L + A r^n fitted through the last three periods' powers, accepted only when 0 < r < 0.7 and L lies within 1 % of the last period |
+| run | flips at every zero crossing of the source current, from the one at C_T,max, at the operating timing, for five periods in one run |
+| settled power | the limit L of P_n = L + A r^n fitted through three periods' powers, accepted only when 0 < r < 0.7 and L lies within 1 % of the last of them; we fit periods 2 to 4 first and periods 3 to 5 when that fit is refused, and a point whose fit is refused both times fails |
 | figures | the settled power, the charge-weighted drop of the conducting diode over the last period, and both flip efficiencies of its two flips |
 | maximum | the vertex of the parabola through the three points; a best point on either end of the grid fails |
 | model | `bigflip power` at each grid V_REC, with the drop the bench measured at its best point, and the vertex of that curve |
@@ -79,6 +79,13 @@ The fit over three periods would do at N = 1, 2 and 8, but at N = 4 its limit li
 above the six-period power, since the approach there is not one geometric mode (the ratio fitted
 over periods 1 to 3 is 0.34, over 3 to 5 0.51). That case stays in tests/known_misses.md, and the
 bench starts at four periods.
+
+A point no longer runs four periods and then five from the start. It runs five once and is judged
+at four and then at five, since the first four periods of that run are the run of four. In the
+run of .ci/run on a clean clone of a5569a1, two SG13G2 points at N = 8 ran both ways, and their
+first three period powers agreed to every printed digit and the fourth to 3 parts in a million,
+where the breakpoint at the end of the shorter run sits. A point that settles at four periods now
+costs one period more, and one that needs five, or fails, costs four fewer.
 
 ## Cases
 
@@ -118,13 +125,30 @@ below it, as the power bench's baseline also shows (docs/bigflip_sky130_n4.md, h
 and the terminals' junction and wiring capacitance, which the model leaves out, shares in every
 flip. On SG13G2 ngspice puts the maximum 2 to 5 % lower in V_REC and 0.4 to 4 % lower in power.
 
-At N = 8 on SG13G2 no point settles in five periods. From the model's cycle at the sizer's drop of
-0.62 V the start lies about 14 % above the settled power, and the powers approach it with a
-ratio near 0.58 a period, so after five periods the fit's limit still lies 1.3 to 1.7 % under
-the last one. A start at a drop of 0.53 V, about what the bench measures at these currents, put
-the first period within 0.3 % of the fifth in a scratch run, but from there the power creeps by
-0.1 % a period with a fitted ratio of 0.7 to 0.9, which the rule refuses too. That case stands in
-tests/known_misses.md.
+At N = 8 on SG13G2 no point settles in five periods, and we made three attempts.
+
+1. From the model's cycle at the sizer's drop of 0.62 V, the sweep's own start, the first period
+   lies about 14 % above the settled power and the powers approach it with a ratio near 0.58 a
+   period. After five periods the fit's limit still lies 1.3 to 1.7 % under the last one.
+2. A start at a drop of 0.53 V, about what the bench measures at these currents, put the first
+   period within 0.3 % of the fifth in a scratch run. From there the power creeps by 0.1 % a
+   period with a fitted ratio of 0.7 to 0.9, which the rule refuses too.
+3. benches/sweep_long_study.py ran the three grid points for eight periods from the sweep's start,
+   with the sweep's list of tries, and tests/cases/sweep/periods_sg13g2_n8_long.json keeps what
+   it found. At 1.273 V the second try ran through. Its fitted ratio rises from 0.36 over periods
+   1 to 3 to 0.64 over periods 6 to 8, and the fit is first accepted at seven periods, at
+   1.5912 nW, 0.86 % under the seventh period and within 0.03 % of the fit at eight. The other
+   two points did not run through. At 1.107 V the first try stopped with "timestep too small" at
+   43.36 ms, 6.5 periods in, and the second crawled from 33.36 ms. At 0.941 V the first try
+   crawled from 43.35 ms and the second from 30.01 ms. Each crawl sat in the return slots of a
+   flip, as at N = 2 below. We ended those two crawls after 35 and 14 CPU-minutes, short of their
+   bounds. tests/test_sweep_long.py checks in the fixture that the point that ran settles at seven
+   periods and not within five, and that each other point records how its tries ended.
+
+So the settled power at N = 8 needs about seven periods, 21 periods for the grid at about 40 s
+of CPU each when nothing crawls, and a run of seven periods crosses 14 flips, each of which
+may crawl. That is more than the whole sweep's 27 CPU-minutes. The comparison stays in
+tests/known_misses.md, and signoff/pending says so.
 
 ## SG13G2's crawling step
 
