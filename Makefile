@@ -23,7 +23,7 @@ SKY130_CELLS := build/cells/sky130
 SG13G2_LEAVES := bf_mim_unit bf_switch bf_mim_stack2 bf_fbr
 SG13G2_CELLS := build/cells/sg13g2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-CONFIGS := bigflip_sky130_n4 bigflip_sky130_n8 bigflip_sg13g2_n4 bigflip_sky130_stack
+CONFIGS := bigflip_sky130_n4 bigflip_sky130_n8 bigflip_sg13g2_n4 bigflip_sky130_stack bigflip_cutoff_sky130
 PIEZO_CASE := tests/cases/piezo_180p.toml
 SKY130_INSTANCES := $(foreach n,1 2 4 8,bigflip_sky130_n$(n))
 leaf_files_sky130 := $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.gds) $(SKY130_LEAVES:%=$(SKY130_CELLS)/%.spice)
@@ -239,7 +239,7 @@ check-power-model: $(BIGFLIP)
 
 # Configurations run side by side. Each gets a share of the cores in proportion to its
 # CPU-minutes in the architecture's budget, rounded, and at least one.
-CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sky130_n8:25 bigflip_sg13g2_n4:25 bigflip_sky130_stack:10
+CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sky130_n8:25 bigflip_sg13g2_n4:25 bigflip_sky130_stack:10 bigflip_cutoff_sky130:10
 # bigflip_sg13g2_n4 is signed off on the project's own extractions of bf_fbr and the instance.
 signoff: all $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice $(MODEL_VIEWS)
 	@total=0; for entry in $(CONFIG_MINUTES); do total=$$((total + $${entry#*:})); done; \

@@ -129,7 +129,7 @@ def test_an_error_other_than_a_failed_try_stops_the_tries_at_once():
 # every deck and caller
 
 DECKS = [REPO / "benches" / name for name in ("flip.sp", "leak.sp", "power.sp", "stack.sp", "teng.sp",
-                                              "model/card.sp")]
+                                              "cutoff.sp", "model/card.sp")]
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)

@@ -37,7 +37,7 @@ names that run. docs/views.md says how to use the model.
 | bigflip_sky130_n8 | SKY130, N = 8. Signed off, with the project's own unloaded rows binding and every locked row stretch and met. |
 | bigflip_sg13g2_n4 | IHP SG13G2, N = 4. Tiled, DRC clean and measured by every bench at every corner; SIGNOFF OPEN, since LVS of the rectifier's isolated diodes and the extraction of the flying capacitors' fingers stand as 'tool:' rows in signoff/pending with the project's own checks in their place. Every locked row is stretch in this release. |
 | bigflip_sky130_stack | The stacked bank of four 180 pF capacitors, two MiM units in series each (docs/bigflip_sky130_stack.md). SIGNOFF OPEN on one 'tool:' row, c_err, which `make check-stack` holds on the extracted netlist less Magic's term inside each MiM. |
-| bigflip_cutoff_sky130 | The cut-off comparator of the next release's control. Its limits are locked; the cell is not built yet. |
+| bigflip_cutoff_sky130 | The cut-off comparator of the next release's control (docs/cutoff_sky130.md). Its schematic meets every row at every corner and over 20 mismatch samples, and its planted fault is caught; it has no layout yet, so SIGNOFF OPEN with its spec rows in signoff/pending. |
 
 ## Commands
 

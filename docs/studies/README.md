@@ -1,6 +1,6 @@
 # Studies
 
-Short studies behind the design. The first two run the bias-flip front end with ideal switches: where the triboelectric power maximum lies when the flying capacitors carry charge between two unequal flips, and what an unloaded storage capacitor does in bias-flip mode and what the V_REC,max rule changes. The SG13G2 ones settle how that kit's flying capacitors can be built at all (sg13g2_capacitors.md, which has a note of its own), the diode drop behind its V_REC,max, and which of the kit's devices serve as the rectifier's upper diodes (sg13g2_rectifier.md, also with a note of its own). The SKY130 MiM study (sky130_mim_capacitance.md, also with a note of its own) settles the unit's capacitance per corner and finds Magic's met4-over-met3 term inside the MiM to be an extraction error.
+Short studies behind the design. The first two run the bias-flip front end with ideal switches: where the triboelectric power maximum lies when the flying capacitors carry charge between two unequal flips, and what an unloaded storage capacitor does in bias-flip mode and what the V_REC,max rule changes. The SG13G2 ones settle how that kit's flying capacitors can be built at all (sg13g2_capacitors.md, which has a note of its own), the diode drop behind its V_REC,max, and which of the kit's devices serve as the rectifier's upper diodes (sg13g2_rectifier.md, also with a note of its own). The SKY130 MiM study (sky130_mim_capacitance.md, also with a note of its own) settles the unit's capacitance per corner and finds Magic's met4-over-met3 term inside the MiM to be an extraction error. The SKY130 cut-off study (cutoff_sky130.md, with a note of its own) chooses how the control's comparator senses the end of conduction.
 
 | file | runs with | time on one core |
 |---|---|---|
@@ -10,6 +10,7 @@ Short studies behind the design. The first two run the bias-flip front end with 
 | sg13g2_diode_drop.py | `python3 docs/studies/sg13g2_diode_drop.py` | under 1 s |
 | sg13g2_rectifier.py | `build/venv/bin/python docs/studies/sg13g2_rectifier.py` after `make build/cells/sg13g2/bf_isolation_test.gds` | about 7 s |
 | sky130_mim_capacitance.py | `build/venv/bin/python docs/studies/sky130_mim_capacitance.py` after `make build/extracted/bf_mim_unit.spice` | about 3 s |
+| cutoff_sky130.py | `python3 docs/studies/cutoff_sky130.py` after `make leaves-sky130 bigflip_sky130_n4` | about 21 s |
 
 ## Triboelectric maximum with steady-state flip efficiencies
 
