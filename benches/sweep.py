@@ -284,6 +284,9 @@ def sweep(kits=KITS, stages=STAGES, jobs=1, out=REPO / "build" / "sweep", report
                 value = future.result()
             except BenchError as error:
                 stage.errors.append(f"{kind}: {error}")
+                # a failed point's runs count in the stage's CPU as well
+                if isinstance(error, teng.PointError):
+                    stage.cpu_teng += error.cpu
                 continue
             if kind == "piezo":
                 stage.eta, stage.cpu_piezo = value

@@ -364,6 +364,14 @@ def simulate(instance, source, setting, ports, v_rec, start, periods, failed):
     return columns, attempt, cpu
 
 
+class PointError(BenchError):
+    """A grid point that failed, with the ngspice CPU seconds its runs took."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
 def run_point(instance, source, setting, ports, v_rec):
     """One settled grid point, started from the model's steady state at the sizer's drop."""
     start = model_point(instance, source, v_rec, instance.drop_typ, setting.capacitor)
@@ -383,7 +391,10 @@ def run_point(instance, source, setting, ports, v_rec):
         columns, attempt = result
         return (*point_figures(columns, source, instance.stages, v_rec, periods), attempt)
 
-    periods, limit, ratio, (powers, v_d, eta_p, eta_n, attempt) = settle(run_periods, figures, f"V_REC {v_rec:g} V")
+    try:
+        periods, limit, ratio, (powers, v_d, eta_p, eta_n, attempt) = settle(run_periods, figures, f"V_REC {v_rec:g} V")
+    except BenchError as error:
+        raise PointError(str(error), spent["cpu"]) from None
     return Point(v_rec, powers, limit, ratio, v_d, eta_p, eta_n, periods, attempt, spent["cpu"], start,
                  spent["failed"])
 

@@ -10,6 +10,7 @@ import pytest
 PROJECT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT / "benches"))
 import ngspice_run  # noqa: E402
+import power  # noqa: E402
 import sweep  # noqa: E402
 import teng  # noqa: E402
 from ngspice_run import BenchError  # noqa: E402
@@ -230,6 +231,21 @@ def test_a_point_that_never_settles_fails_at_the_fixed_count():
     with pytest.raises(BenchError, match="has not settled in 5 periods.*fitted ratio 0.9"):
         teng.settle(run_periods, figures, "the point")
     assert asked == [5]
+
+
+def test_a_failed_point_carries_the_cpu_of_its_runs(monkeypatch):
+    def failing(instance, source, setting, ports, v_rec, start, periods, failed):
+        failed.append((power.ATTEMPTS["sky130"][0], ngspice_run.NgspiceError("timestep too small", cpu=12.5, retry=True)))
+        failed.append((power.ATTEMPTS["sky130"][1], ngspice_run.NgspiceError("timestep too small", cpu=7.5, retry=True)))
+        raise BenchError("every try failed")
+
+    monkeypatch.setattr(teng, "model_point", lambda *arguments: {})
+    monkeypatch.setattr(teng, "simulate", failing)
+    instance = type("Instance", (), {"drop_typ": 0.5, "stages": 2})()
+    setting = type("Setting", (), {"capacitor": "typ"})()
+    with pytest.raises(teng.PointError) as caught:
+        teng.run_point(instance, None, setting, None, 1.0)
+    assert caught.value.cpu == pytest.approx(20.0)
 
 
 # the triboelectric comparison
