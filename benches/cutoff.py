@@ -356,7 +356,7 @@ def run(fixture, setting, report=print, seed=None):
                f"{zero_crossing(fixture) * 1e3:.4f} {point['power'] * 1e9:.3f}")
     report(f"worst timing at V_REC {worst_vrec:g} V, largest supply power at V_REC {power_vrec:g} V")
     report(f"without flips at {fixture.v_rec_max:g} V: VP at most {idle['closest'] * 1e3:.1f} mV over VREC, "
-           f"{idle['charge'] * 1e12:.2f} pC into VREC, CUT low throughout")
+           f"{idle['charge'] * 1e12:.2f} pC into VREC, CUT rose {idle['rises']} times")
     for name, value in figures.items():
         report(f"{name} = {value:.6g}")
     report(f"cpu_s = {cpu:.1f}")
