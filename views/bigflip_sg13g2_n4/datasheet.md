@@ -167,12 +167,12 @@ CPU times move with the machine's load, so they stand in this block, which the s
 
 | Run | CPU |
 |---|---|
-| one power-bench period at 2 V and tt, on the model | 0.108 s |
-| the same period on the extracted netlist | 17.3 s |
-| extracted over model | 160 |
-| the model's benches at every corner | 4.57 s |
-| signoff's benches of this configuration | 749 s |
-| make check-fingers | 658 s |
+| one power-bench period at 2 V and tt, on the model | 0.0737 s |
+| the same period on the extracted netlist | 7.93 s |
+| extracted over model | 108 |
+| the model's benches at every corner | 3.16 s |
+| signoff's benches of this configuration | 628 s |
+| make check-fingers | 597 s |
 
 <!-- /cpu -->
 
@@ -190,14 +190,14 @@ Every figure here comes from one CI run of `make test` on a clean clone. signoff
 | `build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.spice` | `aaf6fc98a01a76675555c1c6ef9f2415ce474ee59e2dd9e0659595306e40b3c0` |
 | `build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.sym` | `86b3e4bddecddaf4e027a79e2d81e30341ce76ead037a95a593d5c51171d7ae7` |
 | `build/bigflip_sg13g2_n4/bigflip_sg13g2_n4.va` | `f4ccea764b3b3b259d34c7f6bf3cb8c17cccb82f4cba3dd60a8b6af30913b64e` |
-| `build/cells/sg13g2/bf_fbr.gds` | `a92ea8213d6f4976414ffdfcddda004edca056549ad2e0045039e01fc761e5cb` |
+| `build/cells/sg13g2/bf_fbr.gds` | `c94a10f9b5fcbed43253a681de42f7060e1c537b160d362dfad8ad4b118146f5` |
 | `build/cells/sg13g2/bf_fbr.spice` | `b5ff572019ceb37d262789c05a07f95c19f96b375b6cd772072fc068be3fb6df` |
-| `build/cells/sg13g2/bf_finger_test.gds` | `078d6912f95cbf7b3f12863aab6808ddf196c311156387598c2120891b2abfff` |
-| `build/cells/sg13g2/bf_mim_stack2.gds` | `99ecd34211dec0f94dae27c8940e1348189f7c277a83cbb8c3e32269b12cfb2b` |
+| `build/cells/sg13g2/bf_finger_test.gds` | `daf410e354ad5bb8200b5c7788bb1c306a4776d2d41e106600e04fa011a95314` |
+| `build/cells/sg13g2/bf_mim_stack2.gds` | `875e911dc8797b130da4d678ab91ad07095c401527f41cdf6fff960f072e84dd` |
 | `build/cells/sg13g2/bf_mim_stack2.spice` | `7588c3ef1871016e538bfe442ef54ebd4d6b30a5433769ad3a5f11d6bbedc91e` |
-| `build/cells/sg13g2/bf_mim_unit.gds` | `37e8c275aa9a2adeddc59f6c626b1d0e07ad025065d78fa22af0bd58ea644fa2` |
+| `build/cells/sg13g2/bf_mim_unit.gds` | `823c296006d9005c980f5679efd299afe98b0e22ff131cf1c931174c811d503d` |
 | `build/cells/sg13g2/bf_mim_unit.spice` | `6732f27c47b8e386d878b34e6f4f32f7bf885b75ff05de0229296ee1ba3b1292` |
-| `build/cells/sg13g2/bf_switch.gds` | `904506406d8c47a9add34f9fe7bdc64a6f3eca8c1dcb89db1ce285b8ba67f1df` |
+| `build/cells/sg13g2/bf_switch.gds` | `e20c5a26c2a6d97049cf35000695182fd8e252b4c10dae813a63fd23bbe96bfd` |
 | `build/cells/sg13g2/bf_switch.spice` | `7457762a75f5e4b66310534bb7beacdae97eea01faa8d1b53f2d7adcbbbd94b8` |
 | `build/extracted/sg13g2/bf_fbr.spice` | `c657cb5c317707cf9dba2ebae3ebf330261f4814397f36ed069fc19c6e1adb17` |
 | `build/extracted/sg13g2/bigflip_sg13g2_n4.spice` | `68088f3f716c3f7d982777b502835a15522511c0603fc9688c62432149e196a6` |

@@ -163,11 +163,11 @@ CPU times move with the machine's load, so they stand in this block, which the s
 
 | Run | CPU |
 |---|---|
-| one power-bench period at 3.5 V and tt, on the model | 0.122 s |
-| the same period on the extracted netlist | 5.34 s |
-| extracted over model | 43.7 |
-| the model's benches at every corner | 5.87 s |
-| signoff's benches of this configuration | 744 s |
+| one power-bench period at 3.5 V and tt, on the model | 0.0801 s |
+| the same period on the extracted netlist | 3.20 s |
+| extracted over model | 39.9 |
+| the model's benches at every corner | 3.94 s |
+| signoff's benches of this configuration | 620 s |
 
 <!-- /cpu -->
 

@@ -150,11 +150,11 @@ CPU times move with the machine's load, so they stand in this block, which the s
 
 | Run | CPU |
 |---|---|
-| one power-bench period at 3.5 V and tt, on the model | 0.239 s |
-| the same period on the extracted netlist | 14.4 s |
-| extracted over model | 60.3 |
-| the model's benches at every corner | 15.2 s |
-| signoff's benches of this configuration | 1150 s |
+| one power-bench period at 3.5 V and tt, on the model | 0.182 s |
+| the same period on the extracted netlist | 10.5 s |
+| extracted over model | 57.7 |
+| the model's benches at every corner | 9.54 s |
+| signoff's benches of this configuration | 892 s |
 
 <!-- /cpu -->
 

@@ -99,7 +99,7 @@ CPU times move with the machine's load, so they stand in this block, which the s
 
 | Run | CPU |
 |---|---|
-| signoff's benches of this configuration | 13.4 s |
+| signoff's benches of this configuration | 11.9 s |
 
 <!-- /cpu -->
 
