@@ -64,7 +64,7 @@ $(SKY130_CELLS)/%.gds: cells/sky130/%.tcl build/params/sky130.tcl cells/gds_date
 	test -s $@ || { tail -n 20 $(SKY130_CELLS)/$*.magic.log; echo "make: $@ was not written"; exit 1; }
 	$(PYTHON_EXE) cells/gds_dates.py $@
 
-leaves-sky130: $(leaf_files_sky130)
+leaves-sky130: $(leaf_files_sky130) $(SKY130_CELLS)/bf_cutoff.gds
 
 # KLayout leaf layouts: each script writes its cell to $(out), which make renames once it exists.
 # The kit's PCell library writes its modules to files of fixed names in the temporary folder and
@@ -129,8 +129,9 @@ sg13g2: bigflip_sg13g2_n4 leaves-sg13g2
 .PHONY: check-ties-sky130 check-ties-sg13g2
 check-ties: check-ties-sky130 check-ties-sg13g2
 
-check-ties-sky130: $(SKY130_CELLS)/bf_switch.gds
-	$(PYTHON_EXE) rules/tie_rule.py --gds $< --cell bf_switch --kit kits/sky130.toml
+check-ties-sky130: $(SKY130_CELLS)/bf_switch.gds $(SKY130_CELLS)/bf_cutoff.gds
+	$(PYTHON_EXE) rules/tie_rule.py --gds $(SKY130_CELLS)/bf_switch.gds --cell bf_switch --kit kits/sky130.toml
+	$(PYTHON_EXE) rules/tie_rule.py --gds $(SKY130_CELLS)/bf_cutoff.gds --cell bf_cutoff --kit kits/sky130.toml
 
 check-ties-sg13g2: $(SG13G2_CELLS)/bf_switch.gds
 	$(PYTHON_EXE) rules/tie_rule.py --gds $< --cell bf_switch --kit kits/sg13g2.toml
@@ -241,7 +242,7 @@ check-power-model: $(BIGFLIP)
 # CPU-minutes in the architecture's budget, rounded, and at least one.
 CONFIG_MINUTES := bigflip_sky130_n4:40 bigflip_sky130_n8:25 bigflip_sg13g2_n4:25 bigflip_sky130_stack:10 bigflip_cutoff_sky130:10
 # bigflip_sg13g2_n4 is signed off on the project's own extractions of bf_fbr and the instance.
-signoff: all $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice $(MODEL_VIEWS)
+signoff: all $(SKY130_CELLS)/bf_cutoff.gds $(EXTRACTED)/sg13g2/bf_fbr.spice $(EXTRACTED)/sg13g2/bigflip_sg13g2_n4.spice $(MODEL_VIEWS)
 	@total=0; for entry in $(CONFIG_MINUTES); do total=$$((total + $${entry#*:})); done; \
 	status=0; \
 	for config in $(CONFIGS); do \

@@ -34,10 +34,10 @@ XCR RR VREC sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * comparator
 * The pair is at l = 1.5 um because the longer 5 V NMOS bins lose their subthreshold slope when
-* hot, and the 7:1 width ratio must give an offset proportional to temperature like the junction.
-XMN5 CS NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.5
+* hot, and the 9:1 width ratio must give an offset proportional to temperature like the junction.
+XMN5 CS NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1.5
 XMN3 D1 T CS CS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1.5
-XMN4 X2 RR CS CS sky130_fd_pr__nfet_g5v0d10v5 w=70 l=1.5
+XMN4 X2 RR CS CS sky130_fd_pr__nfet_g5v0d10v5 w=90 l=1.5
 XMN4C D2 RB X2 CS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
 XMP4 D1 D1 VDD_HV VDD_HV sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16
 XMP5 D2 D1 VDD_HV VDD_HV sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16
@@ -52,6 +52,8 @@ XMP6 O2 D2 VDD_HV VDD_HV sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 XMN6 O2 NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5
 
 * output
-XMN7 CUT O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMP7 CUT O2 VDD_LV VDD_LV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+* O2 moves slowly at the second stage's sub-nanoampere current, so the inverter's channels are
+* long to hold its crossover current from VDD_LV down.
+XMN7 CUT O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
+XMP7 CUT O2 VDD_LV VDD_LV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 .ends bf_cutoff

@@ -37,7 +37,7 @@ names that run. docs/views.md says how to use the model.
 | bigflip_sky130_n8 | SKY130, N = 8. Signed off, with the project's own unloaded rows binding and every locked row stretch and met. |
 | bigflip_sg13g2_n4 | IHP SG13G2, N = 4. Tiled, DRC clean and measured by every bench at every corner; SIGNOFF OPEN, since LVS of the rectifier's isolated diodes and the extraction of the flying capacitors' fingers stand as 'tool:' rows in signoff/pending with the project's own checks in their place. Every locked row is stretch in this release. |
 | bigflip_sky130_stack | The stacked bank of four 180 pF capacitors, two MiM units in series each (docs/bigflip_sky130_stack.md). SIGNOFF OPEN on one 'tool:' row, c_err, which `make check-stack` holds on the extracted netlist less Magic's term inside each MiM. |
-| bigflip_cutoff_sky130 | The cut-off comparator of the next release's control (docs/cutoff_sky130.md). Its schematic meets every row at every corner and over 20 mismatch samples, and its planted fault is caught; it has no layout yet, so SIGNOFF OPEN with its spec rows in signoff/pending. |
+| bigflip_cutoff_sky130 | The cut-off comparator of the next release's control (docs/cutoff_sky130.md), drawn in Magic, DRC and LVS clean. On the extracted cell every row holds at every corner, while two of the 20 mismatch samples fall more than 150 us early; SIGNOFF OPEN, with that row and the planted fault, which signoff judges only once the row passes, in signoff/pending. |
 
 ## Commands
 
@@ -51,7 +51,7 @@ names that run. docs/views.md says how to use the model.
 | `make leaves-sky130` | the SKY130 leaf cells and their schematics |
 | `make sg13g2` | the SG13G2 leaf cells (`make leaves-sg13g2`), the test cells of the capacitor and rectifier studies, and bigflip_sg13g2_n4 tiled whole |
 | `make test` | runs cargo test, the layout rules, pytest with the sweep, `signoff run` on every configuration, the power model check, the stacked bank's and the SG13G2 fingers' own checks, the Verilog-A models' check, `make views`, the datasheets' staleness test, and prints each bench's CPU time per corner |
-| `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells (`make check-ties`) and the isolation ties of both kits' rectifier cells (`make check-isolation`, `make check-isolation-sg13g2`) |
+| `make rules` | runs the project's own layout rules: substrate ties on both kits' switch cells and on the SKY130 cut-off comparator (`make check-ties`) and the isolation ties of both kits' rectifier cells (`make check-isolation`, `make check-isolation-sg13g2`) |
 | `make characterise` | characterises both kits' extracted switch cells and the SKY130 rectifier's diode drop |
 | `make sim BENCH=flip CORNER=tt` | runs one block bench (flip, leak or power) on the extracted bigflip_sky130_n4 at one corner of its limits, outside signoff |
 | `make check-stack` | runs the stack bench on the extracted stacked bank less Magic's met4-over-met3 term inside each MiM, at every corner |

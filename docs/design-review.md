@@ -41,7 +41,7 @@ covers it. Where nothing covers it yet, the table says so and names the work tha
 | R27 | A row with mismatch samples is held on its samples alone. | Yes. Each configuration whose locked row carries samples holds the same figure to the same limit at every corner in a row of its own: eta_f_corners in signoff/bigflip_sky130_n4.toml and v_unit_corners in signoff/bigflip_sky130_stack.toml. signoff/pending says why in a 'tool:' comment line, and docs/bigflip_sky130_n4.md says which row holds eta_f at the corners and which over mismatch. |
 | R28 | A new locked file fails every sign-off run until it is copied. | Yes. The cut-off comparator's limits file was copied from the lock in a commit of its own before any other work, and `signoff lock` then read 0 of 5 locked files missing or changed. |
 | R29 | The model would not show the block with every phase low. | Yes. Each switch of the Verilog-A model has an open channel tabulated against its lower pin and its Vds, from the extracted switch cell swept with the lower pin from -0.6 V to VSS and Vds up to 4.5 V, besides each pin's junctions and the drain leakage VDD_HV feeds it; each supply carries its static current per phase state (docs/views.md). `make check-model` holds the block with every phase low (p_idle_uw and its supply draw) to 3 % and the leak with the low terminal one diode drop under VSS to 20 %, at every corner of the three instances. Three SG13G2 supply-draw cases miss, because the block's own figure scatters from period to period by more than 3 %, and stand in tests/known_misses.md. The bf_fbr baseline is not compared, and `make check-fingers` gained the leak bench, held and below VSS, and the all-phases-low point on its field-value copy. |
-| R30 | Without a flip the terminal stops conducting far below V_REC,max. | In part. The cut-off bench (benches/cutoff.py) flips with an ideal bench switch 1 ms after each zero crossing, so VP conducts at 1.0, 2.25 and 3.5 V, and its run at 3.5 V without flips counts the rises of CUT. The row cut_without_conduction holds them to none at every corner, met on bf_cutoff's schematic (docs/cutoff_sky130.md). The sequencer's decision at a predicted crossing and the lightly loaded closed-loop run come with the sequencer and are not built. |
+| R30 | Without a flip the terminal stops conducting far below V_REC,max. | In part. The cut-off bench (benches/cutoff.py) flips with an ideal bench switch 1 ms after each zero crossing, so VP conducts at 1.0, 2.25 and 3.5 V, and its run at 3.5 V without flips counts the rises of CUT. The row cut_without_conduction holds them to none at every corner, met on the extracted bf_cutoff (docs/cutoff_sky130.md). The sequencer's decision at a predicted crossing and the lightly loaded closed-loop run come with the sequencer and are not built. |
 | R31 | The datasheet's staleness test would fail on every run. | Yes. Each datasheet names its run by signoff's verdict and the input hashes of report.json, and says that CI's log gives the commit and date. CPU times and the model's speed ratio stand in one block between `<!-- cpu -->` and `<!-- /cpu -->`, which `make check-datasheets` (tests/datasheets) checks for presence alone, while every other line must equal the datasheet regenerated from CI's run; a figure moved beyond its printed digits, a missing row and a missing block each fail. |
 | R32 | The SG13G2 triboelectric sweep had no bound on a stalled run and no room in the budget. | In part. Every ngspice run of the bench library is bounded by a count of accepted time points set per deck, and reaching it is a failed try (tests/test_run_bound.py). The triboelectric point runs the power bench's tries, five periods in one run judged at four and then at five with a geometric limit, and three V_REC (docs/sweep.md). SG13G2 is in the sweep at the fingers' field value and compares its maximum at N = 1, 2 and 4. At N = 8 no point settles in five periods, a known miss; of three recorded attempts the best, a run of eight periods, settles at seven where it runs through, which the budget cannot hold. The sweep's CPU per kit, mode and N is in docs/sweep.md, section Time. The crawl of the SG13G2 step in the return slots of a flip is described there and not traced. |
 
