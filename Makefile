@@ -114,7 +114,8 @@ $(eval $(call instance,bigflip_sky130_stack,sky130,4,tests/cases/stack_9v.toml))
 $(eval $(call instance,bigflip_sg13g2_n4,sg13g2,4,$(PIEZO_CASE)))
 
 # xschem symbols of the hand-over instances
-symbols: $(foreach config,$(CONFIGS),build/$(config)/$(config).sym)
+HANDOVER := bigflip_sky130_n4 bigflip_sky130_n8 bigflip_sg13g2_n4 bigflip_sky130_stack
+symbols: $(foreach instance,$(HANDOVER),build/$(instance)/$(instance).sym)
 
 # Verilog-A models of the measured instances: cards.py characterises both kits' extracted switch
 # and rectifier cells and writes every instance's model and corner cards in one run.

@@ -183,30 +183,31 @@ or an exchanged pair fails either. The figures are from the run above.
 
 ## Time
 
-ngspice CPU seconds of the run above, with eight workers.
+ngspice CPU seconds in the run of .ci/run on a clean clone of 496d142, with eight workers, where
+each point runs five periods once. The sweep's figures now count the runs of a failed point too.
 
 | kit | N | piezo | triboelectric |
 |---|---|---|---|
-| SKY130 | 1 | 1.9 | 7.0 |
-| SKY130 | 2 | 3.4 | 14.3 |
-| SKY130 | 4 | 10.3 | 34.9 |
-| SKY130 | 8 | 35.9 | 110.0 |
-| SG13G2 | 1 | 6.3 | 26.5 |
-| SG13G2 | 2 | 13.9 | 334.2, of which about 270 in one crawl |
-| SG13G2 | 4 | 41.1 | 149.5 |
-| SG13G2 | 8 | 160.7 | about 1190, three points that ran four and five periods and failed |
+| SKY130 | 1 | 2.0 | 8.4 |
+| SKY130 | 2 | 2.1 | 10.5 |
+| SKY130 | 4 | 6.3 | 26.3 |
+| SKY130 | 8 | 29.5 | 109.8 |
+| SG13G2 | 1 | 6.5 | 27.8 |
+| SG13G2 | 2 | 15.4 | 323.4, of which 282.9 in one point whose first try met its bound |
+| SG13G2 | 4 | 31.8 | 169.4 |
+| SG13G2 | 8 | 128.4 | 504.5, three points that ran five periods and did not settle |
 
-A clean period on SG13G2 costs about 40 s of CPU at N = 8 at the field value, 13 s at N = 4, 5 s at
-N = 2 and 2 s at N = 1. The sweep's own figures leave out the failed points, so the N = 8 figure
-is the run's whole CPU time, 2137 s by `time`, less the rest. SKY130 takes 218 s in all, against
-the 622 s of the earlier scheme of five points and six periods. Both kits together took about
-35.6 CPU-minutes, over the 27 of the sweep's line in the architecture's budget: the failed N = 8
-points take 20 of them and the crawl at N = 2 more than 4, and signoff/pending says so.
+SKY130 took 195 s and SG13G2 1207 s, 23.4 CPU-minutes together, inside the 27 of the sweep's line
+in the architecture's budget, and 369 s of wall time. A clean period on SG13G2 costs about 40 s of
+CPU at N = 8 at the field value, 13 s at N = 4, 5 s at N = 2 and 2 s at N = 1, as in the run of the
+earlier scheme, which took about 35.6 CPU-minutes, 20 of them in the failed N = 8 points run four
+and then five periods. The CPU a crawl costs is set by the bound of its try, and one crawl at N = 2
+took 4.7 minutes here, so a run in which more points crawl can still pass 27.
 
 ## Where it is weak
 
 - SG13G2 compares the power maximum at N = 1, 2 and 4, not at N = 8, and its failed points cost
-  most of the sweep's CPU.
+  over a third of the sweep's CPU.
 - The SG13G2 step crawl is not traced. The bound ends a crawling try, so a crawl costs CPU but no
   longer holds a run up for good.
 - ngspice-45 steps the lower diode's junction charge at 0.1 V of forward bias, and a flip that
