@@ -130,9 +130,10 @@ On the extracted cell one bench invocation takes 21 to 27 s of ngspice CPU, agai
 schematic. Loading the devices takes 3 of the 4.5 s of one transient. The 75 segments of the
 resistor, each a voltage-dependent body with two parasitic capacitors in the kit's model, are most
 of those devices, but we have not timed them alone. In the run above the benches took 485 s,
-8.1 CPU-minutes, and the fault reruns the twenty samples, so the configuration takes about 15
-CPU-minutes against the 10 of its line in the architecture's budget. signoff/pending holds no
-budget, so this note says it.
+8.1 CPU-minutes, and the fault reruns the twenty samples. In the run of .ci/run on a clean clone
+of 099d8d1, on one worker, the benches took 556 s of ngspice CPU and the fault check 407 s of wall
+time, so the configuration takes about 16 CPU-minutes against the 10 of its line in the
+architecture's budget. signoff/pending holds no budget, so this note says it.
 
 ## Where it is weak
 
@@ -141,7 +142,7 @@ budget, so this note says it.
   capacitance and lag. We have not traced which one dominates.
 - The margin at tt on power is 1.3 nW, and the comparator's lag, not its threshold, sets the error
   at ss_hot.
-- The configuration takes about 15 CPU-minutes against its 10.
+- The configuration takes about 16 CPU-minutes against its 10.
 - Without flips at 85 C the terminal comes to 238 mV over VREC, 43 mV under the threshold there.
   The row cut_without_conduction is judged at the corners only, not over the samples.
 - The numbers of the pair are close to an edge of ngspice. Widths of 50 and 80 um stopped runs
