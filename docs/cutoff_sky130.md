@@ -32,7 +32,7 @@ during a flip; the sequencer does that.
 
 | group | devices | what they do |
 |---|---|---|
-| bias | XMP1, XMP2, XMN1, XMN2, XR1 | a beta multiplier in weak inversion, NMOS 1 : 4 at l = 1.5 um over 15 mm of xhigh_po (about 90 Mohm), about 0.66 nA a branch at tt |
+| bias | XMP1, XMP2, XMN1, XMN2, XR1 | a beta multiplier in weak inversion, NMOS 1 : 4 at l = 1.5 um over 15 mm of xhigh_po (about 90 Mohm), 0.66 and 0.90 nA in its two branches at tt |
 | start-up | XMS1 to XMS6 | six diode-connected NMOS from the PMOS gate node to the NMOS gate node, which pull the multiplier out of its zero-current state and carry 14 pA once it runs |
 | replica | XMP3, XMP3C, XMNB, XDR | 0.62 nA from a cascoded PMOS into a 5 x 5 um diode_pw2nd_05v5 from RR to VREC, so RR sits one small-current junction drop above VREC; XMNB sets the cascode of the RR-side input |
 | reference hold | XCR | 800 fF of MiM from RR to VREC |
@@ -42,19 +42,22 @@ during a flip; the sequencer does that.
 | output | XMN7, XMP7 | inverter on VDD_LV at l = 4 um; a 5 V PMOS takes its HV gate swing |
 
 The threshold is RR plus the pair's offset. RR is the 5 x 5 junction's drop at 0.62 nA, and the pair
-balances when T stands n Vt ln 9 above RR, since the RR-side device is nine times wider. Both
-terms are proportional to absolute temperature at a fixed current ratio, like the rectifier's own
-drop at a fixed current, so the sum follows the rectifier's drop at about 37 nA in its 10 x 10 um
-junction. That is the junction current left at the zero crossing of the source current at every
-corner (31 to 38 nA, the study's section on the terminal at the crossing).
+balances when T stands n Vt ln 9 above RR, since the RR-side device is nine times wider. The
+rectifier's drop at a few tens of nanoamperes lies above the replica's by n Vt times the log of
+the ratio of their current densities, which is proportional to absolute temperature, and so is
+the pair's offset. RR plus the offset therefore follows the rectifier's drop at a fixed current
+over temperature, although each drop alone falls as it warms. The junction current left at the
+zero crossing of the source current is 31 to 38 nA at every corner (the study's section on the
+terminal at the crossing). We put the threshold 22 to 32 mV above the terminal's height at the
+crossing (section Hand comparisons), and the comparator's lag takes most of that back.
 
 Three choices are not what one would draw first.
 
 - The replica is 5 x 5 um, not the rectifier's 10 x 10 um at a lower density. The kit's area and
   sidewall currents follow different temperature laws, so only the rectifier's ratio of area to
-  perimeter tracks exactly, and a 5 x 5 drifts by -6.9 mV at 85 C and +1.7 mV at -40 C. A 10 x 10
-  at 0.62 nA would sit at 0.1 V at 85 C, where ngspice-45 steps the kit diode's junction charge,
-  and the runs stopped there.
+  perimeter tracks exactly. In the study's table a 5 x 5 drifts by -6.9 mV at 85 C and +1.7 mV at
+  -40 C. A 10 x 10 at 0.62 nA would sit at 0.1 V at 85 C, where ngspice-45 steps the kit diode's
+  junction charge, and the runs stopped there.
 - The pair is at l = 1.5 um. At 3 to 4 um the kit's 5 V NMOS loses subthreshold slope when hot, so
   its offset stops scaling with temperature. Its bodies sit on the common source, so n does not
   move with V_REC. In layout both need isolated p-wells.
