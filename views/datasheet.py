@@ -62,6 +62,12 @@ MODEL_FIGURES = {
     "power.p_net_uw": "net power, every bias-flip point",
 }
 
+# The locked wording of a row, which we may not edit, followed by what its bench leaves out.
+ABOUT_MORE = {
+    "leak.loss_pct": ", with every top plate and the high terminal at V_REC,max + V_D; in operation the lower "
+                     "plates sit under the moving terminal and lose more than this",
+}
+
 # domain and function of each port by name, where k is the capacitor's number
 PORTS = (
     (r"VP|VN", "analog", "transducer terminal"),
@@ -822,8 +828,12 @@ def sample_sentences(judged_rows):
     return " ".join(sentences)
 
 
+def about_text(row):
+    return row.about + ABOUT_MORE.get(row.figure, "")
+
+
 def about_table(instance):
-    return table(["Row", "What it holds"], [[judged.row.name, judged.row.about] for judged in instance.rows])
+    return table(["Row", "What it holds"], [[judged.row.name, about_text(judged.row)] for judged in instance.rows])
 
 
 def is_area(judged):
@@ -976,12 +986,20 @@ def phase_duty(instance):
     peak = value_text(unloaded.row, unloaded.worst.value)
     unloaded = judged_row(instance, "unloaded_headroom")
     headroom = value_text(unloaded.row, unloaded.worst.value)
-    return ["### Driving the phases",
-            f"The phase inputs are active high and swing from VSS to VDD_LV. Nothing inside the block makes "
+    driven = flip.schedule(stages).flips[0]
+    driven_us = round((driven.end - driven.slot_starts[0]) * 1e6, 6)
+    sequence = judged_row(instance, "t_seq").row
+    duty = (f"The phase inputs are active high and swing from VSS to VDD_LV. Nothing inside the block makes "
             f"them. When VP is high, a flip closes PHI_P1 to PHI_P{stages} in turn with PHI_0N held, then both "
             f"ground switches for one slot, then PHI_N{stages} down to PHI_N1 with PHI_0P held, and PHI_0P stays "
             f"high until the next zero crossing. The mirror flip exchanges P and N. That is {slots} slots of "
-            f"{slot_us:g} us, each with a gap of {gap_us:g} us in which every PHI_Pk and PHI_Nk is low.",
+            f"{slot_us:g} us, each ending in a gap of {gap_us:g} us in which every PHI_Pk and PHI_Nk is low.")
+    if sequence.maximum is not None and driven_us > sequence.maximum:
+        duty += (f" A flip driven this way takes {driven_us:g} us and fails the {limit_number(sequence.maximum)} "
+                 f"{sequence.unit} of row {sequence.name}, whose figures hold for the settled phases and their "
+                 f"gaps alone.")
+    return ["### Driving the phases",
+            duty,
             f"The block has no limiter. Whoever drives the phases decides at each zero crossing, before a flip "
             f"starts, and holds every phase low from the first crossing at which V_REC plus one half period's "
             f"rise would pass V_REC,max, {v_rec_max:g} V. Waiting until V_REC reaches V_REC,max is too late, "
@@ -1050,8 +1068,11 @@ def conditions_section(instance):
                                  f"VDD_HV,min less the cold drop and the margin, {expected:g} V")
         parts.append(f"V_REC,max is VDD_HV,min less the rectifier's drop at the coldest corner, "
                      f"{limits['diode_drop_cold_v']:g} V, and {limits['vrec_margin_v']:g} V of margin, so the high "
-                     f"terminal, one diode drop above V_REC, stays under VDD_HV. Every node of the block must "
-                     f"stay between VSS and VDD_HV, since the PMOS wells sit on VDD_HV.")
+                     f"terminal, one diode drop above V_REC, stays under VDD_HV. Every node of the block stays "
+                     f"under VDD_HV, since the PMOS wells sit on VDD_HV. The transducer terminals go about one "
+                     f"diode drop below VSS, the low terminal whenever the rectifier's lower diode conducts and "
+                     f"the held terminal in the slot of each flip where both ground switches close, when the held "
+                     f"ground switch sees more than VDD_HV from gate to channel.")
         parts.append(table(["Part", "Device", "Notes"], [
             ["switches", f"{devices['nmos']}, {devices['pmos']}", f"L at least {devices['min_length_um']:g} um"],
             ["flying capacitors", devices["capacitor"], capacitor_text(instance)],

@@ -37,7 +37,7 @@ names that run. docs/views.md says how to use the model.
 | bigflip_sky130_n8 | SKY130, N = 8. Signed off, with the project's own unloaded rows binding and every locked row stretch and met. |
 | bigflip_sg13g2_n4 | IHP SG13G2, N = 4. Tiled, DRC clean and measured by every bench at every corner; SIGNOFF OPEN, since LVS of the rectifier's isolated diodes and the extraction of the flying capacitors' fingers stand as 'tool:' rows in signoff/pending with the project's own checks in their place. Every locked row is stretch in this release. |
 | bigflip_sky130_stack | The stacked bank of four 180 pF capacitors, two MiM units in series each (docs/bigflip_sky130_stack.md). SIGNOFF OPEN on one 'tool:' row, c_err, which `make check-stack` holds on the extracted netlist less Magic's term inside each MiM. |
-| bigflip_cutoff_sky130 | The cut-off comparator of the next release's control (docs/cutoff_sky130.md), drawn in Magic, DRC and LVS clean. On the extracted cell every row holds at every corner, while two of the 20 mismatch samples fall more than 150 us early; SIGNOFF OPEN, with that row and the planted fault, which signoff judges only once the row passes, in signoff/pending. |
+| bigflip_cutoff_sky130 | The cut-off comparator of the next release's control (docs/cutoff_sky130.md), drawn in Magic, DRC and LVS clean. On the extracted cell every row holds at every locked corner, while two of the 20 mismatch samples fall more than 150 us early and t_err fails at the slow and cold crossing; SIGNOFF OPEN, with that row and the planted fault, which signoff judges only once the row passes, in signoff/pending. |
 
 ## Commands
 

@@ -130,11 +130,14 @@ about 80 % at -40 C and 96 % at ss_hot, and draws 7.6 to 33.1 nW from its suppli
 unloaded run the block flips at the first crossing and the phase source holds every phase low
 from the second on, so V_REC ends 2 to 2.4 mV under V_REC,max.
 
-In every flip the held terminal dips below VSS. When a switch joins the active terminal to a
-plate, the step couples through Cp into the held terminal faster than its ground switch can
-hold it, and the lower rectifier diode clamps it at about -0.5 V (lowest VN over the tt run
--0.533 V, -0.567 V at ff_cold) for some tens of nanoseconds. The bench's figures include this.
-It is the reason settling is read on V_PT.
+In every flip the held terminal dips below VSS, lowest at the start of the slot in which both
+ground switches close. Cp then still holds V_PT, about 1.1 V in this bench, and empties through
+S0P and S0N in series, so the held terminal heads for minus half of V_PT until the lower
+rectifier diode clamps it. Its closed ground switch then sees more than VDD_HV from gate to
+channel. In `make sim BENCH=flip` on 4ae0f1e, with the bench's 1 ns phase edges, the lowest
+terminal is -0.525 V at tt and -0.557 V at ff_cold, and it stays under -0.3 V for 54 to 74 ns of
+that slot. Each plate switch's closing couples a smaller step through Cp, under -0.3 V for 16 to
+31 ns. The bench's figures include all of this. It is the reason settling is read on V_PT.
 
 ## Hand comparisons
 

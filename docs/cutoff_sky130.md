@@ -1,16 +1,17 @@
 # bf_cutoff: the SKY130 cut-off comparator
 
-bf_cutoff watches one transducer terminal. Its output CUT is high while the terminal conducts into
-VREC through the rectifier's upper diode, and its falling edge is the cut-off that starts the next
-flip. The block gets two, one on VP and one on VN. The cell compares the terminal with a replica of
-the rectifier's upper junction biased at a small current, plus a built-in offset of its input pair,
-so that its threshold follows the junction's conduction level at every corner. The study behind
-the choice is the SKY130 cut-off study (sections Replica junction and Drawing the replica).
+bf_cutoff watches one transducer terminal. Its output CUT rises during each conduction into VREC
+through the rectifier's upper diode, well after the terminal starts to conduct, and falls near its
+end. Only the falling edge is timed, and it is the cut-off that starts the next flip. The block
+gets two, one on VP and one on VN. The cell compares the terminal with a replica of the rectifier's
+upper junction biased at a small current, plus a built-in offset of its input pair, so that its
+threshold follows the junction's conduction level at every corner. The study behind the choice is
+the SKY130 cut-off study (sections Replica junction and Drawing the replica).
 
 The schematic is cells/sky130/bf_cutoff.spice and the layout cells/sky130/bf_cutoff.tcl, a Magic
 generator. The cell is 205.16 x 111.67 um, DRC clean in Magic's and KLayout's full decks and equal
-to its schematic in LVS. On the extracted cell every row holds at every corner. The samples do not
-all hold: two of the twenty mismatch samples at tt put the fall more than 150 us early, and
+to its schematic in LVS. On the extracted cell every row holds at every locked corner. The samples
+do not all hold: two of the twenty mismatch samples at tt put the fall more than 150 us early, and
 signoff/pending lists that row and the planted fault, which signoff cannot judge until the row
 passes.
 
@@ -20,7 +21,7 @@ passes.
 |---|---|---|---|
 | T | input | analog | the terminal watched, from one diode drop below VSS to V_REC,max + V_D |
 | VREC | input | analog | rectified output |
-| CUT | output | LV | high while T conducts into VREC |
+| CUT | output | LV | rises during the conduction, well after T starts to conduct, and falls near its end; only the falling edge is timed |
 | VDD_HV | supply | HV | bias, replica, comparator and second stage |
 | VDD_LV | supply | LV | output inverter only |
 | VSS | supply | | ground and substrate |
@@ -140,6 +141,14 @@ architecture's budget. signoff/pending holds no budget, so this note says it.
 
 ## Where it is weak
 
+- t_err also fails at the slow and cold crossing (ss, -40 C, VDD_HV 4.5 V, VDD_LV 1.62 V). At
+  V_REC = 3.5 V, CUT falls more than 150 us after the zero crossing when the flip waits for it, or
+  does not rise at all, because the comparator is slowest there. We ran the cut-off bench outside
+  signoff on 4ae0f1e with that crossing added as a corner to a copy of the limits file. CUT rose
+  1.6 to 1.7 ms after the terminal started to conduct and fell 70.1 and 55.2 us late at 1.0 and
+  2.25 V. At 3.5 V, where the conduction starts latest, it did not rise in the half period, and
+  the bench stopped there. signoff runs the bench at the four locked corners only, so its report
+  cannot show this.
 - Two of the twenty samples put the fall more than 150 us early. The input pair, the mirror load
   and the replica's mirror all carry mismatch, and the pair would need more area, which adds
   capacitance and lag. We have not traced which one dominates.

@@ -1,6 +1,6 @@
 # SKY130 cut-off comparator: how to sense the end of conduction
 
-bf_cutoff watches one transducer terminal and holds CUT high while that terminal conducts into VREC through the rectifier's upper diode. The fall of CUT starts the flip, which should begin at the zero crossing of the source current, within 150 us either way. We chose to compare the terminal with a replica of the rectifier's upper junction, biased from VDD_HV at the current density of 40 nA in one rectifier diode. A replica of one fiftieth of the junction then draws 0.8 nA. With this threshold an ideal comparator lets CUT fall 8 to 41 us before the crossing at the four locked corners, and its input offset may reach 13 mV either way before a fall leaves the limit or CUT rises in the run without flips.
+bf_cutoff watches one transducer terminal and raises CUT during each conduction into VREC through the rectifier's upper diode. The fall of CUT starts the flip, which should begin at the zero crossing of the source current, within 150 us either way. We chose to compare the terminal with a replica of the rectifier's upper junction, biased from VDD_HV at the current density of 40 nA in one rectifier diode. A replica of one fiftieth of the junction then draws 0.8 nA. With this threshold an ideal comparator lets CUT fall 8 to 41 us before the crossing at the four locked corners, and its input offset may reach 13 mV either way before a fall leaves the limit or CUT rises in the run without flips.
 
 | file | what | runs with | time on one core |
 |---|---|---|---|

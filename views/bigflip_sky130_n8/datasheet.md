@@ -25,7 +25,7 @@ The ports stand in the order of the .subckt line and the symbol's pins.
 
 ### Driving the phases
 
-The phase inputs are active high and swing from VSS to VDD_LV. Nothing inside the block makes them. When VP is high, a flip closes PHI_P1 to PHI_P8 in turn with PHI_0N held, then both ground switches for one slot, then PHI_N8 down to PHI_N1 with PHI_0P held, and PHI_0P stays high until the next zero crossing. The mirror flip exchanges P and N. That is 17 slots of 2 us, each with a gap of 0.2 us in which every PHI_Pk and PHI_Nk is low.
+The phase inputs are active high and swing from VSS to VDD_LV. Nothing inside the block makes them. When VP is high, a flip closes PHI_P1 to PHI_P8 in turn with PHI_0N held, then both ground switches for one slot, then PHI_N8 down to PHI_N1 with PHI_0P held, and PHI_0P stays high until the next zero crossing. The mirror flip exchanges P and N. That is 17 slots of 2 us, each ending in a gap of 0.2 us in which every PHI_Pk and PHI_Nk is low. A flip driven this way takes 34 us and fails the 20 us of row t_seq, whose figures hold for the settled phases and their gaps alone.
 
 The block has no limiter. Whoever drives the phases decides at each zero crossing, before a flip starts, and holds every phase low from the first crossing at which V_REC plus one half period's rise would pass V_REC,max, 3.5 V. Waiting until V_REC reaches V_REC,max is too late, since the half period under way still delivers its charge. VREC needs a storage capacitor of at least 100 nF, on which one half period of piezo_180p raises V_REC by at most 7.2 mV. The rows unloaded_vrec and unloaded_headroom check the duty in a run with that capacitor unloaded and a phase source that keeps it, where V_REC peaks at 3.499 V and the highest signal net stays 0.653 V under VDD_HV at the worst corner.
 
@@ -38,7 +38,7 @@ The block has no limiter. Whoever drives the phases decides at each zero crossin
 | V_REC | 0 V | — | 3.5 V |
 | temperature | -40 C | 27 C | 85 C |
 
-V_REC,max is VDD_HV,min less the rectifier's drop at the coldest corner, 0.8 V, and 0.2 V of margin, so the high terminal, one diode drop above V_REC, stays under VDD_HV. Every node of the block must stay between VSS and VDD_HV, since the PMOS wells sit on VDD_HV.
+V_REC,max is VDD_HV,min less the rectifier's drop at the coldest corner, 0.8 V, and 0.2 V of margin, so the high terminal, one diode drop above V_REC, stays under VDD_HV. Every node of the block stays under VDD_HV, since the PMOS wells sit on VDD_HV. The transducer terminals go about one diode drop below VSS, the low terminal whenever the rectifier's lower diode conducts and the held terminal in the slot of each flip where both ground switches close, when the held ground switch sees more than VDD_HV from gate to channel.
 
 | Part | Device | Notes |
 |---|---|---|
@@ -90,7 +90,7 @@ signoff/bigflip_sky130_n8.toml adds these rows to the locked ones, and signoff j
 | eta_f | flip efficiency, worse of the two flip directions, steady state |
 | eta_err | \|eta_F predicted - eta_F simulated\| |
 | t_seq | full flip sequence, 2N + 1 settled phases with their gaps |
-| leak | charge lost by a flying capacitor over a half period at 85 C |
+| leak | charge lost by a flying capacitor over a half period at 85 C, with every top plate and the high terminal at V_REC,max + V_D; in operation the lower plates sit under the moving terminal and lose more than this |
 | e_drv | driver energy per flip, both supplies |
 | p_ratio | net extracted power over the full-bridge baseline, each at its best V_REC |
 | headroom | VDD_HV minus the highest block node voltage in operation |
