@@ -134,10 +134,12 @@ In every flip the held terminal dips below VSS, lowest at the start of the slot 
 ground switches close. Cp then still holds V_PT, about 1.1 V in this bench, and empties through
 S0P and S0N in series, so the held terminal heads for minus half of V_PT until the lower
 rectifier diode clamps it. Its closed ground switch then sees more than VDD_HV from gate to
-channel. In `make sim BENCH=flip` on 4ae0f1e, with the bench's 1 ns phase edges, the lowest
-terminal is -0.525 V at tt and -0.557 V at ff_cold, and it stays under -0.3 V for 54 to 74 ns of
-that slot. Each plate switch's closing couples a smaller step through Cp, under -0.3 V for 16 to
-31 ns. The bench's figures include all of this. It is the reason settling is read on V_PT.
+channel. In `make sim BENCH=flip` at each locked corner on 4ae0f1e and d4e92fe, which differ
+only in documents, with the bench's 1 ns phase edges, every flip's lowest held terminal falls 2
+to 4 ns into that slot, from -0.491 V at ss_hot to -0.557 V at ff_cold, and stays under -0.3 V
+for 37 to 74 ns of the slot. Each plate switch's closing couples a smaller step through Cp,
+under -0.3 V for 16 to 37 ns. The bench's figures include all of this. It is the reason settling
+is read on V_PT.
 
 ## Hand comparisons
 

@@ -141,14 +141,14 @@ architecture's budget. signoff/pending holds no budget, so this note says it.
 
 ## Where it is weak
 
-- t_err also fails at the slow and cold crossing (ss, -40 C, VDD_HV 4.5 V, VDD_LV 1.62 V). At
-  V_REC = 3.5 V, CUT falls more than 150 us after the zero crossing when the flip waits for it, or
-  does not rise at all, because the comparator is slowest there. We ran the cut-off bench outside
-  signoff on 4ae0f1e with that crossing added as a corner to a copy of the limits file. CUT rose
-  1.6 to 1.7 ms after the terminal started to conduct and fell 70.1 and 55.2 us late at 1.0 and
-  2.25 V. At 3.5 V, where the conduction starts latest, it did not rise in the half period, and
-  the bench stopped there. signoff runs the bench at the four locked corners only, so its report
-  cannot show this.
+- t_err also fails at the slow and cold crossing (ss, -40 C, VDD_HV 4.5 V, VDD_LV 1.62 V), because
+  the comparator is slowest there. At V_REC = 3.5 V CUT does not rise at all in the half period,
+  so there is no fall to start the flip. We ran the cut-off bench outside signoff on d4e92fe with
+  `--limits tests/cases/cutoff/slow_cold.toml --corner ss_cold`, which holds that crossing at the
+  typical capacitor corner. CUT rose 1.6 to 1.7 ms after the terminal started to conduct and fell
+  70.1 and 55.2 us late at 1.0 and 2.25 V. At 3.5 V the conduction starts latest, and the bench
+  stopped on the missing fall. signoff runs the bench at the four locked corners only,
+  so its report cannot show this.
 - Two of the twenty samples put the fall more than 150 us early. The input pair, the mirror load
   and the replica's mirror all carry mismatch, and the pair would need more area, which adds
   capacitance and lag. We have not traced which one dominates.
